@@ -1,0 +1,53 @@
+* AEGLE tuning network: MOS varactors on the three tanks
+.subckt aegle_tuning vss vcb vcd lo_p lo_n lo2x
+
+* pin filters
+xrfb vcb vcb_f vss rppd w=0.5u l=38.5u b=0
+xcfb vcb_f vss cap_cmim w=25.8u l=25.8u
+xrfd vcd vcd_f vss rppd w=0.5u l=38.5u b=0
+xcfd vcd_f vss cap_cmim w=25.8u l=25.8u
+
+* control feeds
+* 40 kohm into each varactor gate node; each node sits near 150 ohm at its tank frequency
+xrgn vcb_f var_n vss rppd w=0.5u l=76.9u b=0
+xrgp vcb_f var_p vss rppd w=0.5u l=76.9u b=0
+xrgx vcd_f var_x vss rppd w=0.5u l=76.9u b=0
+
+* drain tank varactor
+* 1.2 pF coupling keeps most of the varactor swing of 0.11 to 0.4 pF on the tank
+xccn lo_n var_n cap_cmim w=28.3u l=28.3u
+xvn1 vss var_n vss vss sg13_lv_nmos w=5u l=0.5u ng=1
+xvn2 vss var_n vss vss sg13_lv_nmos w=5u l=0.5u ng=1
+xvn3 vss var_n vss vss sg13_lv_nmos w=5u l=0.5u ng=1
+xvn4 vss var_n vss vss sg13_lv_nmos w=5u l=0.5u ng=1
+xvn5 vss var_n vss vss sg13_lv_nmos w=5u l=0.5u ng=1
+xvn6 vss var_n vss vss sg13_lv_nmos w=5u l=0.5u ng=1
+xvn7 vss var_n vss vss sg13_lv_nmos w=5u l=0.5u ng=1
+xvn8 vss var_n vss vss sg13_lv_nmos w=5u l=0.5u ng=1
+xvn9 vss var_n vss vss sg13_lv_nmos w=5u l=0.5u ng=1
+xvn10 vss var_n vss vss sg13_lv_nmos w=5u l=0.5u ng=1
+xvn11 vss var_n vss vss sg13_lv_nmos w=5u l=0.5u ng=1
+xvn12 vss var_n vss vss sg13_lv_nmos w=5u l=0.5u ng=1
+
+* source tank varactor, scaled by C_S/C_D = 1.047 so the detuning ratio holds over vcb
+xccp lo_p var_p cap_cmim w=28.95u l=28.95u
+xvp1 vss var_p vss vss sg13_lv_nmos w=5.235u l=0.5u ng=1
+xvp2 vss var_p vss vss sg13_lv_nmos w=5.235u l=0.5u ng=1
+xvp3 vss var_p vss vss sg13_lv_nmos w=5.235u l=0.5u ng=1
+xvp4 vss var_p vss vss sg13_lv_nmos w=5.235u l=0.5u ng=1
+xvp5 vss var_p vss vss sg13_lv_nmos w=5.235u l=0.5u ng=1
+xvp6 vss var_p vss vss sg13_lv_nmos w=5.235u l=0.5u ng=1
+xvp7 vss var_p vss vss sg13_lv_nmos w=5.235u l=0.5u ng=1
+xvp8 vss var_p vss vss sg13_lv_nmos w=5.235u l=0.5u ng=1
+xvp9 vss var_p vss vss sg13_lv_nmos w=5.235u l=0.5u ng=1
+xvp10 vss var_p vss vss sg13_lv_nmos w=5.235u l=0.5u ng=1
+xvp11 vss var_p vss vss sg13_lv_nmos w=5.235u l=0.5u ng=1
+xvp12 vss var_p vss vss sg13_lv_nmos w=5.235u l=0.5u ng=1
+
+* doubler tank varactor
+xccx lo2x var_x cap_cmim w=16.3u l=16.3u
+xvx1 vss var_x vss vss sg13_lv_nmos w=5u l=0.5u ng=1
+xvx2 vss var_x vss vss sg13_lv_nmos w=5u l=0.5u ng=1
+xvx3 vss var_x vss vss sg13_lv_nmos w=5u l=0.5u ng=1
+xvx4 vss var_x vss vss sg13_lv_nmos w=5u l=0.5u ng=1
+.ends aegle_tuning

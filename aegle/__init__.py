@@ -1,0 +1,1 @@
+"""AEGLE measurement package: the ngspice raw reader and the waveform measures."""

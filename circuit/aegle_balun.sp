@@ -17,20 +17,20 @@ xm1 lo_n gate lo_p vss sg13_lv_nmos w=20u l=0.13u ng=4
 xcd1 lo_n vss cap_cmim w=8.4u l=8.4u
 xcd2 lo_n vss cap_cmim w=8.4u l=8.4u
 xcd3 lo_n vss cap_cmim w=8.4u l=8.4u
-xcd4 lo_n vss cap_cmim w=8.4u l=8.4u
-xcd5 lo_n vss cap_cmim w=8.4u l=8.4u
+*xcd4 lo_n vss cap_cmim w=8.4u l=8.4u
+*xcd5 lo_n vss cap_cmim w=8.4u l=8.4u
 xcd6 lo_n vss cap_cmim w=8.4u l=8.4u
 
 * source tank capacitor, the same 6 units
 xcs1 lo_p vss cap_cmim w=8.4u l=8.4u
 xcs2 lo_p vss cap_cmim w=8.4u l=8.4u
 xcs3 lo_p vss cap_cmim w=8.4u l=8.4u
-xcs4 lo_p vss cap_cmim w=8.4u l=8.4u
-xcs5 lo_p vss cap_cmim w=8.4u l=8.4u
+*xcs4 lo_p vss cap_cmim w=8.4u l=8.4u
+*xcs5 lo_p vss cap_cmim w=8.4u l=8.4u
 xcs6 lo_p vss cap_cmim w=8.4u l=8.4u
 
 * source tank offset
 * Detunes the source tank below the drain tank so that its phase cancels the Cgd and Cgs
 * feedthrough. Sized a little under the smallest need over the corners (under-correction).
-xcoffset lo_p vss cap_cmim w=4.4u l=4.4u
+xcoffset lo_p vss cap_cmim w=3.47u l=3.47u
 .ends aegle_balun

@@ -14,8 +14,8 @@ xrgp vcb_f var_p vss rppd w=0.5u l=76.9u b=0
 xrgx vcd_f var_x vss rppd w=0.5u l=76.9u b=0
 
 * drain tank varactor
-* 1.2 pF coupling keeps most of the varactor swing of 0.11 to 0.4 pF on the tank
-xccn lo_n var_n cap_cmim w=28.3u l=28.3u
+* 2 pF coupling keeps most of the varactor swing of 0.19 to 0.65 pF on the tank
+xccn lo_n var_n cap_cmim w=36.5u l=36.5u
 xvn1 vss var_n vss vss sg13_lv_nmos w=5u l=0.5u ng=1
 xvn2 vss var_n vss vss sg13_lv_nmos w=5u l=0.5u ng=1
 xvn3 vss var_n vss vss sg13_lv_nmos w=5u l=0.5u ng=1
@@ -28,21 +28,37 @@ xvn9 vss var_n vss vss sg13_lv_nmos w=5u l=0.5u ng=1
 xvn10 vss var_n vss vss sg13_lv_nmos w=5u l=0.5u ng=1
 xvn11 vss var_n vss vss sg13_lv_nmos w=5u l=0.5u ng=1
 xvn12 vss var_n vss vss sg13_lv_nmos w=5u l=0.5u ng=1
+xvn13 vss var_n vss vss sg13_lv_nmos w=5u l=0.5u ng=1
+xvn14 vss var_n vss vss sg13_lv_nmos w=5u l=0.5u ng=1
+xvn15 vss var_n vss vss sg13_lv_nmos w=5u l=0.5u ng=1
+xvn16 vss var_n vss vss sg13_lv_nmos w=5u l=0.5u ng=1
+xvn17 vss var_n vss vss sg13_lv_nmos w=5u l=0.5u ng=1
+xvn18 vss var_n vss vss sg13_lv_nmos w=5u l=0.5u ng=1
+xvn19 vss var_n vss vss sg13_lv_nmos w=5u l=0.5u ng=1
+xvn20 vss var_n vss vss sg13_lv_nmos w=5u l=0.5u ng=1
 
-* source tank varactor, scaled by C_S/C_D = 1.047 so the detuning ratio holds over vcb
-xccp lo_p var_p cap_cmim w=28.95u l=28.95u
-xvp1 vss var_p vss vss sg13_lv_nmos w=5.235u l=0.5u ng=1
-xvp2 vss var_p vss vss sg13_lv_nmos w=5.235u l=0.5u ng=1
-xvp3 vss var_p vss vss sg13_lv_nmos w=5.235u l=0.5u ng=1
-xvp4 vss var_p vss vss sg13_lv_nmos w=5.235u l=0.5u ng=1
-xvp5 vss var_p vss vss sg13_lv_nmos w=5.235u l=0.5u ng=1
-xvp6 vss var_p vss vss sg13_lv_nmos w=5.235u l=0.5u ng=1
-xvp7 vss var_p vss vss sg13_lv_nmos w=5.235u l=0.5u ng=1
-xvp8 vss var_p vss vss sg13_lv_nmos w=5.235u l=0.5u ng=1
-xvp9 vss var_p vss vss sg13_lv_nmos w=5.235u l=0.5u ng=1
-xvp10 vss var_p vss vss sg13_lv_nmos w=5.235u l=0.5u ng=1
-xvp11 vss var_p vss vss sg13_lv_nmos w=5.235u l=0.5u ng=1
-xvp12 vss var_p vss vss sg13_lv_nmos w=5.235u l=0.5u ng=1
+* source tank varactor, scaled by C_S/C_D so the detuning ratio holds over vcb
+xccp lo_p var_p cap_cmim w=37.06u l=37.06u
+xvp1 vss var_p vss vss sg13_lv_nmos w=5.155u l=0.5u ng=1
+xvp2 vss var_p vss vss sg13_lv_nmos w=5.155u l=0.5u ng=1
+xvp3 vss var_p vss vss sg13_lv_nmos w=5.155u l=0.5u ng=1
+xvp4 vss var_p vss vss sg13_lv_nmos w=5.155u l=0.5u ng=1
+xvp5 vss var_p vss vss sg13_lv_nmos w=5.155u l=0.5u ng=1
+xvp6 vss var_p vss vss sg13_lv_nmos w=5.155u l=0.5u ng=1
+xvp7 vss var_p vss vss sg13_lv_nmos w=5.155u l=0.5u ng=1
+xvp8 vss var_p vss vss sg13_lv_nmos w=5.155u l=0.5u ng=1
+xvp9 vss var_p vss vss sg13_lv_nmos w=5.155u l=0.5u ng=1
+xvp10 vss var_p vss vss sg13_lv_nmos w=5.155u l=0.5u ng=1
+xvp11 vss var_p vss vss sg13_lv_nmos w=5.155u l=0.5u ng=1
+xvp12 vss var_p vss vss sg13_lv_nmos w=5.155u l=0.5u ng=1
+xvp13 vss var_p vss vss sg13_lv_nmos w=5.155u l=0.5u ng=1
+xvp14 vss var_p vss vss sg13_lv_nmos w=5.155u l=0.5u ng=1
+xvp15 vss var_p vss vss sg13_lv_nmos w=5.155u l=0.5u ng=1
+xvp16 vss var_p vss vss sg13_lv_nmos w=5.155u l=0.5u ng=1
+xvp17 vss var_p vss vss sg13_lv_nmos w=5.155u l=0.5u ng=1
+xvp18 vss var_p vss vss sg13_lv_nmos w=5.155u l=0.5u ng=1
+xvp19 vss var_p vss vss sg13_lv_nmos w=5.155u l=0.5u ng=1
+xvp20 vss var_p vss vss sg13_lv_nmos w=5.155u l=0.5u ng=1
 
 * doubler tank varactor
 xccx lo2x var_x cap_cmim w=16.3u l=16.3u

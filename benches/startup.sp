@@ -1,4 +1,5 @@
 * AEGLE bias start-up and mode return
+.include ../circuit/aegle.sp
 
 * ramps: fast 10 ns, slow 10 us (90% at 9 us)
 .param ramp_fast=10n ramp_slow=10u
@@ -17,56 +18,56 @@ rlp_fast lp_fast_drive lp_fast 1k
 vlp_slow lp_slow_drive 0 0
 rlp_slow lp_slow_drive lp_slow 1k
 
-xforced supply_forced 0 lp_forced vgb_forced vgd_forced aegle_bias
-xfast supply_fast 0 lp_fast vgb_fast vgd_fast aegle_bias
-xslow supply_slow 0 lp_slow vgb_slow vgd_slow aegle_bias
-
-* RF core stand-in: M1 gate feed (30 kohm, 0.7 pF) and two doubler gate feeds (20 kohm, 0.4 pF)
-xrg_forced vgb_forced gate_forced 0 rppd w=0.5u l=20u b=2
-xcg_forced gate_forced 0 cap_cmim w=21.6u l=21.6u
-xrp_forced vgd_forced dbl_p_forced 0 rppd w=0.5u l=13u b=2
-xcp_forced dbl_p_forced 0 cap_cmim w=16.3u l=16.3u
-xrn_forced vgd_forced dbl_n_forced 0 rppd w=0.5u l=13u b=2
-xcn_forced dbl_n_forced 0 cap_cmim w=16.3u l=16.3u
-
-xrg_fast vgb_fast gate_fast 0 rppd w=0.5u l=20u b=2
-xcg_fast gate_fast 0 cap_cmim w=21.6u l=21.6u
-xrp_fast vgd_fast dbl_p_fast 0 rppd w=0.5u l=13u b=2
-xcp_fast dbl_p_fast 0 cap_cmim w=16.3u l=16.3u
-xrn_fast vgd_fast dbl_n_fast 0 rppd w=0.5u l=13u b=2
-xcn_fast dbl_n_fast 0 cap_cmim w=16.3u l=16.3u
-
-xrg_slow vgb_slow gate_slow 0 rppd w=0.5u l=20u b=2
-xcg_slow gate_slow 0 cap_cmim w=21.6u l=21.6u
-xrp_slow vgd_slow dbl_p_slow 0 rppd w=0.5u l=13u b=2
-xcp_slow dbl_p_slow 0 cap_cmim w=16.3u l=16.3u
-xrn_slow vgd_slow dbl_n_slow 0 rppd w=0.5u l=13u b=2
-xcn_slow dbl_n_slow 0 cap_cmim w=16.3u l=16.3u
+* whole circuits, drive off through 50 ohm, tuning pins mid-range through 10 kohm
+vcb_pin vcb_source 0 {0.45*vdd}
+vcd_pin vcd_source 0 {0.45*vdd}
+rsource rf_in 0 50
+rcb_forced vcb_source vcb_forced 10k
+rcd_forced vcd_source vcd_forced 10k
+xforced supply_forced 0 rf_in lp_forced vcb_forced vcd_forced lo_p_forced lo_n_forced lo2x_forced aegle
+clo_p_forced lo_p_forced 0 50f
+clo_n_forced lo_n_forced 0 50f
+cdiv_forced lo2x_forced div_forced 150f
+rdiv_forced div_forced 0 40
+rcb_fast vcb_source vcb_fast 10k
+rcd_fast vcd_source vcd_fast 10k
+xfast supply_fast 0 rf_in lp_fast vcb_fast vcd_fast lo_p_fast lo_n_fast lo2x_fast aegle
+clo_p_fast lo_p_fast 0 50f
+clo_n_fast lo_n_fast 0 50f
+cdiv_fast lo2x_fast div_fast 150f
+rdiv_fast div_fast 0 40
+rcb_slow vcb_source vcb_slow 10k
+rcd_slow vcd_source vcd_slow 10k
+xslow supply_slow 0 rf_in lp_slow vcb_slow vcd_slow lo_p_slow lo_n_slow lo2x_slow aegle
+clo_p_slow lo_p_slow 0 50f
+clo_n_slow lo_n_slow 0 50f
+cdiv_slow lo2x_slow div_slow 150f
+rdiv_slow div_slow 0 40
 
 * The forced copy has its supply at vdd from t = 0 and its loop nodes held near the
 * operating point while ngspice finds the initial state, so its start-up never acts.
-.ic v(xforced.vgn)=0.2 v(xforced.vgp)={vdd-0.4}
+.ic v(xforced.xbias.vgn)=0.2 v(xforced.xbias.vgp)={vdd-0.4}
 
 * Replica currents are read from the drain current (ids) of the PSP device inside each
 * replica. signoff keeps the schematic's instance names, so the names below are the
 * circuit's. A missing name is an ngspice error, which voids the run.
 .save v(supply_slow) i(vforced) i(vfast)
-.save v(vgb_forced) v(vgd_forced) v(vgb_fast) v(vgd_fast)
-.save @n.xforced.xmrb.nsg13_lv_nmos[ids] @n.xforced.xmrd.nsg13_lv_nmos[ids]
-.save @n.xfast.xmrb.nsg13_lv_nmos[ids] @n.xfast.xmrd.nsg13_lv_nmos[ids]
-.save @n.xslow.xmrb.nsg13_lv_nmos[ids] @n.xslow.xmrd.nsg13_lv_nmos[ids]
+.save v(xforced.vgb) v(xforced.vgd) v(xfast.vgb) v(xfast.vgd)
+.save @n.xforced.xbias.xmrb.nsg13_lv_nmos[ids] @n.xforced.xbias.xmrd.nsg13_lv_nmos[ids]
+.save @n.xfast.xbias.xmrb.nsg13_lv_nmos[ids] @n.xfast.xbias.xmrd.nsg13_lv_nmos[ids]
+.save @n.xslow.xbias.xmrb.nsg13_lv_nmos[ids] @n.xslow.xbias.xmrd.nsg13_lv_nmos[ids]
 
 .tran 10n {t_end} 0 20n
 
 .control
 run
 
-let ib_forced = @n.xforced.xmrb.nsg13_lv_nmos[ids]
-let id_forced = @n.xforced.xmrd.nsg13_lv_nmos[ids]
-let ib_fast = @n.xfast.xmrb.nsg13_lv_nmos[ids]
-let id_fast = @n.xfast.xmrd.nsg13_lv_nmos[ids]
-let ib_slow = @n.xslow.xmrb.nsg13_lv_nmos[ids]
-let id_slow = @n.xslow.xmrd.nsg13_lv_nmos[ids]
+let ib_forced = @n.xforced.xbias.xmrb.nsg13_lv_nmos[ids]
+let id_forced = @n.xforced.xbias.xmrd.nsg13_lv_nmos[ids]
+let ib_fast = @n.xfast.xbias.xmrb.nsg13_lv_nmos[ids]
+let id_fast = @n.xfast.xbias.xmrd.nsg13_lv_nmos[ids]
+let ib_slow = @n.xslow.xbias.xmrb.nsg13_lv_nmos[ids]
+let id_slow = @n.xslow.xbias.xmrd.nsg13_lv_nmos[ids]
 let isup_forced = -i(vforced)
 let isup_fast = -i(vfast)
 
@@ -78,13 +79,13 @@ meas tran ib_fast_ramp find ib_fast at=15u
 meas tran id_fast_ramp find id_fast at=15u
 meas tran ib_fast_low find ib_fast at=29.9u
 meas tran id_fast_low find id_fast at=29.9u
-meas tran vgb_fast_low find v(vgb_fast) at=29.9u
-meas tran vgd_fast_low find v(vgd_fast) at=29.9u
+meas tran vgb_fast_low find v(xfast.vgb) at=29.9u
+meas tran vgd_fast_low find v(xfast.vgd) at=29.9u
 meas tran isup_fast_low find isup_fast at=29.9u
 meas tran ib_forced_end find ib_forced at=44.9u
 meas tran id_forced_end find id_forced at=44.9u
-meas tran vgb_forced_end find v(vgb_forced) at=44.9u
-meas tran vgd_forced_end find v(vgd_forced) at=44.9u
+meas tran vgb_forced_end find v(xforced.vgb) at=44.9u
+meas tran vgd_forced_end find v(xforced.vgd) at=44.9u
 meas tran isup_forced_end find isup_forced at=44.9u
 meas tran ib_fast_end find ib_fast at=44.9u
 meas tran id_fast_end find id_fast at=44.9u

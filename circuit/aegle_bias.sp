@@ -30,19 +30,27 @@ xmtn vgp full vgp_switched vss sg13_lv_nmos w=1u l=1u
 xmoff vgp_switched full vdd vdd sg13_lv_pmos w=0.5u l=1u   $ parks the switched legs at vdd in low power
 
 * balun replica
-xmpb1 vgb_replica vgp vdd vdd sg13_lv_pmos w=10u l=2u   $ four units give 4 uA, the vgb density knob
+xmpb1 vgb_replica vgp vdd vdd sg13_lv_pmos w=10u l=2u   $ ten units give 10 uA, the vgb density knob
 xmpb2 vgb_replica vgp vdd vdd sg13_lv_pmos w=10u l=2u
 xmpb3 vgb_replica vgp vdd vdd sg13_lv_pmos w=10u l=2u
 xmpb4 vgb_replica vgp vdd vdd sg13_lv_pmos w=10u l=2u
-xmrb vgb_replica vgb_replica vss vss sg13_lv_nmos w=2u l=0.13u   $ M1 length, a 2 um finger gives 2 uA/um and 0.44 V at tt
+xmpb5 vgb_replica vgp vdd vdd sg13_lv_pmos w=10u l=2u
+xmpb6 vgb_replica vgp vdd vdd sg13_lv_pmos w=10u l=2u
+xmpb7 vgb_replica vgp vdd vdd sg13_lv_pmos w=10u l=2u
+xmpb8 vgb_replica vgp vdd vdd sg13_lv_pmos w=10u l=2u
+xmpb9 vgb_replica vgp_switched vdd vdd sg13_lv_pmos w=10u l=2u    $ two switched units take vgb down 13 mV in low power
+xmpb10 vgb_replica vgp_switched vdd vdd sg13_lv_pmos w=10u l=2u
+xmrb vgb_replica vgb_replica vss vss sg13_lv_nmos w=2u l=0.13u   $ M1 length, 5 uA/um gives 0.49 V at tt and M1 class AB
 xrb vgb_replica vgb vss rppd w=0.5u l=20u             $ 10 kohm, keeps RF off the replica with xcb
 xcb vgb vss cap_cmim w=20u l=20u                      $ 0.6 pF, 6 ns with xrb, so settling stays fast
 
 * doubler replica
-xmpd1 vgd_replica vgp vdd vdd sg13_lv_pmos w=10u l=2u            $ 1 uA, stays on in low power
-xmpd2 vgd_replica vgp_switched vdd vdd sg13_lv_pmos w=10u l=2u   $ two switched units make 3 uA in full mode
+xmpd1 vgd_replica vgp vdd vdd sg13_lv_pmos w=3u l=2u             $ 0.3 uA, the low-power vgd of 0.26 V at tt
+xmpd2 vgd_replica vgp_switched vdd vdd sg13_lv_pmos w=10u l=2u   $ four switched units make 4.3 uA in full mode
 xmpd3 vgd_replica vgp_switched vdd vdd sg13_lv_pmos w=10u l=2u
-xmrd vgd_replica vgd_replica vss vss sg13_lv_nmos w=10u l=0.13u  $ doubler length, a 10 um finger gives 0.3 and 0.1 uA/um
+xmpd4 vgd_replica vgp_switched vdd vdd sg13_lv_pmos w=10u l=2u
+xmpd5 vgd_replica vgp_switched vdd vdd sg13_lv_pmos w=10u l=2u
+xmrd vgd_replica vgd_replica vss vss sg13_lv_nmos w=10u l=0.13u  $ doubler length, 0.43 and 0.03 uA/um in full and low power
 xrd vgd_replica vgd vss rppd w=0.5u l=20u             $ as xrb
 xcd vgd vss cap_cmim w=20u l=20u                      $ as xcb, and shunts what the two doubler gates leave uncancelled
 .ends aegle_bias

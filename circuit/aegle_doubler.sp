@@ -21,5 +21,5 @@ xm3c lo2x gate_n vss vss sg13_lv_nmos w=8.75u l=0.13u ng=2
 xm3d lo2x gate_n vss vss sg13_lv_nmos w=8.75u l=0.13u ng=2
 
 * output tank capacitor
-xcm lo2x vss cap_cmim w=6.8u l=6.8u
+xcm lo2x vss cap_cmim w=6.2u l=6.2u
 .ends aegle_doubler

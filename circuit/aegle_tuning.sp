@@ -8,10 +8,11 @@ xrfd vcd vcd_f vss rppd w=0.5u l=38.5u b=0
 xcfd vcd_f vss cap_cmim w=25.8u l=25.8u
 
 * control feeds
-* 40 kohm into each varactor gate node; each node sits near 150 ohm at its tank frequency
-xrgn vcb_f var_n vss rppd w=0.5u l=76.9u b=0
-xrgp vcb_f var_p vss rppd w=0.5u l=76.9u b=0
-xrgx vcd_f var_x vss rppd w=0.5u l=76.9u b=0
+* 10 kohm into each varactor gate node, far above its 25 to 100 ohm at the tank frequency.
+* The RF swing on a varactor moves its mean charge, and 10 kohm lets the node recover in 30 ns.
+xrgn vcb_f var_n vss rppd w=0.5u l=19.2u b=0
+xrgp vcb_f var_p vss rppd w=0.5u l=19.2u b=0
+xrgx vcd_f var_x vss rppd w=0.5u l=19.2u b=0
 
 * drain tank varactor
 * 2 pF coupling keeps most of the varactor swing of 0.19 to 0.65 pF on the tank

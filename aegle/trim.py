@@ -10,7 +10,7 @@ import numpy as np
 from . import bench, measure
 from .raw import read_raw
 
-COARSE = tuple(np.round(np.arange(0.05, 0.951, 0.1), 3))
+COARSE = tuple(np.round(np.arange(0.1, 0.901, 0.1), 3))
 RESOLUTION = 0.005
 # Phase imbalances closer than this are taken as equal, and amplitude balance decides.
 PHASE_TIE_DEG = 0.2
@@ -19,8 +19,8 @@ MAX_REFINE = 5
 BIAS_TOLERANCE_V = 2e-3
 TANK_SPAN = 0.1
 # Trim runs measure only the 2.4 and 4.8 GHz lines, so they can take coarser steps than the lo bench.
-SETTLE_S = 25e-9
-PERIODS = 12
+SETTLE_S = 15e-9
+PERIODS = 8
 TRTOL = 1
 
 

@@ -5,25 +5,33 @@ PYTHON ?= python3
 comma := ,
 space := $(empty) $(empty)
 
-.PHONY: all test signoff tune tanks doubler-sweep clean
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-all: test signoff
+.PHONY: all setup test signoff tune tanks doubler clean
+
+all: setup test signoff
+
+setup:
+	$(PYTHON) -m pip install -q numpy
 
 test:
 	$(PYTHON) -m unittest discover -s tests -t .
 
+# Every configuration whole; the last line of each run is its verdict.
 signoff:
-	signoff run $(CONFIG)
-	cat signoff/pending
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 # Trim search at every corner and mode, in parallel; rewrites circuit/tuning.csv.
+# A missed tuning_table row is expected here, since the table is what this target renews.
 tune:
-	signoff sim $(CONFIG) tune --corner $(subst $(space),$(comma),$(CORNERS)) --at lp=0,1
+	-signoff sim $(CONFIG) tune --corner $(subst $(space),$(comma),$(CORNERS)) --at lp=0,1
 	$(PYTHON) tools/tuning_table.py build/signoff/aegle.sim.tune/spec/tune/* > build/tuning.csv
 	mv build/tuning.csv circuit/tuning.csv
 
-tanks:
-	for corner in $(CORNERS); do signoff sim $(CONFIG) tanks --corner $$corner || exit 1; done
+# Records outside CI: tank resonances over the pins, and the doubler pair over gate swing.
+tanks doubler:
+	signoff sim $(CONFIG) $@ --corner $(subst $(space),$(comma),$(CORNERS))
 
 clean:
 	rm -rf build

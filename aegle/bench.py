@@ -63,11 +63,24 @@ class Environment:
         except KeyError as missing:
             raise BenchError(f"{missing.args[0]} is not set; run this bench through signoff") from None
         return cls(Path(values["header"]), Path(values["netlist"]), Path(values["dir"]), values["corner"],
-                   float(values["vdd"]), os.environ.get("SIGNOFF_SEED", ""), os.environ.get("SIGNOFF_LP", "0") not in ("", "0"))
+                   float(values["vdd"]), os.environ.get("SIGNOFF_SEED", ""), low_power(os.environ.get("SIGNOFF_LP", "")))
 
     @property
     def mode(self):
         return "low" if self.low_power else "full"
+
+
+def low_power(setting: str) -> bool:
+    """SIGNOFF_LP as signoff gives it: unset or empty in full mode, else a number (1, 1.0, 0.0)."""
+    if setting.strip() == "":
+        return False
+    try:
+        value = float(setting)
+    except ValueError:
+        raise BenchError(f"SIGNOFF_LP is {setting!r}, not a number") from None
+    if value not in (0, 1):
+        raise BenchError(f"SIGNOFF_LP is {setting!r}; the lp pin is static, 0 or 1")
+    return value == 1
 
 
 def tuning_point(corner: str, mode: str, table: Path = TUNING_TABLE) -> tuple[float, float]:

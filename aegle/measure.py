@@ -1,20 +1,4 @@
-"""Measures on ngspice waveforms: balance, harmonics, rejection and supply power.
-
-ngspice writes a transient run on uneven time steps. The periodic measures
-resample it by linear interpolation onto a uniform grid of SAMPLES_PER_PERIOD
-points per period of the fundamental, over a window of a whole number of
-periods, [start, stop). On that grid a sine at any harmonic below half the
-grid rate completes whole cycles, so the fit and the DFT below are exact for
-it and the harmonics do not leak into one another.
-
-Phase is that of a cosine at absolute time: v(t) = offset + A cos(2 pi f t + phase).
-
-Every function raises MeasureError (a ValueError) on input it cannot measure
-honestly: empty, non-finite, too short or of unequal lengths; time that does
-not increase; a window outside the data, of a part period, or of fewer than
-MIN_PERIODS periods; or simulator steps too coarse for the frequency measured
-(more than 1 / (MIN_STEPS_PER_PERIOD f)). It never returns NaN.
-"""
+"""Balance, harmonics, rejection and supply power from ngspice waveforms."""
 
 from __future__ import annotations
 

@@ -1,18 +1,4 @@
-"""Read ngspice raw files, binary and ASCII, into NumPy arrays.
-
-A raw file holds one or more plots. Each plot is a header of "Key: value"
-lines, a "Variables:" section with one line per vector (index, name, type),
-and a data section. "Binary:" data are little-endian doubles, point by point;
-"Values:" data are text, point by point, each point starting with its index.
-A "Flags: real" plot holds one double per value (transient, dc, operating
-point); a "Flags: complex" plot holds a real and an imaginary part (ac).
-
-read_raw() checks the whole file before it returns anything. Whatever it
-cannot read in full raises RawFileError, with the file and the fault in the
-message: a file cut short, a garbled header, a missing "Variables:" section,
-an unknown flag, a value that is not a finite number. So does asking for a
-vector that the plot does not hold.
-"""
+"""Reader for ngspice raw files, binary and ASCII."""
 
 from __future__ import annotations
 

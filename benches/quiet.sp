@@ -27,13 +27,11 @@ run
 meas tran lo_p_pp pp v(lo_p) from=2.5u to=3u
 meas tran lo_n_pp pp v(lo_n) from=2.5u to=3u
 meas tran lo2x_pp pp v(lo2x) from=2.5u to=3u
-let swing_mv = 1e3 * vecmax(vector(3) * 0 + lo_p_pp)
-if lo_n_pp gt lo_p_pp
-  let swing_mv = 1e3 * lo_n_pp
-end
-if lo2x_pp gt swing_mv / 1e3
-  let swing_mv = 1e3 * lo2x_pp
-end
+let swings = vector(3)
+let swings[0] = lo_p_pp
+let swings[1] = lo_n_pp
+let swings[2] = lo2x_pp
+let swing_mv = 1e3 * vecmax(swings)
 echo swing_mv = $&swing_mv
 .endc
 .end

@@ -2,7 +2,7 @@
 .subckt aegle_tuning vss vcb vcd lo_p lo_n lo2x
 
 * pin filters
-xrfb vcb vcb_f vss rppd w=0.5u l=38.5u b=0
+xrfb vcb vcb_f vss rppd w=0.5u l=38.5u b=0     $ 20 kohm and 1 pF, 20 ns
 xcfb vcb_f vss cap_cmim w=25.8u l=25.8u
 xrfd vcd vcd_f vss rppd w=0.5u l=38.5u b=0
 xcfd vcd_f vss cap_cmim w=25.8u l=25.8u
@@ -15,9 +15,8 @@ xrgp vcb_f var_p vss rppd w=0.5u l=19.2u b=0
 xrgx vcd_f var_x vss rppd w=0.5u l=19.2u b=0
 
 * drain tank varactor
-* 2 pF coupling keeps most of the varactor swing of 0.19 to 0.65 pF on the tank
-xccn lo_n var_n cap_cmim w=36.5u l=36.5u
-xvn1 vss var_n vss vss sg13_lv_nmos w=5u l=0.5u ng=1
+xccn lo_n var_n cap_cmim w=36.5u l=36.5u       $ 2 pF keeps most of the varactor's 0.19 to 0.65 pF on the tank
+xvn1 vss var_n vss vss sg13_lv_nmos w=5u l=0.5u ng=1   $ 20 units, so corners of MIM and threshold cancel near mid-range
 xvn2 vss var_n vss vss sg13_lv_nmos w=5u l=0.5u ng=1
 xvn3 vss var_n vss vss sg13_lv_nmos w=5u l=0.5u ng=1
 xvn4 vss var_n vss vss sg13_lv_nmos w=5u l=0.5u ng=1
@@ -38,8 +37,8 @@ xvn18 vss var_n vss vss sg13_lv_nmos w=5u l=0.5u ng=1
 xvn19 vss var_n vss vss sg13_lv_nmos w=5u l=0.5u ng=1
 xvn20 vss var_n vss vss sg13_lv_nmos w=5u l=0.5u ng=1
 
-* source tank varactor, scaled by C_S/C_D so the detuning ratio holds over vcb
-xccp lo_p var_p cap_cmim w=37.06u l=37.06u
+* source tank varactor
+xccp lo_p var_p cap_cmim w=37.06u l=37.06u     $ 3.1% over the drain side's, so the detuning ratio holds over vcb
 xvp1 vss var_p vss vss sg13_lv_nmos w=5.155u l=0.5u ng=1
 xvp2 vss var_p vss vss sg13_lv_nmos w=5.155u l=0.5u ng=1
 xvp3 vss var_p vss vss sg13_lv_nmos w=5.155u l=0.5u ng=1
@@ -62,8 +61,8 @@ xvp19 vss var_p vss vss sg13_lv_nmos w=5.155u l=0.5u ng=1
 xvp20 vss var_p vss vss sg13_lv_nmos w=5.155u l=0.5u ng=1
 
 * doubler tank varactor
-xccx lo2x var_x cap_cmim w=16.3u l=16.3u
-xvx1 vss var_x vss vss sg13_lv_nmos w=5u l=0.5u ng=1
+xccx lo2x var_x cap_cmim w=16.3u l=16.3u       $ 0.4 pF
+xvx1 vss var_x vss vss sg13_lv_nmos w=5u l=0.5u ng=1   $ 4 units tune the lo2x tank by -5 to +4%
 xvx2 vss var_x vss vss sg13_lv_nmos w=5u l=0.5u ng=1
 xvx3 vss var_x vss vss sg13_lv_nmos w=5u l=0.5u ng=1
 xvx4 vss var_x vss vss sg13_lv_nmos w=5u l=0.5u ng=1

@@ -7,6 +7,7 @@ import os
 import re
 import resource
 import subprocess
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -205,3 +206,12 @@ def figures(raw_path: Path, vdd: float, settle: float, orders=(1, 2, 3, 4)) -> F
 def report(values: dict):
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
+
+
+def command(name: str, main):
+    """Run a command bench; any fault prints an error and exits non-zero, so signoff sees the run fail."""
+    try:
+        main()
+    except Exception as error:
+        print(f"Error: {name} bench: {error}", file=sys.stderr)
+        sys.exit(1)

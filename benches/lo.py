@@ -34,8 +34,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except Exception as error:
-        print(f"Error: lo bench: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench.command("lo", main)

@@ -36,8 +36,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except Exception as error:
-        print(f"Error: tune bench: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench.command("tune", main)

@@ -51,7 +51,7 @@ away from the plan, the row says so.
      - Buying conversion with current alone puts typical power over 1.0 mW and 0.5 mW.
      - high
      - Swing from the L-match, and 4.5 nH balun tanks that need two thirds of the current of 3 nH ones for
-       the same swing. About 850 uW and 470 uW at typical in the first runs.
+       the same swing. 848 uW and 474 uW at typical in the CI run of commit 51ce7d7.
      - power_full, power_low.
    * - 6
      - The balun's own 4.8 GHz content mixes in the pair into 2.4 and 7.2 GHz whatever the balance, so an
@@ -103,9 +103,9 @@ away from the plan, the row says so.
    * - 13
      - Inductor mismatch alone (3 sigma 2.4 deg for 0.1% a coil) exceeds a 1.5 deg mismatch share.
      - high
-     - The nominal phase after tuning is held near zero (0.36 deg at typical in the first lo run), which
-       leaves the mismatch row most of the 5 deg. The first mismatch sweep at typical gave -2.1 to
-       +2.8 deg (mean minus and plus three sigma).
+     - The nominal phase after tuning is held near zero (at most 0.47 deg over the four corners in the CI
+       run of commit 51ce7d7), which leaves the mismatch row most of the 5 deg. That run's 30 samples at
+       slow gave -2.49 to +3.36 deg (mean minus and plus three sigma).
      - phase_imbalance_mismatch.
    * - 14
      - 600 uA and 260 uA with a 470 ohm tank can't give 150 mV and 60 mV at the hot corner.

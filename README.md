@@ -24,7 +24,38 @@ beta-multiplier bias with its own start-up sets the RF devices near threshold th
 
 ## Results
 
-RESULTS_TABLE
+These are the figures of the CI run of commit 51ce7d7 (`signoff run signoff/aegle.toml`, verdict SIGNOFF OPEN,
+13 minutes 53 seconds on 8 cores), the worst over the corners that each row names: typical (tt, 0.9 V, 27 C), slow
+(ss, 0.81 V, -20 C), slow_hot (ss, 0.81 V, 85 C) and fast (ff, 0.99 V, 85 C), with passives at wcs for the slow
+corners and bcs for fast. Every figure comes from the schematic, with the core's wire loads estimated
+(aegle_wires), because the core is not drawn yet. The rows that the specification sets on the extracted core are
+therefore met on the schematic only.
+
+| Row | Figure | Limit | Worst | Corner |
+|---|---|---|---|---|
+| phase_imbalance | Phase imbalance after tuning, full mode | at most 5 deg | 0.47 deg | slow |
+| amplitude_imbalance | Amplitude imbalance after tuning, full mode | at most 4% | 2.64% | slow |
+| phase_imbalance_mismatch | Phase error, mean -/+ 3 sigma, 30 mismatch samples | within +-5 deg | -2.49 to +3.36 deg | slow |
+| rejection | 4.8 GHz over 2.4, 7.2 and 9.6 GHz | at least 25 dB | 28.5 dB (9.6 GHz) | slow |
+| amplitude_full | 4.8 GHz amplitude, full mode | at least 150 mV | 157.8 mV | slow_hot |
+| amplitude_low | 4.8 GHz amplitude, low-power mode | at least 60 mV | 61.7 mV | slow_hot |
+| power_full | Supply power, full mode | at most 1000 uW | 847.5 uW | typical |
+| power_low | Supply power, low-power mode | at most 500 uW | 474.1 uW | typical |
+| vcb_optimum | vcb of least phase imbalance, share of vdd | 10 to 90% | 42.9 to 50.0% | all four |
+| vcd_tank | lo2x tank from 4.8 GHz at the vcd of peak output | at most 1% | 0.58% | typical |
+| function_typical | Whole circuit from power-up, 4.8 GHz amplitude | at least 150 mV | 238.4 mV | typical |
+| startup | Replica currents against a forced start | 0.95 to 1.05 | 1.000 | all four |
+| startup_time | Bias settling after the 10 us ramp | at most 5 us | 1.52 us | slow |
+| stability | Output swing with no drive | at most 1 mV | 0.026 mV | slow_hot |
+| model_agreement | Model against transistors, rejection | at most 3 dB | not built (pending) |  |
+| phase_imbalance_stretch | Stretch: phase imbalance at typical | at most 2 deg | 0.32 deg | typical |
+| rejection_stretch | Stretch: harmonic rejection | at least 35 dB | 28.5 dB, missed | slow |
+| tuning_table | Trim search against circuit/tuning.csv (project row) | at most 10 mV | 5.4 mV | typical |
+
+In the same run the LO outputs swing 306 mV at typical. A whole-circuit run from power-up took 61 to 89 s of
+CPU on one thread (the budget is 90 s), and a trim search 382 to 430 s over 22 to 25 runs (the budget is
+10 minutes). The low-power amplitude (3% above its limit) and the full-mode amplitude at slow_hot (5%) have
+the least margin, ahead of extraction.
 
 ## Ports
 

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import bench, measure
+from . import bench
 from .raw import read_raw
 
 COARSE = tuple(np.round(np.arange(0.1, 0.901, 0.1), 3))

@@ -120,7 +120,8 @@ Two commands do all the set-up and the work on a fresh machine, from the project
 
 CI runs both through `.ci/run`. Longer records are make targets and are not in CI: `make tune` renews
 circuit/tuning.csv from the trim search at every corner and mode (about 10 minutes on 8 cores), and
-`make tanks` and `make doubler` print the tank and doubler records at the four corners.
+`make tanks` and `make doubler` print the tank and doubler records at the four corners (doc/records.md
+holds their last results).
 
 The project needs `signoff`, the machine's sign-off command (with ngspice 45 and the IHP SG13G2 PDK under
 $PDK_ROOT). Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that

@@ -112,7 +112,7 @@ class Search:
         for node, settled in zip(("vgb", "vgd"), self.bias):
             start = float(raw[f"v(xdut.{node})"][0])
             if abs(start - settled) > BIAS_TOLERANCE_V:
-                raise bench.BenchError(f"trim run at vcb {vcb:.3f}, vcd {vcd:.3f} started with {node} at {start:.4f} V, "
+                raise bench.BenchError(f"run at vcb {vcb:.3f}, vcd {vcd:.3f} started with {node} at {start:.4f} V, "
                                        f"not the {settled:.4f} V of a power-up: the operating point found another bias state")
 
     def vcb(self, vcd: float) -> Point:
@@ -146,8 +146,10 @@ class Search:
         body = bench.circuit(self.env, f"{vcb:.6f}", f"{vcd:.6f}", power_up=False, drive=False)
         body += "\niprobe 0 lo2x dc 0 ac 1\n"
         center = 2 * bench.LO_HZ
-        control = f"ac lin 801 {center * (1 - TANK_SPAN):g} {center * (1 + TANK_SPAN):g}\nwrite {name}.raw v(lo2x)"
+        control = (f"op\nwrite {name}_op.raw v(xdut.vgb) v(xdut.vgd)\n"
+                   f"ac lin 801 {center * (1 - TANK_SPAN):g} {center * (1 + TANK_SPAN):g}\nwrite {name}.raw v(lo2x)")
         self._run(name, body, control)
+        self._check_bias(self.env.folder / f"{name}_op.raw", vcb, vcd)
         raw = read_raw(self.env.folder / f"{name}.raw")
         magnitude = np.abs(raw["v(lo2x)"])
         peak = int(np.argmax(magnitude))

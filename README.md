@@ -24,8 +24,8 @@ beta-multiplier bias with its own start-up sets the RF devices near threshold th
 
 ## Results
 
-These are the figures of the CI run of commit 51ce7d7 (`signoff run signoff/aegle.toml`, verdict SIGNOFF OPEN,
-13 minutes 53 seconds on 8 cores), the worst over the corners that each row names: typical (tt, 0.9 V, 27 C), slow
+These are the figures of the CI runs of commits 51ce7d7 and 990d1ef (`signoff run signoff/aegle.toml`, verdict
+SIGNOFF OPEN, 12 to 14 minutes on 8 cores), which gave the same table. Each is the worst over the corners that each row names: typical (tt, 0.9 V, 27 C), slow
 (ss, 0.81 V, -20 C), slow_hot (ss, 0.81 V, 85 C) and fast (ff, 0.99 V, 85 C), with passives at wcs for the slow
 corners and bcs for fast. Every figure comes from the schematic, with the core's wire loads estimated
 (aegle_wires), because the core is not drawn yet. The rows that the specification sets on the extracted core are

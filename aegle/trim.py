@@ -118,16 +118,20 @@ class Search:
     def vcb(self, vcd: float) -> Point:
         """Least phase imbalance over vcb: a coarse scan, then each zero crossing refined by regula falsi."""
         points = self.evaluate([(share, vcd) for share in COARSE])
+        by_share = {point.vcb: point for point in points}
         for low, high in zero_crossings(points):
+            left, right = by_share[low], by_share[high]
             for _ in range(MAX_REFINE):
-                left, right = (next(point for point in points if point.vcb == share) for share in (low, high))
                 share = left.vcb - left.phase_error_deg * (right.vcb - left.vcb) / (right.phase_error_deg - left.phase_error_deg)
-                share = min(max(share, low + RESOLUTION / 4), high - RESOLUTION / 4)
+                share = min(max(share, left.vcb + RESOLUTION / 4), right.vcb - RESOLUTION / 4)
                 (point,) = self.evaluate([(round(share, 4), vcd)])
                 points.append(point)
-                if abs(point.phase_error_deg) < PHASE_CLOSE_DEG or high - low < RESOLUTION:
+                if abs(point.phase_error_deg) < PHASE_CLOSE_DEG or right.vcb - left.vcb < RESOLUTION:
                     break
-                low, high = (low, point.vcb) if np.sign(point.phase_error_deg) != np.sign(left.phase_error_deg) else (point.vcb, high)
+                if np.sign(point.phase_error_deg) != np.sign(left.phase_error_deg):
+                    right = point
+                else:
+                    left = point
         return least_phase(points)
 
     def vcd(self, vcb: float) -> Point:

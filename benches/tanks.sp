@@ -41,6 +41,9 @@ foreach pin 0 25 50 75 100
   ac lin 601 1.8g 3.0g
   let z = mag(v(lo_n))
   let ghz = 1e-9 * vecmax(real(frequency) * (z ge vecmax(z)))
+  if z[0] ge vecmax(z) or z[length(z) - 1] ge vecmax(z)
+    echo Error: the drain tank resonates outside the sweep
+  end
   echo drain_tank_at_{$pin}pct_ghz = $&ghz
 
   alter iprobe_n acmag = 0
@@ -48,6 +51,9 @@ foreach pin 0 25 50 75 100
   ac lin 601 1.8g 3.0g
   let z = mag(v(lo_p))
   let ghz = 1e-9 * vecmax(real(frequency) * (z ge vecmax(z)))
+  if z[0] ge vecmax(z) or z[length(z) - 1] ge vecmax(z)
+    echo Error: the source tank resonates outside the sweep
+  end
   echo source_tank_at_{$pin}pct_ghz = $&ghz
 
   alter iprobe_p acmag = 0
@@ -55,6 +61,9 @@ foreach pin 0 25 50 75 100
   ac lin 601 3.6g 6.0g
   let z = mag(v(lo2x))
   let ghz = 1e-9 * vecmax(real(frequency) * (z ge vecmax(z)))
+  if z[0] ge vecmax(z) or z[length(z) - 1] ge vecmax(z)
+    echo Error: the doubler tank resonates outside the sweep
+  end
   echo doubler_tank_at_{$pin}pct_ghz = $&ghz
 end
 .endc

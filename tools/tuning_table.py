@@ -16,7 +16,10 @@ def main(folders):
         if not path.is_file():
             sys.exit(f"{path} is missing: the trim search did not finish there")
         for row in csv.DictReader(path.open()):
-            rows[row["corner"], row["mode"]] = row
+            key = row["corner"], row["mode"]
+            if key in rows:
+                sys.exit(f"{path} repeats the optimum for {key[0]}/{key[1]}")
+            rows[key] = row
     missing = [f"{corner}/{mode}" for corner in CORNERS for mode in MODES if (corner, mode) not in rows]
     if missing:
         sys.exit(f"no optimum for {', '.join(missing)}")

@@ -24,7 +24,7 @@ beta-multiplier bias with its own start-up sets the RF devices near threshold th
 
 ## Results
 
-These are the figures of the CI runs of commits 51ce7d7 and 990d1ef (`signoff run signoff/aegle.toml`, verdict
+These are the figures of the CI runs of commits 51ce7d7, 990d1ef and b482d7f (`signoff run signoff/aegle.toml`, verdict
 SIGNOFF OPEN, 12 to 14 minutes on 8 cores), which gave the same table. Each is the worst over the corners that each row names: typical (tt, 0.9 V, 27 C), slow
 (ss, 0.81 V, -20 C), slow_hot (ss, 0.81 V, 85 C) and fast (ff, 0.99 V, 85 C), with passives at wcs for the slow
 corners and bcs for fast. Every figure comes from the schematic, with the core's wire loads estimated

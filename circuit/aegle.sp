@@ -8,6 +8,6 @@ xwires vss gm gate lo_p lo_n lo2x aegle_wires
 * inductors, outside the drawn core
 xlg gm gate aegle_inductor l=15n f=2.4g sigma={lsigma}
 xld vdd lo_n aegle_inductor l=4.5n f=2.4g sigma={lsigma}
-xls lo_p vss aegle_inductor l=4.5n f=2.4g sigma={lsigma}
+xls lo_p vss aegle_inductor l=4.7n f=2.4g sigma={lsigma}   $ 4.5% over L_D, so lo_p matches lo_n where the phase error is least
 xlr vdd lo2x aegle_inductor l=3.3n f=4.8g sigma={lsigma}
 .ends aegle

@@ -9,18 +9,14 @@ xrbias vgb gate vss rppd w=0.5u l=57.7u b=0    $ 30 kohm, over 100 times the gat
 * balun device
 xm1 lo_n gate lo_p vss sg13_lv_nmos w=20u l=0.13u ng=4   $ narrow, so Cgd feedthrough is small against the channel current
 
-* tank capacitors, 4 units of 107 fF a side
-xcd1 lo_n vss cap_cmim w=8.4u l=8.4u           $ unit, the varactors supply the rest of the 0.98 pF
-xcd2 lo_n vss cap_cmim w=8.4u l=8.4u
-xcd3 lo_n vss cap_cmim w=8.4u l=8.4u
-xcd4 lo_n vss cap_cmim w=8.4u l=8.4u
-xcs1 lo_p vss cap_cmim w=8.4u l=8.4u
-xcs2 lo_p vss cap_cmim w=8.4u l=8.4u
-xcs3 lo_p vss cap_cmim w=8.4u l=8.4u
-xcs4 lo_p vss cap_cmim w=8.4u l=8.4u
+* tank capacitors, 4 equal units of 102 fF a side
+xcd1 lo_n vss cap_cmim w=8.25u l=8.25u           $ unit, the varactors supply the rest of the 0.93 pF
+xcd2 lo_n vss cap_cmim w=8.25u l=8.25u
+xcd3 lo_n vss cap_cmim w=8.25u l=8.25u
+xcd4 lo_n vss cap_cmim w=8.25u l=8.25u
+xcs1 lo_p vss cap_cmim w=8.25u l=8.25u
+xcs2 lo_p vss cap_cmim w=8.25u l=8.25u
+xcs3 lo_p vss cap_cmim w=8.25u l=8.25u
+xcs4 lo_p vss cap_cmim w=8.25u l=8.25u
 
-* source tank offset
-* The source tank sits about 1.5% below the drain tank, and its phase cancels the Cgd and Cgs
-* feedthrough. 18.6 fF here and the source varactor's 3.1% extra make the 31 fF that typical needs.
-xcoffset lo_p vss cap_cmim w=3.47u l=3.47u
 .ends aegle_balun

@@ -7,7 +7,7 @@ space := $(empty) $(empty)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup test signoff tune tanks doubler clean
+.PHONY: all setup test signoff layout layout-png tune tanks doubler clean
 
 all: setup test signoff
 
@@ -16,6 +16,14 @@ setup:
 
 test:
 	$(PYTHON) -m unittest discover -s tests -t .
+
+# The core's GDS, built from its script and never committed
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+layout:
+	$(KLAYOUT) -r layout/aegle_core.py -rd output=build/gds/aegle_core.gds
+
+layout-png: layout
+	$(KLAYOUT) -r layout/plot.py -rd gds=build/gds/aegle_core.gds -rd png=doc/aegle_core.png
 
 # Every configuration whole; the last line of each run is its verdict.
 signoff:

@@ -91,6 +91,70 @@ convert efficiently: at 0.28 V a gate its 4.8 GHz current is 0.88 to 0.99 of its
 doubler bench). Design failures met along the way are in doc/failures.md, and the review of the plan with the
 run that covers each finding is in doc/design_review.rst.
 
+## Layout
+
+The core (aegle_core: the balun and the doubler, without the inductors, the bias and the tuning network) is
+drawn by layout/aegle_core.py with klayout.db and the PDK's PCells, and `make layout` writes
+build/gds/aegle_core.gds. A size table at the top of the script mirrors circuit/aegle_balun.sp and
+circuit/aegle_doubler.sp, so a size change is one line there, and LVS refuses a table that disagrees with the
+netlists. signoff/aegle_core.toml (kind analog) holds DRC, LVS and extraction of the core, and one row on the
+core alone. `make layout-png` draws doc/aegle_core.png from the GDS.
+
+The core is drawn about a vertical axis, with lo_n on the left and lo_p on the right. M1 sits on the axis with
+its fingers across it and its gate fed from both ends. Its drain strips leave to the left and its source
+strips to the right, and from there to the tank array, the offset and the coupling caps the two nets run as
+mirror images on TopMetal2. The gate network (C_match over M1, C_block above it, R_bias on the left edge) is
+at the top, and the doubler at the bottom. Matching is drawn as follows:
+
+- C_D and C_S units share one array of two columns, ABBA down the left and BAAB down the right, so both nets
+  have their centroid at its middle. In the two middle rows each net crosses to its unit on its own
+  TopMetal2 track, and the array is the same for both nets turned by 180 degrees.
+- The source tank offset has a matching dummy. Each offset unit sits outside the lo_p trunk, and a twin with
+  both plates on vss sits outside the lo_n trunk, so both trunks pass the same plates. LVS drops the twin as a
+  shorted device.
+- The doubler pair is one row, ABBA BAAB with M2 as A, between two dummies whose gate, source and drain are on
+  vss. Each half of the row has the near gate bus for its own inner devices, so gate_p and gate_n are mirror
+  images but for one Metal3 bridge where they cross.
+
+| Port | Edge | Layer |
+|---|---|---|
+| rf_in | top | TopMetal2 |
+| gm, gate | left | Metal5, TopMetal2 |
+| vgb | left | Metal3 |
+| lo_n, lo_p | left, right | TopMetal2 |
+| lo2x, vgd | bottom | TopMetal2, Metal3 |
+| vss | ring of substrate ties round the core | Metal1 |
+
+The core is 56.06 x 151.66 um (8502 um2). The wiring capacitance of its nets comes from the extracted core
+(`signoff extract signoff/aegle_core.toml` at commit 65559ea, build/extracted/aegle_core.spice) and is
+compared with the estimates of circuit/aegle_wires.sp, which the models configuration still uses.
+
+| Net | To vss | To every other net | Estimate |
+|---|---|---|---|
+| lo_p | 15.09 fF | 30.53 fF | 15 fF |
+| lo_n | 14.58 fF | 29.58 fF | 15 fF |
+| lo2x | 13.36 fF | 14.63 fF | 10 fF |
+| gate | 10.35 fF | 14.93 fF | 5 fF |
+| gm | 15.98 fF | 19.43 fF | 5 fF |
+| gate_p (doubler) | 10.57 fF | 15.31 fF | |
+| gate_n (doubler) | 10.60 fF | 15.38 fF | |
+
+Between lo_p and lo_n the extraction gives 12.60 fF, which the estimates do not have. It loads both tanks
+alike in the differential mode, so it moves the tuning rather than the balance. lo_p carries 0.51 fF more than
+lo_n to vss, about 0.2 deg by the design review's 2.7 fF a degree, and the gate couples 1.38 fF to lo_p against
+0.95 fF to lo_n, since M1 has three source strips and two drain strips.
+
+The core's own row, core_rejection, runs benches/core.sp: the extracted core between its inductors, the
+bias and the tuning network as schematics, the real loads and the 50 ohm source, with both pins at half of
+vdd in full mode, for 50 ns from the operating point. These figures are from the extracted core
+(`signoff run signoff/aegle_core.toml -j 2` at commit 7cfc9f3, SIGNOFF PASS):
+
+| Corner | Rejection (at least 25 dB) | 4.8 GHz at lo2x | lo_p, lo_n at 2.4 GHz |
+|---|---|---|---|
+| typical | 33.7 dB | 232.5 mV | 291.2, 315.9 mV |
+| slow | 30.2 dB | 174.9 mV | 257.2, 277.9 mV |
+| fast | 40.2 dB | 271.0 mV | 312.4, 329.0 mV |
+
 ## Testbenches
 
 | Bench | Form | Figures |
@@ -115,10 +179,10 @@ Two commands do all the set-up and the work on a fresh machine, from the project
 
 | Command | What it does |
 |---|---|
-| `make setup signoff` | installs NumPy, runs `signoff run` whole on every configuration in signoff/, and prints signoff/pending |
+| `make setup layout signoff` | installs NumPy, draws the core's GDS, runs `signoff run` whole on every configuration in signoff/, and prints signoff/pending |
 | `make setup test` | installs NumPy and runs the project's tests (measurement code, trim search helpers, inductor model) |
 
-CI runs both through `.ci/run`. Longer records are make targets and are not in CI: `make tune` renews
+CI runs both through `.ci/run`. `make layout-png` redraws doc/aegle_core.png from the GDS. Longer records are make targets and are not in CI: `make tune` renews
 circuit/tuning.csv from the trim search at every corner and mode (about 10 minutes on 8 cores), and
 `make tanks` and `make doubler` print the tank and doubler records at the four corners (doc/records.md
 holds their last results).
@@ -130,6 +194,7 @@ failed stands on the pending list.
 ## Pending
 
 signoff/pending lists every row and part that is not met or not built yet, with its reason. At present these
-are: the drawn and extracted core (so every row that names the extracted core is met on the schematic only),
-the model and its agreement row, the datasheet, the planted faults that come with the model and the layout,
+are: the extracted core in the models configuration (the core is drawn and passes its own configuration,
+but signoff/aegle.toml does not use its layout yet, so every row that names the extracted core is met on the
+schematic only), the model and its agreement row, the datasheet, the planted fault that comes with the model,
 and the runs at the crossings outside CI.

@@ -31,3 +31,22 @@ The last two notes above predate the RF sizing: the replicas now run at 5 uA/um 
 **ngspice's own step was too coarse to measure.** With the default trtol the steps in the measured window were 12.5 ps, and the measures refuse anything over 5.2 ps for the 9.6 GHz line. A pulse source that forces breakpoints took four times the CPU. The lo bench now sets trtol to 0.2 (about 4.7 ps), and the trim runs, which read only 2.4 and 4.8 GHz, use trtol of 1.
 
 **The bias needs 1.7 us to start.** The whole circuit from a supply ramp therefore runs 3 us before the drive starts. The steps are free until then, so the power-up costs about a tenth of the run.
+
+## Layout
+
+**Extraction hung on a bare via.** On the lo_n side the Metal2 from a doubler bias resistor's gate end was
+drawn from the wrong edge of its pad (a sign slip in the mirrored code), so its Via1 had no Metal2 over it.
+Magic then gave an infinite coupling capacitance between the resistor's end and gate_n, and its SPICE writer
+ran for over 10 minutes without finishing, so signoff's LVS never returned. The route now starts from the
+pad's outer edge on both sides. A hang in extraction is worth reading as a cut with metal missing on one side.
+
+**Long ptap1 rows drew contact bars.** The vss ring was first four ptap1 PCells, and along a 150 um side the
+PCell draws ContBar, which the KLayout deck refused (CntB.a, CntB.b, CntB.h1 and M1.c1 at the ring). The ring
+is now plain Activ, pSD, Cont and Metal1 drawn by the script. The short tie rows under M1 and the doubler keep
+the PCell.
+
+**lo_p and lo_n couple by 12.6 fF.** The first extraction gave 12.60 fF between the LO nets, next to 14.6 and
+15.1 fF from each to vss. A checkerboard of tank units whose straps ran only in the gaps between rows raised it
+to 14.3 fF, and doubling the gaps between units lowered it by 2 fF at most, so the ABBA and BAAB columns were
+kept. The coupling loads both tanks alike, but circuit/aegle_wires.sp has no such term, so the tuning
+table will move once the models configuration simulates the extracted core.

@@ -129,6 +129,10 @@ def capacitor(side):
 
 
 def transistor(size):
+    # the PCell draws fingers under 0.3 um off the 10 nm grid without contacts, and says nothing
+    finger = size["w"] / size["ng"]
+    if finger < 0.3 and abs(finger * 100 - round(finger * 100)) > 1e-6:
+        raise ValueError(f"a finger of {finger} um is under 0.3 um and off the 10 nm grid")
     cell = pcell("nmos", w=size["w"], l=size["l"], ng=size["ng"])
     active = max(boxes(cell, "Activ"), key=lambda box: box.area())
     return cell, active, boxes(cell, "Metal1"), boxes(cell, "GatPoly")
@@ -170,6 +174,10 @@ trunk_inner = array_edge + 2.0
 trunk_outer = trunk_inner + TRUNK
 inset, plate_size = tank_plate.left, tank_plate.width()
 left_plate = (-array_edge + inset, -array_edge + inset + plate_size)
+# two straps and their space must fit on one plate
+track = min(TRACK, (plate_size - 2.0) / 2)
+if track < 2.0:
+    raise ValueError(f"tank units of {side} um leave no room for two TopMetal2 straps")
 
 rect("Metal5", -array_edge - MIM_MARGIN, -array_height / 2 - MIM_MARGIN,
      array_edge + MIM_MARGIN, array_height / 2 + MIM_MARGIN)
@@ -185,7 +193,7 @@ for row in range(rows):
         for sign in (1, -1):
             cuts("TopVia2", sign * left_plate[0], middle - TRACK / 2, sign * left_plate[1], middle + TRACK / 2)
         continue
-    upper, lower = (plate_top - TRACK, plate_top), (plate_bottom, plate_bottom + TRACK)
+    upper, lower = (plate_top - track, plate_top), (plate_bottom, plate_bottom + track)
     drain, source = (upper, lower) if crossing % 2 == 0 else (lower, upper)
     crossing += 1
     rect("TopMetal2", -trunk_outer, drain[0], -left_plate[0], drain[1])
@@ -244,7 +252,7 @@ for number, (y1, y2) in enumerate(strip_y):
     sign = -1 if number % 2 else 1
     rect("Metal1", sign * 0.25, middle - 0.145, sign * (end - 0.1), middle + 0.145)
     cuts("Via1", sign * 0.25, middle - 0.145, sign * (end - 0.1), middle + 0.145)
-stack_x = end + 1.1
+stack_x = max(end + 1.1, 3.4)
 mirrored("Metal2", -0.25, m1_bottom, -(stack_x + 2.4), m1_bottom + m1_width)
 for sign in (-1, 1):
     stack("Metal2", "TopMetal2", sign * stack_x, m1_middle - 1.2, sign * (stack_x + 2.4), m1_middle + 1.2)
@@ -284,6 +292,8 @@ mirrored("Metal5", -array_edge, -2.0, -HALF, 2.0)
 pair_width = pair_active.width()
 pair_height = pair_active.height()
 pair_pitch = pair_width + 0.8
+if SIZES["pair"]["count"] % 4:
+    raise ValueError("the pair's row is common-centroid and mirrored only for a multiple of 4 instances a side")
 pattern = "ABBABAAB" * (SIZES["pair"]["count"] // 4)
 order = ["dummy", *pattern, "dummy"]
 row_width = len(order) * pair_pitch - 0.8

@@ -46,7 +46,10 @@ is now plain Activ, pSD, Cont and Metal1 drawn by the script. The short tie rows
 the PCell.
 
 **lo_p and lo_n couple by 12.6 fF.** The first extraction gave 12.60 fF between the LO nets, next to 14.6 and
-15.1 fF from each to vss. A checkerboard of tank units whose straps ran only in the gaps between rows raised it
-to 14.3 fF, and doubling the gaps between units lowered it by 2 fF at most, so the ABBA and BAAB columns were
-kept. The coupling loads both tanks alike, but circuit/aegle_wires.sp has no such term, so the tuning
-table will move once the models configuration simulates the extracted core.
+15.1 fF from each to vss. Magic runs on variants of the GDS put about 6 fF on the TopMetal2 straps of the two
+middle rows, which cross a plate of the other net, about 2 fF between the two columns, and about 4 fF outside
+the array (M1 and the routes). A checkerboard whose straps ran only in the gaps between rows raised the total
+to 14.3 fF, since every neighbour of a unit is then of the other net, and doubling the gaps lowered it by
+2 fF at most, so the ABBA and BAAB columns were kept. The coupling loads both tanks alike, but
+circuit/aegle_wires.sp has no such term, so the tuning table will move once the models configuration
+simulates the extracted core.

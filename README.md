@@ -102,7 +102,7 @@ core alone. `make layout-png` draws doc/aegle_core.png from the GDS.
 
 The core is drawn about a vertical axis, with lo_n on the left and lo_p on the right. M1 sits on the axis with
 its fingers across it and its gate fed from both ends. Its drain strips leave to the left and its source
-strips to the right, and from there to the tank array, the offset and the coupling caps the two nets run as
+strips to the right, and from there the two nets' trunks down to the tank array and the coupling caps are
 mirror images on TopMetal2. The gate network (C_match over M1, C_block above it, R_bias on the left edge) is
 at the top, and the doubler at the bottom. Matching is drawn as follows:
 

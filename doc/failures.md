@@ -37,7 +37,7 @@ The last two notes above predate the RF sizing: the replicas now run at 5 uA/um 
 **Extraction hung on a bare via.** On the lo_n side the Metal2 from a doubler bias resistor's gate end was
 drawn from the wrong edge of its pad (a sign slip in the mirrored code), so its Via1 had no Metal2 over it.
 Magic then gave an infinite coupling capacitance between the resistor's end and gate_n, and its SPICE writer
-ran for over 10 minutes without finishing, so signoff's LVS never returned. The route now starts from the
+ran for over 10 minutes without finishing. signoff's LVS had not returned when the run was stopped. The route now starts from the
 pad's outer edge on both sides. A hang in extraction is worth reading as a cut with metal missing on one side.
 
 **Long ptap1 rows drew contact bars.** The vss ring was first four ptap1 PCells, and along a 150 um side the

@@ -163,7 +163,9 @@ pair_bias_cell = pcell("rppd", w=SIZES["pair_bias"]["w"], l=SIZES["pair_bias"]["
 # C_D (lo_n) and C_S (lo_p) units in two columns, ABBA down the left and BAAB down the right, so each
 # net has as many units in either column and its centroid at the middle of the array. Rows whose left
 # unit is C_S cross over on two TopMetal2 tracks, lo_n on the upper one in the first such row and on the
-# lower one in the next, so that the array is the same for both nets turned by 180 degrees.
+# lower one in the next, so each net has one strap of each kind over a plate of the other.
+# Taking the same track in every such row turns the array into its own image by 180 degrees, but adds
+# 0.9 fF between lo_p and lo_n where the two rows' straps face each other, and balances no better.
 side = SIZES["tank"]["side"]
 rows = SIZES["tank"]["count"]
 column_gap = 2.0

@@ -108,7 +108,8 @@ at the top, and the doubler at the bottom. Matching is drawn as follows:
 
 - C_D and C_S units share one array of two columns, ABBA down the left and BAAB down the right, so both nets
   have their centroid at its middle. In the two middle rows each net crosses to its unit on its own
-  TopMetal2 track, and the array is the same for both nets turned by 180 degrees.
+  TopMetal2 track over a plate of the other net, lo_n on the upper track in one row and on the lower in the
+  other, so each net has one crossing of each kind.
 - The source tank offset has a matching dummy. Each offset unit sits outside the lo_p trunk, and a twin with
   both plates on vss sits outside the lo_n trunk, so both trunks pass the same plates. LVS drops the twin as a
   shorted device.

@@ -2,6 +2,8 @@
 .include ../circuit/aegle_inductor.sp
 .include ../circuit/aegle_bias.sp
 .include ../circuit/aegle_tuning.sp
+.include ../circuit/aegle_wires.sp
+.include ../circuit/aegle.sp
 
 * supply and drive on from the operating point, pins mid-range, full mode
 vvdd vdd 0 {vdd}
@@ -14,15 +16,8 @@ rcd vcd_source vcd 10k
 vlp_pin lp_source 0 0
 rlp lp_source lp 1k
 
-xbias vdd 0 lp vgb vgd aegle_bias
-xcore 0 rf_in gm gate vgb vgd lo_p lo_n lo2x aegle_core
-xtuning 0 vcb vcd lo_p lo_n lo2x aegle_tuning
-
-* inductors as in circuit/aegle.sp
-xlg gm gate aegle_inductor l=15n f=2.4g
-xld vdd lo_n aegle_inductor l=4.5n f=2.4g
-xls lo_p 0 aegle_inductor l=4.5n f=2.4g
-xlr vdd lo2x aegle_inductor l=3.3n f=4.8g
+* the top level's wiring and inductors around the extracted core
+xdut vdd 0 rf_in lp vcb vcd lo_p lo_n lo2x aegle
 
 * mixer switch gates on each LO output, divider pump port at lo2x
 clo_p lo_p 0 50f
@@ -30,9 +25,10 @@ clo_n lo_n 0 50f
 cdivider lo2x divider 150f
 rdivider divider 0 40
 
-* The varactor gates recover from the drive's onset through 10 kohm in about 30 ns,
-* so the window is the last 24 periods of a 50 ns run.
-.save v(lo_p) v(lo_n) v(lo2x) v(vgb) v(vgd)
+* The window is the last 24 periods of a 50 ns run. The varactor gates are still settling then
+* (the pin's 10 kohm restores them over about 100 ns), which moves the harmonics far less than
+* the row's margin.
+.save v(lo_p) v(lo_n) v(lo2x) v(xdut.vgb) v(xdut.vgd)
 .tran 2p 50n 0 2p
 
 .control
@@ -69,8 +65,8 @@ let rejection_7g2_db = 20 * log10(h2 / h3)
 let rejection_9g6_db = 20 * log10(h2 / h4)
 let lo_p_mv = 2e3 * sqrt(lo_p_in * lo_p_in + lo_p_quad * lo_p_quad)
 let lo_n_mv = 2e3 * sqrt(lo_n_in * lo_n_in + lo_n_quad * lo_n_quad)
-meas tran vgb_v avg v(vgb) from=$&settled to=50n
-meas tran vgd_v avg v(vgd) from=$&settled to=50n
+meas tran vgb_v avg v(xdut.vgb) from=$&settled to=50n
+meas tran vgd_v avg v(xdut.vgd) from=$&settled to=50n
 let vgb_mv = 1e3 * vgb_v
 let vgd_mv = 1e3 * vgd_v
 echo out_amplitude_mv = $&out_amplitude_mv

@@ -47,32 +47,32 @@ xvn24 vss var_n vss vss sg13_lv_nmos w=10u l=0.13u ng=1
 xvn25 vss var_n vss vss sg13_lv_nmos w=10u l=0.13u ng=1
 
 * source tank varactor
-xccp lo_p var_p cap_cmim w=36.1u l=36.1u     $ scaled with the units, so the detuning holds over vcb
-xvp1 vss var_p vss vss sg13_lv_nmos w=9.78u l=0.5u ng=1   $ 2.2% under the drain side's; with L_S 4.5% over L_D the source tank sits about 1.5% low
-xvp2 vss var_p vss vss sg13_lv_nmos w=9.78u l=0.5u ng=1
-xvp3 vss var_p vss vss sg13_lv_nmos w=9.78u l=0.5u ng=1
-xvp4 vss var_p vss vss sg13_lv_nmos w=9.78u l=0.2u ng=1
-xvp5 vss var_p vss vss sg13_lv_nmos w=9.78u l=0.2u ng=1
-xvp6 vss var_p vss vss sg13_lv_nmos w=9.78u l=0.2u ng=1
-xvp7 vss var_p vss vss sg13_lv_nmos w=9.78u l=0.2u ng=1
-xvp8 vss var_p vss vss sg13_lv_nmos w=9.78u l=0.2u ng=1
-xvp9 vss var_p vss vss sg13_lv_nmos w=9.78u l=0.2u ng=1
-xvp10 vss var_p vss vss sg13_lv_nmos w=9.78u l=0.2u ng=1
-xvp11 vss var_p vss vss sg13_lv_nmos w=9.78u l=0.2u ng=1
-xvp12 vss var_p vss vss sg13_lv_nmos w=9.78u l=0.2u ng=1
-xvp13 vss var_p vss vss sg13_lv_nmos w=9.78u l=0.2u ng=1
-xvp14 vss var_p vss vss sg13_lv_nmos w=9.78u l=0.2u ng=1
-xvp15 vss var_p vss vss sg13_lv_nmos w=9.78u l=0.2u ng=1
-xvp16 vss var_p vss vss sg13_lv_nmos w=9.78u l=0.2u ng=1
-xvp17 vss var_p vss vss sg13_lv_nmos w=9.78u l=0.2u ng=1
-xvp18 vss var_p vss vss sg13_lv_nmos w=9.78u l=0.13u ng=1
-xvp19 vss var_p vss vss sg13_lv_nmos w=9.78u l=0.13u ng=1
-xvp20 vss var_p vss vss sg13_lv_nmos w=9.78u l=0.13u ng=1
-xvp21 vss var_p vss vss sg13_lv_nmos w=9.78u l=0.13u ng=1
-xvp22 vss var_p vss vss sg13_lv_nmos w=9.78u l=0.13u ng=1
-xvp23 vss var_p vss vss sg13_lv_nmos w=9.78u l=0.13u ng=1
-xvp24 vss var_p vss vss sg13_lv_nmos w=9.78u l=0.13u ng=1
-xvp25 vss var_p vss vss sg13_lv_nmos w=9.78u l=0.13u ng=1
+xccp lo_p var_p cap_cmim w=36.21u l=36.21u     $ scaled with the units, so the detuning holds over vcb
+xvp1 vss var_p vss vss sg13_lv_nmos w=9.84u l=0.5u ng=1   $ 2.2% under the drain side's; with L_S 4.5% over L_D the source tank sits about 1.5% low
+xvp2 vss var_p vss vss sg13_lv_nmos w=9.84u l=0.5u ng=1
+xvp3 vss var_p vss vss sg13_lv_nmos w=9.84u l=0.5u ng=1
+xvp4 vss var_p vss vss sg13_lv_nmos w=9.84u l=0.2u ng=1
+xvp5 vss var_p vss vss sg13_lv_nmos w=9.84u l=0.2u ng=1
+xvp6 vss var_p vss vss sg13_lv_nmos w=9.84u l=0.2u ng=1
+xvp7 vss var_p vss vss sg13_lv_nmos w=9.84u l=0.2u ng=1
+xvp8 vss var_p vss vss sg13_lv_nmos w=9.84u l=0.2u ng=1
+xvp9 vss var_p vss vss sg13_lv_nmos w=9.84u l=0.2u ng=1
+xvp10 vss var_p vss vss sg13_lv_nmos w=9.84u l=0.2u ng=1
+xvp11 vss var_p vss vss sg13_lv_nmos w=9.84u l=0.2u ng=1
+xvp12 vss var_p vss vss sg13_lv_nmos w=9.84u l=0.2u ng=1
+xvp13 vss var_p vss vss sg13_lv_nmos w=9.84u l=0.2u ng=1
+xvp14 vss var_p vss vss sg13_lv_nmos w=9.84u l=0.2u ng=1
+xvp15 vss var_p vss vss sg13_lv_nmos w=9.84u l=0.2u ng=1
+xvp16 vss var_p vss vss sg13_lv_nmos w=9.84u l=0.2u ng=1
+xvp17 vss var_p vss vss sg13_lv_nmos w=9.84u l=0.2u ng=1
+xvp18 vss var_p vss vss sg13_lv_nmos w=9.84u l=0.13u ng=1
+xvp19 vss var_p vss vss sg13_lv_nmos w=9.84u l=0.13u ng=1
+xvp20 vss var_p vss vss sg13_lv_nmos w=9.84u l=0.13u ng=1
+xvp21 vss var_p vss vss sg13_lv_nmos w=9.84u l=0.13u ng=1
+xvp22 vss var_p vss vss sg13_lv_nmos w=9.84u l=0.13u ng=1
+xvp23 vss var_p vss vss sg13_lv_nmos w=9.84u l=0.13u ng=1
+xvp24 vss var_p vss vss sg13_lv_nmos w=9.84u l=0.13u ng=1
+xvp25 vss var_p vss vss sg13_lv_nmos w=9.84u l=0.13u ng=1
 
 * doubler tank varactor
 xccx lo2x var_x cap_cmim w=16.3u l=16.3u       $ 0.4 pF

@@ -13,11 +13,11 @@ import sg13g2_pycell_lib  # noqa: E402,F401  registers the library SG13_dev
 SIZES = {
     "m1": {"w": 20.0, "l": 0.13, "ng": 4},
     "pair": {"w": 8.75, "l": 0.13, "ng": 2, "count": 4},
-    "tank": {"side": 8.4, "count": 4},
-    "offset": {"side": 3.47, "count": 1},
+    "tank": {"side": 7.95, "count": 4},
+    "offset": {"side": 3.47, "count": 0},
     "coupling": {"side": 20.0},
     "block": {"side": 36.5},
-    "match": {"side": 14.1},
+    "match": {"side": 13.6},
     "load": {"side": 6.2},
     "gate_bias": {"w": 0.5, "l": 57.7},
     "pair_bias": {"w": 0.5, "l": 38.5},
@@ -203,29 +203,30 @@ for row in range(rows):
     rect("TopMetal2", trunk_outer, source[0], left_plate[0], source[1])
     cuts("TopVia2", left_plate[0], source[0], left_plate[1], source[1])
 
-# Source tank offset
+# Source tank offset, drawn only where the size table asks for MIM units
 # Matching dummy: each offset unit on lo_p sits outside the lo_p trunk, and a twin with both plates on
 # vss sits outside the lo_n trunk, so both trunks pass the same plates and only the offset differs.
-offset_side = SIZES["offset"]["side"]
-offset_x = trunk_outer + 2.0
-offset_step = offset_side + 2.6
-offset_bottom = -array_height / 2
-offset_top = offset_bottom + SIZES["offset"]["count"] * offset_step - 2.6
-dummy_tie = offset_x + offset_side + 1.6
-for unit in range(SIZES["offset"]["count"]):
-    y = offset_bottom + unit * offset_step
-    place(offset_cell, offset_x, y)
-    place(offset_cell, -offset_x - offset_side, y)
-    plate = (offset_x + offset_plate.left, offset_x + offset_plate.right)
-    middle = y + offset_plate.center().y
-    rect("TopMetal2", trunk_inner, middle - 1.0, plate[1], middle + 1.0)
-    cuts("TopVia2", plate[0], middle - 1.0, plate[1], middle + 1.0)
-    rect("TopMetal2", -plate[0], middle - 1.0, -(dummy_tie + 2.0), middle + 1.0)
-    cuts("TopVia2", -plate[1], middle - 1.0, -plate[0], middle + 1.0)
-    rect("TopMetal1", -dummy_tie, middle - 1.0, -(dummy_tie + 2.0), middle + 1.0)
-    cuts("TopVia2", -dummy_tie, middle - 1.0, -(dummy_tie + 2.0), middle + 1.0)
-    cuts("TopVia1", -dummy_tie, middle - 1.0, -(dummy_tie + 2.0), middle + 1.0)
-mirrored("Metal5", -(dummy_tie + 2.0 + 0.2), offset_bottom - MIM_MARGIN, -array_edge, offset_top + MIM_MARGIN)
+if SIZES["offset"]["count"]:
+    offset_side = SIZES["offset"]["side"]
+    offset_x = trunk_outer + 2.0
+    offset_step = offset_side + 2.6
+    offset_bottom = -array_height / 2
+    offset_top = offset_bottom + SIZES["offset"]["count"] * offset_step - 2.6
+    dummy_tie = offset_x + offset_side + 1.6
+    for unit in range(SIZES["offset"]["count"]):
+        y = offset_bottom + unit * offset_step
+        place(offset_cell, offset_x, y)
+        place(offset_cell, -offset_x - offset_side, y)
+        plate = (offset_x + offset_plate.left, offset_x + offset_plate.right)
+        middle = y + offset_plate.center().y
+        rect("TopMetal2", trunk_inner, middle - 1.0, plate[1], middle + 1.0)
+        cuts("TopVia2", plate[0], middle - 1.0, plate[1], middle + 1.0)
+        rect("TopMetal2", -plate[0], middle - 1.0, -(dummy_tie + 2.0), middle + 1.0)
+        cuts("TopVia2", -plate[1], middle - 1.0, -plate[0], middle + 1.0)
+        rect("TopMetal1", -dummy_tie, middle - 1.0, -(dummy_tie + 2.0), middle + 1.0)
+        cuts("TopVia2", -dummy_tie, middle - 1.0, -(dummy_tie + 2.0), middle + 1.0)
+        cuts("TopVia1", -dummy_tie, middle - 1.0, -(dummy_tie + 2.0), middle + 1.0)
+    mirrored("Metal5", -(dummy_tie + 2.0 + 0.2), offset_bottom - MIM_MARGIN, -array_edge, offset_top + MIM_MARGIN)
 
 # M1, turned so that its fingers run across the axis
 # Drain strips (lo_n) leave to the left and source strips (lo_p) to the right on Metal2, as mirror

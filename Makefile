@@ -2,12 +2,22 @@
 CONFIG := signoff/aegle.toml
 CORNERS := typical slow slow_hot fast
 PYTHON ?= python3
+JOBS ?= 2
 comma := ,
 space := $(empty) $(empty)
+list = $(subst $(space),$(comma),$(strip $(1)))
+
+# records outside CI
+CROSSINGS := slow_bcs fast_low_bcs fast_low_wcs fast_cold
+CROSSING_BENCHES := startup tanks doubler
+SOURCE_OHMS := 10 200 1000 1e12
+SEED ?= 1
+HOT_SAMPLES ?= 30
+SLOW_SAMPLES ?= 200
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup test signoff tune tanks doubler clean
+.PHONY: all setup test signoff tune tanks doubler stability mismatch crossings clean
 
 all: setup test signoff
 
@@ -23,15 +33,33 @@ signoff:
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 # Trim search at every corner and mode, in parallel; rewrites circuit/tuning.csv.
-# A missed tuning_table row is expected here, since the table is what this target renews.
+# Missed table_* rows are expected here, since the table is what this target renews.
 tune:
-	-signoff sim $(CONFIG) tune --corner $(subst $(space),$(comma),$(CORNERS)) --at lp=0,1
+	-signoff sim $(CONFIG) tune --corner $(call list,$(CORNERS)) --at lp=0,1
 	$(PYTHON) tools/tuning_table.py build/signoff/aegle.sim.tune/spec/tune/* > build/tuning.csv
 	mv build/tuning.csv circuit/tuning.csv
 
 # Records outside CI: tank resonances over the pins, and the doubler pair over gate swing.
 tanks doubler:
-	signoff sim $(CONFIG) $@ --corner $(subst $(space),$(comma),$(CORNERS))
+	signoff sim $(CONFIG) $@ --corner $(call list,$(CORNERS))
+
+# Stability with the idle source at other impedances; 1e12 ohm stands for an open input.
+stability:
+	signoff sim $(CONFIG) quiet --corner slow,fast --at source_ohm=$(call list,$(SOURCE_OHMS)) --samples 0 -j $(JOBS) --out build/stability
+
+# Mismatch records: 4.8 GHz amplitude at slow_hot in both modes, and the balance at slow.
+# A missed row is part of the record, so the tables are printed whatever signoff says.
+mismatch:
+	-signoff sim records/mismatch.toml lo --corner slow_hot --samples $(HOT_SAMPLES) --seed $(SEED) -j $(JOBS) --out build/mismatch/full
+	-signoff sim records/mismatch.toml lo --corner slow_hot --at lp=1 --samples $(HOT_SAMPLES) --seed $(SEED) -j $(JOBS) --out build/mismatch/low
+	-signoff sim records/mismatch.toml lo --corner slow --samples $(SLOW_SAMPLES) --seed $(SEED) -j $(JOBS) --out build/mismatch/slow
+	$(PYTHON) tools/sample_stats.py build/mismatch/full/spec/values.csv mismatch_out_amplitude
+	$(PYTHON) tools/sample_stats.py build/mismatch/low/spec/values.csv mismatch_out_amplitude
+	$(PYTHON) tools/sample_stats.py build/mismatch/slow/spec/values.csv mismatch_phase_error mismatch_amplitude_error mismatch_out_amplitude
+
+# Each block's shortest bench at the crossings of the specification's ranges.
+crossings:
+	signoff sim records/crossings.toml $(CROSSING_BENCHES) --corner $(call list,$(CROSSINGS)) --samples 0 -j $(JOBS) --out build/crossings
 
 clean:
 	rm -rf build

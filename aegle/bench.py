@@ -11,6 +11,8 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
+
 from . import measure
 from .raw import read_raw
 
@@ -30,12 +32,35 @@ INDUCTOR_SIGMA = 0.001
 # power-up timing
 RAMP_S = 20e-9
 DRIVE_START_S = 3e-6
-SETTLE_S = 40e-9
+# The balun's varactor controls recover from the drive's start with a time constant of about
+# 140 ns at slow, and need this long to sit well inside 1 mV of their undriven values.
+SETTLE_S = 450e-9
 WINDOW_PERIODS = 24
 COARSE_STEP_S = 1e-9
-TRTOL = 0.2
+TRTOL = 7
+
+# step pacer
+# ngspice's maximum step holds for a whole run, so a fast sine into a capacitor on a node of its
+# own sets the step in the window instead. Its truncation error holds the step near 1.8 ps (at
+# most 4.1 ps) from PACE_LEAD_S before the window, while the power-up and the settling take the
+# 7 ps or so that TRTOL allows.
+PACE_HZ = 20e9
+PACE_F = 1e-12
+PACE_LEAD_S = 5e-9
 
 SAVED = ("v(lo_p)", "v(lo_n)", "v(lo2x)", "i(vvdd)", "v(xdut.vgb)", "v(xdut.vgd)")
+
+# nodes that recover slowly after the drive starts, with their place under the top level
+SLOW_NODES = {
+    "var_n": "xtuning.var_n",
+    "var_p": "xtuning.var_p",
+    "var_x": "xtuning.var_x",
+    "vcb_f": "xtuning.vcb_f",
+    "vcd_f": "xtuning.vcd_f",
+    "gate_p": ("xcore", "xdoubler", "gate_p"),
+    "gate_n": ("xcore", "xdoubler", "gate_n"),
+    "gate": "gate",
+}
 
 
 cpu_seconds = 0.0
@@ -100,13 +125,15 @@ def tuning_point(corner: str, mode: str, table: Path = TUNING_TABLE) -> tuple[fl
         raise BenchError(f"{table.name}: unreadable row for corner {corner}, mode {mode}: {found[0]}") from None
 
 
-def circuit(env: Environment, vcb: float | str, vcd: float | str, power_up: bool = True, drive: bool = True) -> str:
+def circuit(env: Environment, vcb: float | str, vcd: float | str, power_up: bool = True, drive: bool = True,
+            pace_start: float | str | None = None) -> str:
     """The top level between a 50-ohm source and its real loads.
 
     vcb and vcd are shares of vdd, as numbers or parameter names. From power-up
     the supply ramps from 0 V so that the bias starts by itself, and the drive
     starts once the bias has settled. Otherwise the supply and drive are on
-    from the operating point.
+    from the operating point. The step pacer starts at pace_start, a time or
+    a parameter name.
     """
     sigma = INDUCTOR_SIGMA if env.seed else 0
     lp = "{vdd}" if env.low_power else "0"
@@ -131,6 +158,15 @@ clo_p lo_p 0 {LO_LOAD_F:g}
 clo_n lo_n 0 {LO_LOAD_F:g}
 cdivider lo2x divider {DIVIDER_F:g}
 rdivider divider 0 {DIVIDER_OHM}
+""" + (pacer(pace_start) if pace_start is not None else "")
+
+
+def pacer(start: float | str) -> str:
+    start = f"{{{start}}}" if isinstance(start, str) else f"{start:g}"
+    return f"""
+* step pacer, on a node of its own
+vpace pace 0 sin(0 1 {PACE_HZ:g} {start})
+cpace pace 0 {PACE_F:g}
 """
 
 
@@ -140,21 +176,96 @@ def deck(env: Environment, title: str, body: str, control: str, trtol: float = T
 
 
 def power_up(env: Environment, name: str, vcb: float, vcd: float) -> Figures:
-    """One whole-circuit run from a supply ramp, measured over its last periods."""
-    (env.folder / f"{name}.sp").write_text(deck(env, f"AEGLE {name} from power-up", circuit(env, vcb, vcd),
-                                                  transient(f"{name}.raw", DRIVE_START_S + SETTLE_S + WINDOW_PERIODS / LO_HZ)))
+    """One whole-circuit run from a supply ramp, measured over its last periods.
+
+    Each slow node is judged against its value just before the drive starts.
+    """
+    window = DRIVE_START_S + SETTLE_S
+    body = circuit(env, vcb, vcd, pace_start=window - PACE_LEAD_S)
+    probes = slow_probes(env.netlist)
+    (env.folder / f"{name}.sp").write_text(deck(env, f"AEGLE {name} from power-up", body,
+                                                  transient(f"{name}.raw", window + WINDOW_PERIODS / LO_HZ, probes.values())))
     run_ngspice(env.folder / f"{name}.sp", env.folder / f"{name}.log")
-    return figures(env.folder / f"{name}.raw", env.vdd, DRIVE_START_S + SETTLE_S)
+    return figures(env.folder / f"{name}.raw", env.vdd, window, probes=probes,
+                   reference_s=DRIVE_START_S - 1 / LO_HZ, devices=True)
 
 
-def transient(raw: str, stop: float) -> str:
+def transient(raw: str, stop: float, probes=()) -> str:
     """A transient with free steps while nothing moves fast.
 
-    The step is held by ngspice's truncation error alone, tightened by the
-    deck's trtol, because a fixed maximum step of a few ps would cost a million
-    steps over the power-up. The measures refuse a window whose steps are too coarse.
+    The step is held by ngspice's truncation error alone, because a fixed
+    maximum step of a few ps would cost a million steps over the power-up, and
+    the step pacer tightens it in the window. The measures refuse a window
+    whose steps are too coarse.
     """
-    return f"save {' '.join(SAVED)}\ntran {COARSE_STEP_S:g} {stop:g}\nwrite {raw} {' '.join(SAVED)}"
+    saved = " ".join([*SAVED, *(f"v({probe})" for probe in probes)])
+    return f"save {saved}\ntran {COARSE_STEP_S:g} {stop:g}\nwrite {raw} {saved}"
+
+
+def slow_probes(netlist: Path) -> dict[str, str]:
+    """Probe names of the slow nodes, by short name, for the netlist that signoff hands the bench."""
+    try:
+        text = netlist.read_text()
+    except OSError as error:
+        raise BenchError(f"cannot read the netlist: {error}") from None
+    probes = {}
+    for name, place in SLOW_NODES.items():
+        if isinstance(place, tuple):
+            cell, instance, net = place
+            place = f"{cell}.{inner_net(text, 'aegle_core', instance, net)}"
+        probes[name] = f"xdut.{place}"
+    return probes
+
+
+def spice_lines(text: str) -> list[str]:
+    """Lines of a SPICE netlist in lower case, with continuations joined and comments dropped."""
+    lines = []
+    for line in text.lower().splitlines():
+        line = line.split("$")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line.strip())
+    return lines
+
+
+def subcircuit(lines: list[str], name: str) -> list[str] | None:
+    """The lines inside .subckt name, or None where the netlist has no such subcircuit."""
+    for index, line in enumerate(lines):
+        words = line.split()
+        if words[0] == ".subckt" and len(words) > 1 and words[1] == name:
+            body = []
+            for inner in lines[index + 1:]:
+                if inner.split()[0] == ".ends":
+                    return body
+                body.append(inner)
+            raise BenchError(f"subcircuit {name} has no .ends")
+    return None
+
+
+def inner_net(text: str, cell: str, instance: str, net: str) -> str:
+    """A net inside an instance of cell, as a probe below the cell.
+
+    In the schematic the instance is a subcircuit of its own (instance.net).
+    Extraction flattens the cell and names the net instance_net.
+    """
+    lines = spice_lines(text)
+    body = subcircuit(lines, cell)
+    if body is None:
+        raise BenchError(f"the netlist has no subcircuit {cell}")
+    flat = f"{instance}_{net}"
+    if any(flat in line.split() for line in body):
+        return flat
+    for line in body:
+        words = line.split()
+        if words[0] == instance:
+            model = [word for word in words[1:] if "=" not in word][-1]
+            inner = subcircuit(lines, model)
+            if inner is not None and any(net in line.split()[1:] for line in inner):
+                return f"{instance}.{net}"
+    raise BenchError(f"neither {instance}.{net} nor {flat} is a net of {cell} in the netlist")
 
 
 def run_ngspice(path: Path, log: Path) -> str:
@@ -180,6 +291,8 @@ class Figures:
     power_w: float
     vgb: float
     vgd: float
+    drift_mv: dict
+    devices: dict
 
     @property
     def out_mv(self):
@@ -190,8 +303,14 @@ class Figures:
         return 1e3 * (self.balance.amplitude_p + self.balance.amplitude_n) / 2
 
 
-def figures(raw_path: Path, vdd: float, settle: float, orders=(1, 2, 3, 4)) -> Figures:
-    """Balance, harmonics and power over the last whole periods of a run."""
+def figures(raw_path: Path, vdd: float, settle: float, orders=(1, 2, 3, 4), probes: dict | None = None,
+            reference_s: float = 0.0, devices: bool = False) -> Figures:
+    """Balance, harmonics and power over the last whole periods of a run.
+
+    Each slow node in probes is judged against its value at reference_s by
+    its mean over each LO period, and with devices the peak voltages across M1
+    and the doubler pair are taken too.
+    """
     raw = read_raw(raw_path)
     time = raw["time"]
     start, stop = measure.last_periods(time, LO_HZ, settle)
@@ -199,8 +318,48 @@ def figures(raw_path: Path, vdd: float, settle: float, orders=(1, 2, 3, 4)) -> F
     amplitudes = measure.harmonics(time, raw["v(lo2x)"], LO_HZ, orders, start, stop)
     power = measure.supply_power(time, raw["i(vvdd)"], vdd, start, stop)
     rejection = measure.rejection(amplitudes) if len(amplitudes) == 4 else None
+    drift = {}
+    for name, probe in (probes or {}).items():
+        wave = raw[f"v({probe})"]
+        drift[name] = drift_mv(time, wave, float(np.interp(reference_s, time, wave)), start, stop)
+    peaks = device_peaks(time, raw, probes, start, stop) if devices else {}
     return Figures(balance, tuple(amplitudes), rejection, power,
-                   float(raw["v(xdut.vgb)"][-1]), float(raw["v(xdut.vgd)"][-1]))
+                   float(raw["v(xdut.vgb)"][-1]), float(raw["v(xdut.vgd)"][-1]), drift, peaks)
+
+
+def drift_mv(time, values, reference: float, start: float, stop: float) -> float:
+    """Largest distance, in mV, of a node's mean over each whole LO period in [start, stop) from reference."""
+    periods = round((stop - start) * LO_HZ)
+    if periods < 1 or abs((stop - start) * LO_HZ - periods) > 1e-6:
+        raise BenchError(f"window [{start:g}, {stop:g}] s is not a whole number of LO periods")
+    _, grid = measure.uniform(time, values, start, stop, periods * measure.SAMPLES_PER_PERIOD)
+    means = grid.reshape(periods, measure.SAMPLES_PER_PERIOD).mean(axis=1)
+    return float(1e3 * np.max(np.abs(means - reference)))
+
+
+def device_peaks(time, raw, probes: dict, start: float, stop: float) -> dict:
+    """Peak voltages across M1 and the doubler pair over [start, stop), in V.
+
+    Every bulk is on vss, so a junction is forward-biased by as much as its
+    source or drain goes below vss.
+    """
+    inside = (time >= start) & (time <= stop)
+
+    def node(name):
+        return np.zeros(inside.sum()) if name is None else raw[f"v({name})"][inside]
+
+    devices = {"m1": ("lo_n", probes["gate"], "lo_p"), "m2": ("lo2x", probes["gate_p"], None),
+               "m3": ("lo2x", probes["gate_n"], None)}
+    peaks = {}
+    for device, (drain, gate, source) in devices.items():
+        vd, vg, vs = node(drain), node(gate), node(source)
+        peaks[f"{device}_vgs_v"] = float(np.max(np.abs(vg - vs)))
+        peaks[f"{device}_vgd_v"] = float(np.max(np.abs(vg - vd)))
+        peaks[f"{device}_vds_v"] = float(np.max(np.abs(vd - vs)))
+        peaks[f"{device}_drain_forward_v"] = float(np.max(-vd))
+        if source is not None:
+            peaks[f"{device}_source_forward_v"] = float(np.max(-vs))
+    return peaks
 
 
 def report(values: dict):

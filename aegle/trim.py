@@ -2,26 +2,57 @@
 
 from __future__ import annotations
 
-from dataclasses import dataclass
+import tomllib
+from dataclasses import dataclass, field
 from pathlib import Path
+from typing import Callable
 
 import numpy as np
 
 from . import bench
 from .raw import read_raw
 
+LIMITS = bench.ROOT / "signoff" / "aegle.limits.toml"
+AMPLITUDE_FIGURE = "lo.amplitude_imbalance_pct"
+
+# scans
 COARSE = tuple(np.round(np.arange(0.1, 0.901, 0.1), 3))
-RESOLUTION = 0.005
-# Phase imbalances closer than this are taken as equal, and amplitude balance decides.
+# Local fits take five scans this far apart, and one settled run sets the fit's level.
+VCB_STEP = 0.01
+VCD_STEP = 0.025
+LOCAL_STEPS = (-2, -1, 0, 1, 2)
+MAX_ROUNDS = 3
+# Zero crossings and minima whose phase imbalances lie closer than this are taken as equal,
+# and amplitude balance decides.
 PHASE_TIE_DEG = 0.2
-PHASE_CLOSE_DEG = 0.02
-MAX_REFINE = 5
 BIAS_TOLERANCE_V = 2e-3
 TANK_SPAN = 0.1
-# Trim runs measure only the 2.4 and 4.8 GHz lines, so they can take coarser steps than the lo bench.
-SETTLE_S = 15e-9
+
+# run lengths
+# Scans only place the optimum, and the settled runs correct them for what the slow nodes
+# still owe, so scans stop 15 ns after the drive starts.
+SCAN_SETTLE_S = 15e-9
 PERIODS = 8
-TRTOL = 1
+
+
+def amplitude_limit(low_power: bool, path: Path = LIMITS) -> float | None:
+    """The specification's bound on amplitude imbalance in %, for the mode, from the locked limits.
+
+    The specification sets it in full mode only, so low-power mode has none.
+    """
+    try:
+        with open(path, "rb") as handle:
+            rows = tomllib.load(handle).get("spec", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise bench.BenchError(f"cannot read the limits: {error}") from None
+    found = [row for row in rows if isinstance(row, dict) and row.get("figure") == AMPLITUDE_FIGURE
+             and bool(row.get("at", {}).get("lp", 0)) == low_power]
+    if not found and low_power:
+        return None
+    if len(found) != 1 or not isinstance(found[0].get("max"), (int, float)) or found[0]["max"] <= 0:
+        raise bench.BenchError(f"{path.name} has no single row on {AMPLITUDE_FIGURE} with a positive max "
+                               f"in {'low-power' if low_power else 'full'} mode")
+    return float(found[0]["max"])
 
 
 @dataclass(frozen=True)
@@ -31,31 +62,260 @@ class Point:
     phase_error_deg: float
     amplitude_error_pct: float
     out_mv: float
+    settled: bool = False
+    drift_mv: dict = field(default_factory=dict, compare=False)
 
 
-def least_phase(points: list[Point]) -> Point:
-    """The point of least phase imbalance; of those within PHASE_TIE_DEG, the best amplitude balance."""
-    if not points:
-        raise bench.BenchError("no trim run to choose from")
-    best = min(abs(point.phase_error_deg) for point in points)
-    tied = [point for point in points if abs(point.phase_error_deg) <= best + PHASE_TIE_DEG]
-    return min(tied, key=lambda point: (abs(point.amplitude_error_pct), abs(point.phase_error_deg)))
+Evaluate = Callable[[list[tuple[float, float]], bool], list[Point]]
 
 
-def zero_crossings(points: list[Point]) -> list[tuple[float, float]]:
-    """Neighbouring vcb of a scan between which the phase error changes sign."""
-    points = sorted(points, key=lambda point: point.vcb)
-    return [(left.vcb, right.vcb) for left, right in zip(points, points[1:])
-            if np.sign(left.phase_error_deg) != np.sign(right.phase_error_deg)]
+@dataclass(frozen=True)
+class Candidate:
+    """A place in the coarse scan where the phase imbalance is least: a zero crossing or a minimum."""
+
+    kind: str
+    vcb: float
+    phase_deg: float
+    amplitude_pct: float
+
+
+def candidates(scan: list[Point]) -> list[Candidate]:
+    """Zero crossings of the phase error, and interior minima of its magnitude where it keeps its sign."""
+    points = sorted(scan, key=lambda point: point.vcb)
+    found = []
+    for point in points:
+        if point.phase_error_deg == 0:
+            found.append(Candidate("zero", point.vcb, 0.0, point.amplitude_error_pct))
+    for left, right in zip(points, points[1:]):
+        if left.phase_error_deg * right.phase_error_deg < 0:
+            weight = left.phase_error_deg / (left.phase_error_deg - right.phase_error_deg)
+            found.append(Candidate("zero", left.vcb + weight * (right.vcb - left.vcb), 0.0,
+                                   left.amplitude_error_pct + weight * (right.amplitude_error_pct - left.amplitude_error_pct)))
+    for before, point, after in zip(points, points[1:], points[2:]):
+        signs = {np.sign(each.phase_error_deg) for each in (before, point, after)}
+        magnitude = abs(point.phase_error_deg)
+        if len(signs) == 1 and 0 not in signs and magnitude <= abs(before.phase_error_deg) and magnitude <= abs(after.phase_error_deg):
+            found.append(Candidate("minimum", point.vcb, magnitude, point.amplitude_error_pct))
+    return found
+
+
+def ranked(scan: list[Point], limit: float | None) -> list[Candidate]:
+    """Candidates that meet the amplitude row, best first; with no row, all of them.
+
+    Those within PHASE_TIE_DEG of the least phase imbalance come first, in order
+    of amplitude balance, and the rest follow in order of phase imbalance.
+    """
+    found = candidates(scan)
+    if not found:
+        raise bench.BenchError("the phase error has no zero crossing and no interior minimum over the vcb scan: "
+                               + describe(scan))
+    eligible = [candidate for candidate in found if limit is None or abs(candidate.amplitude_pct) <= limit]
+    if not eligible:
+        listed = ", ".join(f"{candidate.kind} at {candidate.vcb:.3f} with {candidate.amplitude_pct:+.2f}%" for candidate in found)
+        raise bench.BenchError(f"no vcb of least phase imbalance meets the amplitude row of {limit:g}%: {listed}")
+    best = min(candidate.phase_deg for candidate in eligible)
+
+    def order(candidate):
+        tied = candidate.phase_deg <= best + PHASE_TIE_DEG
+        return (not tied, abs(candidate.amplitude_pct) if tied else candidate.phase_deg)
+
+    return sorted(eligible, key=order)
+
+
+def describe(points: list[Point]) -> str:
+    return ", ".join(f"{point.vcb:.3f}: {point.phase_error_deg:+.2f} deg {point.amplitude_error_pct:+.2f}%"
+                     for point in sorted(points, key=lambda point: point.vcb))
+
+
+def quadratic(xs, ys) -> np.polynomial.Polynomial:
+    """Least-squares parabola; it needs a point more than it has coefficients."""
+    xs, ys = np.asarray(xs, dtype=float), np.asarray(ys, dtype=float)
+    if len(xs) < 4 or len(set(xs.tolist())) < 3:
+        raise bench.BenchError(f"a least-squares parabola needs at least 4 points at 3 places, not {len(xs)}")
+    return np.polynomial.Polynomial.fit(xs, ys, 2).convert()
+
+
+def least_magnitude(model: np.polynomial.Polynomial, low: float, high: float) -> float | None:
+    """Where |model| is least inside [low, high]: a root if there is one, else the vertex; None at an edge."""
+    roots = [float(root.real) for root in model.roots() if abs(root.imag) < 1e-12 and low <= root.real <= high]
+    if roots:
+        middle = (low + high) / 2
+        return min(roots, key=lambda root: abs(root - middle))
+    places = [low, high]
+    if model.degree() == 2:
+        vertex = -model.coef[1] / (2 * model.coef[2])
+        if low < vertex < high:
+            places.append(vertex)
+    best = min(places, key=lambda place: abs(model(place)))
+    return None if best in (low, high) else float(best)
+
+
+def peak(model: np.polynomial.Polynomial, low: float, high: float) -> float | None:
+    """Vertex of a downward parabola strictly inside [low, high], else None."""
+    if model.degree() != 2 or model.coef[2] >= 0:
+        return None
+    vertex = float(-model.coef[1] / (2 * model.coef[2]))
+    return vertex if low < vertex < high else None
+
+
+# what a local fit seeks: the optimum of its parabola, and a score that is lower nearer to it
+SEEK = {"least": (least_magnitude, abs), "peak": (peak, lambda value: -value)}
+
+
+@dataclass(frozen=True)
+class Fit:
+    """A figure over one pin near its optimum: a parabola over the scans, set to the level of
+    the settled run at its optimum (level, the settled run less the scans' parabola there)."""
+
+    optimum: float
+    model: np.polynomial.Polynomial
+    span: tuple[float, float]
+    level: float
+
+    def at(self, pin: float) -> float | None:
+        """The figure at a pin setting, where the setting lies within the fitted span."""
+        if not self.span[0] <= pin <= self.span[1]:
+            return None
+        return float(self.model(pin))
+
+    @property
+    def value(self):
+        return float(self.model(self.optimum))
+
+    @property
+    def slope(self):
+        return float(self.model.deriv()(self.optimum))
+
+
+def local_fit(evaluate: Evaluate, axis: str, fixed: float, figure, seek: str, center: float, step: float):
+    """Five scans around center, fitted by a parabola and moved until its optimum lies within a
+    step of the middle. Scans of earlier rounds inside the span join the fit.
+
+    Returns the scans of the fit, the parabola, its span and its optimum.
+    """
+    optimum, score = SEEK[seek]
+    points = []
+    for _ in range(MAX_ROUNDS):
+        shares = local(center, step)
+        points += evaluate([(share, fixed) if axis == "vcb" else (fixed, share) for share in shares], False)
+        inside = [point for point in points if shares[0] - 1e-9 <= getattr(point, axis) <= shares[-1] + 1e-9]
+        model = quadratic([getattr(point, axis) for point in inside], [figure(point) for point in inside])
+        span = (shares[0], shares[-1])
+        estimate = optimum(model, *span)
+        if estimate is not None and abs(estimate - center) <= step:
+            return inside, model, span, estimate
+        if estimate is None:
+            estimate = min(span, key=lambda place: score(model(place)))
+        center = round(estimate, 6)
+    raise bench.BenchError(f"the {axis} fit found no optimum near its middle within {MAX_ROUNDS} rounds, last near {center:.3f}")
+
+
+def settle(evaluate: Evaluate, axis: str, fixed: float, figures, models, estimate: float, seek: str, span):
+    """One settled run at the scans' optimum, which sets the level of each parabola.
+
+    The scans keep the shape, because over a fit's span the slow nodes move
+    them by close to the same amount.
+    """
+    (run,) = evaluate([(estimate, fixed) if axis == "vcb" else (fixed, estimate)], True)
+    levels = [figure(run) - model(estimate) for model, figure in zip(models, figures)]
+    models = [model + level for model, level in zip(models, levels)]
+    optimum = SEEK[seek][0](models[0], *span)
+    if optimum is None:
+        raise bench.BenchError(f"the settled run at {axis} {estimate:.4f} leaves no optimum inside "
+                               f"{span[0]:.3f} to {span[1]:.3f}: {describe([run])}")
+    return run, [Fit(optimum, model, span, level) for model, level in zip(models, levels)]
+
+
+@dataclass(frozen=True)
+class Balun:
+    """The vcb of least phase imbalance, with the phase and amplitude errors around it."""
+
+    phase: Fit
+    amplitude: Fit
+    settled: Point
+
+    @property
+    def vcb(self):
+        return self.phase.optimum
+
+    @property
+    def phase_error_deg(self):
+        return self.phase.value
+
+    @property
+    def amplitude_error_pct(self):
+        return self.amplitude.value
+
+    def phase_loss(self, vcb: float) -> float | None:
+        """Phase imbalance at a vcb setting over that at the optimum, where it lies within the fit."""
+        value = self.phase.at(vcb)
+        return None if value is None else abs(value) - abs(self.phase_error_deg)
+
+
+@dataclass(frozen=True)
+class Doubler:
+    """The vcd of the largest 4.8 GHz output, with that output around it."""
+
+    out: Fit
+    settled: Point
+
+    @property
+    def vcd(self):
+        return self.out.optimum
+
+    @property
+    def out_mv(self):
+        return self.out.value
+
+    def amplitude_loss(self, vcd: float) -> float | None:
+        """4.8 GHz amplitude lost at a vcd setting against the peak, in %, where it lies within the fit."""
+        value = self.out.at(vcd)
+        return None if value is None else 100 * (1 - value / self.out_mv)
+
+
+def local(center: float, step: float) -> list[float]:
+    return [round(center + index * step, 6) for index in LOCAL_STEPS]
+
+
+def balun(evaluate: Evaluate, vcd: float, limit: float | None) -> Balun:
+    """Least phase imbalance over vcb whose amplitude imbalance meets the row, where there is one.
+
+    A coarse scan finds the zero crossings and minima, and the best of those
+    that meet the amplitude row is refined. If its settled amplitude misses the
+    row after all, the next is tried.
+    """
+    scan = evaluate([(share, vcd) for share in COARSE], False)
+    misses = []
+    for candidate in ranked(scan, limit):
+        points, phase, span, estimate = local_fit(evaluate, "vcb", vcd, lambda point: point.phase_error_deg,
+                                                  "least", candidate.vcb, VCB_STEP)
+        amplitude = quadratic([point.vcb for point in points], [point.amplitude_error_pct for point in points])
+        run, (phase, amplitude) = settle(evaluate, "vcb", vcd, (lambda point: point.phase_error_deg,
+                                                                lambda point: point.amplitude_error_pct),
+                                         (phase, amplitude), estimate, "least", span)
+        if limit is None or abs(amplitude.value) <= limit:
+            return Balun(phase, amplitude, run)
+        misses.append(f"vcb {phase.optimum:.4f} settles at {amplitude.value:+.2f}%")
+    raise bench.BenchError(f"no vcb of least phase imbalance meets the amplitude row of {limit:g}% once settled: "
+                           + "; ".join(misses))
+
+
+def doubler(evaluate: Evaluate, vcb: float) -> Doubler:
+    """Largest 4.8 GHz output over vcd: a coarse scan, a parabola over five scans around its top,
+    and one settled run at the parabola's peak to set its level."""
+    scan = sorted(evaluate([(vcb, share) for share in COARSE], False), key=lambda point: point.vcd)
+    top = int(np.argmax([point.out_mv for point in scan]))
+    if top in (0, len(scan) - 1):
+        raise bench.BenchError(f"the 4.8 GHz output is largest at the edge of the vcd scan, {scan[top].vcd:.3f}")
+    center = parabola_peak(scan[top - 1:top + 2])
+    _, out, span, estimate = local_fit(evaluate, "vcd", vcb, lambda point: point.out_mv, "peak", center, VCD_STEP)
+    run, (out,) = settle(evaluate, "vcd", vcb, (lambda point: point.out_mv,), (out,), estimate, "peak", span)
+    return Doubler(out, run)
 
 
 def parabola_peak(points: list[Point]) -> float:
-    """vcd at the vertex of a parabola through the largest amplitude and its neighbours in vcd."""
-    points = sorted(points, key=lambda point: point.vcd)
-    index = int(np.argmax([point.out_mv for point in points]))
-    if index in (0, len(points) - 1):
-        return points[index].vcd
-    (x0, y0), (x1, y1), (x2, y2) = ((point.vcd, point.out_mv) for point in points[index - 1:index + 2])
+    """vcd at the vertex of a parabola through three points, kept between the outer two."""
+    (x0, y0), (x1, y1), (x2, y2) = ((point.vcd, point.out_mv) for point in sorted(points, key=lambda point: point.vcd))
     denominator = (x1 - x0) * (y1 - y2) - (x1 - x2) * (y1 - y0)
     if denominator == 0:
         return x1
@@ -70,6 +330,7 @@ class Search:
         self.env = env
         self.batches = 0
         self.runs: list[Point] = []
+        self.probes = bench.slow_probes(env.netlist)
         self.bias = self._settled_bias()
 
     def _settled_bias(self) -> tuple[float, float]:
@@ -83,27 +344,34 @@ class Search:
 
     def _run(self, name: str, body: str, control: str):
         path = self.env.folder / f"{name}.sp"
-        path.write_text(bench.deck(self.env, f"AEGLE trim {name}", body, control, TRTOL))
+        path.write_text(bench.deck(self.env, f"AEGLE trim {name}", body, control))
         bench.run_ngspice(path, self.env.folder / f"{name}.log")
 
-    def evaluate(self, settings: list[tuple[float, float]]) -> list[Point]:
-        """One transient from the operating point for each (vcb, vcd), as shares of vdd."""
+    def evaluate(self, settings: list[tuple[float, float]], settled: bool = False) -> list[Point]:
+        """One transient from the operating point for each (vcb, vcd), as shares of vdd.
+
+        A scan is measured SCAN_SETTLE_S after the drive starts, a settled run
+        bench.SETTLE_S after it, when the slow nodes have recovered.
+        """
         self.batches += 1
         name = f"trim{self.batches}"
-        stop = SETTLE_S + PERIODS / bench.LO_HZ
-        steps = [f"save {' '.join(bench.SAVED)}"]
+        window = bench.SETTLE_S if settled else SCAN_SETTLE_S
+        saved = " ".join([*bench.SAVED, *(f"v({probe})" for probe in self.probes.values())])
+        steps = [f"save {saved}"]
         for index, (vcb, vcd) in enumerate(settings):
             steps += [f"alterparam vcb_share={vcb:.6f}", f"alterparam vcd_share={vcd:.6f}", "reset",
-                      f"tran {bench.COARSE_STEP_S:g} {stop:g}", f"write {name}_{index}.raw {' '.join(bench.SAVED)}"]
-        body = bench.circuit(self.env, "vcb_share", "vcd_share", power_up=False)
-        self._run(name, ".param vcb_share=0.5 vcd_share=0.5\n" + body, "\n".join(steps))
+                      f"tran {bench.COARSE_STEP_S:g} {window + PERIODS / bench.LO_HZ:g}", f"write {name}_{index}.raw {saved}"]
+        params = ".param vcb_share=0.5 vcd_share=0.5\n"
+        body = bench.circuit(self.env, "vcb_share", "vcd_share", power_up=False, pace_start=window - bench.PACE_LEAD_S)
+        self._run(name, params + body, "\n".join(steps))
 
         found = []
         for index, (vcb, vcd) in enumerate(settings):
             raw_path = self.env.folder / f"{name}_{index}.raw"
             self._check_bias(raw_path, vcb, vcd)
-            figures = bench.figures(raw_path, self.env.vdd, SETTLE_S, orders=(1, 2))
-            found.append(Point(vcb, vcd, figures.balance.phase_error_deg, figures.balance.amplitude_error_pct, figures.out_mv))
+            figures = bench.figures(raw_path, self.env.vdd, window, orders=(1, 2), probes=self.probes)
+            found.append(Point(vcb, vcd, figures.balance.phase_error_deg, figures.balance.amplitude_error_pct,
+                               figures.out_mv, settled, figures.drift_mv))
         self.runs += found
         return found
 
@@ -115,34 +383,12 @@ class Search:
                 raise bench.BenchError(f"run at vcb {vcb:.3f}, vcd {vcd:.3f} started with {node} at {start:.4f} V, "
                                        f"not the {settled:.4f} V of a power-up: the operating point found another bias state")
 
-    def vcb(self, vcd: float) -> Point:
-        """Least phase imbalance over vcb: a coarse scan, then each zero crossing refined by regula falsi."""
-        points = self.evaluate([(share, vcd) for share in COARSE])
-        by_share = {point.vcb: point for point in points}
-        for low, high in zero_crossings(points):
-            left, right = by_share[low], by_share[high]
-            for _ in range(MAX_REFINE):
-                share = left.vcb - left.phase_error_deg * (right.vcb - left.vcb) / (right.phase_error_deg - left.phase_error_deg)
-                share = min(max(share, left.vcb + RESOLUTION / 4), right.vcb - RESOLUTION / 4)
-                (point,) = self.evaluate([(round(share, 4), vcd)])
-                points.append(point)
-                if abs(point.phase_error_deg) < PHASE_CLOSE_DEG or right.vcb - left.vcb < RESOLUTION:
-                    break
-                if np.sign(point.phase_error_deg) != np.sign(left.phase_error_deg):
-                    right = point
-                else:
-                    left = point
-        return least_phase(points)
-
-    def vcd(self, vcb: float) -> Point:
-        """Largest 4.8 GHz amplitude over vcd: a coarse scan, then parabolic steps to the peak."""
-        points = self.evaluate([(vcb, share) for share in COARSE])
-        for _ in range(MAX_REFINE):
-            share = parabola_peak(points)
-            if min(abs(point.vcd - share) for point in points) < RESOLUTION:
-                break
-            points += self.evaluate([(vcb, round(share, 4))])
-        return max(points, key=lambda point: point.out_mv)
+    def drift_mv(self) -> dict[str, float]:
+        """Worst distance of each slow node from its operating point over the settled runs."""
+        settled = [point for point in self.runs if point.settled]
+        if not settled:
+            raise bench.BenchError("no settled trim run to judge the slow nodes by")
+        return {name: max(point.drift_mv[name] for point in settled) for name in self.probes}
 
     def tank_error_pct(self, vcb: float, vcd: float) -> float:
         """Resonance of the lo2x tank at the operating point against 4.8 GHz, from |Z| at lo2x."""

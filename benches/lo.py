@@ -14,7 +14,7 @@ def main():
     vcb, vcd = bench.tuning_point(env.corner, env.mode)
     result = bench.power_up(env, "lo", vcb, vcd)
 
-    balance, rejection = result.balance, result.rejection
+    balance, rejection, devices = result.balance, result.rejection, result.devices
     bench.report({
         "phase_imbalance_deg": balance.phase_imbalance_deg,
         "phase_error_deg": balance.phase_error_deg,
@@ -29,6 +29,12 @@ def main():
         "power_uw": 1e6 * result.power_w,
         "vgb_mv": 1e3 * result.vgb,
         "vgd_mv": 1e3 * result.vgd,
+        "drift_mv": max(result.drift_mv.values()),
+        **{f"drift_{name}_mv": value for name, value in result.drift_mv.items()},
+        "gate_oxide_v": max(value for name, value in devices.items() if name.endswith(("_vgs_v", "_vgd_v"))),
+        "drain_source_v": max(value for name, value in devices.items() if name.endswith("_vds_v")),
+        "junction_forward_v": max(value for name, value in devices.items() if name.endswith("_forward_v")),
+        **devices,
         "cpu_s": bench.cpu_seconds,
     })
 

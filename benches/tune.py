@@ -12,25 +12,46 @@ from aegle import bench, trim
 def main():
     env = bench.Environment.from_signoff()
     table_vcb, table_vcd = bench.tuning_point(env.corner, env.mode)
+    limit = trim.amplitude_limit(env.low_power)
 
     search = trim.Search(env)
-    balun = search.vcb(table_vcd)
-    doubler = search.vcd(balun.vcb)
+    balun = trim.balun(search.evaluate, table_vcd, limit)
+    doubler = trim.doubler(search.evaluate, balun.vcb)
     tank_error = search.tank_error_pct(balun.vcb, doubler.vcd)
+
+    # The table's losses come from the fits where its values lie inside them, else from settled runs there.
+    phase_loss = balun.phase_loss(table_vcb)
+    if phase_loss is None:
+        (point,) = search.evaluate([(table_vcb, table_vcd)], True)
+        phase_loss = abs(point.phase_error_deg) - abs(balun.phase_error_deg)
+    amplitude_loss = doubler.amplitude_loss(table_vcd)
+    if amplitude_loss is None:
+        (point,) = search.evaluate([(balun.vcb, table_vcd)], True)
+        amplitude_loss = 100 * (1 - point.out_mv / doubler.out_mv)
 
     # make tune collects these from the run folder into circuit/tuning.csv
     (env.folder / "optimum.csv").write_text(f"corner,mode,vcb_share,vcd_share\n{env.corner},{env.mode},{balun.vcb:.4f},{doubler.vcd:.4f}\n")
 
+    drift = search.drift_mv()
     bench.report({
         "vcb_optimum_pct": 100 * balun.vcb,
         "vcd_optimum_pct": 100 * doubler.vcd,
         "phase_error_deg": balun.phase_error_deg,
         "amplitude_imbalance_pct": abs(balun.amplitude_error_pct),
+        "phase_slope_deg_per_v": balun.phase.slope / env.vdd,
+        "amplitude_slope_pct_per_mv": balun.amplitude.slope / (1e3 * env.vdd),
         "out_amplitude_mv": doubler.out_mv,
         "tank_error_pct": abs(tank_error),
         "tank_offset_pct": tank_error,
+        "table_phase_loss_deg": phase_loss,
+        "table_amplitude_loss_pct": amplitude_loss,
         "table_distance_mv": 1e3 * env.vdd * max(abs(balun.vcb - table_vcb), abs(doubler.vcd - table_vcd)),
+        "scan_phase_offset_deg": balun.phase.level,
+        "scan_out_offset_pct": 100 * doubler.out.level / doubler.out_mv,
+        "drift_mv": max(drift.values()),
+        **{f"drift_{name}_mv": value for name, value in drift.items()},
         "runs": len(search.runs),
+        "settled_runs": sum(point.settled for point in search.runs),
         "cpu_s": bench.cpu_seconds,
     })
 

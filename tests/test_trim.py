@@ -1,51 +1,230 @@
+import tempfile
 import unittest
+from pathlib import Path
 
-from aegle.trim import Point, least_phase, parabola_peak, zero_crossings
+import numpy as np
+
+from aegle.bench import BenchError
+from aegle.trim import (
+    COARSE, Fit, Point, amplitude_limit, balun, candidates, doubler, least_magnitude, parabola_peak, quadratic, ranked,
+)
+
+LIMIT = 4.0
 
 
 def point(vcb=0.5, vcd=0.5, phase=0.0, amplitude=0.0, out=100.0):
     return Point(vcb, vcd, phase, amplitude, out)
 
 
-class LeastPhase(unittest.TestCase):
-    def test_smallest_magnitude_wins_in_either_order(self):
-        low, high = point(vcb=0.3, phase=-0.9), point(vcb=0.6, phase=1.5)
-        self.assertEqual(least_phase([low, high]), low)
-        self.assertEqual(least_phase([high, low]), low)
-        self.assertEqual(least_phase([point(vcb=0.3, phase=2.0), point(vcb=0.6, phase=-1.0)]).vcb, 0.6)
+class Circuit:
+    """A made-up circuit for the search to tune.
 
-    def test_tie_goes_to_amplitude_balance_in_either_order(self):
-        flat_bad = point(vcb=0.2, phase=0.05, amplitude=-6.0)
-        flat_good = point(vcb=0.4, phase=0.15, amplitude=1.0)
-        self.assertEqual(least_phase([flat_bad, flat_good]), flat_good)
-        self.assertEqual(least_phase([flat_good, flat_bad]), flat_good)
+    Settled runs see phase(vcb), amplitude(vcb) and out(vcd). Scans see them as
+    if the pins sat a little off and the measure read a little off, as the slow
+    nodes and the coarser steps make them do.
+    """
 
-    def test_no_tie_beyond_the_margin(self):
-        sharp = point(vcb=0.2, phase=0.0, amplitude=-6.0)
-        other = point(vcb=0.4, phase=0.5, amplitude=0.0)
-        self.assertEqual(least_phase([other, sharp]), sharp)
+    def __init__(self, phase, amplitude, out=lambda vcd: 240 - 285 * (vcd - 0.41) ** 2, shift=0.0005,
+                 phase_offset=0.15, out_offset=-0.8, scan_amplitude=None):
+        self.phase, self.amplitude, self.out = phase, amplitude, out
+        self.scan_amplitude = scan_amplitude or (lambda vcb: amplitude(vcb - shift) + 0.2)
+        self.shift, self.phase_offset, self.out_offset = shift, phase_offset, out_offset
+        self.scans = self.settled = 0
 
-    def test_empty_scan_fails(self):
-        with self.assertRaises(RuntimeError):
-            least_phase([])
-
-
-class Brackets(unittest.TestCase):
-    def test_sign_changes_found_whatever_the_order(self):
-        scan = [point(vcb=share, phase=phase) for share, phase in ((0.1, 3.0), (0.3, 1.0), (0.5, -1.0), (0.7, -0.5), (0.9, 0.4))]
-        self.assertEqual(zero_crossings(scan), [(0.3, 0.5), (0.7, 0.9)])
-        self.assertEqual(zero_crossings(list(reversed(scan))), [(0.3, 0.5), (0.7, 0.9)])
-
-    def test_no_crossing(self):
-        self.assertEqual(zero_crossings([point(vcb=0.1, phase=1.0), point(vcb=0.2, phase=0.5)]), [])
+    def evaluate(self, settings, settled):
+        found = []
+        for vcb, vcd in settings:
+            if settled:
+                self.settled += 1
+                found.append(Point(vcb, vcd, self.phase(vcb), self.amplitude(vcb), self.out(vcd), True))
+            else:
+                self.scans += 1
+                found.append(Point(vcb, vcd, self.phase(vcb - self.shift) + self.phase_offset,
+                                   self.scan_amplitude(vcb), self.out(vcd - self.shift) + self.out_offset))
+        return found
 
 
-class ParabolaPeak(unittest.TestCase):
-    def test_vertex_of_an_exact_parabola(self):
-        scan = [point(vcd=x, out=200 - 1000 * (x - 0.37) ** 2) for x in (0.15, 0.25, 0.35, 0.45, 0.55)]
+def two_zeros(vcb):
+    """Zeros at 0.45 and 0.67, phase error falling through the first and rising through the second."""
+    return 600 * (vcb - 0.45) * (vcb - 0.67) * (1.1 - vcb)
+
+
+class TwoZeros(unittest.TestCase):
+    def test_good_zero_first(self):
+        circuit = Circuit(two_zeros, lambda vcb: -25 * (vcb - 0.45))
+        found = balun(circuit.evaluate, 0.4, LIMIT)
+        self.assertAlmostEqual(found.vcb, 0.45, delta=5e-4)
+        self.assertLess(abs(found.phase_error_deg), 0.01)
+        self.assertLess(abs(found.amplitude_error_pct), 0.1)
+
+    def test_good_zero_second(self):
+        circuit = Circuit(two_zeros, lambda vcb: 25 * (vcb - 0.67))
+        found = balun(circuit.evaluate, 0.4, LIMIT)
+        self.assertAlmostEqual(found.vcb, 0.67, delta=5e-4)
+        self.assertLess(abs(found.amplitude_error_pct), 0.1)
+
+    def test_with_no_row_amplitude_balance_decides(self):
+        circuit = Circuit(two_zeros, lambda vcb: -25 * (vcb - 0.45) - 4.5)
+        self.assertAlmostEqual(balun(circuit.evaluate, 0.4, None).vcb, 0.45, delta=5e-4)
+
+    def test_both_good_goes_to_amplitude_balance(self):
+        circuit = Circuit(two_zeros, lambda vcb: 3 - 10 * (vcb - 0.45))
+        self.assertAlmostEqual(balun(circuit.evaluate, 0.4, LIMIT).vcb, 0.67, delta=5e-4)
+
+    def test_slopes_at_the_zero(self):
+        circuit = Circuit(two_zeros, lambda vcb: -25 * (vcb - 0.45))
+        found = balun(circuit.evaluate, 0.4, LIMIT)
+        exact = 600 * (0.45 - 0.67) * (1.1 - 0.45)
+        self.assertAlmostEqual(found.phase.slope, exact, delta=0.02 * abs(exact))
+        self.assertAlmostEqual(found.amplitude.slope, -25, delta=0.5)
+        self.assertEqual(circuit.settled, 1)
+
+    def test_a_settled_miss_falls_to_the_next(self):
+        # The scans put the first zero's amplitude error inside the row, and settled runs put it outside.
+        circuit = Circuit(two_zeros, lambda vcb: -4.5 if vcb < 0.56 else 0.5,
+                          scan_amplitude=lambda vcb: -3.0 if vcb < 0.56 else 3.5)
+        self.assertAlmostEqual(balun(circuit.evaluate, 0.4, LIMIT).vcb, 0.67, delta=5e-4)
+        self.assertEqual(circuit.settled, 2)
+
+
+class Minimum(unittest.TestCase):
+    def test_smooth_minimum_without_a_zero(self):
+        circuit = Circuit(lambda vcb: 1.5 + 40 * (vcb - 0.52) ** 2, lambda vcb: 10 * (vcb - 0.5))
+        found = balun(circuit.evaluate, 0.4, LIMIT)
+        self.assertAlmostEqual(found.vcb, 0.52, delta=1e-3)
+        self.assertAlmostEqual(found.phase_error_deg, 1.5, delta=0.01)
+        self.assertAlmostEqual(found.phase.slope, 0, delta=0.1)
+
+    def test_a_larger_shift_costs_little(self):
+        circuit = Circuit(lambda vcb: 1.5 + 40 * (vcb - 0.52) ** 2, lambda vcb: 10 * (vcb - 0.5), shift=0.003)
+        self.assertAlmostEqual(balun(circuit.evaluate, 0.4, LIMIT).vcb, 0.52, delta=3.5e-3)
+
+    def test_negative_minimum(self):
+        circuit = Circuit(lambda vcb: -2 - 30 * (vcb - 0.38) ** 2, lambda vcb: 1.0)
+        self.assertAlmostEqual(balun(circuit.evaluate, 0.4, LIMIT).vcb, 0.38, delta=1e-3)
+
+    def test_zero_beats_a_shallower_minimum(self):
+        # |phase| has a minimum of 1 deg near 0.25 and a zero near 0.7
+        phase = lambda vcb: 1 + 80 * (vcb - 0.25) ** 2 - 40 * max(vcb - 0.45, 0) ** 1.5 * 10
+        scan = [point(vcb=share, phase=phase(share)) for share in COARSE]
+        kinds = [candidate.kind for candidate in ranked(scan, LIMIT)]
+        self.assertEqual(kinds[0], "zero")
+        self.assertIn("minimum", kinds)
+
+
+class NoPointMeetsTheRow(unittest.TestCase):
+    def test_two_zeros_both_unbalanced(self):
+        circuit = Circuit(two_zeros, lambda vcb: 6 + vcb)
+        with self.assertRaisesRegex(BenchError, "amplitude row of 4%"):
+            balun(circuit.evaluate, 0.4, LIMIT)
+        self.assertEqual(circuit.settled, 0)
+
+    def test_minimum_unbalanced_in_either_sign(self):
+        for amplitude in (-4.5, 4.5):
+            circuit = Circuit(lambda vcb: 1.5 + 40 * (vcb - 0.52) ** 2, lambda vcb, a=amplitude: a)
+            with self.subTest(amplitude=amplitude), self.assertRaisesRegex(BenchError, "amplitude row"):
+                balun(circuit.evaluate, 0.4, LIMIT)
+
+    def test_monotonic_phase_fails(self):
+        circuit = Circuit(lambda vcb: 5 - 3 * vcb, lambda vcb: 0.0)
+        with self.assertRaisesRegex(BenchError, "no zero crossing and no interior minimum"):
+            balun(circuit.evaluate, 0.4, LIMIT)
+
+
+class Candidates(unittest.TestCase):
+    def test_zeros_in_either_order(self):
+        scan = [point(vcb=share, phase=phase, amplitude=amplitude) for share, phase, amplitude in
+                ((0.3, 2.0, 1.0), (0.4, -2.0, -1.0), (0.5, -1.0, -8.0), (0.6, 1.0, -10.0))]
+        for order in (scan, list(reversed(scan))):
+            found = candidates(order)
+            zeros = [(round(candidate.vcb, 6), round(candidate.amplitude_pct, 6)) for candidate in found if candidate.kind == "zero"]
+            self.assertEqual(zeros, [(0.35, 0.0), (0.55, -9.0)])
+            self.assertEqual(ranked(order, LIMIT)[0].vcb, 0.35)
+
+    def test_tie_goes_to_amplitude_balance(self):
+        scan = [point(vcb=share, phase=phase, amplitude=amplitude) for share, phase, amplitude in
+                ((0.2, 1.0, -3.5), (0.3, -1.0, -3.0), (0.5, -0.5, 0.5), (0.6, 0.5, 1.0))]
+        self.assertAlmostEqual(ranked(scan, LIMIT)[0].vcb, 0.55)
+        self.assertAlmostEqual(ranked(list(reversed(scan)), LIMIT)[0].vcb, 0.55)
+
+
+class Fits(unittest.TestCase):
+    def test_quadratic_is_least_squares(self):
+        xs = np.array([0.1, 0.2, 0.3, 0.4, 0.5])
+        model = quadratic(xs, 3 - 2 * xs + 5 * xs ** 2 + np.array([0.01, -0.02, 0.0, 0.02, -0.01]))
+        self.assertTrue(np.allclose(model.coef, [3, -2, 5], atol=0.2))
+        with self.assertRaises(BenchError):
+            quadratic(xs[:3], xs[:3])
+
+    def test_fit_within_its_span(self):
+        fit = Fit(0.45, np.polynomial.Polynomial([9, -20]), (0.43, 0.47), 0.1)
+        self.assertAlmostEqual(fit.value, 0.0)
+        self.assertAlmostEqual(fit.at(0.46), -0.2)
+        self.assertIsNone(fit.at(0.48))
+        self.assertAlmostEqual(fit.slope, -20)
+
+    def test_least_magnitude(self):
+        line = np.polynomial.Polynomial([-1, 2])
+        self.assertAlmostEqual(least_magnitude(line, 0, 1), 0.5)
+        self.assertIsNone(least_magnitude(line, 0.6, 1))
+        bowl = np.polynomial.Polynomial([1, -1, 1])
+        self.assertAlmostEqual(least_magnitude(bowl, 0, 1), 0.5)
+
+
+class Doubler(unittest.TestCase):
+    def test_peak_of_a_lopsided_curve(self):
+        out = lambda vcd: 240 - 285 * (vcd - 0.41) ** 2 - 300 * (vcd - 0.41) ** 3
+        exact = min(np.linspace(0.3, 0.5, 200001), key=lambda x: -out(x))
+        circuit = Circuit(two_zeros, lambda vcb: 0.0, out=out)
+        found = doubler(circuit.evaluate, 0.45)
+        # The parabola takes the cubic term as a lean, which costs nothing measurable at the peak.
+        self.assertAlmostEqual(found.vcd, exact, delta=2e-3)
+        self.assertLess(1 - out(found.vcd) / out(exact), 1e-4)
+        self.assertAlmostEqual(found.out_mv, out(exact), delta=0.01)
+        self.assertAlmostEqual(found.amplitude_loss(found.vcd), 0, places=9)
+        loss = found.amplitude_loss(found.vcd + 0.03)
+        self.assertAlmostEqual(loss, 100 * (1 - out(found.vcd + 0.03) / out(exact)), delta=0.01)
+        self.assertIsNone(found.amplitude_loss(0.9))
+
+    def test_measurement_noise_moves_the_peak_little(self):
+        out = lambda vcd: 240 - 285 * (vcd - 0.41) ** 2
+        results = []
+        for seed in range(5):
+            generator = np.random.default_rng(seed)
+            noisy = Circuit(two_zeros, lambda vcb: 0.0, out=lambda vcd: out(vcd) + generator.normal(0, 0.02))
+            results.append(doubler(noisy.evaluate, 0.45).vcd)
+        self.assertLess(max(results) - min(results), 0.004)
+
+    def test_peak_at_the_scan_edge_fails(self):
+        circuit = Circuit(two_zeros, lambda vcb: 0.0, out=lambda vcd: 200 - 50 * vcd)
+        with self.assertRaisesRegex(BenchError, "edge of the vcd scan"):
+            doubler(circuit.evaluate, 0.45)
+
+    def test_parabola_through_three(self):
+        scan = [point(vcd=x, out=200 - 1000 * (x - 0.37) ** 2) for x in (0.3, 0.5, 0.7)]
         self.assertAlmostEqual(parabola_peak(scan), 0.37, places=6)
         self.assertAlmostEqual(parabola_peak(list(reversed(scan))), 0.37, places=6)
 
-    def test_edge_peak_stays_at_the_edge(self):
-        scan = [point(vcd=x, out=100 - 50 * x) for x in (0.05, 0.15, 0.25)]
-        self.assertEqual(parabola_peak(scan), 0.05)
+
+class Limits(unittest.TestCase):
+    def test_the_locked_rows(self):
+        self.assertEqual(amplitude_limit(False), 4.0)
+        self.assertIsNone(amplitude_limit(True))
+
+    def test_rows_by_mode(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "limits.toml"
+            path.write_text('[[spec]]\nname = "a"\nfigure = "lo.amplitude_imbalance_pct"\nmax = 4\n'
+                            '[[spec]]\nname = "b"\nfigure = "lo.amplitude_imbalance_pct"\nmax = 6\nat = {lp = 1}\n')
+            self.assertEqual((amplitude_limit(False, path), amplitude_limit(True, path)), (4.0, 6.0))
+
+    def test_missing_or_garbled_limits_fail(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "limits.toml"
+            for text in ('[[spec]]\nname = "a"\nfigure = "lo.phase_imbalance_deg"\nmax = 5\n', '[[spec]\nname = ',
+                         '[[spec]]\nname = "a"\nfigure = "lo.amplitude_imbalance_pct"\nmin = 1\n'):
+                path.write_text(text)
+                with self.subTest(text=text), self.assertRaises(BenchError):
+                    amplitude_limit(False, path)
+            with self.assertRaises(BenchError):
+                amplitude_limit(False, Path(folder) / "absent.toml")

@@ -95,19 +95,60 @@ run that covers each finding is in doc/design_review.rst.
 
 | Bench | Form | Figures |
 |---|---|---|
-| lo | benches/lo.py | the whole circuit from a supply ramp, pins from circuit/tuning.csv: phase and amplitude imbalance, 4.8 GHz amplitude, rejection of 2.4, 7.2 and 9.6 GHz, supply power |
-| tune | benches/tune.py | trim search from the operating point: vcb for least phase imbalance, vcd for the largest 4.8 GHz output, the lo2x tank's distance from 4.8 GHz, and the distance from the table |
+| lo | benches/lo.py | the whole circuit from a supply ramp, pins from circuit/tuning.csv: phase and amplitude imbalance, 4.8 GHz amplitude, rejection of 2.4, 7.2 and 9.6 GHz, supply power, the slow nodes' drift, peak voltages across M1 and the doubler pair |
+| tune | benches/tune.py | trim search from the operating point: vcb for least phase imbalance, vcd for the largest 4.8 GHz output, both slopes of vcb there, the lo2x tank's distance from 4.8 GHz, what the table's values lose against the optimum, the slow nodes' drift |
 | startup | benches/startup.sp | replica currents after a 10 ns and a 10 us ramp and after lp returns to full, against a forced start |
-| quiet | benches/quiet.sp | peak-to-peak swing at the outputs after power-up with no drive |
+| quiet | benches/quiet.sp | peak-to-peak swing at the outputs after power-up with no drive, and the replica and supply currents against a forced start |
 | tanks | benches/tanks.sp | each tank's resonance at 0, 25, 50, 75 and 100% of its pin |
 | doubler | benches/doubler.sp | the pair's DC and 4.8 GHz currents over 100 to 300 mV a gate |
 
 The source is a 0.2 V peak sine through 50 ohm, DC-coupled. Each LO output carries 50 fF (a mixer's switch
 gates), lo2x carries 150 fF in series with 40 ohm (the divider's pump port), the tuning pins are driven
 through 10 kohm and lp through 1 kohm. Phase and amplitude come from a least-squares sine fit over the last
-whole periods after the tanks settle, and harmonics from a DFT over the same window on a uniform grid
-(aegle/measure.py, with its tests). In a mismatch sample the lo bench also draws each inductor at 0.1% one
-sigma.
+whole periods, and harmonics from a DFT over the same window on a uniform grid (aegle/measure.py, with its
+tests). In a mismatch sample the lo bench also draws each inductor at 0.1% one sigma.
+
+### Steady state
+
+When the drive starts, the RF swing on the varactors, the doubler gates and M1's gate moves their mean
+voltage at fixed charge, and the charge comes back through the pin filters and bias resistors. The balun's
+varactor controls (var_n, var_p and vcb_f) are the slowest, with a time constant of about 140 ns at slow,
+so the lo window and every settled trim run start 450 ns after the drive (SETTLE_S in aegle/bench.py). Both
+benches print drift_mv, the largest distance of any of these nodes from its undriven value over the window
+(lo: the value just before the drive starts, trim runs: the operating point), and one figure per node. The
+project rows lo_steady and tune_steady hold it to 1 mV. Once the core is drawn, the doubler gates are probed
+by their flattened names (xdoubler_gate_p), and the benches stop if neither name is in the netlist.
+
+ngspice's step is set by its truncation error alone (trtol 7), about 7.4 ps while the drive is on, and
+ngspice can't change it during a run. A 20 GHz sine into 1 pF on a node of its own starts 5 ns before each
+window and holds the step near 1.8 ps there, which is what the measures need (a 2.4 and 4.8 GHz reading
+good to 0.01%, and 9.6 GHz in the lo window). At 7.4 ps the phase error reads 0.6 deg low.
+
+### Trim search
+
+The coarse scans (vcb and then vcd at 10 to 90% of vdd) and the local fits are short runs, measured 15 ns
+after the drive starts, and only place the optimum. Over vcb the phase error can cross zero twice or have a
+minimum that does not cross zero. Every such place whose amplitude error meets the specification's amplitude
+row (read from signoff/aegle.limits.toml) is a candidate, the least phase imbalance wins, and amplitude
+balance breaks ties within 0.2 deg. If no place meets the row, the search stops with an error. The winner gets
+a least-squares parabola over five scans 0.01 of vdd apart, and vcd a parabola over five scans 0.025 apart
+around the top of its scan. One settled run at each fit's optimum then sets the fit's level, and a candidate
+whose settled amplitude error misses the row gives way to the next. The scans read the 4.8 GHz line 0.5 to
+1.5% low and the phase error within 0.15 deg of a settled run, and over a fit's span they agree with settled
+runs in shape, so the level alone is corrected. The tune bench prints both corrections
+(scan_phase_offset_deg, scan_out_offset_pct). The specification sets the amplitude row in full mode only, so
+in low-power mode no candidate is dropped and amplitude balance still breaks ties.
+
+What the table loses is read off the fits (the settled runs where its value lies outside a fit): the phase
+imbalance at the table's vcb over that at the optimum, and the 4.8 GHz amplitude at the table's vcd against
+the peak.
+
+### Device voltages
+
+The lo bench prints the peak gate-source, gate-drain and drain-source voltages of M1 and of each side of the
+doubler over its window, and the peak forward voltage of each junction against the bulk on vss (the doubler's
+sources are on vss). The rows gate_oxide and drain_source hold them to the kit's ratings for the thin-oxide
+NMOS (SG13G2 Process Specification, section 2.1): VGS at most 1.65 V at 125 C, and BVDSS of at least 2.0 V.
 
 ## Commands
 
@@ -118,10 +159,21 @@ Two commands do all the set-up and the work on a fresh machine, from the project
 | `make setup signoff` | installs NumPy, runs `signoff run` whole on every configuration in signoff/, and prints signoff/pending |
 | `make setup test` | installs NumPy and runs the project's tests (measurement code, trim search helpers, inductor model) |
 
-CI runs both through `.ci/run`. Longer records are make targets and are not in CI: `make tune` renews
-circuit/tuning.csv from the trim search at every corner and mode (about 10 minutes on 8 cores), and
-`make tanks` and `make doubler` print the tank and doubler records at the four corners (doc/records.md
-holds their last results).
+CI runs both through `.ci/run`. Longer records are make targets and are not in CI, and doc/records.md holds
+their last results:
+
+| Command | What it does |
+|---|---|
+| `make tune` | renews circuit/tuning.csv from the trim search at every corner and mode |
+| `make tanks`, `make doubler` | the tank and doubler records at the four corners |
+| `make stability` | quiet at slow and fast with the idle source at 10 ohm, 200 ohm, 1 kohm and open (1 Tohm) |
+| `make mismatch` | lo with 30 mismatch samples at slow_hot in each mode and 200 at slow, then tools/sample_stats.py on each run's spec/values.csv |
+| `make crossings` | startup, tanks and doubler at the crossings of records/crossings.toml, which includes signoff/aegle.toml and adds ss at 0.81 V and -20 C with bcs passives, ff at 0.81 V and 85 C with bcs and with wcs passives, and ff at 0.99 V and -20 C |
+
+These targets run two simulations at a time (`JOBS=2`). The mismatch runs take a fixed seed (`SEED=1`), and
+`HOT_SAMPLES` and `SLOW_SAMPLES` set their counts. records/mismatch.toml adds stretch rows that list every
+sample of the 4.8 GHz amplitude, the phase error and the amplitude error, since a row without a statistic is
+what puts each sample's value into spec/values.csv.
 
 The project needs `signoff`, the machine's sign-off command (with ngspice 45 and the IHP SG13G2 PDK under
 $PDK_ROOT). Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that

@@ -31,3 +31,39 @@ The last two notes above predate the RF sizing: the replicas now run at 5 uA/um 
 **ngspice's own step was too coarse to measure.** With the default trtol the steps in the measured window were 12.5 ps, and the measures refuse anything over 5.2 ps for the 9.6 GHz line. A pulse source that forces breakpoints took four times the CPU. The lo bench now sets trtol to 0.2 (about 4.7 ps), and the trim runs, which read only 2.4 and 4.8 GHz, use trtol of 1.
 
 **The bias needs 1.7 us to start.** The whole circuit from a supply ramp therefore runs 3 us before the drive starts. The steps are free until then, so the power-up costs about a tenth of the run.
+
+**Figures were read before the slow nodes had recovered.** The lo window began 40 ns after the drive
+starts and the trim runs' 15 ns after it. The drive's swing moves the mean of each varactor control at fixed
+charge, and the balun's controls (var_n, var_p, vcb_f) come back through the pin filter with a time constant
+of about 140 ns at slow. At 40 ns they still sat 4.4 mV low at typical. With the window at 450 ns the lo
+bench at typical reads a phase error of 0.24 deg instead of 0.32 deg, an amplitude error of -1.44% instead of
+-1.24% and 240.3 mV instead of 238.4 mV at 4.8 GHz (`signoff sim signoff/aegle.toml lo --corner typical
+--samples 0`, schematic, commits 41e0a91 and the one that moved the window). Both benches now print how far
+these nodes sit from their undriven values, and the rows lo_steady and tune_steady hold that to 1 mV. The
+longer window costs CPU time (see doc/records.md).
+
+**ngspice's own step moved the phase.** The step that ngspice takes is set by its truncation error. Two
+trim runs from the operating point at typical, measured 40 ns after the drive, read the phase error 0.6 deg
+lower at trtol 7 (7.4 ps steps) than at trtol 1 (3.7 ps), and the amplitude error 0.8% lower. A run can't
+change its step once it has started, so a sine of 20 GHz into a capacitor on a node of its own starts 5 ns
+before each window and holds the step near 1.8 ps there. The five scans of the vcd fit at typical then lie
+within 0.01 mV rms of their parabola (`signoff sim signoff/aegle.toml tune --corner typical --samples 0`,
+schematic).
+
+**The trim search could table the wrong zero.** The phase error crosses zero twice over vcb at typical, slow
+and slow_hot, and at the second zero the amplitude error is -7 to -11%. The old rule took the least phase
+imbalance and broke ties within 0.2 deg by amplitude, but one search step moves the phase 0.23 deg near the
+first zero, so either zero could win. The search now drops every zero crossing and minimum whose amplitude
+error misses the specification's amplitude row, and stops with an error if none is left.
+
+**The vcd peak followed numerical noise.** The 4.8 GHz output is flat to 0.04% over 0.013 of vdd at its
+peak, and a parabola through three points moved the tabled vcd between commits with the same circuit. A
+least-squares parabola over five scans 0.025 of vdd apart now places the peak, and the rows on the table
+judge what it loses in amplitude rather than how far it lies in millivolts.
+
+**quiet passed on a dead bias.** quiet judged only the outputs' swing, so with the start-up injector's gate
+on vss the bias never started at slow and the circuit passed, quieter than ever. quiet now compares the
+replica currents and the supply current with a forced-start copy of the circuit. With that fault it reads
+a ratio of 3.8e-9 at slow (`signoff sim signoff/aegle.toml quiet --corner slow --samples 0` on a patched copy,
+schematic), and the fault quiet_dead_bias keeps it so.
+

@@ -57,6 +57,13 @@ CPU on one thread (the budget is 90 s), and a trim search 382 to 430 s over 22 t
 10 minutes). The low-power amplitude (3% above its limit) and the full-mode amplitude at slow_hot (5%) have
 the least margin, ahead of extraction.
 
+That run read its figures 40 ns (lo) and 15 ns (trim) after the drive starts, before the varactor controls
+had recovered. Since commit dd65e0c both benches read them in steady state, the project row tuning_table has
+given way to table_phase and table_amplitude, and new project rows bound the slow nodes' drift, the device
+voltages and quiet's bias. doc/records.md holds those runs, corner by corner. In steady state the amplitude
+error at slow grows from -2.64% to -3.07% at the table's vcb and to -3.51% at the search's optimum, and a lo
+run takes 111 to 126 s of CPU.
+
 ## Ports
 
 | Port | Direction | Function |

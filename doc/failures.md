@@ -38,7 +38,7 @@ charge, and the balun's controls (var_n, var_p, vcb_f) come back through the pin
 of about 140 ns at slow. At 40 ns they still sat 4.4 mV low at typical. With the window at 450 ns the lo
 bench at typical reads a phase error of 0.24 deg instead of 0.32 deg, an amplitude error of -1.44% instead of
 -1.24% and 240.3 mV instead of 238.4 mV at 4.8 GHz (`signoff sim signoff/aegle.toml lo --corner typical
---samples 0`, schematic, commits 41e0a91 and the one that moved the window). Both benches now print how far
+--samples 0`, schematic, commits 41e0a91 and dd65e0c). Both benches now print how far
 these nodes sit from their undriven values, and the rows lo_steady and tune_steady hold that to 1 mV. The
 longer window costs CPU time (see doc/records.md).
 

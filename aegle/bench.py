@@ -33,8 +33,8 @@ INDUCTOR_SIGMA = 0.001
 RAMP_S = 20e-9
 DRIVE_START_S = 3e-6
 # The balun's varactor controls recover from the drive's start with a time constant of about
-# 140 ns at slow, and need this long to sit well inside 1 mV of their undriven values.
-SETTLE_S = 450e-9
+# 90 ns, set by the pin's 10 kohm, and need this long to sit well inside 1 mV of their undriven values.
+SETTLE_S = 250e-9
 WINDOW_PERIODS = 24
 COARSE_STEP_S = 1e-9
 TRTOL = 7

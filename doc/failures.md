@@ -18,9 +18,52 @@ The last two notes above predate the RF sizing: the replicas now run at 5 uA/um 
 
 **The source varactor added to the offset.** With the source varactor scaled by C_S/C_D and the 30 fF offset found without varactors, the offset grew with vcb to about 40 fF. Phase crossed zero twice and sat at -6 deg where the amplitudes balance. The MIM offset was cut to 18 fF and the varactor scaling to 1.031, which puts the phase zero at the point of amplitude balance at typical.
 
-**The least phase is not at the centred tanks.** The plan expected the phase error to have its smallest magnitude where the two tanks straddle 2.4 GHz, so that an offset that under-corrects leaves the least-phase vcb at the centre. In the simulated circuit the phase error falls steadily with vcb through that point (about -20 deg/V at typical and fast), while amplitude imbalance moves about 2.7% for each degree. At slow it is nearly flat (within 0.2 deg over 0.15 to 0.45 V). The offset is therefore sized to cancel the feedthrough at typical rather than to under-correct, and the trim search breaks ties within 0.2 deg by amplitude balance.
+**The phase error crossed zero twice.** The plan expected the phase error to have its smallest magnitude
+where the two tanks straddle 2.4 GHz, so that an offset that under-corrects leaves the least-phase vcb at the
+centre. The first circuit's offset over-corrected there instead. The coarse scans at typical read +6.6, +6.5,
++5.0, +2.0, -2.4, -1.6, +0.4, +1.1 and +1.5 deg for vcb of 10 to 90% of vdd, with the same shape at slow and
+slow_hot. The phase therefore crossed zero on both flanks of a dip of about 50 deg/V, and at the second zero
+lo_p was 7 to 11% below lo_n. An earlier note here read the first flank as a steady fall of about 20 deg/V,
+flat at slow, which these scans do not bear out. The trim search now refuses a point that misses the
+amplitude row (see Benches), and the retuned balun below puts a zero or a shallow dip of under 1 deg next to
+the amplitude balance at every corner.
 
 **The tuning range sat at one end.** Twelve 5/0.5 um varactors on 1.2 pF of coupling left the slow corner's optimum at 9% of vdd, because the wcs MIM corner moves the tank down by 5% while the slow threshold only shifts the varactor curve by 0.1 V. With 20 units on 2 pF and less fixed MIM, the capacitor and threshold corners almost cancel, and the optima lie at 39 to 48% of vdd in the first corner scans.
+
+**The tanks could not reach 2.4 GHz at a crossing.** The CI corners pair ss with wcs capacitors and ff
+with bcs, so the varactor's threshold shift and the MIM corner pull the tanks opposite ways and the four
+corners put them within 2.38 to 2.42 GHz at mid-pin. At the crossings both pull the same way. At ss, 0.81 V,
+-20 C with bcs capacitors the drain tank of the first circuit came down only to 2.412 GHz at the top of vcb
+(small signal), and the least phase lay at 90 to 100% of vcb. The 5/0.5 um varactors turn on between 0.15
+and 0.45 V, so the upper half of the pin tuned almost nothing. The bank is now three lengths (0.5, 0.2 and
+0.13 um), whose C-V steps lie near 0.3, 0.45 and 0.5 V, with the fixed MIM cut to match. The least phase then
+lies at 20 to 67% of vcb over the four corners and the four crossings (whole circuit from the operating point,
+40 ns windows, extracted core). The pin can't be made much flatter than this, because the crossings need
+about 20% of tank capacitance between them, but the phase moves about 19 deg/V at the optimum instead of
+about 50 deg/V.
+
+**Least phase and amplitude balance did not coincide.** With equal tank inductors and an offset that leaves
+a shallow dip, the dip sat where lo_p was 6 to 8% below lo_n (typical and slow), beyond the 4% row. The
+Cgs and Cgd currents that the offset cancels in phase also change the two tank currents' magnitudes. L_S is
+now 4.7 nH against 4.5 nH for L_D, which raises the source tank's impedance by 4.5%, and the offset that
+remains is set by the source varactor, 1.6% smaller than the drain's. The tank MIM units are equal on both
+sides, so the drawn array holds no offset capacitor.
+
+**The varactor controls take about 100 ns to settle.** The drive's swing moves each varactor's mean charge by
+about 25 fC when it starts, and that charge must come through the pin's 10 kohm. With a 20 kohm and 1 pF pin
+filter the controls recovered with a time constant of about 145 ns. The filter is now 2 kohm and 0.5 pF, which
+gives about 85 ns at typical. The pin's own resistance times the 5 pF of coupled varactor bounds it from
+below, so the lo and tune benches wait 250 ns for the figures they report.
+
+**The extracted core under-corrected.** Extraction adds about 15 fF from each LO net to vss, 12.8 fF between
+lo_p and lo_n, and 1.4 and 1.0 fF from the gate to lo_p and lo_n. The tanks moved down by about 0.1 of vcb and
+the phase at amplitude balance rose by about 2 deg. The tank units went from 8.25 to 7.95 um and the source
+varactor from 2.2% to 1.6% under the drain's.
+
+**The gate network sat on the flank of its resonance.** On the extracted core at slow_hot the 4.8 GHz output
+came to 143 mV, below the 150 mV row. The L-match's 0.3 pF shunt and the gate's 14 fF of extracted wiring had
+moved the network off its peak step-up. Cutting the shunt to 0.28 pF (13.6 um) raised the LO swing from 256
+to 280 mV and the 4.8 GHz output to 172 mV there, for 7% more supply power at typical.
 
 ## Power
 
@@ -28,41 +71,20 @@ The last two notes above predate the RF sizing: the replicas now run at 5 uA/um 
 
 ## Benches
 
-**ngspice's own step was too coarse to measure.** With the default trtol the steps in the measured window were 12.5 ps, and the measures refuse anything over 5.2 ps for the 9.6 GHz line. A pulse source that forces breakpoints took four times the CPU. The lo bench now sets trtol to 0.2 (about 4.7 ps), and the trim runs, which read only 2.4 and 4.8 GHz, use trtol of 1.
+**ngspice's own step was too coarse to measure.** With the default trtol the steps in the measured window were 12.5 ps, and the measures refuse anything over 5.2 ps for the 9.6 GHz line. A pulse source that forces breakpoints took four times the CPU. The lo bench then set trtol to 0.2 (about 4.7 ps) for the whole run, and the trim runs trtol of 1. Both now use the step pacer described below.
 
 **The bias needs 1.7 us to start.** The whole circuit from a supply ramp therefore runs 3 us before the drive starts. The steps are free until then, so the power-up costs about a tenth of the run.
-
-## Layout
-
-**Extraction hung on a bare via.** On the lo_n side the Metal2 from a doubler bias resistor's gate end was
-drawn from the wrong edge of its pad (a sign slip in the mirrored code), so its Via1 had no Metal2 over it.
-Magic then gave an infinite coupling capacitance between the resistor's end and gate_n, and its SPICE writer
-ran for over 10 minutes without finishing. signoff's LVS had not returned when the run was stopped. The route now starts from the
-pad's outer edge on both sides. A hang in extraction is worth reading as a cut with metal missing on one side.
-
-**Long ptap1 rows drew contact bars.** The vss ring was first four ptap1 PCells, and along a 150 um side the
-PCell draws ContBar, which the KLayout deck refused (CntB.a, CntB.b, CntB.h1 and M1.c1 at the ring). The ring
-is now plain Activ, pSD, Cont and Metal1 drawn by the script. The short tie rows under M1 and the doubler keep
-the PCell.
-
-**lo_p and lo_n couple by 12.6 fF.** The first extraction gave 12.60 fF between the LO nets, next to 14.6 and
-15.1 fF from each to vss. Magic runs on variants of the GDS put about 6 fF on the TopMetal2 straps of the two
-middle rows, which cross a plate of the other net, about 2 fF between the two columns, and about 4 fF outside
-the array (M1 and the routes). A checkerboard whose straps ran only in the gaps between rows raised the total
-to 14.3 fF, since every neighbour of a unit is then of the other net, and doubling the gaps lowered it by
-2 fF at most, so the ABBA and BAAB columns were kept. The coupling loads both tanks alike, but
-circuit/aegle_wires.sp has no such term, so the tuning table will move once the models configuration
-simulates the extracted core.
 
 **Figures were read before the slow nodes had recovered.** The lo window began 40 ns after the drive
 starts and the trim runs' 15 ns after it. The drive's swing moves the mean of each varactor control at fixed
 charge, and the balun's controls (var_n, var_p, vcb_f) come back through the pin filter with a time constant
-of about 140 ns at slow. At 40 ns they still sat 4.4 mV low at typical. With the window at 450 ns the lo
+of about 140 ns at slow in the first circuit. At 40 ns they still sat 4.4 mV low at typical. With the window at 450 ns the lo
 bench at typical reads a phase error of 0.24 deg instead of 0.32 deg, an amplitude error of -1.44% instead of
 -1.24% and 240.3 mV instead of 238.4 mV at 4.8 GHz (`signoff sim signoff/aegle.toml lo --corner typical
 --samples 0`, schematic, commits 41e0a91 and dd65e0c). Both benches now print how far
 these nodes sit from their undriven values, and the rows lo_steady and tune_steady hold that to 1 mV. The
-longer window costs CPU time (see doc/records.md).
+longer window costs CPU time (see doc/records.md). With the smaller pin filter (Balun and tuning) the window
+now starts 250 ns after the drive.
 
 **ngspice's own step moved the phase.** The step that ngspice takes is set by its truncation error. Two
 trim runs from the operating point at typical, measured 40 ns after the drive, read the phase error 0.6 deg
@@ -89,3 +111,24 @@ replica currents and the supply current with a forced-start copy of the circuit.
 a ratio of 3.8e-9 at slow (`signoff sim signoff/aegle.toml quiet --corner slow --samples 0` on a patched copy,
 schematic), and the fault quiet_dead_bias keeps it so.
 
+## Layout
+
+**Extraction hung on a bare via.** On the lo_n side the Metal2 from a doubler bias resistor's gate end was
+drawn from the wrong edge of its pad (a sign slip in the mirrored code), so its Via1 had no Metal2 over it.
+Magic then gave an infinite coupling capacitance between the resistor's end and gate_n, and its SPICE writer
+ran for over 10 minutes without finishing. signoff's LVS had not returned when the run was stopped. The route now starts from the
+pad's outer edge on both sides. A hang in extraction is worth reading as a cut with metal missing on one side.
+
+**Long ptap1 rows drew contact bars.** The vss ring was first four ptap1 PCells, and along a 150 um side the
+PCell draws ContBar, which the KLayout deck refused (CntB.a, CntB.b, CntB.h1 and M1.c1 at the ring). The ring
+is now plain Activ, pSD, Cont and Metal1 drawn by the script. The short tie rows under M1 and the doubler keep
+the PCell.
+
+**lo_p and lo_n couple by 12.6 fF.** The first extraction gave 12.60 fF between the LO nets, next to 14.6 and
+15.1 fF from each to vss. Magic runs on variants of the GDS put about 6 fF on the TopMetal2 straps of the two
+middle rows, which cross a plate of the other net, about 2 fF between the two columns, and about 4 fF outside
+the array (M1 and the routes). A checkerboard whose straps ran only in the gaps between rows raised the total
+to 14.3 fF, since every neighbour of a unit is then of the other net, and doubling the gaps lowered it by
+2 fF at most, so the ABBA and BAAB columns were kept. The coupling loads both tanks alike, but
+circuit/aegle_wires.sp has no such term, so the tuning table will move once the models configuration
+simulates the extracted core.

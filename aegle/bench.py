@@ -33,7 +33,7 @@ DRIVE_START_S = 3e-6
 SETTLE_S = 40e-9
 WINDOW_PERIODS = 24
 COARSE_STEP_S = 1e-9
-TRTOL = 0.2
+TRTOL = 0.15
 
 SAVED = ("v(lo_p)", "v(lo_n)", "v(lo2x)", "i(vvdd)", "v(xdut.vgb)", "v(xdut.vgd)")
 

@@ -30,4 +30,6 @@ The last two notes above predate the RF sizing: the replicas now run at 5 uA/um 
 
 **ngspice's own step was too coarse to measure.** With the default trtol the steps in the measured window were 12.5 ps, and the measures refuse anything over 5.2 ps for the 9.6 GHz line. A pulse source that forces breakpoints took four times the CPU. The lo bench now sets trtol to 0.2 (about 4.7 ps), and the trim runs, which read only 2.4 and 4.8 GHz, use trtol of 1.
 
+**A trtol of 0.2 left no margin in low-power mode.** At slow_hot in low-power mode the largest step in the window reached 5.21 to 5.27 ps in 8 of 30 mismatch samples, so the measure refused them and the sample failed. The step grows about as the cube root of trtol, so the lo bench now uses 0.15, which holds the step near 4.8 ps for about 7% more CPU.
+
 **The bias needs 1.7 us to start.** The whole circuit from a supply ramp therefore runs 3 us before the drive starts. The steps are free until then, so the power-up costs about a tenth of the run.

@@ -48,26 +48,26 @@ rdiv_slow div_slow 0 40
 * operating point while ngspice finds the initial state, so its start-up never acts.
 .ic v(xforced.xbias.vgn)=0.2 v(xforced.xbias.vgp)={vdd-0.4}
 
-* Replica currents are read from the drain current (ids) of the PSP device inside each
-* replica. signoff keeps the schematic's instance names, so the names below are the
+* Replica currents are read from the drain current (ids) of the PSP device inside the first
+* instance of each replica, since the instances of a replica share its current. signoff keeps the schematic's instance names, so the names below are the
 * circuit's. A missing name is an ngspice error, which voids the run.
 .save v(supply_slow) i(vforced) i(vfast)
 .save v(xforced.vgb) v(xforced.vgd) v(xfast.vgb) v(xfast.vgd)
-.save @n.xforced.xbias.xmrb.nsg13_lv_nmos[ids] @n.xforced.xbias.xmrd.nsg13_lv_nmos[ids]
-.save @n.xfast.xbias.xmrb.nsg13_lv_nmos[ids] @n.xfast.xbias.xmrd.nsg13_lv_nmos[ids]
-.save @n.xslow.xbias.xmrb.nsg13_lv_nmos[ids] @n.xslow.xbias.xmrd.nsg13_lv_nmos[ids]
+.save @n.xforced.xbias.xmrb1.nsg13_lv_nmos[ids] @n.xforced.xbias.xmrd1.nsg13_lv_nmos[ids]
+.save @n.xfast.xbias.xmrb1.nsg13_lv_nmos[ids] @n.xfast.xbias.xmrd1.nsg13_lv_nmos[ids]
+.save @n.xslow.xbias.xmrb1.nsg13_lv_nmos[ids] @n.xslow.xbias.xmrd1.nsg13_lv_nmos[ids]
 
 .tran 10n {t_end} 0 20n
 
 .control
 run
 
-let ib_forced = @n.xforced.xbias.xmrb.nsg13_lv_nmos[ids]
-let id_forced = @n.xforced.xbias.xmrd.nsg13_lv_nmos[ids]
-let ib_fast = @n.xfast.xbias.xmrb.nsg13_lv_nmos[ids]
-let id_fast = @n.xfast.xbias.xmrd.nsg13_lv_nmos[ids]
-let ib_slow = @n.xslow.xbias.xmrb.nsg13_lv_nmos[ids]
-let id_slow = @n.xslow.xbias.xmrd.nsg13_lv_nmos[ids]
+let ib_forced = @n.xforced.xbias.xmrb1.nsg13_lv_nmos[ids]
+let id_forced = @n.xforced.xbias.xmrd1.nsg13_lv_nmos[ids]
+let ib_fast = @n.xfast.xbias.xmrb1.nsg13_lv_nmos[ids]
+let id_fast = @n.xfast.xbias.xmrd1.nsg13_lv_nmos[ids]
+let ib_slow = @n.xslow.xbias.xmrb1.nsg13_lv_nmos[ids]
+let id_slow = @n.xslow.xbias.xmrd1.nsg13_lv_nmos[ids]
 let isup_forced = -i(vforced)
 let isup_fast = -i(vfast)
 

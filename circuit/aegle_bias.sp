@@ -30,27 +30,45 @@ xmtn vgp full vgp_switched vss sg13_lv_nmos w=1u l=1u
 xmoff vgp_switched full vdd vdd sg13_lv_pmos w=0.5u l=1u   $ parks the switched legs at vdd in low power
 
 * balun replica
-xmpb1 vgb_replica vgp vdd vdd sg13_lv_pmos w=10u l=2u   $ ten units give 10 uA, the vgb density knob
-xmpb2 vgb_replica vgp vdd vdd sg13_lv_pmos w=10u l=2u
-xmpb3 vgb_replica vgp vdd vdd sg13_lv_pmos w=10u l=2u
-xmpb4 vgb_replica vgp vdd vdd sg13_lv_pmos w=10u l=2u
-xmpb5 vgb_replica vgp vdd vdd sg13_lv_pmos w=10u l=2u
-xmpb6 vgb_replica vgp vdd vdd sg13_lv_pmos w=10u l=2u
-xmpb7 vgb_replica vgp vdd vdd sg13_lv_pmos w=10u l=2u
-xmpb8 vgb_replica vgp vdd vdd sg13_lv_pmos w=10u l=2u
-xmpb9 vgb_replica vgp_switched vdd vdd sg13_lv_pmos w=10u l=2u    $ two switched units take vgb down 13 mV in low power
-xmpb10 vgb_replica vgp_switched vdd vdd sg13_lv_pmos w=10u l=2u
-xmrb vgb_replica vgb_replica vss vss sg13_lv_nmos w=2u l=0.13u   $ M1 length, 5 uA/um gives 0.49 V at tt and M1 class AB
-xrb vgb_replica vgb vss rppd w=0.5u l=20u             $ 10 kohm, keeps RF off the replica with xcb
+* Each replica copies its RF device's fingers, and the drop across its offset resistor rides on top
+* of the replica's Vgs. The drop is the PTAT reference current times a resistor, so it grows with heat
+* and lifts the RF bias at 85 C, where mobility has fallen to about 0.68 of its 27 C value.
+xmpb1 vgb_top vgp vdd vdd sg13_lv_pmos w=10u l=2u     $ ten units in full mode, seven in low power
+xmpb2 vgb_top vgp vdd vdd sg13_lv_pmos w=10u l=2u
+xmpb3 vgb_top vgp vdd vdd sg13_lv_pmos w=10u l=2u
+xmpb4 vgb_top vgp vdd vdd sg13_lv_pmos w=10u l=2u
+xmpb5 vgb_top vgp vdd vdd sg13_lv_pmos w=10u l=2u
+xmpb6 vgb_top vgp vdd vdd sg13_lv_pmos w=10u l=2u
+xmpb7 vgb_top vgp vdd vdd sg13_lv_pmos w=10u l=2u
+xmpb8 vgb_top vgp_switched vdd vdd sg13_lv_pmos w=10u l=2u
+xmpb9 vgb_top vgp_switched vdd vdd sg13_lv_pmos w=10u l=2u
+xmpb10 vgb_top vgp_switched vdd vdd sg13_lv_pmos w=10u l=2u
+xrob vgb_top vgb_replica vss rppd w=0.5u l=18.27u b=0   $ 9.5 kohm, about 90 mV at tt
+xmrb1 vgb_replica vgb_replica vss vss sg13_lv_nmos w=5u l=0.13u ng=1   $ M1 finger, 1 uA/um at tt
+xmrb2 vgb_replica vgb_replica vss vss sg13_lv_nmos w=5u l=0.13u ng=1
+xrb vgb_top vgb vss rppd w=0.5u l=20u                 $ 10 kohm, keeps RF off the replica with xcb
 xcb vgb vss cap_cmim w=20u l=20u                      $ 0.6 pF, 6 ns with xrb, so settling stays fast
 
 * doubler replica
-xmpd1 vgd_replica vgp vdd vdd sg13_lv_pmos w=3u l=2u             $ 0.3 uA, the low-power vgd of 0.26 V at tt
-xmpd2 vgd_replica vgp_switched vdd vdd sg13_lv_pmos w=10u l=2u   $ four switched units make 4.3 uA in full mode
+xmpdl1 series vgp vdd vdd sg13_lv_pmos w=10u l=2u    $ two units in series, about 0.47 uA in both modes
+xmpdl2 vgd_top vgp series vdd sg13_lv_pmos w=10u l=2u
+xmpd1 vgd_replica vgp_switched vdd vdd sg13_lv_pmos w=10u l=2u   $ six units more in full mode
+xmpd2 vgd_replica vgp_switched vdd vdd sg13_lv_pmos w=10u l=2u
 xmpd3 vgd_replica vgp_switched vdd vdd sg13_lv_pmos w=10u l=2u
 xmpd4 vgd_replica vgp_switched vdd vdd sg13_lv_pmos w=10u l=2u
 xmpd5 vgd_replica vgp_switched vdd vdd sg13_lv_pmos w=10u l=2u
-xmrd vgd_replica vgd_replica vss vss sg13_lv_nmos w=10u l=0.13u  $ doubler length, 0.43 and 0.03 uA/um in full and low power
-xrd vgd_replica vgd vss rppd w=0.5u l=20u             $ as xrb
+xmpd6 vgd_replica vgp_switched vdd vdd sg13_lv_pmos w=10u l=2u
+* Only the series leg crosses xrod, so the offset is the same in both modes and the full-mode legs
+* set the replica density alone.
+xrod vgd_top vgd_replica vss rppd w=0.5u l=54.49u b=2  $ 85 kohm, about 40 mV at tt
+xmrd1 vgd_replica vgd_replica vss vss sg13_lv_nmos w=8.75u l=0.13u ng=2   $ one copy of each pair device
+xmrd2 vgd_replica vgd_replica vss vss sg13_lv_nmos w=8.75u l=0.13u ng=2
+xmrd3 vgd_replica vgd_replica vss vss sg13_lv_nmos w=8.75u l=0.13u ng=2
+xmrd4 vgd_replica vgd_replica vss vss sg13_lv_nmos w=8.75u l=0.13u ng=2
+xmrd5 vgd_replica vgd_replica vss vss sg13_lv_nmos w=8.75u l=0.13u ng=2
+xmrd6 vgd_replica vgd_replica vss vss sg13_lv_nmos w=8.75u l=0.13u ng=2
+xmrd7 vgd_replica vgd_replica vss vss sg13_lv_nmos w=8.75u l=0.13u ng=2
+xmrd8 vgd_replica vgd_replica vss vss sg13_lv_nmos w=8.75u l=0.13u ng=2
+xrd vgd_top vgd vss rppd w=0.5u l=20u                 $ as xrb
 xcd vgd vss cap_cmim w=20u l=20u                      $ as xcb, and shunts what the two doubler gates leave uncancelled
 .ends aegle_bias

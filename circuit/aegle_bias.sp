@@ -32,7 +32,9 @@ xmoff vgp_switched full vdd vdd sg13_lv_pmos w=0.5u l=1u   $ parks the switched 
 * balun replica
 * Each replica copies its RF device's fingers, and the drop across its offset resistor rides on top
 * of the replica's Vgs. The drop is the PTAT reference current times a resistor, so it grows with heat
-* and lifts the RF bias at 85 C, where mobility has fallen to about 0.68 of its 27 C value.
+* and lifts the RF bias at 85 C, where mobility has fallen to about 0.68 of its 27 C value. The vgb
+* offset is rsil, whose +3100 ppm/K adds to the PTAT rise, because a replica run below M1's density
+* loses Vgs with heat and cancels most of a plain PTAT drop.
 xmpb1 vgb_top vgp vdd vdd sg13_lv_pmos w=10u l=2u     $ ten units in full mode, seven in low power
 xmpb2 vgb_top vgp vdd vdd sg13_lv_pmos w=10u l=2u
 xmpb3 vgb_top vgp vdd vdd sg13_lv_pmos w=10u l=2u
@@ -43,7 +45,7 @@ xmpb7 vgb_top vgp vdd vdd sg13_lv_pmos w=10u l=2u
 xmpb8 vgb_top vgp_switched vdd vdd sg13_lv_pmos w=10u l=2u
 xmpb9 vgb_top vgp_switched vdd vdd sg13_lv_pmos w=10u l=2u
 xmpb10 vgb_top vgp_switched vdd vdd sg13_lv_pmos w=10u l=2u
-xrob vgb_top vgb_replica vss rppd w=0.5u l=18.27u b=0   $ 9.5 kohm, about 90 mV at tt
+xrob vgb_top vgb_replica vss rsil w=0.5u l=69.21u b=9   $ 9.5 kohm, about 90 mV at tt
 xmrb1 vgb_replica vgb_replica vss vss sg13_lv_nmos w=5u l=0.13u ng=1   $ M1 finger, 1 uA/um at tt
 xmrb2 vgb_replica vgb_replica vss vss sg13_lv_nmos w=5u l=0.13u ng=1
 xrb vgb_top vgb vss rppd w=0.5u l=20u                 $ 10 kohm, keeps RF off the replica with xcb
@@ -52,15 +54,14 @@ xcb vgb vss cap_cmim w=20u l=20u                      $ 0.6 pF, 6 ns with xrb, s
 * doubler replica
 xmpdl1 series vgp vdd vdd sg13_lv_pmos w=10u l=2u    $ two units in series, about 0.47 uA in both modes
 xmpdl2 vgd_top vgp series vdd sg13_lv_pmos w=10u l=2u
-xmpd1 vgd_replica vgp_switched vdd vdd sg13_lv_pmos w=10u l=2u   $ six units more in full mode
+xmpd1 vgd_replica vgp_switched vdd vdd sg13_lv_pmos w=10u l=2u   $ five units more in full mode
 xmpd2 vgd_replica vgp_switched vdd vdd sg13_lv_pmos w=10u l=2u
 xmpd3 vgd_replica vgp_switched vdd vdd sg13_lv_pmos w=10u l=2u
 xmpd4 vgd_replica vgp_switched vdd vdd sg13_lv_pmos w=10u l=2u
 xmpd5 vgd_replica vgp_switched vdd vdd sg13_lv_pmos w=10u l=2u
-xmpd6 vgd_replica vgp_switched vdd vdd sg13_lv_pmos w=10u l=2u
 * Only the series leg crosses xrod, so the offset is the same in both modes and the full-mode legs
 * set the replica density alone.
-xrod vgd_top vgd_replica vss rppd w=0.5u l=54.49u b=2  $ 85 kohm, about 40 mV at tt
+xrod vgd_top vgd_replica vss rppd w=0.5u l=64.1u b=2  $ 100 kohm, about 47 mV at tt
 xmrd1 vgd_replica vgd_replica vss vss sg13_lv_nmos w=8.75u l=0.13u ng=2   $ one copy of each pair device
 xmrd2 vgd_replica vgd_replica vss vss sg13_lv_nmos w=8.75u l=0.13u ng=2
 xmrd3 vgd_replica vgd_replica vss vss sg13_lv_nmos w=8.75u l=0.13u ng=2

@@ -2,7 +2,7 @@
 .subckt aegle_bias vdd vss lp vgb vgd
 
 * beta multiplier
-xmn1 vgn vgn vss vss sg13_lv_nmos w=10u l=5u          $ unit, long for a 0.2 V threshold, weak inversion at 1 uA
+xmn1 vgn vgn vss vss sg13_lv_nmos w=10u l=5u          $ unit, long for a 0.2 V threshold, near weak inversion at 2 uA
 xmn2a vgp vgn degen vss sg13_lv_nmos w=10u l=5u       $ eight units make K = 8
 xmn2b vgp vgn degen vss sg13_lv_nmos w=10u l=5u
 xmn2c vgp vgn degen vss sg13_lv_nmos w=10u l=5u
@@ -11,15 +11,19 @@ xmn2e vgp vgn degen vss sg13_lv_nmos w=10u l=5u
 xmn2f vgp vgn degen vss sg13_lv_nmos w=10u l=5u
 xmn2g vgp vgn degen vss sg13_lv_nmos w=10u l=5u
 xmn2h vgp vgn degen vss sg13_lv_nmos w=10u l=5u
-xrs degen vss vss rppd w=0.5u l=49u b=2               $ 75 kohm sets 1 uA a unit at tt, 27 C
-xmp1 vgn vgp vdd vdd sg13_lv_pmos w=10u l=2u          $ W/L = 5 holds Vsg to 0.45 V at ss, -20 C
-xmp2 vgp vgp vdd vdd sg13_lv_pmos w=10u l=2u          $ PMOS unit, same as every mirror leg
+xrs degen vss vss rppd w=0.5u l=27.5u b=2             $ 43 kohm sets 1 uA a unit at tt, 27 C
+* Two units a side halve the PMOS mismatch in the reference current, which the offset drops
+* below carry into vgb and vgd in full.
+xmp1a vgn vgp vdd vdd sg13_lv_pmos w=10u l=2u         $ W/L = 5 holds Vsg to 0.45 V at ss, -20 C
+xmp1b vgn vgp vdd vdd sg13_lv_pmos w=10u l=2u
+xmp2a vgp vgp vdd vdd sg13_lv_pmos w=10u l=2u         $ PMOS unit, same as every mirror leg
+xmp2b vgp vgp vdd vdd sg13_lv_pmos w=10u l=2u
 
 * start-up
 xmsu1 pull_a vss vdd vdd sg13_lv_pmos w=0.15u l=10u   $ three in series keep the pull-up near 0.1 uA
 xmsu2 pull_b vss pull_a vdd sg13_lv_pmos w=0.15u l=10u
 xmsu3 start vss pull_b vdd sg13_lv_pmos w=0.15u l=10u
-xmsu4 start vgn vss vss sg13_lv_nmos w=10u l=5u       $ copy of xmn1, sinks about 1 uA and beats the pull-up
+xmsu4 start vgn vss vss sg13_lv_nmos w=10u l=5u       $ copy of xmn1, sinks about 2 uA and beats the pull-up
 xmsu5 vgp start vgn vss sg13_lv_nmos w=1u l=1u        $ injects while the loop is off, Vgs near -0.2 V once it runs
 
 * mode switch
@@ -45,9 +49,11 @@ xmpb7 vgb_top vgp vdd vdd sg13_lv_pmos w=10u l=2u
 xmpb8 vgb_top vgp_switched vdd vdd sg13_lv_pmos w=10u l=2u
 xmpb9 vgb_top vgp_switched vdd vdd sg13_lv_pmos w=10u l=2u
 xmpb10 vgb_top vgp_switched vdd vdd sg13_lv_pmos w=10u l=2u
-xrob vgb_top vgb_replica vss rsil w=0.5u l=69.21u b=9   $ 9.5 kohm, about 90 mV at tt
-xmrb1 vgb_replica vgb_replica vss vss sg13_lv_nmos w=5u l=0.13u ng=1   $ M1 finger, 1 uA/um at tt
+xrob vgb_top vgb_replica vss rsil w=0.5u l=94.71u b=9   $ 13 kohm, about 115 mV at tt
+xmrb1 vgb_replica vgb_replica vss vss sg13_lv_nmos w=5u l=0.13u ng=1   $ four M1 fingers, 0.5 uA/um at tt
 xmrb2 vgb_replica vgb_replica vss vss sg13_lv_nmos w=5u l=0.13u ng=1
+xmrb3 vgb_replica vgb_replica vss vss sg13_lv_nmos w=5u l=0.13u ng=1
+xmrb4 vgb_replica vgb_replica vss vss sg13_lv_nmos w=5u l=0.13u ng=1
 xrb vgb_top vgb vss rppd w=0.5u l=20u                 $ 10 kohm, keeps RF off the replica with xcb
 xcb vgb vss cap_cmim w=20u l=20u                      $ 0.6 pF, 6 ns with xrb, so settling stays fast
 

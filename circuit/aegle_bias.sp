@@ -32,25 +32,35 @@ xmin full lp vss vss sg13_lv_nmos w=0.5u l=0.5u
 xmtp vgp lp vgp_switched vdd sg13_lv_pmos w=1u l=1u   $ pass gate carries no DC current, 1 um long for low leakage
 xmtn vgp full vgp_switched vss sg13_lv_nmos w=1u l=1u
 xmoff vgp_switched full vdd vdd sg13_lv_pmos w=0.5u l=1u   $ parks the switched legs at vdd in low power
+xmtlp vgp full vgp_low vdd sg13_lv_pmos w=1u l=1u     $ the same for legs that run in low power only
+xmtln vgp lp vgp_low vss sg13_lv_nmos w=1u l=1u
+xmofl vgp_low lp vdd vdd sg13_lv_pmos w=0.5u l=1u
 
 * balun replica
-* Each replica copies its RF device's fingers, and the drop across its offset resistor rides on top
+* Each replica copies its RF device's fingers, and the drop across its offset resistors rides on top
 * of the replica's Vgs. The drop is the PTAT reference current times a resistor, so it grows with heat
-* and lifts the RF bias at 85 C, where mobility has fallen to about 0.68 of its 27 C value. The vgb
-* offset is rsil, whose +3100 ppm/K adds to the PTAT rise, because a replica run below M1's density
-* loses Vgs with heat and cancels most of a plain PTAT drop.
-xmpb1 vgb_top vgp vdd vdd sg13_lv_pmos w=10u l=2u     $ ten units in full mode, seven in low power
-xmpb2 vgb_top vgp vdd vdd sg13_lv_pmos w=10u l=2u
-xmpb3 vgb_top vgp vdd vdd sg13_lv_pmos w=10u l=2u
-xmpb4 vgb_top vgp vdd vdd sg13_lv_pmos w=10u l=2u
-xmpb5 vgb_top vgp vdd vdd sg13_lv_pmos w=10u l=2u
-xmpb6 vgb_top vgp vdd vdd sg13_lv_pmos w=10u l=2u
-xmpb7 vgb_top vgp vdd vdd sg13_lv_pmos w=10u l=2u
-xmpb8 vgb_top vgp_switched vdd vdd sg13_lv_pmos w=10u l=2u
-xmpb9 vgb_top vgp_switched vdd vdd sg13_lv_pmos w=10u l=2u
-xmpb10 vgb_top vgp_switched vdd vdd sg13_lv_pmos w=10u l=2u
-xrob vgb_top vgb_replica vss rsil w=0.5u l=94.71u b=9   $ 13 kohm, about 115 mV at tt
-xmrb1 vgb_replica vgb_replica vss vss sg13_lv_nmos w=5u l=0.13u ng=1   $ four M1 fingers, 0.5 uA/um at tt
+* and lifts the RF bias at 85 C, where mobility has fallen to about 0.68 of its 27 C value.
+* The low-power legs also cross xrobs, which is rsil. Its +3100 ppm/K adds to the PTAT rise, because
+* a replica run below M1's density loses Vgs with heat and cancels most of a plain PTAT drop. Full
+* mode keeps rppd alone, since a steeper vgb slope drops M1 too far at slow and the tuned amplitude
+* imbalance there reached 4.1%.
+xmpl1 vgb_top vgp_low vdd vdd sg13_lv_pmos w=10u l=2u   $ four units in low power
+xmpl2 vgb_top vgp_low vdd vdd sg13_lv_pmos w=10u l=2u
+xmpl3 vgb_top vgp_low vdd vdd sg13_lv_pmos w=10u l=2u
+xmpl4 vgb_top vgp_low vdd vdd sg13_lv_pmos w=10u l=2u
+xmpb1 vgb_mid vgp_switched vdd vdd sg13_lv_pmos w=10u l=2u   $ ten units in full mode
+xmpb2 vgb_mid vgp_switched vdd vdd sg13_lv_pmos w=10u l=2u
+xmpb3 vgb_mid vgp_switched vdd vdd sg13_lv_pmos w=10u l=2u
+xmpb4 vgb_mid vgp_switched vdd vdd sg13_lv_pmos w=10u l=2u
+xmpb5 vgb_mid vgp_switched vdd vdd sg13_lv_pmos w=10u l=2u
+xmpb6 vgb_mid vgp_switched vdd vdd sg13_lv_pmos w=10u l=2u
+xmpb7 vgb_mid vgp_switched vdd vdd sg13_lv_pmos w=10u l=2u
+xmpb8 vgb_mid vgp_switched vdd vdd sg13_lv_pmos w=10u l=2u
+xmpb9 vgb_mid vgp_switched vdd vdd sg13_lv_pmos w=10u l=2u
+xmpb10 vgb_mid vgp_switched vdd vdd sg13_lv_pmos w=10u l=2u
+xrobs vgb_top vgb_mid vss rsil w=0.5u l=116.57u b=9    $ 16 kohm, carries no current in full mode
+xrob vgb_mid vgb_replica vss rppd w=0.5u l=24.42u b=0  $ 12.7 kohm, about 120 mV at tt in full mode
+xmrb1 vgb_replica vgb_replica vss vss sg13_lv_nmos w=5u l=0.13u ng=1   $ four M1 fingers
 xmrb2 vgb_replica vgb_replica vss vss sg13_lv_nmos w=5u l=0.13u ng=1
 xmrb3 vgb_replica vgb_replica vss vss sg13_lv_nmos w=5u l=0.13u ng=1
 xmrb4 vgb_replica vgb_replica vss vss sg13_lv_nmos w=5u l=0.13u ng=1

@@ -91,6 +91,13 @@ convert efficiently: at 0.28 V a gate its 4.8 GHz current is 0.88 to 0.99 of its
 doubler bench). Design failures met along the way are in doc/failures.md, and the review of the plan with the
 run that covers each finding is in doc/design_review.rst.
 
+The replicas behind vgb and vgd copy the RF devices' fingers (four M1 fingers, and one copy of each of
+the eight pair devices), so their own mismatch averages as the RF devices' does. A drop of the PTAT
+reference current across an offset resistor rides on each replica's Vgs, and the RF bias therefore rises
+toward 85 C, where the kit's mobility has fallen. In low-power mode part of vgb's offset is rsil, whose
+positive temperature coefficient makes the rise steeper. doc/records.md gives the runs behind these
+choices.
+
 ## Testbenches
 
 | Bench | Form | Figures |

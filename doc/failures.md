@@ -10,7 +10,15 @@
 
 **Low-power vgd sits above its first target.** At 0.1 uA/um the doubler replica gives vgd = 0.30 V at tt, 27 C, not the 0.27 V first target, while full mode (0.3 uA/um) gives 0.34 V against 0.33 V. With a 10 um finger a 3:1 density step moves Vgs by only about 38 mV in this kit, so both targets can't be met with one density pair. The densities were kept, since they are what the RF stages are sized for. The kit's narrow-width effect is strong at l = 0.13 um (at 0.3 uA/um, Vgs is 0.375 V for a 1 um finger and 0.325 V for a 20 um finger), so the replica's finger width must follow the doubler devices' once those are drawn. A 20 um finger gives 0.325 V and 0.287 V.
 
-The last two notes above predate the RF sizing: the replicas now run at 5 uA/um (vgb) and 0.43 or 0.03 uA/um (vgd), set from whole-circuit runs.
+The last two notes above predate the RF sizing. The replicas were later replaced by copies of the RF fingers, as the notes below describe.
+
+**Single replica devices set most of the 4.8 GHz spread.** In 30 mismatch samples at slow_hot the 4.8 GHz amplitude had a sigma of 6.5 mV on 158 mV, and runs with the mismatch of all but one group of devices switched off gave 4.3 mV to the vgb replica and 3.9 mV to the vgd replica, against 1.8 mV for the whole balun and 1.4 mV for the doubler (doc/records.md). Each replica was a single device, so one draw of its length and threshold moved the whole RF stage behind it. The vgb replica is now four M1 fingers (5/0.13 um) and the vgd replica one copy of each pair device (8.75/0.13 um, ng=2).
+
+**A PTAT drop on the replica bought little at 85 C.** The wider fingers need a lower density to keep vgb and vgd, so an offset resistor on top of each replica makes up the difference with the PTAT reference current. With rppd alone the 4.8 GHz amplitude at slow_hot rose only from 158 to 164 mV, because a replica at lower density loses Vgs with heat and cancels most of the drop's rise. In weak inversion the two cancel exactly, since a PTAT drop of nVT ln(k) is the same as a density k times higher. The low-power offset of vgb is now partly rsil, whose +3100 ppm/K makes the drop rise faster than the current.
+
+**The reference's PMOS pair carried its mismatch into vgb and vgd.** Once the offset drops made vgb and vgd follow the reference current in full, the 10/2 um pair xmp1 and xmp2 gave 2.1 to 2.4 mV of vgb sigma on its own, and the low-power mismatch record missed its limit by 0.1 mV. Each side is now two units, with xrs at 43 kohm for the same unit current.
+
+**A steep vgb slope unbalanced the balun at slow.** With the rsil offset on vgb in both modes, vgb at slow fell 19 mV below the last CI run's, and the trim search's phase optimum there left 4.1% amplitude imbalance against the 4% row. Full mode now uses the rppd offset alone (vgb 541 mV at slow, 3.5% after the search), and only the four low-power legs cross the rsil segment. Low-power mode has no imbalance row, but note that its amplitude imbalance at slow is now 6.0% at the table's pins, against 3.4% before.
 
 ## Balun and tuning
 

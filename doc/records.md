@@ -54,3 +54,94 @@ drain current's second harmonic.
 | fast | 200 mV | 331 uA | 260 uA | 0.79 |
 | fast | 250 mV | 485 uA | 419 uA | 0.86 |
 | fast | 300 mV | 685 uA | 629 uA | 0.92 |
+
+## Bias and replica matching
+
+The 4.8 GHz amplitude at slow_hot had the least margin of any row (157.8 mV full, 61.7 mV low power in
+the CI run of commit b482d7f), and mismatch spread it by 4.1% one sigma. The figures below come from the
+schematic with estimated wire loads. Unless a table says otherwise, each was printed by
+`signoff sim signoff/aegle.toml lo --corner typical,slow_hot --at lp=0,1 --samples 0 -j 3` at the commit
+named, and the start-up figure by `signoff sim signoff/aegle.toml startup --corner slow --samples 0 -j 3`.
+
+### Where the spread came from
+
+We reran the 30 mismatch samples of `signoff sim signoff/aegle.toml lo --corner slow_hot --samples 30 -j 3`
+at commit 41e0a91 (the circuit of b482d7f) with the kit's mismatch switched off (mm_ok=0) on every device
+outside one group, and the inductor draw off except in the last group. These decks were written from the
+lo bench's and run with ngspice directly, outside signoff, and the first sample with nothing switched off
+reproduced signoff's to 0.1 mV. The groups add up to the whole (6.47 against 6.53 mV, root sum of
+squares), so the two replicas carry 80% of the variance.
+
+| Group with mismatch on | Sigma of 4.8 GHz amplitude, full mode |
+|---|---|
+| all devices (signoff's own run) | 6.53 mV on a mean of 158.4 mV |
+| vgb replica (one 2/0.13 um device) | 4.33 mV |
+| vgd replica (one 10/0.13 um device) | 3.91 mV |
+| balun (M1 and its capacitors) | 1.83 mV |
+| reference, start-up and mode switch | 1.46 mV |
+| doubler (pair, coupling, bias resistors, C_M) | 1.40 mV |
+| tuning network and inductors | 0.61 mV |
+| PMOS mirror legs of the replicas | 0.22 mV |
+
+### Attempts
+
+Each attempt copies the RF fingers in the replicas (four M1 fingers for vgb, one copy of each pair device
+for vgd) and lifts the bias with the drop of the PTAT reference current across an offset resistor, so that
+the RF current rises toward 85 C instead of holding its density. Amplitudes are at lo2x, power at typical.
+
+| Attempt | Commit | Change | Typical full | Typical low power | slow_hot full | slow_hot low power | Start-up at slow |
+|---|---|---|---|---|---|---|---|
+| before | 41e0a91 | single-device replicas | 238.4 mV, 847.5 uW | 113.6 mV, 474.1 uW | 157.8 mV | 61.7 mV | 1.52 us |
+| 1 | e12a881 | two M1 fingers and eight pair copies, rppd offsets | 242.2 mV, 864.5 uW | 101.9 mV, 425.2 uW | 163.8 mV | 59.1 mV | 2.22 us |
+| 2 | ccb0287 | vgb offset in rsil, vgd shifted toward low power | 244.4 mV, 872.5 uW | 109.6 mV, 441.7 uW | 181.3 mV | 72.0 mV | 2.06 us |
+| 3 | 6d18d9a | two PMOS units a side in the reference, four M1 fingers | 246.0 mV, 879.6 uW | 105.0 mV, 430.3 uW | 194.6 mV | 72.7 mV | 1.52 us |
+| 4 | 61b6bb5 | rsil offset in low power only, tuning table at fast and three low-power entries | 243.2 mV, 868.9 uW | 108.7 mV, 434.0 uW | 172.8 mV | 72.5 mV | 1.69 us |
+
+Attempt 1 failed on amplitude. A replica at a lower density loses Vgs with heat, which cancels most of a
+PTAT drop, so slow_hot gained only 6 mV in full mode and lost 3 mV in low power. Attempt 2 met every aim
+on the nominal run, but its 30 low-power samples at slow_hot (`signoff sim signoff/aegle.toml lo --corner
+slow_hot --at lp=1 --samples 30 -j 3`) gave a mean of 71.3 mV and a sigma of 3.80 mV, so the mean less
+three sigma was 59.9 mV against 60 mV. The reference's PMOS pair and the two-finger replica set most of it.
+Attempt 3 failed on balance. Its vgb fell 19 mV at slow, and the trim search there
+(`signoff sim signoff/aegle.toml tune --corner slow --samples 0 -j 3`) chose vcb at 51.5% of vdd with
+4.09% amplitude imbalance against the 4% row. Attempt 4 keeps the rsil slope to low-power mode and
+meets the aims of 170 mV and 68 mV at slow_hot and at most 440 uW in low power, with 869 uW in full
+mode. The same search at slow now gives 3.53% (2.61% at commit 41e0a91), and low-power mode, which has
+no imbalance row, shows 6.0% at slow at the table's pins.
+
+### Mismatch records of attempt 4
+
+Thirty samples at each corner and mode, commit 61b6bb5, from `signoff sim signoff/aegle.toml lo --corner
+slow_hot --at lp=0 --samples 30 -j 3` and the same with `--at lp=1`. The 4.8 GHz amplitude's mean less
+three sigma must reach 150 mV in full mode and 60 mV in low power.
+
+| Mode | Mean | Sigma | Lowest sample | Mean less three sigma |
+|---|---|---|---|---|
+| full | 174.3 mV | 5.16 mV | 164.9 mV | 158.8 mV |
+| low power | 73.5 mV | 3.71 mV | 66.7 mV | 62.4 mV |
+
+At slow (30 samples, `signoff sim signoff/aegle.toml lo --corner slow --samples 30 -j 3` at commit 61b6bb5)
+the phase error's mean less and plus three sigma is -1.34 to +3.20 deg, against -2.49 to +3.36 deg in
+the CI run of commit b482d7f. The LO amplitude error spans -1.71 to -4.33% (one sample beyond 4%, as
+before), and the 4.8 GHz amplitude has a sigma of 6.85 mV on 183.3 mV.
+
+### Attempt 4 at the four corners
+
+`signoff sim signoff/aegle.toml lo --corner typical,slow,slow_hot,fast --at lp=0,1 --samples 0 -j 3` at
+commit 61b6bb5. Imbalance and rejection are the rows' figures in full mode. The start-up figures come from
+`signoff sim signoff/aegle.toml startup --corner typical,slow,slow_hot,fast --samples 0 -j 3` at the same
+commit (bias_ratio 1.000 at every corner).
+
+| Corner | 4.8 GHz full | 4.8 GHz low power | Power full | Power low | Phase | Amplitude imbalance | Rejection | vgb full, low | vgd full, low | Settling |
+|---|---|---|---|---|---|---|---|---|---|---|
+| typical | 243.2 mV | 108.7 mV | 868.9 uW | 434.0 uW | 0.31 deg | 1.23% | 29.0 dB | 491, 447 mV | 354, 274 mV | 1.04 us |
+| slow | 181.3 mV | 80.9 mV | 579.7 uW | 305.7 uW | 0.98 deg | 2.82% | 28.6 dB | 541, 502 mV | 435, 372 mV | 1.69 us |
+| slow_hot | 172.8 mV | 72.5 mV | 631.6 uW | 335.2 uW | 0.09 deg | 0.93% | 30.2 dB | 526, 494 mV | 374, 288 mV | 1.02 us |
+| fast | 298.3 mV | 146.5 mV | 1254.4 uW | 626.0 uW | 0.02 deg | 1.02% | 32.5 dB | 448, 404 mV | 275, 181 mV | 0 us |
+
+Rejection gains little. Its 9.6 GHz line grows with the drive, so the lower drive at slow moves the worst
+case from 28.5 to 28.6 dB only. In the group runs above, each mV of vgd or of LO swing at slow_hot cost
+about 0.05 dB. A larger L_R would buy amplitude for no power but costs rejection. On attempt 1's circuit,
+4.0 nH with C_M removed gave 7% more 4.8 GHz at slow_hot and 2.4 dB less rejection at slow, and 3.6 nH
+with C_M at 29 fF gave 3.4% and 1.1 dB (the table's vcd, decks run with ngspice as for the groups above).
+L_R therefore stays at 3.3 nH.

@@ -8,7 +8,7 @@ xrbp vgd gate_p vss rppd w=0.5u l=38.5u b=0    $ 20 kohm, far above the gate rea
 xrbn vgd gate_n vss rppd w=0.5u l=38.5u b=0
 
 * matched pair, 4 repeated instances a side for the kit's per-instance mismatch
-xm2a lo2x gate_p vss vss sg13_lv_nmos w=8.75u l=0.13u ng=2   $ 35 um a side gives 150 mV at ss, 0.81 V, 85 C
+xm2a lo2x gate_p vss vss sg13_lv_nmos w=8.75u l=0.13u ng=2   $ 35 um a side gives 173 mV at ss, 0.81 V, 85 C with the PTAT-lifted vgd
 xm2b lo2x gate_p vss vss sg13_lv_nmos w=8.75u l=0.13u ng=2
 xm2c lo2x gate_p vss vss sg13_lv_nmos w=8.75u l=0.13u ng=2
 xm2d lo2x gate_p vss vss sg13_lv_nmos w=8.75u l=0.13u ng=2

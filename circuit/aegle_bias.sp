@@ -2,7 +2,7 @@
 .subckt aegle_bias vdd vss lp vgb vgd
 
 * beta multiplier
-xmn1 vgn vgn vss vss sg13_lv_nmos w=10u l=5u          $ unit, long for a 0.2 V threshold, weak inversion at 1 uA
+xmn1 vgn vgn vss vss sg13_lv_nmos w=10u l=5u          $ unit, long for a 0.2 V threshold, near weak inversion at 2 uA
 xmn2a vgp vgn degen vss sg13_lv_nmos w=10u l=5u       $ eight units make K = 8
 xmn2b vgp vgn degen vss sg13_lv_nmos w=10u l=5u
 xmn2c vgp vgn degen vss sg13_lv_nmos w=10u l=5u
@@ -11,15 +11,19 @@ xmn2e vgp vgn degen vss sg13_lv_nmos w=10u l=5u
 xmn2f vgp vgn degen vss sg13_lv_nmos w=10u l=5u
 xmn2g vgp vgn degen vss sg13_lv_nmos w=10u l=5u
 xmn2h vgp vgn degen vss sg13_lv_nmos w=10u l=5u
-xrs degen vss vss rppd w=0.5u l=49u b=2               $ 75 kohm sets 1 uA a unit at tt, 27 C
-xmp1 vgn vgp vdd vdd sg13_lv_pmos w=10u l=2u          $ W/L = 5 holds Vsg to 0.45 V at ss, -20 C
-xmp2 vgp vgp vdd vdd sg13_lv_pmos w=10u l=2u          $ PMOS unit, same as every mirror leg
+xrs degen vss vss rppd w=0.5u l=27.5u b=2             $ 43 kohm sets 1 uA a unit at tt, 27 C
+* Two units a side halve the PMOS mismatch in the reference current, which the offset drops
+* below carry into vgb and vgd in full.
+xmp1a vgn vgp vdd vdd sg13_lv_pmos w=10u l=2u         $ W/L = 5 holds Vsg to 0.45 V at ss, -20 C
+xmp1b vgn vgp vdd vdd sg13_lv_pmos w=10u l=2u
+xmp2a vgp vgp vdd vdd sg13_lv_pmos w=10u l=2u         $ PMOS unit, same as every mirror leg
+xmp2b vgp vgp vdd vdd sg13_lv_pmos w=10u l=2u
 
 * start-up
 xmsu1 pull_a vss vdd vdd sg13_lv_pmos w=0.15u l=10u   $ three in series keep the pull-up near 0.1 uA
 xmsu2 pull_b vss pull_a vdd sg13_lv_pmos w=0.15u l=10u
 xmsu3 start vss pull_b vdd sg13_lv_pmos w=0.15u l=10u
-xmsu4 start vgn vss vss sg13_lv_nmos w=10u l=5u       $ copy of xmn1, sinks about 1 uA and beats the pull-up
+xmsu4 start vgn vss vss sg13_lv_nmos w=10u l=5u       $ copy of xmn1, sinks about 2 uA and beats the pull-up
 xmsu5 vgp start vgn vss sg13_lv_nmos w=1u l=1u        $ injects while the loop is off, Vgs near -0.2 V once it runs
 
 * mode switch
@@ -28,29 +32,60 @@ xmin full lp vss vss sg13_lv_nmos w=0.5u l=0.5u
 xmtp vgp lp vgp_switched vdd sg13_lv_pmos w=1u l=1u   $ pass gate carries no DC current, 1 um long for low leakage
 xmtn vgp full vgp_switched vss sg13_lv_nmos w=1u l=1u
 xmoff vgp_switched full vdd vdd sg13_lv_pmos w=0.5u l=1u   $ parks the switched legs at vdd in low power
+xmtlp vgp full vgp_low vdd sg13_lv_pmos w=1u l=1u     $ the same for legs that run in low power only
+xmtln vgp lp vgp_low vss sg13_lv_nmos w=1u l=1u
+xmofl vgp_low lp vdd vdd sg13_lv_pmos w=0.5u l=1u
 
 * balun replica
-xmpb1 vgb_replica vgp vdd vdd sg13_lv_pmos w=10u l=2u   $ ten units give 10 uA, the vgb density knob
-xmpb2 vgb_replica vgp vdd vdd sg13_lv_pmos w=10u l=2u
-xmpb3 vgb_replica vgp vdd vdd sg13_lv_pmos w=10u l=2u
-xmpb4 vgb_replica vgp vdd vdd sg13_lv_pmos w=10u l=2u
-xmpb5 vgb_replica vgp vdd vdd sg13_lv_pmos w=10u l=2u
-xmpb6 vgb_replica vgp vdd vdd sg13_lv_pmos w=10u l=2u
-xmpb7 vgb_replica vgp vdd vdd sg13_lv_pmos w=10u l=2u
-xmpb8 vgb_replica vgp vdd vdd sg13_lv_pmos w=10u l=2u
-xmpb9 vgb_replica vgp_switched vdd vdd sg13_lv_pmos w=10u l=2u    $ two switched units take vgb down 13 mV in low power
-xmpb10 vgb_replica vgp_switched vdd vdd sg13_lv_pmos w=10u l=2u
-xmrb vgb_replica vgb_replica vss vss sg13_lv_nmos w=2u l=0.13u   $ M1 length, 5 uA/um gives 0.49 V at tt and M1 class AB
-xrb vgb_replica vgb vss rppd w=0.5u l=20u             $ 10 kohm, keeps RF off the replica with xcb
+* Each replica copies its RF device's fingers, and the drop across its offset resistors rides on top
+* of the replica's Vgs. The drop is the PTAT reference current times a resistor, so it grows with heat
+* and lifts the RF bias at 85 C, where mobility has fallen to about 0.68 of its 27 C value.
+* The low-power legs also cross xrobs, which is rsil. Its +3100 ppm/K adds to the PTAT rise, because
+* a replica run below M1's density loses Vgs with heat and cancels most of a plain PTAT drop. Full
+* mode keeps rppd alone, since a steeper vgb slope drops M1 too far at slow and the tuned amplitude
+* imbalance there reached 4.1%.
+xmpl1 vgb_top vgp_low vdd vdd sg13_lv_pmos w=10u l=2u   $ four units in low power
+xmpl2 vgb_top vgp_low vdd vdd sg13_lv_pmos w=10u l=2u
+xmpl3 vgb_top vgp_low vdd vdd sg13_lv_pmos w=10u l=2u
+xmpl4 vgb_top vgp_low vdd vdd sg13_lv_pmos w=10u l=2u
+xmpb1 vgb_mid vgp_switched vdd vdd sg13_lv_pmos w=10u l=2u   $ ten units in full mode
+xmpb2 vgb_mid vgp_switched vdd vdd sg13_lv_pmos w=10u l=2u
+xmpb3 vgb_mid vgp_switched vdd vdd sg13_lv_pmos w=10u l=2u
+xmpb4 vgb_mid vgp_switched vdd vdd sg13_lv_pmos w=10u l=2u
+xmpb5 vgb_mid vgp_switched vdd vdd sg13_lv_pmos w=10u l=2u
+xmpb6 vgb_mid vgp_switched vdd vdd sg13_lv_pmos w=10u l=2u
+xmpb7 vgb_mid vgp_switched vdd vdd sg13_lv_pmos w=10u l=2u
+xmpb8 vgb_mid vgp_switched vdd vdd sg13_lv_pmos w=10u l=2u
+xmpb9 vgb_mid vgp_switched vdd vdd sg13_lv_pmos w=10u l=2u
+xmpb10 vgb_mid vgp_switched vdd vdd sg13_lv_pmos w=10u l=2u
+xrobs vgb_top vgb_mid vss rsil w=0.5u l=116.57u b=9    $ 16 kohm, carries no current in full mode
+xrob vgb_mid vgb_replica vss rppd w=0.5u l=24.42u b=0  $ 12.7 kohm, about 120 mV at tt in full mode
+xmrb1 vgb_replica vgb_replica vss vss sg13_lv_nmos w=5u l=0.13u ng=1   $ four M1 fingers
+xmrb2 vgb_replica vgb_replica vss vss sg13_lv_nmos w=5u l=0.13u ng=1
+xmrb3 vgb_replica vgb_replica vss vss sg13_lv_nmos w=5u l=0.13u ng=1
+xmrb4 vgb_replica vgb_replica vss vss sg13_lv_nmos w=5u l=0.13u ng=1
+xrb vgb_top vgb vss rppd w=0.5u l=20u                 $ 10 kohm, keeps RF off the replica with xcb
 xcb vgb vss cap_cmim w=20u l=20u                      $ 0.6 pF, 6 ns with xrb, so settling stays fast
 
 * doubler replica
-xmpd1 vgd_replica vgp vdd vdd sg13_lv_pmos w=3u l=2u             $ 0.3 uA, the low-power vgd of 0.26 V at tt
-xmpd2 vgd_replica vgp_switched vdd vdd sg13_lv_pmos w=10u l=2u   $ four switched units make 4.3 uA in full mode
+xmpdl1 series vgp vdd vdd sg13_lv_pmos w=10u l=2u    $ two units in series, about 0.47 uA in both modes
+xmpdl2 vgd_top vgp series vdd sg13_lv_pmos w=10u l=2u
+xmpd1 vgd_replica vgp_switched vdd vdd sg13_lv_pmos w=10u l=2u   $ five units more in full mode
+xmpd2 vgd_replica vgp_switched vdd vdd sg13_lv_pmos w=10u l=2u
 xmpd3 vgd_replica vgp_switched vdd vdd sg13_lv_pmos w=10u l=2u
 xmpd4 vgd_replica vgp_switched vdd vdd sg13_lv_pmos w=10u l=2u
 xmpd5 vgd_replica vgp_switched vdd vdd sg13_lv_pmos w=10u l=2u
-xmrd vgd_replica vgd_replica vss vss sg13_lv_nmos w=10u l=0.13u  $ doubler length, 0.43 and 0.03 uA/um in full and low power
-xrd vgd_replica vgd vss rppd w=0.5u l=20u             $ as xrb
+* Only the series leg crosses xrod, so the offset is the same in both modes and the full-mode legs
+* set the replica density alone.
+xrod vgd_top vgd_replica vss rppd w=0.5u l=64.1u b=2  $ 100 kohm, about 47 mV at tt
+xmrd1 vgd_replica vgd_replica vss vss sg13_lv_nmos w=8.75u l=0.13u ng=2   $ one copy of each pair device
+xmrd2 vgd_replica vgd_replica vss vss sg13_lv_nmos w=8.75u l=0.13u ng=2
+xmrd3 vgd_replica vgd_replica vss vss sg13_lv_nmos w=8.75u l=0.13u ng=2
+xmrd4 vgd_replica vgd_replica vss vss sg13_lv_nmos w=8.75u l=0.13u ng=2
+xmrd5 vgd_replica vgd_replica vss vss sg13_lv_nmos w=8.75u l=0.13u ng=2
+xmrd6 vgd_replica vgd_replica vss vss sg13_lv_nmos w=8.75u l=0.13u ng=2
+xmrd7 vgd_replica vgd_replica vss vss sg13_lv_nmos w=8.75u l=0.13u ng=2
+xmrd8 vgd_replica vgd_replica vss vss sg13_lv_nmos w=8.75u l=0.13u ng=2
+xrd vgd_top vgd vss rppd w=0.5u l=20u                 $ as xrb
 xcd vgd vss cap_cmim w=20u l=20u                      $ as xcb, and shunts what the two doubler gates leave uncancelled
 .ends aegle_bias

@@ -163,6 +163,13 @@ vdd in full mode, for 50 ns from the operating point. These figures are from the
 | slow | 30.2 dB | 174.9 mV | 257.2, 277.9 mV |
 | fast | 40.2 dB | 271.0 mV | 312.4, 329.0 mV |
 
+The replicas behind vgb and vgd copy the RF devices' fingers (four M1 fingers, and one copy of each of
+the eight pair devices), so their own mismatch averages as the RF devices' does. A drop of the PTAT
+reference current across an offset resistor rides on each replica's Vgs, and the RF bias therefore rises
+toward 85 C, where the kit's mobility has fallen. In low-power mode part of vgb's offset is rsil, whose
+positive temperature coefficient makes the rise steeper. doc/records.md gives the runs behind these
+choices.
+
 ## Testbenches
 
 | Bench | Form | Figures |

@@ -40,10 +40,10 @@ xmofl vgp_low lp vdd vdd sg13_lv_pmos w=0.5u l=1u
 * Each replica copies its RF device's fingers, and the drop across its offset resistors rides on top
 * of the replica's Vgs. The drop is the PTAT reference current times a resistor, so it grows with heat
 * and lifts the RF bias at 85 C, where mobility has fallen to about 0.68 of its 27 C value.
-* The low-power legs also cross xrobs, which is rsil. Its +3100 ppm/K adds to the PTAT rise, because
-* a replica run below M1's density loses Vgs with heat and cancels most of a plain PTAT drop. Full
-* mode keeps rppd alone, since a steeper vgb slope drops M1 too far at slow and the tuned amplitude
-* imbalance there reached 4.1%.
+* The low-power legs also cross xrobs, so their drop is larger. A replica run below M1's density loses
+* Vgs with heat and cancels most of a plain PTAT drop, and the larger drop keeps enough of the rise to
+* hold the low-power doubler at slow_hot. Full mode has the smaller drop alone, since a steeper vgb
+* slope drops M1 too far at slow and the tuned amplitude imbalance there reached 4.1%.
 xmpl1 vgb_top vgp_low vdd vdd sg13_lv_pmos w=10u l=2u   $ four units in low power
 xmpl2 vgb_top vgp_low vdd vdd sg13_lv_pmos w=10u l=2u
 xmpl3 vgb_top vgp_low vdd vdd sg13_lv_pmos w=10u l=2u
@@ -58,7 +58,7 @@ xmpb7 vgb_mid vgp_switched vdd vdd sg13_lv_pmos w=10u l=2u
 xmpb8 vgb_mid vgp_switched vdd vdd sg13_lv_pmos w=10u l=2u
 xmpb9 vgb_mid vgp_switched vdd vdd sg13_lv_pmos w=10u l=2u
 xmpb10 vgb_mid vgp_switched vdd vdd sg13_lv_pmos w=10u l=2u
-xrobs vgb_top vgb_mid vss rsil w=0.5u l=116.57u b=9    $ 16 kohm, carries no current in full mode
+xrobs vgb_top vgb_mid vss rppd w=0.5u l=30.74u b=0    $ 16 kohm, carries no current in full mode
 xrob vgb_mid vgb_replica vss rppd w=0.5u l=24.42u b=0  $ 12.7 kohm, about 120 mV at tt in full mode
 xmrb1 vgb_replica vgb_replica vss vss sg13_lv_nmos w=5u l=0.13u ng=1   $ four M1 fingers
 xmrb2 vgb_replica vgb_replica vss vss sg13_lv_nmos w=5u l=0.13u ng=1

@@ -166,8 +166,8 @@ vdd in full mode, for 50 ns from the operating point. These figures are from the
 The replicas behind vgb and vgd copy the RF devices' fingers (four M1 fingers, and one copy of each of
 the eight pair devices), so their own mismatch averages as the RF devices' does. A drop of the PTAT
 reference current across an offset resistor rides on each replica's Vgs, and the RF bias therefore rises
-toward 85 C, where the kit's mobility has fallen. In low-power mode part of vgb's offset is rsil, whose
-positive temperature coefficient makes the rise steeper. doc/records.md gives the runs behind these
+toward 85 C, where the kit's mobility has fallen. In low-power mode vgb's offset is larger (a
+further 16 kohm of rppd), which keeps more of that rise. doc/records.md gives the runs behind these
 choices.
 
 ## Testbenches

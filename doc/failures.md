@@ -14,11 +14,11 @@ The last two notes above predate the RF sizing. The replicas were later replaced
 
 **Single replica devices set most of the 4.8 GHz spread.** In 30 mismatch samples at slow_hot the 4.8 GHz amplitude had a sigma of 6.5 mV on 158 mV, and runs with the mismatch of all but one group of devices switched off gave 4.3 mV to the vgb replica and 3.9 mV to the vgd replica, against 1.8 mV for the whole balun and 1.4 mV for the doubler (doc/records.md). Each replica was a single device, so one draw of its length and threshold moved the whole RF stage behind it. The vgb replica is now four M1 fingers (5/0.13 um) and the vgd replica one copy of each pair device (8.75/0.13 um, ng=2).
 
-**A PTAT drop on the replica bought little at 85 C.** The wider fingers need a lower density to keep vgb and vgd, so an offset resistor on top of each replica makes up the difference with the PTAT reference current. With rppd alone the 4.8 GHz amplitude at slow_hot rose only from 158 to 164 mV, because a replica at lower density loses Vgs with heat and cancels most of the drop's rise. In weak inversion the two cancel exactly, since a PTAT drop of nVT ln(k) is the same as a density k times higher. The low-power offset of vgb is now partly rsil, whose +3100 ppm/K makes the drop rise faster than the current.
+**A PTAT drop on the replica bought little at 85 C.** The wider fingers need a lower density to keep vgb and vgd, so an offset resistor on top of each replica makes up the difference with the PTAT reference current. With rppd alone the 4.8 GHz amplitude at slow_hot rose only from 158 to 164 mV, because a replica at lower density loses Vgs with heat and cancels most of the drop's rise. In weak inversion the two cancel exactly, since a PTAT drop of nVT ln(k) is the same as a density k times higher. The low-power offset of vgb was then made partly rsil, whose +3100 ppm/K makes the drop rise faster than the current. That segment is now 16 kohm of rppd, since the specification's resistors are rppd, and the larger low-power drop alone keeps enough of the rise: on the extracted core with the retuned gate network the low-power doubler gives 72.9 mV at slow_hot (whole circuit from the operating point, vcb 0.38 and vcd 0.30 of vdd).
 
 **The reference's PMOS pair carried its mismatch into vgb and vgd.** Once the offset drops made vgb and vgd follow the reference current in full, the 10/2 um pair xmp1 and xmp2 gave 2.1 to 2.4 mV of vgb sigma on its own, and the low-power mismatch record missed its limit by 0.1 mV. Each side is now two units, with xrs at 43 kohm for the same unit current.
 
-**A steep vgb slope unbalanced the balun at slow.** With the rsil offset on vgb in both modes, vgb at slow fell 19 mV below the last CI run's, and the trim search's phase optimum there left 4.1% amplitude imbalance against the 4% row. Full mode now uses the rppd offset alone (vgb 541 mV at slow, 3.5% after the search), and only the four low-power legs cross the rsil segment. Low-power mode has no imbalance row, but note that its amplitude imbalance at slow is now 6.0% at the table's pins, against 3.4% before.
+**A steep vgb slope unbalanced the balun at slow.** With the rsil offset on vgb in both modes (an earlier form of the circuit), vgb at slow fell 19 mV below the last CI run's, and the trim search's phase optimum there left 4.1% amplitude imbalance against the 4% row. Full mode now uses the rppd offset alone (vgb 541 mV at slow, 3.5% after the search), and only the four low-power legs cross the extra segment. Low-power mode has no imbalance row, but note that its amplitude imbalance at slow is now 6.0% at the table's pins, against 3.4% before.
 
 ## Balun and tuning
 

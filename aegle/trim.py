@@ -25,6 +25,9 @@ MAX_ROUNDS = 3
 # Zero crossings and minima whose phase imbalances lie closer than this are taken as equal,
 # and amplitude balance decides.
 PHASE_TIE_DEG = 0.2
+# The search keeps this far inside the amplitude row, so that the lo bench's own run at the
+# tabled vcb can't read past it.
+AMPLITUDE_MARGIN_PCT = 0.5
 BIAS_TOLERANCE_V = 2e-3
 TANK_SPAN = 0.1
 
@@ -38,7 +41,7 @@ PERIODS = 8
 def amplitude_limit(low_power: bool, path: Path = LIMITS) -> float | None:
     """The specification's bound on amplitude imbalance in %, for the mode, from the locked limits.
 
-    The specification sets it in full mode only, so low-power mode has none.
+    The specification sets it in full mode only, so low-power mode has none of its own.
     """
     try:
         with open(path, "rb") as handle:
@@ -71,7 +74,8 @@ Evaluate = Callable[[list[tuple[float, float]], bool], list[Point]]
 
 @dataclass(frozen=True)
 class Candidate:
-    """A place in the coarse scan where the phase imbalance is least: a zero crossing or a minimum."""
+    """A place in the coarse scan where the phase imbalance is least: a zero crossing, a minimum, or
+    an edge of the vcb range whose amplitude imbalance meets the row."""
 
     kind: str
     vcb: float
@@ -99,20 +103,39 @@ def candidates(scan: list[Point]) -> list[Candidate]:
     return found
 
 
-def ranked(scan: list[Point], limit: float | None) -> list[Candidate]:
-    """Candidates that meet the amplitude row, best first; with no row, all of them.
+def edges(scan: list[Point], bound: float) -> list[Candidate]:
+    """Where the amplitude error crosses +bound or -bound between neighbouring scans."""
+    points = sorted(scan, key=lambda point: point.vcb)
+    found = []
+    for left, right in zip(points, points[1:]):
+        for target in (bound, -bound):
+            a, b = left.amplitude_error_pct - target, right.amplitude_error_pct - target
+            if a * b < 0:
+                weight = a / (a - b)
+                phase = left.phase_error_deg + weight * (right.phase_error_deg - left.phase_error_deg)
+                found.append(Candidate("edge", left.vcb + weight * (right.vcb - left.vcb), abs(phase), target))
+    return found
 
+
+def ranked(scan: list[Point], limit: float | None, row: float | None = None) -> list[Candidate]:
+    """Candidates that meet the amplitude bound, best first; with no bound, all of them.
+
+    Where no zero or minimum meets the bound, the edges of the range that meets
+    it join in, since the least phase imbalance there lies on such an edge.
     Those within PHASE_TIE_DEG of the least phase imbalance come first, in order
     of amplitude balance, and the rest follow in order of phase imbalance.
     """
     found = candidates(scan)
+    if limit is not None and not any(abs(candidate.amplitude_pct) <= limit for candidate in found):
+        found += edges(scan, limit)
     if not found:
         raise bench.BenchError("the phase error has no zero crossing and no interior minimum over the vcb scan: "
                                + describe(scan))
     eligible = [candidate for candidate in found if limit is None or abs(candidate.amplitude_pct) <= limit]
     if not eligible:
         listed = ", ".join(f"{candidate.kind} at {candidate.vcb:.3f} with {candidate.amplitude_pct:+.2f}%" for candidate in found)
-        raise bench.BenchError(f"no vcb of least phase imbalance meets the amplitude row of {limit:g}%: {listed}")
+        within = f"the amplitude row of {limit:g}%" if row is None else f"the amplitude row of {row:g}% less {row - limit:g}%"
+        raise bench.BenchError(f"no vcb of least phase imbalance meets {within}: {listed}")
     best = min(candidate.phase_deg for candidate in eligible)
 
     def order(candidate):
@@ -277,27 +300,57 @@ def local(center: float, step: float) -> list[float]:
     return [round(center + index * step, 6) for index in LOCAL_STEPS]
 
 
+def constrained(phase: Fit, amplitude: Fit, bound: float) -> float | None:
+    """Least |phase| over the fit's span where |amplitude| meets the bound: at a zero, the phase's
+    vertex or an edge of the range that meets it. None where no part of the span meets it."""
+    low, high = phase.span
+    places = [low, high]
+    places += [float(root.real) for root in phase.model.roots() if abs(root.imag) < 1e-12]
+    if phase.model.degree() == 2:
+        places.append(float(-phase.model.coef[1] / (2 * phase.model.coef[2])))
+    for target in (bound, -bound):
+        places += [float(root.real) for root in (amplitude.model - target).roots() if abs(root.imag) < 1e-12]
+    feasible = [place for place in places
+                if low - 1e-9 <= place <= high + 1e-9 and abs(amplitude.model(place)) <= bound + 1e-9]
+    if not feasible:
+        return None
+    return min(feasible, key=lambda place: (round(abs(float(phase.model(place))), 9), abs(float(amplitude.model(place)))))
+
+
 def balun(evaluate: Evaluate, vcd: float, limit: float | None) -> Balun:
     """Least phase imbalance over vcb whose amplitude imbalance meets the row, where there is one.
 
     A coarse scan finds the zero crossings and minima, and the best of those
-    that meet the amplitude row is refined. If its settled amplitude misses the
-    row after all, the next is tried.
+    that meet the amplitude row, less AMPLITUDE_MARGIN_PCT, is refined. Where
+    none does, the edges of the range that meets it are refined instead. After
+    the settled run the optimum is held inside that range, and if no part of
+    the fit lies inside it the next candidate is tried.
     """
     scan = evaluate([(share, vcd) for share in COARSE], False)
+    bound = None if limit is None else limit - AMPLITUDE_MARGIN_PCT
     misses = []
-    for candidate in ranked(scan, limit):
-        points, phase, span, estimate = local_fit(evaluate, "vcb", vcd, lambda point: point.phase_error_deg,
-                                                  "least", candidate.vcb, VCB_STEP)
-        amplitude = quadratic([point.vcb for point in points], [point.amplitude_error_pct for point in points])
-        run, (phase, amplitude) = settle(evaluate, "vcb", vcd, (lambda point: point.phase_error_deg,
-                                                                lambda point: point.amplitude_error_pct),
-                                         (phase, amplitude), estimate, "least", span)
-        if limit is None or abs(amplitude.value) <= limit:
+    for candidate in ranked(scan, bound, limit):
+        if candidate.kind == "edge":
+            seek = lambda point, target=candidate.amplitude_pct: point.amplitude_error_pct - target
+        else:
+            seek = lambda point: point.phase_error_deg
+        points, _, span, estimate = local_fit(evaluate, "vcb", vcd, seek, "least", candidate.vcb, VCB_STEP)
+        shares = [point.vcb for point in points]
+        models = (quadratic(shares, [seek(point) for point in points]),
+                  quadratic(shares, [point.phase_error_deg for point in points]),
+                  quadratic(shares, [point.amplitude_error_pct for point in points]))
+        run, (_, phase, amplitude) = settle(evaluate, "vcb", vcd, (seek, lambda point: point.phase_error_deg,
+                                                                   lambda point: point.amplitude_error_pct),
+                                            models, estimate, "least", span)
+        if bound is None:
             return Balun(phase, amplitude, run)
-        misses.append(f"vcb {phase.optimum:.4f} settles at {amplitude.value:+.2f}%")
-    raise bench.BenchError(f"no vcb of least phase imbalance meets the amplitude row of {limit:g}% once settled: "
-                           + "; ".join(misses))
+        optimum = constrained(phase, amplitude, bound)
+        if optimum is not None:
+            return Balun(Fit(optimum, phase.model, phase.span, phase.level),
+                         Fit(optimum, amplitude.model, amplitude.span, amplitude.level), run)
+        misses.append(f"{candidate.kind} near vcb {estimate:.4f} settles at {run.amplitude_error_pct:+.2f}%")
+    raise bench.BenchError(f"no vcb of least phase imbalance meets the amplitude row of {limit:g}% "
+                           f"(less {AMPLITUDE_MARGIN_PCT:g}%) once settled: " + "; ".join(misses))
 
 
 def doubler(evaluate: Evaluate, vcb: float) -> Doubler:

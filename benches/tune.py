@@ -12,7 +12,8 @@ from aegle import bench, trim
 def main():
     env = bench.Environment.from_signoff()
     table_vcb, table_vcd = bench.tuning_point(env.corner, env.mode)
-    limit = trim.amplitude_limit(env.low_power)
+    # The specification's amplitude row is in full mode, and low-power mode is held to the same balance.
+    limit = trim.amplitude_limit(False)
 
     search = trim.Search(env)
     balun = trim.balun(search.evaluate, table_vcd, limit)

@@ -112,6 +112,31 @@ class Minimum(unittest.TestCase):
         self.assertIn("minimum", kinds)
 
 
+class EdgeOfTheRow(unittest.TestCase):
+    """Both zeros miss the row less its margin, so the least phase lies where the amplitude meets it."""
+
+    def test_better_edge_on_the_right(self):
+        circuit = Circuit(two_zeros, lambda vcb: -40 * (vcb - 0.56))
+        found = balun(circuit.evaluate, 0.4, LIMIT)
+        self.assertAlmostEqual(found.vcb, 0.6475, delta=1e-3)
+        self.assertAlmostEqual(found.amplitude_error_pct, -3.5, delta=0.02)
+        self.assertAlmostEqual(found.phase_error_deg, two_zeros(0.6475), delta=0.05)
+
+    def test_better_edge_on_the_left(self):
+        circuit = Circuit(lambda vcb: two_zeros(1.12 - vcb), lambda vcb: 40 * (vcb - 0.56))
+        found = balun(circuit.evaluate, 0.4, LIMIT)
+        self.assertAlmostEqual(found.vcb, 0.4725, delta=1e-3)
+        self.assertAlmostEqual(found.amplitude_error_pct, -3.5, delta=0.02)
+
+    def test_settled_zero_past_the_margin_moves_to_the_edge(self):
+        # The scans read the zero's amplitude error 0.6% low, so it looks eligible until it settles.
+        amplitude = lambda vcb: 3.8 + 30 * (vcb - 0.45)
+        circuit = Circuit(two_zeros, amplitude, scan_amplitude=lambda vcb: amplitude(vcb) - 0.6)
+        found = balun(circuit.evaluate, 0.4, LIMIT)
+        self.assertAlmostEqual(found.vcb, 0.44, delta=1e-3)
+        self.assertLessEqual(abs(found.amplitude_error_pct), LIMIT - 0.5 + 1e-6)
+
+
 class NoPointMeetsTheRow(unittest.TestCase):
     def test_two_zeros_both_unbalanced(self):
         circuit = Circuit(two_zeros, lambda vcb: 6 + vcb)

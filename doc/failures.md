@@ -54,7 +54,7 @@ about 50 deg/V.
 a shallow dip, the dip sat where lo_p was 6 to 8% below lo_n (typical and slow), beyond the 4% row. The
 Cgs and Cgd currents that the offset cancels in phase also change the two tank currents' magnitudes. L_S is
 now 4.7 nH against 4.5 nH for L_D, which raises the source tank's impedance by 4.5%, and the offset that
-remains is set by the source varactor, 1.6% smaller than the drain's. The tank MIM units are equal on both
+remains is set by the source varactor, 1.4% smaller than the drain's. The tank MIM units are equal on both
 sides, so the drawn array holds no offset capacitor.
 
 **The varactor controls take about 100 ns to settle.** The drive's swing moves each varactor's mean charge by
@@ -66,7 +66,7 @@ below, so the lo and tune benches wait 250 ns for the figures they report.
 **The extracted core under-corrected.** Extraction adds about 15 fF from each LO net to vss, 12.8 fF between
 lo_p and lo_n, and 1.4 and 1.0 fF from the gate to lo_p and lo_n. The tanks moved down by about 0.1 of vcb and
 the phase at amplitude balance rose by about 2 deg. The tank units went from 8.25 to 7.95 um and the source
-varactor from 2.2% to 1.6% under the drain's.
+varactor from 2.2% to 1.4% under the drain's, the last step set from trim scans at the four corners so that each corner has a zero or a point within 0.5 deg of one inside the amplitude row.
 
 **The gate network sat on the flank of its resonance.** On the extracted core at slow_hot the 4.8 GHz output
 came to 143 mV, below the 150 mV row. The L-match's 0.3 pF shunt and the gate's 14 fF of extracted wiring had

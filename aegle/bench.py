@@ -31,7 +31,9 @@ INDUCTOR_SIGMA = 0.001
 
 # power-up timing
 RAMP_S = 20e-9
-DRIVE_START_S = 3e-6
+# At slow the bias is still rising 0.6 mV per 100 ns at 3 us after a 20 ns ramp, and by 6 us it
+# has settled to well under 0.1 mV; the extra 3 us of free steps add about 3000 steps to a run.
+DRIVE_START_S = 6e-6
 # The balun's varactor controls recover from the drive's start with a time constant of about
 # 90 ns, set by the pin's 10 kohm, and need this long to sit well inside 1 mV of their undriven values.
 SETTLE_S = 250e-9

@@ -22,6 +22,12 @@ VCB_STEP = 0.01
 VCD_STEP = 0.025
 LOCAL_STEPS = (-2, -1, 0, 1, 2)
 MAX_ROUNDS = 3
+# A fit made again after a settled run moves at most this many steps past its old span.
+RECENTRE_STEPS = 4
+# The balun's search refines at most this many candidates, and a candidate whose settled fit
+# missed the amplitude row is not taken again within this distance of it.
+MAX_REFINES = 4
+MISSED_SPAN = 0.03
 # Zero crossings and minima whose phase imbalances lie closer than this are taken as equal,
 # and amplitude balance decides.
 PHASE_TIE_DEG = 0.2
@@ -158,9 +164,22 @@ def quadratic(xs, ys) -> np.polynomial.Polynomial:
     return np.polynomial.Polynomial.fit(xs, ys, 2).convert()
 
 
+def real_roots(model: np.polynomial.Polynomial) -> list[float]:
+    """Real roots of a polynomial of degree two at most, by the quadratic formula in the form that
+    keeps the small root exact when the square term is all but zero, as in a fit of a straight line."""
+    c, b, a = (list(model.coef) + [0.0, 0.0, 0.0])[:3]
+    if abs(a) <= 1e-12 * max(abs(b), abs(c), 1e-300):
+        return [] if b == 0 else [float(-c / b)]
+    discriminant = b * b - 4 * a * c
+    if discriminant < 0:
+        return []
+    q = -0.5 * (b + np.copysign(np.sqrt(discriminant), b))
+    return [float(q / a)] + ([float(c / q)] if q != 0 else [])
+
+
 def least_magnitude(model: np.polynomial.Polynomial, low: float, high: float) -> float | None:
     """Where |model| is least inside [low, high]: a root if there is one, else the vertex; None at an edge."""
-    roots = [float(root.real) for root in model.roots() if abs(root.imag) < 1e-12 and low <= root.real <= high]
+    roots = [root for root in real_roots(model) if low <= root <= high]
     if roots:
         middle = (low + high) / 2
         return min(roots, key=lambda root: abs(root - middle))
@@ -233,6 +252,32 @@ def local_fit(evaluate: Evaluate, axis: str, fixed: float, figure, seek: str, ce
     raise bench.BenchError(f"the {axis} fit found no optimum near its middle within {MAX_ROUNDS} rounds, last near {center:.3f}")
 
 
+class OutsideSpan(bench.BenchError):
+    """A settled run whose level moves the fit's optimum out of its span.
+
+    levels holds what the settled run adds to each figure's scans (the sought
+    figure first, as read with its offset), and toward the place where the
+    levelled parabola has its optimum, span or not.
+    """
+
+    def __init__(self, message: str, levels: list[float], toward: float):
+        super().__init__(message)
+        self.levels, self.toward = levels, toward
+
+
+def unbounded_optimum(model: np.polynomial.Polynomial, seek: str, span) -> float:
+    """Where the parabola has its optimum on the whole line: the root nearest the span for the
+    least magnitude, else the vertex."""
+    middle = (span[0] + span[1]) / 2
+    if seek == "least":
+        roots = real_roots(model)
+        if roots:
+            return min(roots, key=lambda root: abs(root - middle))
+    if model.degree() == 2:
+        return float(-model.coef[1] / (2 * model.coef[2]))
+    return min(span, key=lambda place: SEEK[seek][1](model(place)))
+
+
 def settle(evaluate: Evaluate, axis: str, fixed: float, figures, models, estimate: float, seek: str, span):
     """One settled run at the scans' optimum, which sets the level of each parabola.
 
@@ -244,9 +289,36 @@ def settle(evaluate: Evaluate, axis: str, fixed: float, figures, models, estimat
     models = [model + level for model, level in zip(models, levels)]
     optimum = SEEK[seek][0](models[0], *span)
     if optimum is None:
-        raise bench.BenchError(f"the settled run at {axis} {estimate:.4f} leaves no optimum inside "
-                               f"{span[0]:.3f} to {span[1]:.3f}: {describe([run])}")
+        raise OutsideSpan(f"the settled run at {axis} {estimate:.4f} leaves no optimum inside "
+                          f"{span[0]:.3f} to {span[1]:.3f}: {describe([run])}",
+                          levels, unbounded_optimum(models[0], seek, span))
     return run, [Fit(optimum, model, span, level) for model, level in zip(models, levels)]
+
+
+def settled_fit(evaluate: Evaluate, axis: str, fixed: float, sought, figures, seek: str, center: float, step: float,
+                offset: float = 0.0, rounds: int = MAX_ROUNDS):
+    """A local fit of the sought figure and one settled run at its optimum, with the fits of the other
+    figures set to the same run's level.
+
+    The scans are read with offset added to the sought figure, the settled
+    run's level as far as it is known. Where the settled run moves the optimum
+    out of the span, that level is added too and the fit is made again around
+    where the levelled parabola puts the optimum, up to rounds times in all.
+    """
+    for round_ in range(rounds):
+        shifted = lambda point, offset=offset: sought(point) + offset
+        points, _, span, estimate = local_fit(evaluate, axis, fixed, shifted, seek, center, step)
+        places = [getattr(point, axis) for point in points]
+        models = [quadratic(places, [figure(point) for point in points]) for figure in (shifted, *figures)]
+        try:
+            return settle(evaluate, axis, fixed, (sought, *figures), models, estimate, seek, span)
+        except OutsideSpan as error:
+            if round_ == rounds - 1:
+                raise
+            offset += error.levels[0]
+            reach = RECENTRE_STEPS * step
+            center = round(min(max(error.toward, span[0] - reach, 0.0), span[1] + reach, 1.0), 6)
+    raise AssertionError("unreachable")
 
 
 @dataclass(frozen=True)
@@ -269,10 +341,15 @@ class Balun:
     def amplitude_error_pct(self):
         return self.amplitude.value
 
-    def phase_loss(self, vcb: float) -> float | None:
-        """Phase imbalance at a vcb setting over that at the optimum, where it lies within the fit."""
+    def phase_offset(self, vcb: float) -> float | None:
+        """How far the phase error at a vcb setting lies from that at the optimum, in either
+        direction, where the setting lies within the fit.
+
+        It is a distance rather than a loss, because where the optimum sits on the edge of the
+        amplitude row a setting past that edge has less phase imbalance and more amplitude imbalance.
+        """
         value = self.phase.at(vcb)
-        return None if value is None else abs(value) - abs(self.phase_error_deg)
+        return None if value is None else abs(value - self.phase_error_deg)
 
 
 @dataclass(frozen=True)
@@ -305,11 +382,11 @@ def constrained(phase: Fit, amplitude: Fit, bound: float) -> float | None:
     vertex or an edge of the range that meets it. None where no part of the span meets it."""
     low, high = phase.span
     places = [low, high]
-    places += [float(root.real) for root in phase.model.roots() if abs(root.imag) < 1e-12]
+    places += real_roots(phase.model)
     if phase.model.degree() == 2:
         places.append(float(-phase.model.coef[1] / (2 * phase.model.coef[2])))
     for target in (bound, -bound):
-        places += [float(root.real) for root in (amplitude.model - target).roots() if abs(root.imag) < 1e-12]
+        places += real_roots(amplitude.model - target)
     feasible = [place for place in places
                 if low - 1e-9 <= place <= high + 1e-9 and abs(amplitude.model(place)) <= bound + 1e-9]
     if not feasible:
@@ -322,35 +399,55 @@ def balun(evaluate: Evaluate, vcd: float, limit: float | None) -> Balun:
 
     A coarse scan finds the zero crossings and minima, and the best of those
     that meet the amplitude row, less AMPLITUDE_MARGIN_PCT, is refined. Where
-    none does, the edges of the range that meets it are refined instead. After
-    the settled run the optimum is held inside that range, and if no part of
-    the fit lies inside it the next candidate is tried.
+    none does, the edges of the range that meets it are refined instead. Each
+    settled run tells how far the scans read the phase and amplitude errors off
+    (their levels), and where a settled fit misses the row or its optimum leaves
+    the fit's span, the coarse scan is ranked again with those levels added,
+    with the edges of the row after the zeros and minima, and without the
+    places that have missed.
     """
     scan = evaluate([(share, vcd) for share in COARSE], False)
     bound = None if limit is None else limit - AMPLITUDE_MARGIN_PCT
-    misses = []
-    for candidate in ranked(scan, bound, limit):
+    phase_figure = lambda point: point.phase_error_deg
+    amplitude_figure = lambda point: point.amplitude_error_pct
+    levels = (0.0, 0.0)
+    missed: list[tuple[str, float]] = []
+    notes = []
+    for _ in range(MAX_REFINES):
+        corrected = [Point(point.vcb, point.vcd, point.phase_error_deg + levels[0],
+                           point.amplitude_error_pct + levels[1], point.out_mv) for point in scan]
+        queue = ranked(corrected, bound, limit)
+        if bound is not None and not any(candidate.kind == "edge" for candidate in queue):
+            queue += sorted(edges(corrected, bound), key=lambda candidate: candidate.phase_deg)
+        queue = [candidate for candidate in queue
+                 if not any(candidate.kind == kind and abs(candidate.vcb - place) <= MISSED_SPAN for kind, place in missed)]
+        if not queue:
+            break
+        candidate = queue[0]
         if candidate.kind == "edge":
             seek = lambda point, target=candidate.amplitude_pct: point.amplitude_error_pct - target
+            offset = levels[1]
         else:
-            seek = lambda point: point.phase_error_deg
-        points, _, span, estimate = local_fit(evaluate, "vcb", vcd, seek, "least", candidate.vcb, VCB_STEP)
-        shares = [point.vcb for point in points]
-        models = (quadratic(shares, [seek(point) for point in points]),
-                  quadratic(shares, [point.phase_error_deg for point in points]),
-                  quadratic(shares, [point.amplitude_error_pct for point in points]))
-        run, (_, phase, amplitude) = settle(evaluate, "vcb", vcd, (seek, lambda point: point.phase_error_deg,
-                                                                   lambda point: point.amplitude_error_pct),
-                                            models, estimate, "least", span)
+            seek, offset = phase_figure, levels[0]
+        try:
+            run, (_, phase, amplitude) = settled_fit(evaluate, "vcb", vcd, seek, (phase_figure, amplitude_figure),
+                                                     "least", candidate.vcb, VCB_STEP, offset, rounds=1)
+        except OutsideSpan as error:
+            levels = (error.levels[1], error.levels[2])
+            notes.append(f"{candidate.kind} near vcb {candidate.vcb:.4f} settles outside its fit")
+            continue
+        levels = (phase.level, amplitude.level)
         if bound is None:
             return Balun(phase, amplitude, run)
         optimum = constrained(phase, amplitude, bound)
         if optimum is not None:
             return Balun(Fit(optimum, phase.model, phase.span, phase.level),
                          Fit(optimum, amplitude.model, amplitude.span, amplitude.level), run)
-        misses.append(f"{candidate.kind} near vcb {estimate:.4f} settles at {run.amplitude_error_pct:+.2f}%")
+        missed.append((candidate.kind, run.vcb))
+        notes.append(f"{candidate.kind} near vcb {run.vcb:.4f} settles at {run.amplitude_error_pct:+.2f}%")
     raise bench.BenchError(f"no vcb of least phase imbalance meets the amplitude row of {limit:g}% "
-                           f"(less {AMPLITUDE_MARGIN_PCT:g}%) once settled: " + "; ".join(misses))
+                           f"(less {AMPLITUDE_MARGIN_PCT:g}%) once settled, after {len(notes)} settled fits: "
+                           + "; ".join(notes))
 
 
 def doubler(evaluate: Evaluate, vcb: float) -> Doubler:
@@ -361,8 +458,7 @@ def doubler(evaluate: Evaluate, vcb: float) -> Doubler:
     if top in (0, len(scan) - 1):
         raise bench.BenchError(f"the 4.8 GHz output is largest at the edge of the vcd scan, {scan[top].vcd:.3f}")
     center = parabola_peak(scan[top - 1:top + 2])
-    _, out, span, estimate = local_fit(evaluate, "vcd", vcb, lambda point: point.out_mv, "peak", center, VCD_STEP)
-    run, (out,) = settle(evaluate, "vcd", vcb, (lambda point: point.out_mv,), (out,), estimate, "peak", span)
+    run, (out,) = settled_fit(evaluate, "vcd", vcb, lambda point: point.out_mv, (), "peak", center, VCD_STEP)
     return Doubler(out, run)
 
 

@@ -38,11 +38,11 @@ rdiv_forced div_forced 0 40
 .ic v(xforced.xbias.vgn)=0.2 v(xforced.xbias.vgp)={vdd-0.4}
 
 * A 40 ps step limit resolves any oscillation up to 10 GHz; the bias has settled by 2.5 us.
-* Replica currents are the drain currents of the PSP devices in the replicas.
+* Replica currents are the drain currents of one PSP device in each replica.
 .save v(lo_p) v(lo_n) v(lo2x) i(vvdd) i(vforced)
 .save v(xdut.vgb) v(xdut.vgd) v(xforced.vgb) v(xforced.vgd)
-.save @n.xdut.xbias.xmrb.nsg13_lv_nmos[ids] @n.xdut.xbias.xmrd.nsg13_lv_nmos[ids]
-.save @n.xforced.xbias.xmrb.nsg13_lv_nmos[ids] @n.xforced.xbias.xmrd.nsg13_lv_nmos[ids]
+.save @n.xdut.xbias.xmrb1.nsg13_lv_nmos[ids] @n.xdut.xbias.xmrd1.nsg13_lv_nmos[ids]
+.save @n.xforced.xbias.xmrb1.nsg13_lv_nmos[ids] @n.xforced.xbias.xmrd1.nsg13_lv_nmos[ids]
 .tran 10p 3u 0 40p
 
 .control
@@ -60,10 +60,10 @@ let swing_mv = 1e3 * vecmax(swings)
 echo swing_mv = $&swing_mv
 
 * bias against the forced start: replica currents and supply current
-let ib = @n.xdut.xbias.xmrb.nsg13_lv_nmos[ids]
-let id = @n.xdut.xbias.xmrd.nsg13_lv_nmos[ids]
-let ib_forced = @n.xforced.xbias.xmrb.nsg13_lv_nmos[ids]
-let id_forced = @n.xforced.xbias.xmrd.nsg13_lv_nmos[ids]
+let ib = @n.xdut.xbias.xmrb1.nsg13_lv_nmos[ids]
+let id = @n.xdut.xbias.xmrd1.nsg13_lv_nmos[ids]
+let ib_forced = @n.xforced.xbias.xmrb1.nsg13_lv_nmos[ids]
+let id_forced = @n.xforced.xbias.xmrd1.nsg13_lv_nmos[ids]
 let supply = -i(vvdd)
 let supply_forced = -i(vforced)
 meas tran ib_mean avg ib from=2.5u to=3u

@@ -20,15 +20,21 @@ def main():
     doubler = trim.doubler(search.evaluate, balun.vcb)
     tank_error = search.tank_error_pct(balun.vcb, doubler.vcd)
 
-    # The table's losses come from the fits where its values lie inside them, else from settled runs there.
-    phase_loss = balun.phase_loss(table_vcb)
-    if phase_loss is None:
+    # What the table's values cost comes from the fits where its values lie inside them, else from settled runs there.
+    phase_offset = balun.phase_offset(table_vcb)
+    if phase_offset is None:
         (point,) = search.evaluate([(table_vcb, table_vcd)], True)
-        phase_loss = abs(point.phase_error_deg) - abs(balun.phase_error_deg)
+        phase_offset = abs(point.phase_error_deg - balun.phase_error_deg)
     amplitude_loss = doubler.amplitude_loss(table_vcd)
     if amplitude_loss is None:
         (point,) = search.evaluate([(balun.vcb, table_vcd)], True)
         amplitude_loss = 100 * (1 - point.out_mv / doubler.out_mv)
+
+    # every run of the search, for the records
+    lines = ["vcb_share,vcd_share,settled,phase_error_deg,amplitude_error_pct,out_mv"]
+    lines += [f"{point.vcb:.4f},{point.vcd:.4f},{int(point.settled)},{point.phase_error_deg:.4f},"
+              f"{point.amplitude_error_pct:.4f},{point.out_mv:.3f}" for point in search.runs]
+    (env.folder / "runs.csv").write_text("\n".join(lines) + "\n")
 
     # make tune collects these from the run folder into circuit/tuning.csv
     (env.folder / "optimum.csv").write_text(f"corner,mode,vcb_share,vcd_share\n{env.corner},{env.mode},{balun.vcb:.4f},{doubler.vcd:.4f}\n")
@@ -44,7 +50,7 @@ def main():
         "out_amplitude_mv": doubler.out_mv,
         "tank_error_pct": abs(tank_error),
         "tank_offset_pct": tank_error,
-        "table_phase_loss_deg": phase_loss,
+        "table_phase_offset_deg": phase_offset,
         "table_amplitude_loss_pct": amplitude_loss,
         "table_distance_mv": 1e3 * env.vdd * max(abs(balun.vcb - table_vcb), abs(doubler.vcd - table_vcd)),
         "scan_phase_offset_deg": balun.phase.level,

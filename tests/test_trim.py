@@ -7,6 +7,7 @@ import numpy as np
 from aegle.bench import BenchError
 from aegle.trim import (
     COARSE, Fit, Point, amplitude_limit, balun, candidates, doubler, least_magnitude, parabola_peak, quadratic, ranked,
+    real_roots,
 )
 
 LIMIT = 4.0
@@ -87,6 +88,32 @@ class TwoZeros(unittest.TestCase):
         self.assertEqual(circuit.settled, 2)
 
 
+class SettledLevel(unittest.TestCase):
+    """Scans that read the phase 0.5 deg high put their zero 0.033 past the settled one, beyond
+    the local fit's span of +-0.02."""
+
+    def test_fit_is_made_again_around_the_settled_zero(self):
+        circuit = Circuit(lambda vcb: -15 * (vcb - 0.45), lambda vcb: -2 * (vcb - 0.45), phase_offset=0.5)
+        found = balun(circuit.evaluate, 0.4, LIMIT)
+        self.assertAlmostEqual(found.vcb, 0.45, delta=1e-3)
+        self.assertLess(abs(found.phase_error_deg), 0.02)
+        self.assertEqual(circuit.settled, 2)
+
+    def test_a_level_that_keeps_moving_fails(self):
+        class Drifting(Circuit):
+            def evaluate(self, settings, settled):
+                found = super().evaluate(settings, settled)
+                if settled:
+                    found = [Point(each.vcb, each.vcd, each.phase_error_deg + 0.6 * self.settled, each.amplitude_error_pct,
+                                   each.out_mv, True) for each in found]
+                return found
+
+        circuit = Drifting(lambda vcb: -15 * (vcb - 0.45), lambda vcb: -2 * (vcb - 0.45), phase_offset=0.0)
+        with self.assertRaisesRegex(BenchError, "after 4 settled fits"):
+            balun(circuit.evaluate, 0.4, LIMIT)
+        self.assertEqual(circuit.settled, 4)
+
+
 class Minimum(unittest.TestCase):
     def test_smooth_minimum_without_a_zero(self):
         circuit = Circuit(lambda vcb: 1.5 + 40 * (vcb - 0.52) ** 2, lambda vcb: 10 * (vcb - 0.5))
@@ -136,6 +163,30 @@ class EdgeOfTheRow(unittest.TestCase):
         self.assertAlmostEqual(found.vcb, 0.44, delta=1e-3)
         self.assertLessEqual(abs(found.amplitude_error_pct), LIMIT - 0.5 + 1e-6)
 
+
+    def test_settled_zero_far_past_the_row_falls_to_the_edge(self):
+        # Settled runs put the zero at 0.45 with -5% amplitude error, and the scans read the amplitude
+        # 2% high there, so the zero looks eligible; the fit's span doesn't reach the row's edge at 0.4875.
+        amplitude = lambda vcb: -5 + 40 * (vcb - 0.45)
+        circuit = Circuit(lambda vcb: -15 * (vcb - 0.45), amplitude, scan_amplitude=lambda vcb: amplitude(vcb) + 2)
+        found = balun(circuit.evaluate, 0.4, LIMIT)
+        self.assertAlmostEqual(found.vcb, 0.4875, delta=1e-3)
+        self.assertAlmostEqual(found.amplitude_error_pct, -3.5, delta=0.02)
+        self.assertAlmostEqual(found.phase_error_deg, -15 * 0.0375, delta=0.02)
+        # the zero's settled run sets the levels, so the edge's fit needs one settled run more
+        self.assertEqual(circuit.settled, 2)
+
+    def test_zero_that_settles_outside_its_fit_and_the_row(self):
+        # The scans read the phase 0.5 deg high and the amplitude 2% high, so their zero lies at 0.484
+        # with -1.6%, while the settled zero lies at 0.45 with -5%. The first settled run gives both
+        # levels, and the ranking made again with them goes straight to the row's edge.
+        amplitude = lambda vcb: -5 + 40 * (vcb - 0.45)
+        circuit = Circuit(lambda vcb: -15 * (vcb - 0.45), amplitude, phase_offset=0.5,
+                          scan_amplitude=lambda vcb: amplitude(vcb) + 2)
+        found = balun(circuit.evaluate, 0.4, LIMIT)
+        self.assertAlmostEqual(found.vcb, 0.4875, delta=1e-3)
+        self.assertAlmostEqual(found.amplitude_error_pct, -3.5, delta=0.02)
+        self.assertEqual(circuit.settled, 2)
 
 class NoPointMeetsTheRow(unittest.TestCase):
     def test_two_zeros_both_unbalanced(self):
@@ -187,6 +238,14 @@ class Fits(unittest.TestCase):
         self.assertAlmostEqual(fit.at(0.46), -0.2)
         self.assertIsNone(fit.at(0.48))
         self.assertAlmostEqual(fit.slope, -20)
+
+    def test_roots_of_a_fitted_line(self):
+        # A parabola fitted to a straight line keeps a square term of about 1e-13, which puts numpy's
+        # companion-matrix root 0.003 off.
+        line = np.polynomial.Polynomial([-19.5, 40, 3.8e-13])
+        self.assertTrue(any(abs(root - 0.4875) < 1e-12 for root in real_roots(line)))
+        self.assertEqual(real_roots(np.polynomial.Polynomial([1.0, 0.0, 1.0])), [])
+        self.assertEqual(sorted(real_roots(np.polynomial.Polynomial([-2.0, 1.0, 1.0]))), [-2.0, 1.0])
 
     def test_least_magnitude(self):
         line = np.polynomial.Polynomial([-1, 2])

@@ -83,7 +83,14 @@ to 280 mV and the 4.8 GHz output to 172 mV there, for 7% more supply power at ty
 
 **A trtol of 0.2 left no margin in low-power mode.** At slow_hot in low-power mode the largest step in the window reached 5.21 to 5.27 ps in 8 of 30 mismatch samples, so the measure refused them and the sample failed. The step grows about as the cube root of trtol, so the lo bench now uses 0.15, which holds the step near 4.8 ps for about 7% more CPU.
 
-**The bias needs 1.7 us to start.** The whole circuit from a supply ramp therefore runs 3 us before the drive starts. The steps are free until then, so the power-up costs about a tenth of the run.
+**The bias needs 1.7 us to start.** The whole circuit from a supply ramp therefore ran 3 us before the drive started. The steps are free until then, so the power-up costs about a tenth of the run.
+
+**At slow the bias was still moving when the drive started.** In the CI run of commit 6dd08fa the lo bench at
+slow read a drift of 1.19 mV on M1's gate against the 1 mV of lo_steady. Two copies of the lo bench's deck at
+slow, run with ngspice (drive at 3 us and at 6 us, each run 600 ns past the drive), showed that the gate, vgb,
+vgd and the doubler gates were all still rising, by 0.5 to 0.8 mV per 100 ns just before 3 us with no drive, while the drive's own
+shift of the gate had died out within 100 ns. With the drive at 6 us every slow node sat within 0.2 mV of its
+undriven value 250 ns after the drive. The drive now starts at 6 us, which adds about 3000 free steps to a run.
 
 **Figures were read before the slow nodes had recovered.** The lo window began 40 ns after the drive
 starts and the trim runs' 15 ns after it. The drive's swing moves the mean of each varactor control at fixed
@@ -110,10 +117,38 @@ imbalance and broke ties within 0.2 deg by amplitude, but one search step moves 
 first zero, so either zero could win. The search now drops every zero crossing and minimum whose amplitude
 error misses the specification's amplitude row, and stops with an error if none is left.
 
+**A settled run moved the optimum out of its fit.** The scans read the phase error 0.3 to 0.4 deg off a
+settled run, and with the flatter pins (about 17 deg/V) that puts the scans' zero 0.02 to 0.03 of vdd from
+the settled one, past the local fit's span of 0.02 either side. At slow the CI run of commit 6dd08fa stopped
+with "the settled run at vcb 0.4451 leaves no optimum inside 0.433 to 0.473". The fit is now made again
+around the place where the levelled parabola has its zero, with the settled run's level added to the scans,
+up to three times.
+
+**At slow the phase zero lies beyond the amplitude row once settled.** The refitted zero at slow settled at
+vcb 0.4846 with -4.97% amplitude error, while the scans had put it inside the row, and the search stopped
+because the edges of the amplitude row were tried only when no scanned candidate met it. After the last
+candidate misses, the edges are now tried as well. With the pins flatter, a degree of phase costs about 5% of
+amplitude balance, so where the two don't meet, the table sits on the row's edge less its 0.5% margin.
+
+**A parabola fitted to a straight line gave a root 0.003 off.** A least-squares parabola through points on
+a line keeps a square term of about 1e-13, and numpy's companion-matrix roots then put the root that matters
+3e-3 away, which moved an edge of the amplitude row by 0.1%. The roots now come from the quadratic formula
+in the form that keeps the small root exact.
+
+**The table's phase loss went negative.** Where the optimum sits on the edge of the amplitude row, a table
+entry past that edge has less phase imbalance than the optimum, and the low-power entry at slow read
+-0.82 deg, which signoff refused as a loss that can't be negative. The rows table_phase and table_phase_low
+now judge the distance of the table's phase error from the optimum's, in either direction.
+
 **The vcd peak followed numerical noise.** The 4.8 GHz output is flat to 0.04% over 0.013 of vdd at its
 peak, and a parabola through three points moved the tabled vcd between commits with the same circuit. A
 least-squares parabola over five scans 0.025 of vdd apart now places the peak, and the rows on the table
 judge what it loses in amplitude rather than how far it lies in millivolts.
+
+**quiet read replica devices that the bias no longer had.** When the replicas became copies of the RF
+fingers (xmrb1 to xmrb4, xmrd1 to xmrd8), quiet still saved and measured xmrb and xmrd, so in the CI run of
+commit 6dd08fa its measures failed at every corner and stability and quiet_bias gave no value. It now reads
+xmrb1 and xmrd1, one device of each replica, as the startup bench does.
 
 **quiet passed on a dead bias.** quiet judged only the outputs' swing, so with the start-up injector's gate
 on vss the bias never started at slow and the circuit passed, quieter than ever. quiet now compares the

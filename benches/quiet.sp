@@ -37,21 +37,23 @@ rdiv_forced div_forced 0 40
 * near the operating point while ngspice finds the initial state, so its start-up never acts.
 .ic v(xforced.xbias.vgn)=0.2 v(xforced.xbias.vgp)={vdd-0.4}
 
-* A 40 ps step limit resolves any oscillation up to 10 GHz; the bias has settled by 2.5 us.
+* A 40 ps step limit resolves any oscillation up to 10 GHz. At slow the bias is still rising at
+* 3 us after the ramp, 0.5 to 0.8 mV per 100 ns on the RF gates (doc/failures.md), and it has
+* settled by 5.5 us, so the figures come from the last 0.5 us of a 6 us run.
 * Replica currents are the drain currents of one PSP device in each replica.
 .save v(lo_p) v(lo_n) v(lo2x) i(vvdd) i(vforced)
 .save v(xdut.vgb) v(xdut.vgd) v(xforced.vgb) v(xforced.vgd)
 .save @n.xdut.xbias.xmrb1.nsg13_lv_nmos[ids] @n.xdut.xbias.xmrd1.nsg13_lv_nmos[ids]
 .save @n.xforced.xbias.xmrb1.nsg13_lv_nmos[ids] @n.xforced.xbias.xmrd1.nsg13_lv_nmos[ids]
-.tran 10p 3u 0 40p
+.tran 10p 6u 0 40p
 
 .control
 run
 
 * output swing
-meas tran lo_p_pp pp v(lo_p) from=2.5u to=3u
-meas tran lo_n_pp pp v(lo_n) from=2.5u to=3u
-meas tran lo2x_pp pp v(lo2x) from=2.5u to=3u
+meas tran lo_p_pp pp v(lo_p) from=5.5u to=6u
+meas tran lo_n_pp pp v(lo_n) from=5.5u to=6u
+meas tran lo2x_pp pp v(lo2x) from=5.5u to=6u
 let swings = vector(3)
 let swings[0] = lo_p_pp
 let swings[1] = lo_n_pp
@@ -66,14 +68,14 @@ let ib_forced = @n.xforced.xbias.xmrb1.nsg13_lv_nmos[ids]
 let id_forced = @n.xforced.xbias.xmrd1.nsg13_lv_nmos[ids]
 let supply = -i(vvdd)
 let supply_forced = -i(vforced)
-meas tran ib_mean avg ib from=2.5u to=3u
-meas tran id_mean avg id from=2.5u to=3u
-meas tran ib_forced_mean avg ib_forced from=2.5u to=3u
-meas tran id_forced_mean avg id_forced from=2.5u to=3u
-meas tran supply_mean avg supply from=2.5u to=3u
-meas tran supply_forced_mean avg supply_forced from=2.5u to=3u
-meas tran vgb_mean avg v(xdut.vgb) from=2.5u to=3u
-meas tran vgd_mean avg v(xdut.vgd) from=2.5u to=3u
+meas tran ib_mean avg ib from=5.5u to=6u
+meas tran id_mean avg id from=5.5u to=6u
+meas tran ib_forced_mean avg ib_forced from=5.5u to=6u
+meas tran id_forced_mean avg id_forced from=5.5u to=6u
+meas tran supply_mean avg supply from=5.5u to=6u
+meas tran supply_forced_mean avg supply_forced from=5.5u to=6u
+meas tran vgb_mean avg v(xdut.vgb) from=5.5u to=6u
+meas tran vgd_mean avg v(xdut.vgd) from=5.5u to=6u
 if ib_forced_mean lt 1e-9 or id_forced_mean lt 1e-9 or supply_forced_mean lt 1e-9
   echo Error: the forced start carries no current
 end

@@ -113,3 +113,107 @@ away from the plan, the row says so.
      - L_R of 3.3 nH (about 560 ohm loaded) and gate swing of 0.28 V; the doubler draws about 590 uA at
        typical in full mode.
      - amplitude_full, amplitude_low, power_full, power_low.
+
+Review of the first circuit
+---------------------------
+
+The first circuit was reviewed from its netlists and from the decks, logs and raw files of its CI run
+(commit b482d7f), with two short runs. Each row gives the failing case, its severity, what was done, and
+the test or run that covers it. The figures in the fix column were rerun on the drawn circuit, as named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 38 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - The phase error crosses zero twice over vcb at typical, slow and slow_hot, and at the second zero
+       the amplitude error is -7 to -11%. One search step moves the phase 0.23 deg near the first zero,
+       more than the 0.2 deg tie window, so the search can table the second.
+     - high
+     - The search drops every zero and minimum whose amplitude error misses the specification's row less
+       0.5%, and where none is left it takes the edge of the range that meets the row. Each settled run's
+       levels re-rank the coarse scan, so a candidate that only the scans put inside the row gives way to
+       the next. The balun was retuned (L_S 4.7 nH against 4.5 nH for L_D, source varactor 1.4% under the
+       drain's, no MIM offset), and the flank is kept: the coarse scans still cross zero twice, but on the
+       first flank the row is met at every corner with the phase at its zero or within 0.26 deg of it
+       (make tune at commit 483f508, extracted core, doc/records.md).
+     - tests/test_trim.py (two zeros in both orders, edges of the row, settled levels); vcb_optimum,
+       phase_imbalance and amplitude_imbalance at four corners.
+   * - 2
+     - The balun tanks tune over 2.33 to 2.80 GHz while the corners need 2.38 to 2.42 GHz, so at the
+       optimum the pin moves the phase about 50 deg/V and the amplitude about 0.07 %/mV.
+     - medium
+     - Each balun tank's bank is three lengths of NMOS varactor (0.5, 0.2 and 0.13 um) whose C-V steps lie
+       at different voltages, on 2 pF of coupling, sized for the four corners and four crossings. At the optima the phase moves 11.5 to 21.2 deg/V and
+       the amplitude error 0.028 to 0.083 %/mV (make tune at commit 483f508, extracted core). The lo2x tank
+       keeps its 5/0.5 um bank; at slow its small-signal resonance lies 1.65% from 4.8 GHz at the peak of
+       the output, which is pending (doc/records.md).
+     - the tune bench's phase_slope_deg_per_v and amplitude_slope_pct_per_mv; make tanks and make
+       crossings (doc/records.md).
+   * - 3
+     - Figures are read 40 ns (lo) and 15 ns (trim) after the drive starts, while the varactor controls
+       recover in about 150 ns.
+     - medium
+     - The pin filters went from 20 kohm and 1 pF to 2 kohm and 0.5 pF (about 85 ns), the lo window and
+       every settled trim run start 250 ns after the drive, and the lo bench starts the drive 6 us after
+       the supply ramp, once the bias has settled at slow. Both benches print each slow node's distance
+       from its undriven value.
+     - lo_steady, lo_steady_low and tune_steady (at most 1 mV) at four corners.
+   * - 4
+     - vcd is chosen on a maximum flat to 0.04% near its top, while the trim's steps misread the line by
+       0.1 to 0.36%, so vcd_tank and the table row follow numerical noise.
+     - medium
+     - A least-squares parabola over five scans 0.025 of vdd apart places the peak, a 20 GHz step pacer
+       holds ngspice's step near 1.8 ps in every window, and the table is judged by the amplitude it loses
+       (at most 0.5%) rather than by millivolts.
+     - table_amplitude at four corners, table_amplitude_low at slow_hot; tests/test_trim.py (noise on the
+       scans moves the peak little).
+   * - 5
+     - quiet judges only the outputs' swing, so a bias that never starts passes it.
+     - medium
+     - quiet compares the replica currents and the supply current after its 1 ns ramp with a forced-start
+       copy of the circuit.
+     - quiet_bias (0.98 to 1.02) at four corners; the planted fault quiet_dead_bias.
+   * - 6
+     - The 4.8 GHz amplitude spreads by 4.7% one sigma with mismatch at slow, against 5% (full) and 3%
+       (low power) of nominal margin at slow_hot.
+     - high
+     - The replicas copy the RF fingers (four M1 fingers behind vgb, one copy of each pair device behind
+       vgd), the reference's PMOS pair is two units a side, and PTAT offset drops raise the RF bias toward
+       85 C. MISMATCH_NOTE
+     - make mismatch (doc/records.md); amplitude_full and amplitude_low at slow_hot.
+   * - 7
+     - M1 sees 1.52 V from drain to source at typical and its source junction is forward-biased by
+       0.335 V each cycle; signoff does not check device voltages.
+     - medium
+     - The lo bench prints the peak gate-source, gate-drain and drain-source voltages and the forward
+       junction voltages of M1 and the doubler pair, held to the kit's ratings for the thin-oxide NMOS
+       (SG13G2 Process Specification, section 2.1: VGS at most 1.65 V at 125 C, BVDSS at least 2.0 V).
+       At fast, the corner of largest swing, M1 sees 1.39 V from gate to drain and 1.65 V from drain to
+       source, and its source junction at most 0.35 V forward (lo at commit 483f508, extracted core). No
+       device exceeds a rating, so none was changed.
+     - gate_oxide, drain_source and their low-power rows at four corners.
+   * - 8
+     - Stability is shown only with a 50 ohm source.
+     - low
+     - quiet runs with the idle source at 10 ohm, 200 ohm, 1 kohm and open (1 Tohm) at slow and fast.
+       STABILITY_NOTE
+     - make stability (doc/records.md).
+   * - 9
+     - The low-power tuning entries are never checked against a trim search in CI.
+     - low
+     - CI runs the trim search in low-power mode at slow_hot, where amplitude_low binds; make tune runs
+       it at every corner in both modes.
+     - table_phase_low and table_amplitude_low at slow_hot.
+   * - 10
+     - 9.6 GHz binds the rejection at every corner, so a model of imbalance leakage alone would be 5 to
+       6 dB off.
+     - high
+     - Not built yet: the model must carry the pair's fourth harmonic and the lo2x load at 2.4, 7.2 and
+       9.6 GHz.
+     - model_agreement (pending with the model).

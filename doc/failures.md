@@ -92,6 +92,12 @@ vgd and the doubler gates were all still rising, by 0.5 to 0.8 mV per 100 ns jus
 shift of the gate had died out within 100 ns. With the drive at 6 us every slow node sat within 0.2 mV of its
 undriven value 250 ns after the drive. The drive now starts at 6 us, which adds about 3000 free steps to a run.
 
+**quiet judged the bias before it had settled.** The same slow tail met quiet, which reads its figures after
+a 1 ns ramp. In `make stability` at commit 483f508 the supply current at slow was 7.7% below the forced
+start's (bias ratio 0.923 at 10 ohm, 200 ohm and 1 kohm, against the 0.98 of quiet_bias), while the replica
+currents were within 1.4%: the RF devices sit near threshold, where a gate a few mV behind moves their
+current by several percent. quiet now runs 6 us and reads its figures over the last 0.5 us.
+
 **Figures were read before the slow nodes had recovered.** The lo window began 40 ns after the drive
 starts and the trim runs' 15 ns after it. The drive's swing moves the mean of each varactor control at fixed
 charge, and the balun's controls (var_n, var_p, vcb_f) come back through the pin filter with a time constant

@@ -1,7 +1,119 @@
 # Records
 
-These records come from make targets that CI does not run, copied from what each run printed. Each table
-names its run. All figures are from the schematic, with estimated wire loads on the core.
+These records come from make targets and runs that CI does not make, copied from what each run printed.
+Each table names its run and says whether the core was extracted. The first part holds the records of
+the circuit as drawn, whose core every run of signoff/aegle.toml simulates from its extraction (with the
+bias, tuning network, inductors and outside wiring as schematics). The second part keeps the earlier
+records of the schematic, which the design notes in doc/failures.md refer to.
+
+# The drawn circuit
+
+## Trim search
+
+`make tune` at commit 483f508, extracted core (`signoff sim signoff/aegle.toml tune --corner
+typical,slow,slow_hot,fast --at lp=0,1`), which wrote circuit/tuning.csv. Shares are of vdd. The slopes
+are of the phase and amplitude errors over vcb at the optimum, the tank is the lo2x tank's small-signal
+resonance against 4.8 GHz at the vcd of peak output, and drift is the largest distance of a slow node from
+its operating point over the settled runs. The CPU time (one thread, eight searches at once on eight
+cores) includes two settled runs at the old table's values, which lay outside the fits; with the table
+renewed a search takes two settled runs fewer, about 200 s less.
+
+| Corner | Mode | vcb | vcd | Phase error | Amplitude imbalance | Phase slope | Amplitude slope | 4.8 GHz | Tank | Drift | CPU | Runs (settled) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| typical | full | 35.40% | 30.94% | -0.00 deg | 1.43% | -21.2 deg/V | -0.057 %/mV | 243.3 mV | +0.125% | 0.34 mV | 894 s | 32 (4) |
+| typical | low | 42.69% | 31.13% | +0.75 deg | 3.50% | -20.0 deg/V | -0.055 %/mV | 109.3 mV | +0.050% | 0.29 mV | 887 s | 32 (4) |
+| slow | full | 45.76% | 37.55% | +0.26 deg | 3.50% | -11.5 deg/V | -0.077 %/mV | 207.0 mV | +1.650% | 0.50 mV | 1046 s | 38 (5) |
+| slow | low | 44.35% | 40.28% | +2.47 deg | 3.50% | -17.2 deg/V | -0.083 %/mV | 92.4 mV | +0.550% | 0.37 mV | 901 s | 32 (4) |
+| slow_hot | full | 30.06% | 29.42% | -0.07 deg | 3.50% | -16.8 deg/V | -0.057 %/mV | 189.8 mV | +0.925% | 0.46 mV | 876 s | 32 (4) |
+| slow_hot | low | 40.81% | 31.29% | +1.20 deg | 3.50% | -11.6 deg/V | -0.065 %/mV | 74.5 mV | +0.350% | 0.30 mV | 877 s | 32 (4) |
+| fast | full | 31.47% | 26.47% | -0.24 deg | 3.50% | -17.9 deg/V | -0.028 %/mV | 274.9 mV | -0.800% | 0.30 mV | 877 s | 32 (4) |
+| fast | low | 43.46% | 24.11% | +0.01 deg | 1.76% | 0.0 deg/V | -0.033 %/mV | 130.9 mV | -0.200% | 0.22 mV | 1142 s | 43 (5) |
+
+Where the phase error's zero lies beyond the amplitude row less its 0.5% margin (3.5%), the search takes
+the edge of the range that meets it, so six entries sit at 3.50%. At fast in low-power mode the phase has
+a minimum of 0.01 deg rather than a zero, hence the zero slope. From the slopes at the optimum, the slow
+corner's phase zero lies near vcb 48.5% with about -5% amplitude error, so a degree of phase costs about
+7% of amplitude balance there.
+
+The coarse scans (15 ns after the drive, the first nine rows of the tune bench's runs.csv) still show two
+zeros. In full mode the phase error reads, for vcb of 10 to 90% of vdd:
+
+| Corner | 10% | 20% | 30% | 40% | 50% | 60% | 70% | 80% | 90% |
+|---|---|---|---|---|---|---|---|---|---|
+| typical | +3.78 | +2.74 | +0.96 | -0.93 | -2.00 | -0.19 | +2.07 | +3.05 | +3.48 deg |
+| amplitude error | +7.70 | +7.30 | +4.45 | -0.51 | -5.25 | -7.26 | -6.41 | -5.75 | -5.43% |
+| slow_hot | +2.43 | +1.33 | -0.15 | -1.17 | -1.33 | +0.05 | +2.22 | +3.57 | +4.19 deg |
+| amplitude error | +7.75 | +6.96 | +3.82 | -1.40 | -6.04 | -8.25 | -7.59 | -6.43 | -5.77% |
+| fast | +3.01 | +1.71 | +0.05 | -1.60 | -1.70 | -0.65 | +0.09 | +0.54 | +0.84 deg |
+| amplitude error | +7.38 | +6.42 | +4.09 | +1.00 | -2.21 | -3.63 | -4.12 | -4.34 | -4.47% |
+
+The first zero, on the falling flank, lies where the amplitudes balance within a few percent, and the
+second, near 60%, where lo_p is 7 to 8% below lo_n. The dip between them is the offset's over-correction
+where the two tanks straddle 2.4 GHz. The flank is kept rather than the under-correction of the plan,
+because on it the amplitude row is met at every corner with the phase error at its zero or within 0.26 deg
+of it (the table above), and the search can't reach the second zero.
+
+## Whole circuit at the table
+
+`signoff sim signoff/aegle.toml lo --corner typical,slow,slow_hot,fast --at lp=0,1 --samples 0 -j 6` at
+commit 483f508 with the table above, extracted core. Phase and amplitude errors are lo_p against lo_n,
+drift is the largest distance of a slow node over the window from its value before the drive, and the CPU
+time is on one thread with six runs at once. A lo run is over its 90 s budget.
+
+| Corner | Mode | 4.8 GHz | Supply power | Phase error | Amplitude error | Rejection | LO swing | Drift | CPU |
+|---|---|---|---|---|---|---|---|---|---|
+| typical | full | 243.3 mV | 863.7 uW | -0.01 deg | +1.46% | 28.6 dB | 311.2 mV | 0.17 mV | 113 s |
+| typical | low | 109.3 mV | 443.0 uW | +0.74 deg | -3.49% | 32.5 dB | 284.3 mV | 0.22 mV | 121 s |
+| slow | full | 207.0 mV | 623.7 uW | +0.26 deg | -3.45% | 29.5 dB | 278.2 mV | 0.22 mV | 116 s |
+| slow | low | 92.4 mV | 331.7 uW | +2.45 deg | -3.48% | 33.0 dB | 254.1 mV | 0.27 mV | 122 s |
+| slow_hot | full | 189.9 mV | 657.1 uW | -0.07 deg | +3.52% | 30.7 dB | 284.2 mV | 0.14 mV | 115 s |
+| slow_hot | low | 74.5 mV | 332.7 uW | +1.19 deg | -3.48% | 35.9 dB | 259.4 mV | 0.30 mV | 122 s |
+| fast | full | 275.0 mV | 1208.1 uW | -0.25 deg | +3.53% | 29.6 dB | 327.3 mV | 0.30 mV | 130 s |
+| fast | low | 130.9 mV | 593.3 uW | +0.01 deg | -1.71% | 33.8 dB | 298.9 mV | 0.16 mV | 126 s |
+
+Against the aims of at least 10% margin after extraction: amplitude_full has 26.6% at slow_hot, amplitude_low
+24.2% at slow_hot, power_low 11.4% at typical (443.0 against 500 uW), and rejection 3.6 dB (14%) at typical.
+The amplitude imbalance keeps 0.47% of its 4% row at fast, because the search holds it there on purpose.
+
+Peak voltages across the devices over the same windows, full mode (M2 and M3 are the two sides of the
+doubler; low-power mode is within 0.04 V of these):
+
+| Corner | M1 VGS | M1 VGD | M1 VDS | M1 source forward | Doubler VGS | Doubler VGD | Doubler VDS |
+|---|---|---|---|---|---|---|---|
+| typical | 0.74 V | 1.25 V | 1.52 V | 0.33 V | 0.62 V | 0.82 V | 1.13 V |
+| slow | 0.80 V | 1.05 V | 1.36 V | 0.29 V | 0.67 V | 0.61 V | 1.01 V |
+| slow_hot | 0.77 V | 1.06 V | 1.37 V | 0.30 V | 0.62 V | 0.67 V | 0.99 V |
+| fast | 0.67 V | 1.39 V | 1.65 V | 0.35 V | 0.55 V | 1.02 V | 1.26 V |
+
+The largest gate voltage (1.39 V) is 0.26 V under the 1.65 V rating and the largest drain-source voltage
+(1.65 V) 0.35 V under BVDSS (SG13G2 Process Specification, section 2.1). M1's source junction is forward
+biased by at most 0.35 V at the peak of each cycle, below where a junction conducts, and no drain junction
+is forward biased (M1's drain stays at least 0.50 V, and lo2x 0.59 V, above vss).
+
+## The lo2x tank at the peak of the 4.8 GHz output
+
+At slow the search's vcd of peak output leaves the lo2x tank's small-signal resonance 1.65% above 4.8 GHz,
+against the 1% of vcd_tank. The output is flat there (204.9 to 205.7 mV over 0.32 to 0.42 of vdd in the
+search's scans), and it keeps rising toward a tank above 4.8 GHz. Each variant below replaced the four
+5/0.5 um lo2x varactors in a copy of that run's netlist; the scans were run with aegle.trim.Search from a
+scratch script, outside signoff, at slow with vcb at 0.4576 of vdd, 15 ns after the drive, with the tank
+from the same |Z| measure as the tune bench.
+
+| lo2x bank | Tank at vcd 0.20 | Output at 0.20 | Output peak | Tank at the output peak |
+|---|---|---|---|---|
+| 4 x 5/0.5 um on 0.4 pF (the circuit) | +3.18% | 201.8 mV | 205.6 mV near 0.38 | about +1.4% |
+| 10 x 5/0.2 um on 0.4 pF | -0.90% | 205.9 mV | at the pin's low end | -0.90% at best, no interior peak |
+| 15 x 5/0.13 um on 0.4 pF | -3.55% | 195.4 mV | at the pin's low end | -3.55%, tunes almost nothing |
+| 2 x 5/0.5 and 6 x 5/0.2 um on 0.4 pF | +0.18% | 206.8 mV | at the pin's low end | +0.18%, still rising |
+| 4 x 5/0.5 and 4 x 5/0.2 um on 0.3 pF | +0.05% | 207.4 mV | at the pin's low end | +0.05%, still rising |
+
+In every variant the output still rises where the small-signal tank passes 4.8 GHz, so a bank that moves
+the tank's range moves the peak with it, and the offset between the two (about 1.4% at slow, 0.1% at
+typical, 0.9% at slow_hot and -0.8% at fast in the search above) is not the bank's to remove. The row stays
+open in signoff/pending with its best figure, 1.65%.
+
+# Earlier records of the schematic
+
 
 ## Tank resonances over the tuning pins
 

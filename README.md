@@ -24,45 +24,7 @@ beta-multiplier bias with its own start-up sets the RF devices near threshold th
 
 ## Results
 
-These are the figures of the CI runs of commits 51ce7d7, 990d1ef and b482d7f (`signoff run signoff/aegle.toml`, verdict
-SIGNOFF OPEN, 12 to 14 minutes on 8 cores), which gave the same table. Each is the worst over the corners that each row names: typical (tt, 0.9 V, 27 C), slow
-(ss, 0.81 V, -20 C), slow_hot (ss, 0.81 V, 85 C) and fast (ff, 0.99 V, 85 C), with passives at wcs for the slow
-corners and bcs for fast. Every figure comes from the schematic, with the core's wire loads estimated
-(aegle_wires), because the core is not drawn yet. The rows that the specification sets on the extracted core are
-therefore met on the schematic only.
-
-| Row | Figure | Limit | Worst | Corner |
-|---|---|---|---|---|
-| phase_imbalance | Phase imbalance after tuning, full mode | at most 5 deg | 0.47 deg | slow |
-| amplitude_imbalance | Amplitude imbalance after tuning, full mode | at most 4% | 2.64% | slow |
-| phase_imbalance_mismatch | Phase error, mean -/+ 3 sigma, 30 mismatch samples | within +-5 deg | -2.49 to +3.36 deg | slow |
-| rejection | 4.8 GHz over 2.4, 7.2 and 9.6 GHz | at least 25 dB | 28.5 dB (9.6 GHz) | slow |
-| amplitude_full | 4.8 GHz amplitude, full mode | at least 150 mV | 157.8 mV | slow_hot |
-| amplitude_low | 4.8 GHz amplitude, low-power mode | at least 60 mV | 61.7 mV | slow_hot |
-| power_full | Supply power, full mode | at most 1000 uW | 847.5 uW | typical |
-| power_low | Supply power, low-power mode | at most 500 uW | 474.1 uW | typical |
-| vcb_optimum | vcb of least phase imbalance, share of vdd | 10 to 90% | 42.9 to 50.0% | all four |
-| vcd_tank | lo2x tank from 4.8 GHz at the vcd of peak output | at most 1% | 0.58% | typical |
-| function_typical | Whole circuit from power-up, 4.8 GHz amplitude | at least 150 mV | 238.4 mV | typical |
-| startup | Replica currents against a forced start | 0.95 to 1.05 | 1.000 | all four |
-| startup_time | Bias settling after the 10 us ramp | at most 5 us | 1.52 us | slow |
-| stability | Output swing with no drive | at most 1 mV | 0.026 mV | slow_hot |
-| model_agreement | Model against transistors, rejection | at most 3 dB | not built (pending) |  |
-| phase_imbalance_stretch | Stretch: phase imbalance at typical | at most 2 deg | 0.32 deg | typical |
-| rejection_stretch | Stretch: harmonic rejection | at least 35 dB | 28.5 dB, missed | slow |
-| tuning_table | Trim search against circuit/tuning.csv (project row) | at most 10 mV | 5.4 mV | typical |
-
-In the same run the LO outputs swing 306 mV at typical. A whole-circuit run from power-up took 61 to 89 s of
-CPU on one thread (the budget is 90 s), and a trim search 382 to 430 s over 22 to 25 runs (the budget is
-10 minutes). The low-power amplitude (3% above its limit) and the full-mode amplitude at slow_hot (5%) have
-the least margin, ahead of extraction.
-
-That run read its figures 40 ns (lo) and 15 ns (trim) after the drive starts, before the varactor controls
-had recovered. Since commit dd65e0c both benches read them in steady state, the project row tuning_table has
-given way to table_phase and table_amplitude, and new project rows bound the slow nodes' drift, the device
-voltages and quiet's bias. doc/records.md holds those runs, corner by corner. In steady state the amplitude
-error at slow grows from -2.64% to -3.07% at the table's vcb and to -3.51% at the search's optimum, and a lo
-run takes 111 to 126 s of CPU.
+RESULTS_SECTION
 
 ## Ports
 
@@ -82,21 +44,24 @@ Each block is one hand-written SPICE file under circuit/, with the reason for ea
 
 | File | Block |
 |---|---|
-| aegle_balun.sp | M1 (20/0.13 um), its L-match shunt and DC block, C_D and C_S, and the source tank offset |
+| aegle_balun.sp | M1 (20/0.13 um), its L-match shunt and DC block, and the four equal MIM units of C_D and of C_S |
 | aegle_doubler.sp | the pair (4 instances of 8.75/0.13 um a side), its coupling and bias resistors, C_M |
 | aegle_core.sp | balun and doubler together, the block that will be drawn |
-| aegle_tuning.sp | NMOS varactors (20 units a balun tank, 4 on lo2x) with source and drain on vss, pin filters |
+| aegle_tuning.sp | NMOS varactors with source and drain on vss (25 units a balun tank in three lengths, 4 on lo2x), coupling caps, pin filters |
 | aegle_bias.sp | beta multiplier, start-up, the lp switch and the replicas behind vgb and vgd |
 | aegle_inductor.sp | lumped inductor, L with series R for a Q of 10 at its own frequency, with a mismatch draw |
-| aegle_wires.sp | estimated wire loads on the core's nets, until the core is drawn |
-| aegle.sp | the top level, wiring only, and the four inductors (L_G 15 nH, L_D and L_S 4.5 nH, L_R 3.3 nH) |
-| tuning.csv | vcb and vcd for each corner and mode, written by `make tune` |
+| aegle_wires.sp | estimated wire loads of the routes outside the drawn core, with the basis of each |
+| aegle.sp | the top level, wiring only, and the four inductors (L_G 15 nH, L_D 4.5 nH, L_S 4.7 nH, L_R 3.3 nH) |
+| tuning.csv | vcb and vcd for each corner and mode, written by `make tune` (tools/tuning_table.py) from the trim search on the extracted core |
 
-The L-match (15 nH and 0.3 pF) steps the 0.2 V drive up to about 0.54 V at M1's gate, and since M1 works as a
-source follower into its source tank, the LO outputs swing about 0.3 V. That swing is what lets the doubler
-convert efficiently: at 0.28 V a gate its 4.8 GHz current is 0.88 to 0.99 of its DC current at typical (the
-doubler bench). Design failures met along the way are in doc/failures.md, and the review of the plan with the
-run that covers each finding is in doc/design_review.rst.
+The L-match (15 nH and a 0.28 pF shunt) steps the 0.2 V drive up to about 0.54 V at M1's gate,
+and since M1 works as a source follower into its source tank, the LO outputs swing about 0.3 V. That swing
+is what lets the doubler convert efficiently: at 0.28 V a gate its 4.8 GHz current is 0.88 to 0.99 of its
+DC current at typical (the doubler bench). The source tank's 4.7 nH against the drain tank's 4.5 nH and a
+source varactor bank 1.4% smaller than the drain's set the offset that cancels M1's feedthrough, so the
+drawn tank array holds equal units on both nets. Design failures met along the way are in
+doc/failures.md, the reviews of the plan and of the first circuit, with the run that covers each finding,
+in doc/design_review.rst, and the records of runs outside CI in doc/records.md.
 
 ## Layout
 
@@ -117,9 +82,9 @@ at the top, and the doubler at the bottom. Matching is drawn as follows:
   have their centroid at its middle. In the two middle rows each net crosses to its unit on its own
   TopMetal2 track over a plate of the other net, lo_n on the upper track in one row and on the lower in the
   other, so each net has one crossing of each kind.
-- The source tank offset has a matching dummy. Each offset unit sits outside the lo_p trunk, and a twin with
-  both plates on vss sits outside the lo_n trunk, so both trunks pass the same plates. LVS drops the twin as a
-  shorted device.
+- The tanks' offset is in their inductors and varactors, outside the core, so the array has no offset
+  unit. The script still draws one, with a twin whose plates are both on vss outside the other trunk, if
+  its size table asks for any (the count is 0).
 - The doubler pair is one row, ABBA BAAB with M2 as A, between two dummies whose gate, source and drain are on
   vss. Each half of the row has the near gate bus for its own inner devices, so gate_p and gate_n are mirror
   images but for one Metal3 bridge where they cross.
@@ -133,35 +98,29 @@ at the top, and the doubler at the bottom. Matching is drawn as follows:
 | lo2x, vgd | bottom | TopMetal2, Metal3 |
 | vss | ring of substrate ties round the core | Metal1 |
 
-The core is 56.06 x 151.66 um (8502 um2). The wiring capacitance of its nets comes from the extracted core
-(`signoff extract signoff/aegle_core.toml` at commit 65559ea, build/extracted/aegle_core.spice) and is
-compared with the estimates of circuit/aegle_wires.sp, which the models configuration still uses.
+The core is 56.00 x 148.92 um (8352 um2 in signoff's report). signoff/aegle.toml gives aegle_core its layout,
+so every run of that configuration simulates the extracted core, and circuit/aegle_wires.sp holds only the
+routes outside it. The wiring capacitance of the core's nets, summed from the extracted core that the lo
+runs of commit 483f508 simulated:
 
-| Net | To vss | To every other net | Estimate |
-|---|---|---|---|
-| lo_p | 15.09 fF | 30.53 fF | 15 fF |
-| lo_n | 14.58 fF | 29.58 fF | 15 fF |
-| lo2x | 13.36 fF | 14.63 fF | 10 fF |
-| gate | 10.35 fF | 14.93 fF | 5 fF |
-| gm | 15.98 fF | 19.43 fF | 5 fF |
-| gate_p (doubler) | 10.57 fF | 15.31 fF | |
-| gate_n (doubler) | 10.60 fF | 15.38 fF | |
+| Net | To vss | To every other net |
+|---|---|---|
+| lo_p | 14.77 fF | 15.99 fF |
+| lo_n | 14.45 fF | 15.58 fF |
+| lo2x | 13.36 fF | 1.27 fF |
+| gate | 10.05 fF | 4.22 fF |
+| gm | 15.95 fF | 3.41 fF |
+| gate_p (doubler) | 9.99 fF | 4.75 fF |
+| gate_n (doubler) | 9.97 fF | 4.82 fF |
 
-Between lo_p and lo_n the extraction gives 12.60 fF, which the estimates do not have. It loads both tanks
-alike in the differential mode, so it moves the tuning rather than the balance. lo_p carries 0.51 fF more than
-lo_n to vss, about 0.2 deg by the design review's 2.7 fF a degree, and the gate couples 1.38 fF to lo_p against
-0.95 fF to lo_n, since M1 has three source strips and two drain strips.
+Between lo_p and lo_n the extraction gives 13.17 fF. It loads both tanks alike in the differential mode,
+so it moves the tuning rather than the balance. lo_p carries 0.32 fF more than lo_n to vss, about 0.1 deg
+by the design review's 2.7 fF a degree, and the gate couples 1.35 fF to lo_p against 0.92 fF to lo_n, since
+M1 has three source strips and two drain strips. The balun was retuned on the extracted core (doc/failures.md).
 
 The core's own row, core_rejection, runs benches/core.sp: the extracted core between its inductors, the
 bias and the tuning network as schematics, the real loads and the 50 ohm source, with both pins at half of
-vdd in full mode, for 50 ns from the operating point. These figures are from the extracted core
-(`signoff run signoff/aegle_core.toml -j 2` at commit 7cfc9f3, SIGNOFF PASS):
-
-| Corner | Rejection (at least 25 dB) | 4.8 GHz at lo2x | lo_p, lo_n at 2.4 GHz |
-|---|---|---|---|
-| typical | 33.7 dB | 232.5 mV | 291.2, 315.9 mV |
-| slow | 30.2 dB | 174.9 mV | 257.2, 277.9 mV |
-| fast | 40.2 dB | 271.0 mV | 312.4, 329.0 mV |
+vdd in full mode, for 50 ns from the operating point. CORE_SECTION
 
 The replicas behind vgb and vgd copy the RF devices' fingers (four M1 fingers, and one copy of each of
 the eight pair devices), so their own mismatch averages as the RF devices' does. A drop of the PTAT
@@ -177,7 +136,7 @@ choices.
 | lo | benches/lo.py | the whole circuit from a supply ramp, pins from circuit/tuning.csv: phase and amplitude imbalance, 4.8 GHz amplitude, rejection of 2.4, 7.2 and 9.6 GHz, supply power, the slow nodes' drift, peak voltages across M1 and the doubler pair |
 | tune | benches/tune.py | trim search from the operating point: vcb for least phase imbalance, vcd for the largest 4.8 GHz output, both slopes of vcb there, the lo2x tank's distance from 4.8 GHz, what the table's values lose against the optimum, the slow nodes' drift |
 | startup | benches/startup.sp | replica currents after a 10 ns and a 10 us ramp and after lp returns to full, against a forced start |
-| quiet | benches/quiet.sp | peak-to-peak swing at the outputs after power-up with no drive, and the replica and supply currents against a forced start |
+| quiet | benches/quiet.sp | peak-to-peak swing at the outputs after a 1 ns supply ramp with no drive, and the replica and supply currents against a forced start |
 | tanks | benches/tanks.sp | each tank's resonance at 0, 25, 50, 75 and 100% of its pin |
 | doubler | benches/doubler.sp | the pair's DC and 4.8 GHz currents over 100 to 300 mV a gate |
 
@@ -189,14 +148,17 @@ tests). In a mismatch sample the lo bench also draws each inductor at 0.1% one s
 
 ### Steady state
 
-When the drive starts, the RF swing on the varactors, the doubler gates and M1's gate moves their mean
-voltage at fixed charge, and the charge comes back through the pin filters and bias resistors. The balun's
-varactor controls (var_n, var_p and vcb_f) are the slowest, with a time constant of about 140 ns at slow,
-so the lo window and every settled trim run start 450 ns after the drive (SETTLE_S in aegle/bench.py). Both
-benches print drift_mv, the largest distance of any of these nodes from its undriven value over the window
-(lo: the value just before the drive starts, trim runs: the operating point), and one figure per node. The
-project rows lo_steady and tune_steady hold it to 1 mV. Once the core is drawn, the doubler gates are probed
-by their flattened names (xdoubler_gate_p), and the benches stop if neither name is in the netlist.
+The lo bench ramps the supply in 20 ns and starts the drive at 6 us, once the bias has settled at slow
+(doc/failures.md). When the drive starts, the RF swing on the varactors, the doubler gates and M1's gate
+moves their mean voltage at fixed charge, and the charge comes back through the pin filters and bias
+resistors. The balun's varactor controls (var_n, var_p and vcb_f) are the slowest, with a time constant of
+about 85 ns set by the pin's 10 kohm, so the lo window and every settled trim run start 250 ns after the
+drive (SETTLE_S in aegle/bench.py). Both benches print drift_mv, the largest distance of any of these nodes
+from its undriven value over the window (lo: the value just before the drive starts, trim runs: the
+operating point), and one figure per node. The project rows lo_steady, lo_steady_low and tune_steady hold
+it to 1 mV. In the extracted core the doubler gates are probed by their flattened names (xdoubler_gate_p),
+and the benches stop if neither that name nor the schematic's is in the netlist. quiet powers up from a
+1 ns ramp and reads its figures over 5.5 to 6 us.
 
 ngspice's step is set by its truncation error alone (trtol 7), about 7.4 ps while the drive is on, and
 ngspice can't change it during a run. A 20 GHz sine into 1 pF on a node of its own starts 5 ns before each
@@ -208,19 +170,25 @@ good to 0.01%, and 9.6 GHz in the lo window). At 7.4 ps the phase error reads 0.
 The coarse scans (vcb and then vcd at 10 to 90% of vdd) and the local fits are short runs, measured 15 ns
 after the drive starts, and only place the optimum. Over vcb the phase error can cross zero twice or have a
 minimum that does not cross zero. Every such place whose amplitude error meets the specification's amplitude
-row (read from signoff/aegle.limits.toml) is a candidate, the least phase imbalance wins, and amplitude
-balance breaks ties within 0.2 deg. If no place meets the row, the search stops with an error. The winner gets
-a least-squares parabola over five scans 0.01 of vdd apart, and vcd a parabola over five scans 0.025 apart
-around the top of its scan. One settled run at each fit's optimum then sets the fit's level, and a candidate
-whose settled amplitude error misses the row gives way to the next. The scans read the 4.8 GHz line 0.5 to
-1.5% low and the phase error within 0.15 deg of a settled run, and over a fit's span they agree with settled
-runs in shape, so the level alone is corrected. The tune bench prints both corrections
-(scan_phase_offset_deg, scan_out_offset_pct). The specification sets the amplitude row in full mode only, so
-in low-power mode no candidate is dropped and amplitude balance still breaks ties.
+row (read from signoff/aegle.limits.toml) less a margin of 0.5% is a candidate, the least phase imbalance
+wins, and amplitude balance breaks ties within 0.2 deg. Where no zero or minimum meets the row, the edges of
+the range of vcb that meets it are the candidates, since the least phase imbalance within the row lies on
+such an edge. The winner gets a least-squares parabola over five scans 0.01 of vdd apart, and vcd a parabola
+over five scans 0.025 apart around the top of its scan. One settled run at each fit's optimum then sets the
+fit's level. Over a fit's span the scans agree with settled runs in shape but read the phase error up to
+0.4 deg and the 4.8 GHz line 0.3 to 0.8% off, so each settled run's levels are kept: where a candidate's
+settled fit misses the row, or its optimum leaves the fit's span, the coarse scan is ranked again with those
+levels added, and the edges of the row follow the zeros and minima. The balun's search refines at most four
+candidates and the doubler's fit is made at most three times; then the search stops with an error. The tune
+bench prints both levels (scan_phase_offset_deg, scan_out_offset_pct), and runs.csv in its run folder lists
+every run. The specification sets the amplitude row in full mode only, and low-power mode is held to the same
+row.
 
-What the table loses is read off the fits (the settled runs where its value lies outside a fit): the phase
-imbalance at the table's vcb over that at the optimum, and the 4.8 GHz amplitude at the table's vcd against
-the peak.
+What the table costs is read off the fits (the settled runs where its value lies outside a fit): how far the
+phase error at the table's vcb lies from the optimum's, in either direction, and the 4.8 GHz amplitude lost
+at the table's vcd against the peak. The rows table_phase and table_amplitude hold them to 0.5 deg and 0.5%
+at the four corners in full mode, and table_phase_low and table_amplitude_low at slow_hot in low-power mode,
+where amplitude_low binds.
 
 ### Device voltages
 
@@ -243,10 +211,10 @@ their last results:
 
 | Command | What it does |
 |---|---|
-| `make tune` | renews circuit/tuning.csv from the trim search at every corner and mode |
+| `make tune` | renews circuit/tuning.csv from the trim search at every corner and mode (about 17 minutes on 8 cores) |
 | `make tanks`, `make doubler` | the tank and doubler records at the four corners |
 | `make stability` | quiet at slow and fast with the idle source at 10 ohm, 200 ohm, 1 kohm and open (1 Tohm) |
-| `make mismatch` | lo with 30 mismatch samples at slow_hot in each mode and 200 at slow, then tools/sample_stats.py on each run's spec/values.csv |
+| `make mismatch` | lo with 30 mismatch samples at slow_hot in each mode and 200 at slow, then tools/sample_stats.py on each run's spec/values.csv (several CPU-hours) |
 | `make crossings` | startup, tanks and doubler at the crossings of records/crossings.toml, which includes signoff/aegle.toml and adds ss at 0.81 V and -20 C with bcs passives, ff at 0.81 V and 85 C with bcs and with wcs passives, and ff at 0.99 V and -20 C |
 
 These targets run two simulations at a time (`JOBS=2`). The mismatch runs take a fixed seed (`SEED=1`), and
@@ -260,8 +228,7 @@ failed stands on the pending list.
 
 ## Pending
 
-signoff/pending lists every row and part that is not met or not built yet, with its reason. At present these
-are: the extracted core in the models configuration (the core is drawn and passes its own configuration,
-but signoff/aegle.toml does not use its layout yet, so every row that names the extracted core is met on the
-schematic only), the model and its agreement row, the datasheet, the planted fault that comes with the model,
-and the runs at the crossings outside CI.
+signoff/pending lists every row and part that is not met or not built yet, with its reason. At present
+these are: vcd_tank at slow (the lo2x tank lies 1.65% from 4.8 GHz at the peak of the output, against 1%),
+the model and its agreement row, the datasheet, the planted fault that comes with the model, and the run
+times, which are over the plan's budgets.

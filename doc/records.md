@@ -112,6 +112,42 @@ the tank's range moves the peak with it, and the offset between the two (about 1
 typical, 0.9% at slow_hot and -0.8% at fast in the search above) is not the bank's to remove. The row stays
 open in signoff/pending with its best figure, 1.65%.
 
+## Crossings
+
+`make crossings JOBS=3` at commit 8cd7dbe (`signoff sim records/crossings.toml startup tanks doubler --corner
+slow_bcs,fast_low_bcs,fast_low_wcs,fast_cold --samples 0 -j 3 --out build/crossings`), extracted core.
+records/crossings.toml includes signoff/aegle.toml and adds the corners below. The bias starts and settles
+at every crossing, the doubler converts as well as at the CI corners, and every tank crosses its frequency
+within its pin (small-signal, with no drive, as in the tanks bench).
+
+| Corner | Process, supply, temperature, passives | Bias ratio | Settling | 4.8 GHz over DC current at 100, 200, 300 mV a gate |
+|---|---|---|---|---|
+| slow_bcs | ss, 0.81 V, -20 C, bcs | 1.000 | 1.41 us | 0.67, 0.93, 1.02 |
+| fast_low_bcs | ff, 0.81 V, 85 C, bcs | 1.000 | 0.00 us | 0.45, 0.79, 0.93 |
+| fast_low_wcs | ff, 0.81 V, 85 C, wcs | 1.000 | 1.02 us | 0.49, 0.83, 0.96 |
+| fast_cold | ff, 0.99 V, -20 C, bcs | 1.000 | 1.07 us | 0.59, 0.87, 0.98 |
+
+| Tank | Corner | 0% | 25% | 50% | 75% | 100% of vdd |
+|---|---|---|---|---|---|---|
+| drain | slow_bcs | 2.694 GHz | 2.692 GHz | 2.540 GHz | 2.402 GHz | 2.376 GHz |
+| source | slow_bcs | 2.726 GHz | 2.724 GHz | 2.582 GHz | 2.444 GHz | 2.418 GHz |
+| doubler | slow_bcs | 5.064 GHz | 5.068 GHz | 4.760 GHz | 4.648 GHz | 4.624 GHz |
+| drain | fast_low_bcs | 2.674 GHz | 2.570 GHz | 2.416 GHz | 2.372 GHz | 2.354 GHz |
+| source | fast_low_bcs | 2.712 GHz | 2.620 GHz | 2.474 GHz | 2.432 GHz | 2.414 GHz |
+| doubler | fast_low_bcs | 5.060 GHz | 4.836 GHz | 4.668 GHz | 4.628 GHz | 4.608 GHz |
+| drain | fast_low_wcs | 2.538 GHz | 2.442 GHz | 2.296 GHz | 2.254 GHz | 2.236 GHz |
+| source | fast_low_wcs | 2.564 GHz | 2.474 GHz | 2.336 GHz | 2.296 GHz | 2.280 GHz |
+| doubler | fast_low_wcs | 4.944 GHz | 4.728 GHz | 4.556 GHz | 4.516 GHz | 4.496 GHz |
+| drain | fast_cold | 2.674 GHz | 2.596 GHz | 2.384 GHz | 2.350 GHz | 2.338 GHz |
+| source | fast_cold | 2.712 GHz | 2.640 GHz | 2.438 GHz | 2.402 GHz | 2.390 GHz |
+| doubler | fast_cold | 5.072 GHz | 4.896 GHz | 4.644 GHz | 4.612 GHz | 4.596 GHz |
+
+With the first circuit's varactors the drain tank came down only to 2.412 GHz at the top of vcb at slow_bcs;
+with the three-length bank it passes 2.4 GHz near 75%, and at fast_low_wcs, the other end, near 30%. The
+trim search and the whole circuit were not run at the crossings, since the tuning table has no entries for
+them; the block benches above are each block's shortest bench, and no block stops working or misses a row
+there.
+
 # Earlier records of the schematic
 
 

@@ -202,7 +202,8 @@ the test or run that covers it. The figures in the fix column were rerun on the 
      - Stability is shown only with a 50 ohm source.
      - low
      - quiet runs with the idle source at 10 ohm, 200 ohm, 1 kohm and open (1 Tohm) at slow and fast.
-       STABILITY_NOTE
+       No case oscillates: the largest swing is 1.2e-6 mV, and every bias ratio 1.000 (make stability at
+       commit 8cd7dbe, extracted core). Nothing needed fixing.
      - make stability (doc/records.md).
    * - 9
      - The low-power tuning entries are never checked against a trim search in CI.

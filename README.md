@@ -63,6 +63,13 @@ drawn tank array holds equal units on both nets. Design failures met along the w
 doc/failures.md, the reviews of the plan and of the first circuit, with the run that covers each finding,
 in doc/design_review.rst, and the records of runs outside CI in doc/records.md.
 
+The replicas behind vgb and vgd copy the RF devices' fingers (four M1 fingers, and one copy of each of
+the eight pair devices), so their own mismatch averages as the RF devices' does. A drop of the PTAT
+reference current across an offset resistor rides on each replica's Vgs, and the RF bias therefore rises
+toward 85 C, where the kit's mobility has fallen. In low-power mode vgb's offset is larger (a
+further 16 kohm of rppd), which keeps more of that rise. doc/records.md gives the runs behind these
+choices.
+
 ## Layout
 
 The core (aegle_core: the balun and the doubler, without the inductors, the bias and the tuning network) is
@@ -121,13 +128,6 @@ M1 has three source strips and two drain strips. The balun was retuned on the ex
 The core's own row, core_rejection, runs benches/core.sp: the extracted core between its inductors, the
 bias and the tuning network as schematics, the real loads and the 50 ohm source, with both pins at half of
 vdd in full mode, for 50 ns from the operating point. CORE_SECTION
-
-The replicas behind vgb and vgd copy the RF devices' fingers (four M1 fingers, and one copy of each of
-the eight pair devices), so their own mismatch averages as the RF devices' does. A drop of the PTAT
-reference current across an offset resistor rides on each replica's Vgs, and the RF bias therefore rises
-toward 85 C, where the kit's mobility has fallen. In low-power mode vgb's offset is larger (a
-further 16 kohm of rppd), which keeps more of that rise. doc/records.md gives the runs behind these
-choices.
 
 ## Testbenches
 
@@ -196,6 +196,19 @@ The lo bench prints the peak gate-source, gate-drain and drain-source voltages o
 doubler over its window, and the peak forward voltage of each junction against the bulk on vss (the doubler's
 sources are on vss). The rows gate_oxide and drain_source hold them to the kit's ratings for the thin-oxide
 NMOS (SG13G2 Process Specification, section 2.1): VGS at most 1.65 V at 125 C, and BVDSS of at least 2.0 V.
+
+### Planted faults
+
+Each planted fault is a patch in tests/faults/ that signoff applies to a copy of the project; its first
+lines say that it is a deliberate test bug.
+
+| Fault | Configuration | Slip | Must fail |
+|---|---|---|---|
+| startup_gate_on_vss | signoff/aegle.toml | the start-up injector's gate tied to vss, so at slow the bias never starts | startup |
+| quiet_dead_bias | signoff/aegle.toml | the same patch, seen from quiet's 1 ns ramp | quiet_bias |
+| pair_gate_on_other_bus | signoff/aegle_core.toml | one letter of the doubler pair's pattern wrong in layout/aegle_core.py, so an M2 device sits on the gate_n bus | lvs |
+
+The circuit fault that must move a figure of the model comes with the model.
 
 ## Commands
 

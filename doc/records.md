@@ -90,6 +90,57 @@ The largest gate voltage (1.39 V) is 0.26 V under the 1.65 V rating and the larg
 biased by at most 0.35 V at the peak of each cycle, below where a junction conducts, and no drain junction
 is forward biased (M1's drain stays at least 0.50 V, and lo2x 0.59 V, above vss).
 
+## Stability into other source impedances
+
+`make stability` at commit 8cd7dbe (`signoff sim signoff/aegle.toml quiet --corner slow,fast --at
+source_ohm=10,200,1000,1e12 --samples 0 -j 2 --out build/stability`), extracted core. The whole circuit
+powers up from a 1 ns ramp with the idle source at rf_in through each impedance, 1 Tohm standing for an
+open input, and the swing is the largest peak-to-peak at lo_p, lo_n and lo2x over 5.5 to 6 us. The bias
+ratio is the worst of the two replica currents and the supply current against a forced-start copy. No case
+oscillates, and every bias ratio is 1.000.
+
+| Corner | Source | Swing | Bias ratio | Supply current |
+|---|---|---|---|---|
+| slow | 10 ohm | 1.2e-6 mV | 1.000 | 132.5 uA |
+| slow | 200 ohm | 1.2e-6 mV | 1.000 | 132.5 uA |
+| slow | 1 kohm | 1.2e-6 mV | 1.000 | 132.5 uA |
+| slow | open | 1.1e-6 mV | 1.000 | 132.5 uA |
+| fast | 10 ohm | 2.3e-9 mV | 1.000 | 443.2 uA |
+| fast | 200 ohm | 3.0e-9 mV | 1.000 | 443.2 uA |
+| fast | 1 kohm | 3.1e-9 mV | 1.000 | 443.2 uA |
+| fast | open | 1.4e-9 mV | 1.000 | 443.2 uA |
+
+The same target at commit 483f508, when quiet still read 2.5 to 3 us, gave 0.10 mV of swing and a bias
+ratio of 0.923 at slow with 10 ohm to 1 kohm (the supply current 7.7% below the forced start's), the bias
+still settling (doc/failures.md).
+
+## Mismatch
+
+Run at commit e516839's circuit and table (commit 0a4a0a6), extracted core, with the commands of
+`make mismatch` (seed 1): `signoff sim records/mismatch.toml lo --corner slow_hot --samples 30 --seed 1 -j 4
+--out build/mismatch/full`, the same with `--at lp=1` and `--out build/mismatch/low`, and `signoff sim
+records/mismatch.toml lo --corner slow --samples 200 --seed 1 -j 8 --out build/mismatch/slow`, each followed
+by tools/sample_stats.py on its spec/values.csv. The slow run was started on its own with eight jobs instead
+of the target's four; its samples are the same. Each sample also draws each inductor at 0.1% one sigma.
+
+At slow_hot, 30 samples in each mode:
+
+| Mode | Figure | Mean | Sigma | Mean - 3 sigma | Mean + 3 sigma | Least | Greatest |
+|---|---|---|---|---|---|---|---|
+| full | 4.8 GHz amplitude | 190.0 mV | 4.43 mV | 176.7 mV | 203.3 mV | 180.4 mV | 197.0 mV |
+| full | phase error | -0.06 deg | 0.73 deg | -2.25 deg | +2.14 deg | -1.26 deg | +1.64 deg |
+| full | amplitude error | +3.48% | 0.87% | +0.87% | +6.09% | +1.33% | +4.93% |
+| low power | 4.8 GHz amplitude | 74.5 mV | 3.04 mV | 65.4 mV | 83.7 mV | 68.2 mV | 79.7 mV |
+| low power | phase error | +1.21 deg | 0.83 deg | -1.29 deg | +3.71 deg | -0.08 deg | +3.08 deg |
+| low power | amplitude error | -3.52% | 0.44% | -4.83% | -2.20% | -4.56% | -2.79% |
+
+The mean less three sigma of the 4.8 GHz amplitude reaches 176.7 mV against 150 mV in full mode and 65.4 mV
+against 60 mV in low-power mode. The amplitude error is centred on the edge of the row less its margin
+(3.5%), where the search puts it, so 7 of 30 samples in full mode and 5 of 30 in low power read more than 4%; the specification
+holds the amplitude imbalance at each corner after tuning, and no row holds it under mismatch.
+
+SLOW_MISMATCH
+
 ## The lo2x tank at the peak of the 4.8 GHz output
 
 At slow the search's vcd of peak output leaves the lo2x tank's small-signal resonance 1.65% above 4.8 GHz,
@@ -111,6 +162,34 @@ In every variant the output still rises where the small-signal tank passes 4.8 G
 the tank's range moves the peak with it, and the offset between the two (about 1.4% at slow, 0.1% at
 typical, 0.9% at slow_hot and -0.8% at fast in the search above) is not the bank's to remove. The row stays
 open in signoff/pending with its best figure, 1.65%.
+
+## Tanks and doubler
+
+`signoff sim signoff/aegle.toml tanks doubler --corner typical,slow,slow_hot,fast --samples 0 -j 2` at
+commit 8cd7dbe (what `make tanks` and `make doubler` run), extracted core. The tank figures are
+small-signal, with the circuit at its operating point and no drive: under drive the varactors see about
+0.25 V of swing, so the large-signal optima of the table lie at lower vcb than these crossings of 2.4 GHz.
+The balun tanks now span 2.26 to 2.72 GHz over their pin, against 2.29 to 2.88 GHz with the first
+circuit's varactors (the earlier record below).
+
+| Tank | Corner | 0% | 25% | 50% | 75% | 100% of vdd |
+|---|---|---|---|---|---|---|
+| drain | typical | 2.614 GHz | 2.576 GHz | 2.370 GHz | 2.316 GHz | 2.298 GHz |
+| drain | slow | 2.556 GHz | 2.554 GHz | 2.414 GHz | 2.282 GHz | 2.258 GHz |
+| drain | slow_hot | 2.558 GHz | 2.536 GHz | 2.370 GHz | 2.290 GHz | 2.268 GHz |
+| drain | fast | 2.674 GHz | 2.524 GHz | 2.390 GHz | 2.360 GHz | 2.346 GHz |
+| source | typical | 2.642 GHz | 2.608 GHz | 2.414 GHz | 2.360 GHz | 2.344 GHz |
+| source | slow | 2.572 GHz | 2.572 GHz | 2.438 GHz | 2.308 GHz | 2.284 GHz |
+| source | slow_hot | 2.582 GHz | 2.560 GHz | 2.406 GHz | 2.328 GHz | 2.306 GHz |
+| source | fast | 2.716 GHz | 2.582 GHz | 2.456 GHz | 2.426 GHz | 2.412 GHz |
+| doubler | typical | 5.008 GHz | 4.924 GHz | 4.624 GHz | 4.576 GHz | 4.556 GHz |
+| doubler | slow | 4.948 GHz | 4.952 GHz | 4.648 GHz | 4.540 GHz | 4.516 GHz |
+| doubler | slow_hot | 4.948 GHz | 4.896 GHz | 4.616 GHz | 4.548 GHz | 4.524 GHz |
+| doubler | fast | 5.068 GHz | 4.780 GHz | 4.652 GHz | 4.620 GHz | 4.608 GHz |
+
+The doubler pair's 4.8 GHz current over its DC current, driven in antiphase at 100, 150, 200, 250 and
+300 mV a gate: typical 0.57, 0.76, 0.87, 0.94, 0.98; slow 0.71, 0.87, 0.96, 1.01, 1.04; slow_hot 0.54,
+0.74, 0.85, 0.92, 0.97; fast 0.43, 0.63, 0.75, 0.84, 0.90.
 
 ## Crossings
 

@@ -185,7 +185,9 @@ the test or run that covers it. The figures in the fix column were rerun on the 
      - high
      - The replicas copy the RF fingers (four M1 fingers behind vgb, one copy of each pair device behind
        vgd), the reference's PMOS pair is two units a side, and PTAT offset drops raise the RF bias toward
-       85 C. MISMATCH_NOTE
+       85 C. In 30 mismatch samples at slow_hot the 4.8 GHz amplitude's mean less three sigma is 176.7 mV
+       in full mode and 65.4 mV in low power, and in 200 samples at slow its sigma is 2.9% of the mean
+       (make mismatch with the table of commit 0a4a0a6, extracted core).
      - make mismatch (doc/records.md); amplitude_full and amplitude_low at slow_hot.
    * - 7
      - M1 sees 1.52 V from drain to source at typical and its source junction is forward-biased by

@@ -139,7 +139,20 @@ against 60 mV in low-power mode. The amplitude error is centred on the edge of t
 (3.5%), where the search puts it, so 7 of 30 samples in full mode and 5 of 30 in low power read more than 4%; the specification
 holds the amplitude imbalance at each corner after tuning, and no row holds it under mismatch.
 
-SLOW_MISMATCH
+At slow, 200 samples (samples 10001 to 10200 of seed 1), full mode:
+
+| Figure | Mean | Sigma | Mean - 3 sigma | Mean + 3 sigma | Least | Greatest |
+|---|---|---|---|---|---|---|
+| phase error | +0.28 deg | 0.90 deg | -2.40 deg | +2.97 deg | -2.71 deg | +2.39 deg |
+| amplitude error | -3.45% | 0.50% | -4.93% | -1.96% | -4.76% | -1.78% |
+| 4.8 GHz amplitude | 206.8 mV | 6.04 mV | 188.7 mV | 224.9 mV | 189.6 mV | 224.5 mV |
+
+The first 30 of these samples give a phase error of +0.30 deg mean and 0.87 deg sigma, an amplitude error of
+-3.51% and 0.48%, and a 4.8 GHz amplitude of 206.8 mV and 6.02 mV, so 30 samples put the spread within a few
+percent of what 200 do. CI_MISMATCH 27 of the 200 samples read an amplitude error beyond -4%, for the reason
+given above. The phase error's mean less and plus three sigma, -2.40 to +2.97 deg, sits well inside the
+5 deg of phase_imbalance_mismatch; in the CI run of commit b482d7f it was -2.49 to +3.36 deg, and the 4.8 GHz
+amplitude's sigma at slow was 8.9 mV on 190 mV (4.7%) against 6.0 mV on 206.8 mV (2.9%) here.
 
 ## The lo2x tank at the peak of the 4.8 GHz output
 

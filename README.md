@@ -24,7 +24,54 @@ beta-multiplier bias with its own start-up sets the RF devices near threshold th
 
 ## Results
 
-RESULTS_SECTION
+These are the figures of the CI run of commit 72ea963 (`.ci/run` in a fresh clone with an empty HOME:
+`make setup test`, `make layout`, then `signoff run` on each configuration; 36.5 minutes on 8 cores, exit 0).
+signoff/aegle.toml ended SIGNOFF OPEN with only pending items failing, and signoff/aegle_core.toml SIGNOFF
+PASS. Each figure is the worst over the corners that its row names: typical (tt, 0.9 V, 27 C), slow (ss,
+0.81 V, -20 C), slow_hot (ss, 0.81 V, 85 C) and fast (ff, 0.99 V, 85 C), with passives at wcs for the slow
+corners and bcs for fast. Every figure comes from the extracted core, with the bias, the tuning network,
+the inductors and the routes outside the core as schematics; signoff's own lines call these runs "on the
+schematic" because those blocks are not drawn.
+
+| Row | Figure | Limit | Worst | Corner |
+|---|---|---|---|---|
+| phase_imbalance | Phase imbalance after tuning, full mode | at most 5 deg | 0.26 deg | slow |
+| amplitude_imbalance | Amplitude imbalance after tuning, full mode | at most 4% | 3.53% | fast |
+| phase_imbalance_mismatch | Phase error, mean -/+ 3 sigma, 30 mismatch samples | within +-5 deg | -2.59 to +2.53 deg | slow |
+| rejection | 4.8 GHz over 2.4, 7.2 and 9.6 GHz | at least 25 dB | 28.6 dB (9.6 GHz) | typical |
+| amplitude_full | 4.8 GHz amplitude, full mode | at least 150 mV | 189.9 mV | slow_hot |
+| amplitude_low | 4.8 GHz amplitude, low-power mode | at least 60 mV | 74.5 mV | slow_hot |
+| power_full | Supply power, full mode | at most 1000 uW | 863.7 uW | typical |
+| power_low | Supply power, low-power mode | at most 500 uW | 443.0 uW | typical |
+| vcb_optimum | vcb of least phase imbalance, share of vdd | 10 to 90% | 30.1 to 45.8% | all four |
+| vcd_tank | lo2x tank from 4.8 GHz at the vcd of peak output | at most 1% | 1.65%, missed (pending) | slow |
+| function_typical | Whole circuit from power-up, 4.8 GHz amplitude | at least 150 mV | 243.3 mV | typical |
+| startup | Replica currents against a forced start | 0.95 to 1.05 | 1.000 | all four |
+| startup_time | Bias settling after the 10 us ramp | at most 5 us | 1.69 us | slow |
+| stability | Output swing with no drive | at most 1 mV | 2.1e-6 mV | slow_hot |
+| model_agreement | Model against transistors, rejection | at most 3 dB | not built (pending) | |
+| phase_imbalance_stretch | Stretch: phase imbalance at typical | at most 2 deg | 0.005 deg | typical |
+| rejection_stretch | Stretch: harmonic rejection | at least 35 dB | 28.6 dB, missed | typical |
+
+The project's own rows in the same run:
+
+| Row | Figure | Limit | Worst | Corner |
+|---|---|---|---|---|
+| lo_steady, lo_steady_low | Slow nodes' drift over the lo window | at most 1 mV | 0.30 mV | fast, slow_hot low |
+| tune_steady | Slow nodes' drift over the settled trim runs | at most 1 mV | 0.32 mV | fast |
+| gate_oxide, gate_oxide_low | Peak gate-source or gate-drain voltage of M1 and the pair | at most 1.65 V | 1.43 V | fast, low power |
+| drain_source, drain_source_low | Peak drain-source voltage of M1 and the pair | at most 2.0 V | 1.65 V | fast |
+| table_phase | Table's phase error from the optimum's, full mode | at most 0.5 deg | 0.023 deg | fast |
+| table_amplitude | 4.8 GHz lost at the table's vcd, full mode | at most 0.5% | 0.000% | typical |
+| table_phase_low, table_amplitude_low | The same in low-power mode | 0.5 deg, 0.5% | 0.005 deg, 0.000% | slow_hot |
+| quiet_bias | Replica and supply currents after quiet's 1 ns ramp, against a forced start | 0.98 to 1.02 | 1.000 | all four |
+| core_rejection (signoff/aegle_core.toml) | Rejection of the core alone, pins mid-range | at least 25 dB | 29.7 dB | slow |
+
+The planted faults startup_gate_on_vss, quiet_dead_bias and pair_gate_on_other_bus were each caught. In the
+same run a lo run took 105 to 138 s of CPU on one thread (the plan's budget is 90 s) and a trim search
+620 to 806 s over 30 to 36 runs (budget 10 minutes), so both budgets and the 30-minute aim for CI are
+missed and listed in signoff/pending. The low-power amplitude at slow_hot (24% above its limit), power_low
+at typical (11%) and rejection at typical (3.6 dB) have the least margin.
 
 ## Ports
 
@@ -127,7 +174,17 @@ M1 has three source strips and two drain strips. The balun was retuned on the ex
 
 The core's own row, core_rejection, runs benches/core.sp: the extracted core between its inductors, the
 bias and the tuning network as schematics, the real loads and the 50 ohm source, with both pins at half of
-vdd in full mode, for 50 ns from the operating point. CORE_SECTION
+vdd in full mode, for 50 ns from the operating point. These figures are from the extracted core in the
+same CI run:
+
+| Corner | Rejection (at least 25 dB) | 4.8 GHz at lo2x | lo_p, lo_n at 2.4 GHz |
+|---|---|---|---|
+| typical | 35.9 dB | 248.4 mV | 304.9, 321.9 mV |
+| slow | 29.7 dB | 203.3 mV | 271.0, 286.9 mV |
+| fast | 38.8 dB | 291.2 mV | 326.4, 333.8 mV |
+
+With both pins at half of vdd the tanks are not at the table's values, so lo_p and lo_n differ by a few
+percent here.
 
 ## Testbenches
 

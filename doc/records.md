@@ -116,7 +116,7 @@ still settling (doc/failures.md).
 
 ## Mismatch
 
-Run at commit e516839's circuit and table (commit 0a4a0a6), extracted core, with the commands of
+Run with the circuit and tuning table of commit 0a4a0a6, extracted core, with the commands of
 `make mismatch` (seed 1): `signoff sim records/mismatch.toml lo --corner slow_hot --samples 30 --seed 1 -j 4
 --out build/mismatch/full`, the same with `--at lp=1` and `--out build/mismatch/low`, and `signoff sim
 records/mismatch.toml lo --corner slow --samples 200 --seed 1 -j 8 --out build/mismatch/slow`, each followed
@@ -149,7 +149,7 @@ At slow, 200 samples (samples 10001 to 10200 of seed 1), full mode:
 
 The first 30 of these samples give a phase error of +0.30 deg mean and 0.87 deg sigma, an amplitude error of
 -3.51% and 0.48%, and a 4.8 GHz amplitude of 206.8 mV and 6.02 mV, so 30 samples put the spread within a few
-percent of what 200 do. CI_MISMATCH 27 of the 200 samples read an amplitude error beyond -4%, for the reason
+percent of what 200 do. CI's own 30 samples at slow, in the run of commit 72ea963, gave a phase error of -2.59 to +2.53 deg (mean less and plus three sigma). 27 of the 200 samples read an amplitude error beyond -4%, for the reason
 given above. The phase error's mean less and plus three sigma, -2.40 to +2.97 deg, sits well inside the
 5 deg of phase_imbalance_mismatch; in the CI run of commit b482d7f it was -2.49 to +3.36 deg, and the 4.8 GHz
 amplitude's sigma at slow was 8.9 mV on 190 mV (4.7%) against 6.0 mV on 206.8 mV (2.9%) here.

@@ -28,11 +28,13 @@ away from the plan, the row says so.
        amplitude imbalance) and under-corrects at another.
      - high
      - The needed offset was measured at each corner: 30.5 to 31 fF at the four CI corners and 33 fF at
-       ff, 0.81 V, 85 C, so a MOS part that follows the transistor corner is not needed. The phase error
-       falls steadily with vcb rather than peaking at the centred tanks (doc/failures.md), so the offset is
-       sized to cancel at typical and the tune bench reports the amplitude imbalance at its vcb.
+       ff, 0.81 V, 85 C, so a MOS part that follows the transistor corner is not needed. The offset now
+       lies in L_S (4.7 nH against 4.5 nH) and a source varactor bank 1.4% under the drain's. It still
+       over-corrects where the tanks straddle 2.4 GHz, so the phase crosses zero twice (second table,
+       finding 1), and the trim search holds to the amplitude row; the tune bench reports the amplitude
+       imbalance at its vcb.
      - phase_imbalance and amplitude_imbalance at four corners; tune.amplitude_imbalance_pct; the project
-       row tuning_table.
+       rows table_phase and table_amplitude.
    * - 3
      - At 0.1 V a gate the doubler pair's 4.8 GHz current is about half its DC current, so no width
        reaches 60 mV in low-power mode.

@@ -80,9 +80,10 @@ away from the plan, the row says so.
      - The offset is less than one MIM unit, and 2.7 fF on one LO net costs 1 deg, so a schematic offset
        won't hold after extraction.
      - medium
-     - The offset is a separate MIM (18 fF) beside the units. It is to be set again from the extracted
-       core, with lo_p and lo_n routed as mirror images.
-     - phase rows on the extracted core (pending with the layout).
+     - The offset was first a separate MIM (18 fF) beside the units. It was set again from the extracted
+       core, with lo_p and lo_n routed as mirror images, and now lies in L_S and the source varactor
+       bank, which step far finer than a MIM unit; the drawn array holds equal units on both nets.
+     - phase_imbalance and amplitude_imbalance on the extracted core at four corners.
    * - 10
      - The start-up row's mode-change case could not fail, since lp acts outside the beta multiplier.
      - low

@@ -130,10 +130,16 @@ def ranked(scan: list[Point], limit: float | None, row: float | None = None) -> 
     it join in, since the least phase imbalance there lies on such an edge.
     Those within PHASE_TIE_DEG of the least phase imbalance come first, in order
     of amplitude balance, and the rest follow in order of phase imbalance.
+    Otherwise the edges follow the zeros and minima, in order of phase
+    imbalance, for a search whose settled runs find that none of those meets it.
     """
     found = candidates(scan)
-    if limit is not None and not any(abs(candidate.amplitude_pct) <= limit for candidate in found):
-        found += edges(scan, limit)
+    later = []
+    if limit is not None:
+        if any(abs(candidate.amplitude_pct) <= limit for candidate in found):
+            later = sorted(edges(scan, limit), key=lambda candidate: candidate.phase_deg)
+        else:
+            found += edges(scan, limit)
     if not found:
         raise bench.BenchError("the phase error has no zero crossing and no interior minimum over the vcb scan: "
                                + describe(scan))
@@ -148,7 +154,7 @@ def ranked(scan: list[Point], limit: float | None, row: float | None = None) -> 
         tied = candidate.phase_deg <= best + PHASE_TIE_DEG
         return (not tied, abs(candidate.amplitude_pct) if tied else candidate.phase_deg)
 
-    return sorted(eligible, key=order)
+    return sorted(eligible, key=order) + later
 
 
 def describe(points: list[Point]) -> str:
@@ -177,27 +183,38 @@ def real_roots(model: np.polynomial.Polynomial) -> list[float]:
     return [float(q / a)] + ([float(c / q)] if q != 0 else [])
 
 
+def vertex(model: np.polynomial.Polynomial) -> float | None:
+    """Where a parabola turns, or None for a polynomial of lower degree."""
+    if model.degree() != 2:
+        return None
+    return float(-model.coef[1] / (2 * model.coef[2]))
+
+
+def nearest_root(model: np.polynomial.Polynomial, place: float, low: float = -np.inf, high: float = np.inf) -> float | None:
+    """The real root within [low, high] nearest to place, or None."""
+    roots = [root for root in real_roots(model) if low <= root <= high]
+    return min(roots, key=lambda root: abs(root - place)) if roots else None
+
+
 def least_magnitude(model: np.polynomial.Polynomial, low: float, high: float) -> float | None:
     """Where |model| is least inside [low, high]: a root if there is one, else the vertex; None at an edge."""
-    roots = [root for root in real_roots(model) if low <= root <= high]
-    if roots:
-        middle = (low + high) / 2
-        return min(roots, key=lambda root: abs(root - middle))
+    root = nearest_root(model, (low + high) / 2, low, high)
+    if root is not None:
+        return root
     places = [low, high]
-    if model.degree() == 2:
-        vertex = -model.coef[1] / (2 * model.coef[2])
-        if low < vertex < high:
-            places.append(vertex)
+    turn = vertex(model)
+    if turn is not None and low < turn < high:
+        places.append(turn)
     best = min(places, key=lambda place: abs(model(place)))
     return None if best in (low, high) else float(best)
 
 
 def peak(model: np.polynomial.Polynomial, low: float, high: float) -> float | None:
     """Vertex of a downward parabola strictly inside [low, high], else None."""
-    if model.degree() != 2 or model.coef[2] >= 0:
+    turn = vertex(model)
+    if turn is None or model.coef[2] >= 0:
         return None
-    vertex = float(-model.coef[1] / (2 * model.coef[2]))
-    return vertex if low < vertex < high else None
+    return turn if low < turn < high else None
 
 
 # what a local fit seeks: the optimum of its parabola, and a score that is lower nearer to it
@@ -268,13 +285,12 @@ class OutsideSpan(bench.BenchError):
 def unbounded_optimum(model: np.polynomial.Polynomial, seek: str, span) -> float:
     """Where the parabola has its optimum on the whole line: the root nearest the span for the
     least magnitude, else the vertex."""
-    middle = (span[0] + span[1]) / 2
-    if seek == "least":
-        roots = real_roots(model)
-        if roots:
-            return min(roots, key=lambda root: abs(root - middle))
-    if model.degree() == 2:
-        return float(-model.coef[1] / (2 * model.coef[2]))
+    root = nearest_root(model, (span[0] + span[1]) / 2) if seek == "least" else None
+    if root is not None:
+        return root
+    turn = vertex(model)
+    if turn is not None:
+        return turn
     return min(span, key=lambda place: SEEK[seek][1](model(place)))
 
 
@@ -383,8 +399,9 @@ def constrained(phase: Fit, amplitude: Fit, bound: float) -> float | None:
     low, high = phase.span
     places = [low, high]
     places += real_roots(phase.model)
-    if phase.model.degree() == 2:
-        places.append(float(-phase.model.coef[1] / (2 * phase.model.coef[2])))
+    turn = vertex(phase.model)
+    if turn is not None:
+        places.append(turn)
     for target in (bound, -bound):
         places += real_roots(amplitude.model - target)
     feasible = [place for place in places
@@ -403,8 +420,7 @@ def balun(evaluate: Evaluate, vcd: float, limit: float | None) -> Balun:
     settled run tells how far the scans read the phase and amplitude errors off
     (their levels), and where a settled fit misses the row or its optimum leaves
     the fit's span, the coarse scan is ranked again with those levels added,
-    with the edges of the row after the zeros and minima, and without the
-    places that have missed.
+    without the places that have missed.
     """
     scan = evaluate([(share, vcd) for share in COARSE], False)
     bound = None if limit is None else limit - AMPLITUDE_MARGIN_PCT
@@ -416,10 +432,7 @@ def balun(evaluate: Evaluate, vcd: float, limit: float | None) -> Balun:
     for _ in range(MAX_REFINES):
         corrected = [Point(point.vcb, point.vcd, point.phase_error_deg + levels[0],
                            point.amplitude_error_pct + levels[1], point.out_mv) for point in scan]
-        queue = ranked(corrected, bound, limit)
-        if bound is not None and not any(candidate.kind == "edge" for candidate in queue):
-            queue += sorted(edges(corrected, bound), key=lambda candidate: candidate.phase_deg)
-        queue = [candidate for candidate in queue
+        queue = [candidate for candidate in ranked(corrected, bound, limit)
                  if not any(candidate.kind == kind and abs(candidate.vcb - place) <= MISSED_SPAN for kind, place in missed)]
         if not queue:
             break

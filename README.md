@@ -24,8 +24,8 @@ beta-multiplier bias with its own start-up sets the RF devices near threshold th
 
 ## Results
 
-These are the figures of the CI run of commit 72ea963 (`.ci/run` in a fresh clone with an empty HOME:
-`make setup test`, `make layout`, then `signoff run` on each configuration; 36.5 minutes on 8 cores, exit 0).
+These are the figures of the CI runs of commits 72ea963 and ad36a80, which gave the same figures (`.ci/run` in a fresh clone with an empty HOME:
+`make setup test`, `make layout`, then `signoff run` on each configuration; 36.5 and 32 minutes on 8 cores, exit 0).
 signoff/aegle.toml ended SIGNOFF OPEN with only pending items failing, and signoff/aegle_core.toml SIGNOFF
 PASS. Each figure is the worst over the corners that its row names: typical (tt, 0.9 V, 27 C), slow (ss,
 0.81 V, -20 C), slow_hot (ss, 0.81 V, 85 C) and fast (ff, 0.99 V, 85 C), with passives at wcs for the slow

@@ -17,7 +17,7 @@ SLOW_SAMPLES ?= 200
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup test signoff layout layout-png tune tanks doubler stability mismatch crossings clean
+.PHONY: all setup test signoff layout layout-png tune tanks doubler stability mismatch mismatch-bare crossings clean
 
 all: setup test signoff
 
@@ -64,6 +64,13 @@ mismatch:
 	$(PYTHON) tools/sample_stats.py build/mismatch/full/spec/values.csv mismatch_out_amplitude
 	$(PYTHON) tools/sample_stats.py build/mismatch/low/spec/values.csv mismatch_out_amplitude
 	$(PYTHON) tools/sample_stats.py build/mismatch/slow/spec/values.csv mismatch_phase_error mismatch_amplitude_error mismatch_out_amplitude
+
+# The first samples at slow again with the inductors matched, for the yield sweep's transistor and
+# capacitor spread; the seed gives every other draw as in the run above.
+BARE_SAMPLES ?= 50
+mismatch-bare:
+	-signoff sim records/mismatch.toml lo --corner slow --at inductor_sigma=0 --samples $(BARE_SAMPLES) --seed $(SEED) -j $(JOBS) --out build/mismatch/bare
+	$(PYTHON) tools/sample_stats.py build/mismatch/bare/spec/values.csv mismatch_phase_error mismatch_amplitude_error mismatch_out_amplitude
 
 # Each block's shortest bench at the crossings of the specification's ranges.
 crossings:

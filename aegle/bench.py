@@ -3,6 +3,7 @@
 from __future__ import annotations
 
 import csv
+import math
 import os
 import re
 import resource
@@ -20,7 +21,7 @@ ROOT = Path(__file__).resolve().parents[1]
 TUNING_TABLE = ROOT / "circuit" / "tuning.csv"
 
 LO_HZ = 2.4e9
-SOURCE_PEAK_V = 0.2
+DRIVE_DBM = -10
 SOURCE_OHM = 50
 PIN_OHM = 10e3
 LP_OHM = 1e3
@@ -83,6 +84,10 @@ class Environment:
     vdd: float
     seed: str
     low_power: bool
+    # records only: drive level, LO frequency and inductor matching other than the specification's
+    drive_dbm: float = DRIVE_DBM
+    lo_hz: float = LO_HZ
+    inductor_sigma: float = INDUCTOR_SIGMA
 
     @classmethod
     def from_signoff(cls):
@@ -91,11 +96,28 @@ class Environment:
         except KeyError as missing:
             raise BenchError(f"{missing.args[0]} is not set; run this bench through signoff") from None
         return cls(Path(values["header"]), Path(values["netlist"]), Path(values["dir"]), values["corner"],
-                   float(values["vdd"]), os.environ.get("SIGNOFF_SEED", ""), low_power(os.environ.get("SIGNOFF_LP", "")))
+                   float(values["vdd"]), os.environ.get("SIGNOFF_SEED", ""), low_power(os.environ.get("SIGNOFF_LP", "")),
+                   number("SIGNOFF_DRIVE_DBM", DRIVE_DBM), 1e9 * number("SIGNOFF_LO_GHZ", LO_HZ / 1e9),
+                   number("SIGNOFF_INDUCTOR_SIGMA", INDUCTOR_SIGMA))
+
+    @property
+    def source_peak_v(self):
+        """Open-circuit peak of the 50-ohm source for its available power."""
+        return math.sqrt(8 * SOURCE_OHM * 1e-3 * 10 ** (self.drive_dbm / 10))
 
     @property
     def mode(self):
         return "low" if self.low_power else "full"
+
+
+def number(variable: str, default: float) -> float:
+    setting = os.environ.get(variable, "").strip()
+    if setting == "":
+        return default
+    try:
+        return float(setting)
+    except ValueError:
+        raise BenchError(f"{variable} is {setting!r}, not a number") from None
 
 
 def low_power(setting: str) -> bool:
@@ -137,11 +159,11 @@ def circuit(env: Environment, vcb: float | str, vcd: float | str, power_up: bool
     from the operating point. The step pacer starts at pace_start, a time or
     a parameter name.
     """
-    sigma = INDUCTOR_SIGMA if env.seed else 0
+    sigma = env.inductor_sigma if env.seed else 0
     lp = "{vdd}" if env.low_power else "0"
     supply = f"pwl(0 0 {RAMP_S:g} {{vdd}})" if power_up else "{vdd}"
     delay = DRIVE_START_S if power_up else 0
-    source = f"sin(0 {SOURCE_PEAK_V} {LO_HZ:g} {delay:g})" if drive else "0"
+    source = f"sin(0 {env.source_peak_v:.6g} {env.lo_hz:g} {delay:g})" if drive else "0"
     return f"""
 vvdd vdd 0 {supply}
 vrf source 0 {source}
@@ -186,10 +208,10 @@ def power_up(env: Environment, name: str, vcb: float, vcd: float) -> Figures:
     body = circuit(env, vcb, vcd, pace_start=window - PACE_LEAD_S)
     probes = slow_probes(env.netlist)
     (env.folder / f"{name}.sp").write_text(deck(env, f"AEGLE {name} from power-up", body,
-                                                  transient(f"{name}.raw", window + WINDOW_PERIODS / LO_HZ, probes.values())))
+                                                  transient(f"{name}.raw", window + WINDOW_PERIODS / env.lo_hz, probes.values())))
     run_ngspice(env.folder / f"{name}.sp", env.folder / f"{name}.log")
     return figures(env.folder / f"{name}.raw", env.vdd, window, probes=probes,
-                   reference_s=DRIVE_START_S - 1 / LO_HZ, devices=True)
+                   reference_s=DRIVE_START_S - 1 / env.lo_hz, devices=True, lo_hz=env.lo_hz)
 
 
 def transient(raw: str, stop: float, probes=()) -> str:
@@ -306,7 +328,7 @@ class Figures:
 
 
 def figures(raw_path: Path, vdd: float, settle: float, orders=(1, 2, 3, 4), probes: dict | None = None,
-            reference_s: float = 0.0, devices: bool = False) -> Figures:
+            reference_s: float = 0.0, devices: bool = False, lo_hz: float = LO_HZ) -> Figures:
     """Balance, harmonics and power over the last whole periods of a run.
 
     Each slow node in probes is judged against its value at reference_s by
@@ -315,24 +337,24 @@ def figures(raw_path: Path, vdd: float, settle: float, orders=(1, 2, 3, 4), prob
     """
     raw = read_raw(raw_path)
     time = raw["time"]
-    start, stop = measure.last_periods(time, LO_HZ, settle)
-    balance = measure.balance(time, raw["v(lo_p)"], raw["v(lo_n)"], LO_HZ, start, stop)
-    amplitudes = measure.harmonics(time, raw["v(lo2x)"], LO_HZ, orders, start, stop)
+    start, stop = measure.last_periods(time, lo_hz, settle)
+    balance = measure.balance(time, raw["v(lo_p)"], raw["v(lo_n)"], lo_hz, start, stop)
+    amplitudes = measure.harmonics(time, raw["v(lo2x)"], lo_hz, orders, start, stop)
     power = measure.supply_power(time, raw["i(vvdd)"], vdd, start, stop)
     rejection = measure.rejection(amplitudes) if len(amplitudes) == 4 else None
     drift = {}
     for name, probe in (probes or {}).items():
         wave = raw[f"v({probe})"]
-        drift[name] = drift_mv(time, wave, float(np.interp(reference_s, time, wave)), start, stop)
+        drift[name] = drift_mv(time, wave, float(np.interp(reference_s, time, wave)), start, stop, lo_hz)
     peaks = device_peaks(time, raw, probes, start, stop) if devices else {}
     return Figures(balance, tuple(amplitudes), rejection, power,
                    float(raw["v(xdut.vgb)"][-1]), float(raw["v(xdut.vgd)"][-1]), drift, peaks)
 
 
-def drift_mv(time, values, reference: float, start: float, stop: float) -> float:
+def drift_mv(time, values, reference: float, start: float, stop: float, lo_hz: float = LO_HZ) -> float:
     """Largest distance, in mV, of a node's mean over each whole LO period in [start, stop) from reference."""
-    periods = round((stop - start) * LO_HZ)
-    if periods < 1 or abs((stop - start) * LO_HZ - periods) > 1e-6:
+    periods = round((stop - start) * lo_hz)
+    if periods < 1 or abs((stop - start) * lo_hz - periods) > 1e-6:
         raise BenchError(f"window [{start:g}, {stop:g}] s is not a whole number of LO periods")
     _, grid = measure.uniform(time, values, start, stop, periods * measure.SAMPLES_PER_PERIOD)
     means = grid.reshape(periods, measure.SAMPLES_PER_PERIOD).mean(axis=1)

@@ -17,7 +17,7 @@ SLOW_SAMPLES ?= 200
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup test signoff layout layout-png tune tanks doubler stability mismatch mismatch-bare crossings clean
+.PHONY: all setup test signoff layout layout-png tune tanks doubler stability mismatch mismatch-bare yield crossings clean
 
 all: setup test signoff
 
@@ -71,6 +71,14 @@ BARE_SAMPLES ?= 50
 mismatch-bare:
 	-signoff sim records/mismatch.toml lo --corner slow --at inductor_sigma=0 --samples $(BARE_SAMPLES) --seed $(SEED) -j $(JOBS) --out build/mismatch/bare
 	$(PYTHON) tools/sample_stats.py build/mismatch/bare/spec/values.csv mismatch_phase_error mismatch_amplitude_error mismatch_out_amplitude
+
+# Yield against inductor matching on the model fitted at slow, with the transistor spread of
+# make mismatch-bare and the 0.1% samples of make mismatch as its check.
+YIELD_SAMPLES ?= 1000
+yield:
+	signoff sim $(CONFIG) model --corner slow --samples 0 --out build/yield
+	$(PYTHON) tools/yield.py build/yield/spec/model/slow/model.json build/mismatch/bare/spec/lo build/mismatch/slow/spec/lo \
+		--samples $(YIELD_SAMPLES) --seed $(SEED) --png doc/curves/yield.png
 
 # Each block's shortest bench at the crossings of the specification's ranges.
 crossings:

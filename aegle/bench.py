@@ -150,20 +150,25 @@ def tuning_point(corner: str, mode: str, table: Path = TUNING_TABLE) -> tuple[fl
 
 
 def circuit(env: Environment, vcb: float | str, vcd: float | str, power_up: bool = True, drive: bool = True,
-            pace_start: float | str | None = None) -> str:
+            pace_start: float | str | None = None, flat: bool = False, ac: bool = False) -> str:
     """The top level between a 50-ohm source and its real loads.
 
     vcb and vcd are shares of vdd, as numbers or parameter names. From power-up
     the supply ramps from 0 V so that the bias starts by itself, and the drive
     starts once the bias has settled. Otherwise the supply and drive are on
     from the operating point. The step pacer starts at pace_start, a time or
-    a parameter name.
+    a parameter name. A flat top level places the aegle cell's own
+    instances here, so that a small-signal run can reach its inner nets, and
+    ac gives the source a unit AC magnitude.
     """
     sigma = env.inductor_sigma if env.seed else 0
     lp = "{vdd}" if env.low_power else "0"
     supply = f"pwl(0 0 {RAMP_S:g} {{vdd}})" if power_up else "{vdd}"
     delay = DRIVE_START_S if power_up else 0
     source = f"sin(0 {env.source_peak_v:.6g} {env.lo_hz:g} {delay:g})" if drive else "0"
+    if ac:
+        source = "dc 0 ac 1"
+    dut = flat_top(sigma) if flat else f"xdut vdd 0 rf_in lp vcb vcd lo_p lo_n lo2x aegle lsigma={sigma}"
     return f"""
 vvdd vdd 0 {supply}
 vrf source 0 {source}
@@ -175,7 +180,7 @@ rcd vcd_source vcd {PIN_OHM:g}
 vlp_pin lp_source 0 {lp}
 rlp lp_source lp {LP_OHM:g}
 
-xdut vdd 0 rf_in lp vcb vcd lo_p lo_n lo2x aegle lsigma={sigma}
+{dut}
 
 * mixer switch gates on each LO output, divider pump port at lo2x
 clo_p lo_p 0 {LO_LOAD_F:g}
@@ -183,6 +188,19 @@ clo_n lo_n 0 {LO_LOAD_F:g}
 cdivider lo2x divider {DIVIDER_F:g}
 rdivider divider 0 {DIVIDER_OHM}
 """ + (pacer(pace_start) if pace_start is not None else "")
+
+
+def flat_top(sigma: float) -> str:
+    """The aegle cell's instances at the top level, its pins as top-level nets and vss as ground."""
+    lines = spice_lines((ROOT / "circuit" / "aegle.sp").read_text())
+    body = subcircuit(lines, "aegle")
+    if not body:
+        raise BenchError("circuit/aegle.sp has no subcircuit aegle")
+    flat = []
+    for line in body:
+        words = ["0" if word == "vss" else word.replace("{lsigma}", f"{sigma:g}") for word in line.split()]
+        flat.append(" ".join(words))
+    return "\n".join(flat)
 
 
 def pacer(start: float | str) -> str:

@@ -194,3 +194,50 @@ class Perturbation(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class Charges(unittest.TestCase):
+    def test_known_charge_series(self):
+        voltage = np.linspace(-0.45, 0.45, 901)
+        known = (0.0, 400e-15, 200e-15, -100e-15, 50e-15)
+        charge = sum(c * voltage ** k for k, c in enumerate(known))
+        fit = model.fit_charge(voltage, charge, 0.3)
+        for found, expected in zip(fit.gate[1:], known[1:]):
+            self.assertAlmostEqual(found, expected, delta=1e-3 * abs(expected))
+        self.assertAlmostEqual(fit.gm, known[1], delta=1e-3 * known[1])
+
+    def test_varactor_on_lo2x_makes_the_ninth_six_line(self):
+        # q = c2 v^2 on lo2x: a 4.8 GHz wave of peak V draws j 2w c2 V^2 / 2 at 9.6 GHz, and the
+        # product of that line with the 4.8 GHz one moves the 4.8 GHz line by under 1%
+        c2 = 200e-15
+        charge = model.PowerSeries((0.0, 100e-15, c2, 0.0, 0.0), (0.0,) * 5, 100e-15, 0.0, 0.3, 0.0)
+        pair = series(0.0, 1e-3, 5e-3)
+        plain = model.balance(network_of(), 0.2, ZERO, pair)
+        loaded = model.balance(network_of(), 0.2, ZERO, pair, {"lo2x": charge})
+        swing = plain.lo2x[1]
+        self.assertAlmostEqual(loaded.lo2x[1], swing, delta=0.01 * swing)
+        self.assertAlmostEqual(loaded.lo2x[3], 20 * 2 * np.pi * 9.6e9 * c2 * swing ** 2 / 2, delta=0.02 * loaded.lo2x[3])
+
+    def test_garbage_fails(self):
+        voltage = np.linspace(-0.45, 0.45, 901)
+        for name, (v, q, swing) in {"falling": (voltage[::-1], voltage, 0.3), "outside": (voltage, voltage, 0.5),
+                                    "negative capacitance": (voltage, -voltage, 0.3),
+                                    "nan": (voltage, np.full(901, np.nan), 0.3)}.items():
+            with self.subTest(name), self.assertRaises(model.ModelError):
+                model.fit_charge(v, q, swing)
+
+
+class Saved(unittest.TestCase):
+    def test_save_and_load_give_the_same_prediction(self):
+        import tempfile
+        from pathlib import Path
+        fitted = model.Fitted(network_of(ratio=1.03), 0.2, ZERO, series(0.0, 1e-3, 5e-3, 1e-2, 2e-2), {})
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "model.json"
+            model.save(path, fitted, corner="slow")
+            loaded, notes = model.load(path)
+            path.write_text("{")
+            with self.assertRaises(model.ModelError):
+                model.load(path)
+        self.assertEqual(notes, {"corner": "slow"})
+        self.assertTrue(np.allclose(loaded.predict().phasors, fitted.predict().phasors))

@@ -17,7 +17,7 @@ SLOW_SAMPLES ?= 200
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup test signoff layout layout-png tune tanks doubler stability mismatch mismatch-bare crossings clean
+.PHONY: all setup test signoff layout layout-png tune tanks doubler stability mismatch mismatch-bare crossings noise clean
 
 all: setup test signoff
 
@@ -75,6 +75,12 @@ mismatch-bare:
 # Each block's shortest bench at the crossings of the specification's ranges.
 crossings:
 	signoff sim records/crossings.toml $(CROSSING_BENCHES) --corner $(call list,$(CROSSINGS)) --samples 0 -j $(JOBS) --out build/crossings
+
+# The doubler's added phase noise, estimated from .noise at the operating point, with the check that
+# the kit's rppd makes thermal noise there.
+noise:
+	signoff sim records/noise.toml rppd_noise --corner $(call list,$(CORNERS)) --samples 0 -j $(JOBS) --out build/rppd_noise
+	signoff sim records/noise.toml noise --corner $(call list,$(CORNERS)) --at lp=0,1 --samples 0 -j $(JOBS) --out build/noise
 
 clean:
 	rm -rf build

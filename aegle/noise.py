@@ -25,7 +25,9 @@ def phase_noise_floor_dbc(density_v2_per_hz: float, amplitude_v: float) -> float
     """
     density = _positive(density_v2_per_hz, "noise density")
     amplitude = _positive(amplitude_v, "carrier amplitude")
-    return 10 * math.log10(density / amplitude ** 2)
+    phase_part = density / 2
+    carrier_power = amplitude ** 2 / 2
+    return 10 * math.log10(phase_part / carrier_power)
 
 
 def input_phase_noise_at_floor_dbc(floor_dbc: float) -> float:

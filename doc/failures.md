@@ -183,3 +183,24 @@ to 14.3 fF, since every neighbour of a unit is then of the other net, and doubli
 2 fF at most, so the ABBA and BAAB columns were kept. The coupling loads both tanks alike, but
 circuit/aegle_wires.sp has no such term, so the tuning table will move once the models configuration
 simulates the extracted core.
+
+## Model
+
+**A model of the transistors alone missed the 9.6 GHz line by 15 dB.** The first cut of aegle/model.py
+held the tuning network as linear and gave M1 and the pair power series in the gate voltage only. At
+typical it put the 4.8 GHz output at 336 mV against 243 mV in the whole circuit, and the 9.6 GHz line 44 dB
+below it against 28.6 dB. Driving the fitted pair with the whole circuit's own gate and lo2x waves gave the
+2.4, 4.8 and 7.2 GHz lines within 0.4 dB but still only a quarter of the 9.6 GHz current, so the line does
+not come from the pair's fourth harmonic. It comes from the lo2x varactor bank, whose capacitance runs from
+35 to 89 fF over 0.2 V either side of vdd at lo2x (typical) and so draws a 9.6 GHz current of its own, and the balun's varactors
+do the same at 4.8 GHz (their 4.8 GHz content at lo_p and lo_n was half of the whole circuit's). The model
+now adds a charge series for each tank node, fitted to a charge curve of the tuning network driven by a
+large sine (the model bench's charges run), and the pair and M1 series carry drain terms for their output
+conductance. With both, the worst line is 9.6 GHz at every corner and the rejection agrees within 1 dB.
+The first fit also came out of the source's response at the harmonics, which the source doesn't drive; the
+balance now drives the LO line alone.
+
+**The balance ran away at slow and fast.** The first round of fits takes its swings from the linear circuit,
+where lo2x barely moves, and a charge series fitted over a few millivolts has huge high-order terms. The
+charges now join from the second round, when the pair has set the swing at lo2x, and a balance that still
+fails starts again with a third of its step.

@@ -15,14 +15,24 @@ SEED ?= 1
 HOT_SAMPLES ?= 30
 SLOW_SAMPLES ?= 200
 
+# datasheet curves
+CURVES := tanks tuning doubler spectrum drive band
+RECORDS := tanks doubler spectrum drive band
+DRIVES := -16 -14 -12 -10 -8 -6 -4
+BAND_GHZ := 2.402 2.441 2.48
+TUNE_RUNS ?= build/signoff/aegle.sim.tune/spec/tune
+TUNE_COMMIT ?= 483f508
+CURVE_DRAW := $(PYTHON) tools/curves.py
+
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup test signoff layout layout-png tune tanks doubler stability mismatch mismatch-bare crossings clean
+.PHONY: all setup test signoff layout layout-png tune tanks doubler stability mismatch mismatch-bare crossings clean \
+	curves $(addprefix curve-,$(CURVES)) $(addprefix record-,$(RECORDS))
 
 all: setup test signoff
 
 setup:
-	$(PYTHON) -m pip install -q numpy
+	$(PYTHON) -m pip install -q numpy matplotlib
 
 test:
 	$(PYTHON) -m unittest discover -s tests -t .
@@ -75,6 +85,34 @@ mismatch-bare:
 # Each block's shortest bench at the crossings of the specification's ranges.
 crossings:
 	signoff sim records/crossings.toml $(CROSSING_BENCHES) --corner $(call list,$(CROSSINGS)) --samples 0 -j $(JOBS) --out build/crossings
+
+# Datasheet curves: each record runs into its own folder under build/curves, which also keeps the
+# commit it ran at, and its plot goes to doc/curves. A run that fails is drawn as missing, so a
+# failed run does not stop the target.
+curves: $(addprefix curve-,$(CURVES))
+
+record-tanks record-doubler:
+	-signoff sim $(CONFIG) $(@:record-%=%) --corner $(call list,$(CORNERS)) --samples 0 -j $(JOBS) --out build/curves/$(@:record-%=%)
+	git describe --always --dirty > build/curves/$(@:record-%=%)/commit
+
+record-spectrum:
+	-signoff sim $(CONFIG) lo --corner typical --samples 0 -j $(JOBS) --out build/curves/spectrum
+	git describe --always --dirty > build/curves/spectrum/commit
+
+record-drive:
+	-signoff sim $(CONFIG) lo --corner typical --at drive_dbm=$(call list,$(DRIVES)) --at lp=0,1 --samples 0 -j $(JOBS) --out build/curves/drive
+	git describe --always --dirty > build/curves/drive/commit
+
+record-band:
+	-signoff sim $(CONFIG) lo --corner typical,slow_hot --at lo_ghz=$(call list,$(BAND_GHZ)) --samples 0 -j $(JOBS) --out build/curves/band
+	git describe --always --dirty > build/curves/band/commit
+
+curve-tanks curve-doubler curve-spectrum curve-drive curve-band: curve-%: record-%
+	$(CURVE_DRAW) $* build/curves/$* doc/curves/$*.png
+
+# The tune record is make tune's own run; TUNE_RUNS can point at another tree's.
+curve-tuning:
+	$(CURVE_DRAW) tuning $(TUNE_RUNS) doc/curves/tuning.png --commit $(TUNE_COMMIT)
 
 clean:
 	rm -rf build

@@ -88,7 +88,8 @@ crossings:
 
 # Datasheet curves: each record runs into its own folder under build/curves, which also keeps the
 # commit it ran at, and its plot goes to doc/curves. A run that fails is drawn as missing, so a
-# failed run does not stop the target.
+# failed run does not stop the target. The lo records other than drive hold lp at 0, since the
+# configuration's low-power rows would add a low-power run at each point.
 curves: $(addprefix curve-,$(CURVES))
 
 record-tanks record-doubler:
@@ -96,7 +97,7 @@ record-tanks record-doubler:
 	git describe --always --dirty > build/curves/$(@:record-%=%)/commit
 
 record-spectrum:
-	-signoff sim $(CONFIG) lo --corner typical --samples 0 -j $(JOBS) --out build/curves/spectrum
+	-signoff sim $(CONFIG) lo --corner typical --at lp=0 --samples 0 -j $(JOBS) --out build/curves/spectrum
 	git describe --always --dirty > build/curves/spectrum/commit
 
 record-drive:
@@ -104,7 +105,7 @@ record-drive:
 	git describe --always --dirty > build/curves/drive/commit
 
 record-band:
-	-signoff sim $(CONFIG) lo --corner typical,slow_hot --at lo_ghz=$(call list,$(BAND_GHZ)) --samples 0 -j $(JOBS) --out build/curves/band
+	-signoff sim $(CONFIG) lo --corner typical,slow_hot --at lo_ghz=$(call list,$(BAND_GHZ)) --at lp=0 --samples 0 -j $(JOBS) --out build/curves/band
 	git describe --always --dirty > build/curves/band/commit
 
 curve-tanks curve-doubler curve-spectrum curve-drive curve-band: curve-%: record-%

@@ -286,6 +286,7 @@ their last results:
 | `make stability` | quiet at slow and fast with the idle source at 10 ohm, 200 ohm, 1 kohm and open (1 Tohm) |
 | `make mismatch` | lo with 30 mismatch samples at slow_hot in each mode and 200 at slow, then tools/sample_stats.py on each run's spec/values.csv (several CPU-hours) |
 | `make crossings` | startup, tanks and doubler at the crossings of records/crossings.toml, which includes signoff/aegle.toml and adds ss at 0.81 V and -20 C with bcs passives, ff at 0.81 V and 85 C with bcs and with wcs passives, and ff at 0.99 V and -20 C |
+| `make curves` | the datasheet's curves in doc/curves, drawn by tools/curves.py: the tank and doubler records, the lo2x spectrum at typical, lo at -16 to -4 dBm of drive in both modes and across the band at typical and slow_hot, each run into its own folder under build/curves, and the trim search's runs.csv (from `make tune`, or `TUNE_RUNS=` another tree's); `make curve-drive` and the like redo one |
 
 These targets run two simulations at a time (`JOBS=2`). The mismatch runs take a fixed seed (`SEED=1`), and
 `HOT_SAMPLES` and `SLOW_SAMPLES` set their counts. records/mismatch.toml adds stretch rows that list every

@@ -92,21 +92,22 @@ crossings:
 # configuration's low-power rows would add a low-power run at each point.
 curves: $(addprefix curve-,$(CURVES))
 
+# The commit is read before the run, since signoff empties the out folder first.
+record = commit=$$(git describe --always --dirty); \
+	signoff sim $(CONFIG) $(2) --samples 0 -j $(JOBS) --out build/curves/$(1); \
+	echo $$commit > build/curves/$(1)/commit
+
 record-tanks record-doubler:
-	-signoff sim $(CONFIG) $(@:record-%=%) --corner $(call list,$(CORNERS)) --samples 0 -j $(JOBS) --out build/curves/$(@:record-%=%)
-	git describe --always --dirty > build/curves/$(@:record-%=%)/commit
+	$(call record,$(@:record-%=%),$(@:record-%=%) --corner $(call list,$(CORNERS)))
 
 record-spectrum:
-	-signoff sim $(CONFIG) lo --corner typical --at lp=0 --samples 0 -j $(JOBS) --out build/curves/spectrum
-	git describe --always --dirty > build/curves/spectrum/commit
+	$(call record,spectrum,lo --corner typical --at lp=0)
 
 record-drive:
-	-signoff sim $(CONFIG) lo --corner typical --at drive_dbm=$(call list,$(DRIVES)) --at lp=0,1 --samples 0 -j $(JOBS) --out build/curves/drive
-	git describe --always --dirty > build/curves/drive/commit
+	$(call record,drive,lo --corner typical --at drive_dbm=$(call list,$(DRIVES)) --at lp=0$(comma)1)
 
 record-band:
-	-signoff sim $(CONFIG) lo --corner typical,slow_hot --at lo_ghz=$(call list,$(BAND_GHZ)) --at lp=0 --samples 0 -j $(JOBS) --out build/curves/band
-	git describe --always --dirty > build/curves/band/commit
+	$(call record,band,lo --corner typical$(comma)slow_hot --at lo_ghz=$(call list,$(BAND_GHZ)) --at lp=0)
 
 curve-tanks curve-doubler curve-spectrum curve-drive curve-band: curve-%: record-%
 	$(CURVE_DRAW) $* build/curves/$* doc/curves/$*.png

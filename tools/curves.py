@@ -245,7 +245,7 @@ def finish(plt, figure, title: str, caption: str, png: Path):
     figure.savefig(png, dpi=100)
     plt.close(figure)
 
-    # a palette of 64 colours keeps each plot under 30 kB with no visible loss
+    # a palette of 64 colors keeps each plot under 30 kB with no visible loss
     from PIL import Image
     with Image.open(png) as image:
         small = image.convert("RGB").quantize(colors=64)

@@ -379,13 +379,13 @@ def draw_spectrum(folder: Path, png: Path, revision: str):
     axes.bar(ghz, [level + 80 for level in relative], bottom=-80, width=0.5,
              color=["tab:blue" if order == 2 else "tab:gray" for order, _ in lines])
     for x, level, (order, value) in zip(ghz, relative, lines):
-        axes.annotate(f"{level:.1f} dB\n{1e3 * value:.3g} mV", (x, level), textcoords="offset points", xytext=(0, 2),
-                      ha="center", fontsize=5.5)
+        axes.annotate(f"{level:.1f} dB\n{1e3 * value:.3g} mV", (x + 0.25, level), textcoords="offset points", xytext=(2, 0),
+                      ha="left", va="top", fontsize=5.5)
         print(f"{x:.1f} GHz: {1e3 * value:.4g} mV, {level:.2f} dB against 4.8 GHz")
     axes.axhline(-25, color="tab:red", linestyle="--", linewidth=0.8)
     axes.text(ghz[0] - 1.1, -24, "rejection limit, 25 dB", color="tab:red", fontsize=6, va="bottom")
     axes.set_xticks(ghz)
-    axes.set_xlim(ghz[0] - 1.2, ghz[-1] + 1.2)
+    axes.set_xlim(ghz[0] - 1.2, ghz[-1] + 1.6)
     axes.set_ylim(-80, 12)
     axes.set_xlabel("Frequency, GHz")
     axes.set_ylabel("Level against the 4.8 GHz line, dB")
@@ -395,7 +395,7 @@ def draw_spectrum(folder: Path, png: Path, revision: str):
 
 
 LO_FIGURES = ("out_amplitude_mv", "lo_amplitude_mv", "phase_imbalance_deg", "amplitude_imbalance_pct")
-LO_LABELS = ("4.8 GHz amplitude at lo2x, mV", "LO swing (mean of lo_p, lo_n), mV", "Phase imbalance, deg", "Amplitude imbalance, %")
+LO_LABELS = ("4.8 GHz at lo2x, mV", "LO swing (mean of lo_p, lo_n), mV", "Phase imbalance, deg", "Amplitude imbalance, %")
 
 
 def lo_series(found: list[dict], key: str, across: str) -> dict:
@@ -414,7 +414,7 @@ def lo_series(found: list[dict], key: str, across: str) -> dict:
     return {group: {name: sorted(points) for name, points in figures.items()} for group, figures in series.items()}
 
 
-def draw_lo_panels(plt, series, styles, xlabel, marker_x=None, panels=LO_FIGURES):
+def draw_lo_panels(plt, series, styles, xlabel, marker_x=None, panels=LO_FIGURES, ticks=None):
     figure, grid = plt.subplots(2, 2, figsize=(5, 3.5)) if len(panels) == 4 else plt.subplots(1, len(panels), figsize=(5, 3.5))
     for index, (axes, name) in enumerate(zip(np.ravel(grid), panels)):
         for group, figures in series.items():
@@ -423,6 +423,8 @@ def draw_lo_panels(plt, series, styles, xlabel, marker_x=None, panels=LO_FIGURES
         if marker_x is not None:
             axes.axvline(marker_x, color="0.5", linestyle=":", linewidth=0.8)
         axes.set_title(LO_LABELS[LO_FIGURES.index(name)])
+        if ticks is not None:
+            axes.set_xticks(ticks)
         if len(panels) != 4 or index >= 2:
             axes.set_xlabel(xlabel)
         axes.grid(alpha=0.3)
@@ -454,7 +456,8 @@ def draw_band(folder: Path, png: Path, revision: str):
     plt = pyplot()
     styles = {corner: {"color": COLORS.get(corner)} for corner in series}
     figure = draw_lo_panels(plt, series, styles, "LO frequency, GHz",
-                            panels=("phase_imbalance_deg", "amplitude_imbalance_pct", "out_amplitude_mv"))
+                            panels=("phase_imbalance_deg", "amplitude_imbalance_pct", "out_amplitude_mv"),
+                            ticks=sorted({run["at"]["lo_ghz"] for run in found if run["figures"] is not None}))
     missing = failed(found)
     report_failures(missing)
     finish(plt, figure, "Balance and 4.8 GHz amplitude across the band at the table's tuning, full mode",

@@ -15,14 +15,24 @@ SEED ?= 1
 HOT_SAMPLES ?= 30
 SLOW_SAMPLES ?= 200
 
+# datasheet curves
+CURVES := tanks tuning doubler spectrum drive band
+RECORDS := tanks doubler spectrum drive band
+DRIVES := -16 -14 -12 -10 -8 -6 -4
+BAND_GHZ := 2.402 2.441 2.48
+TUNE_RUNS ?= build/signoff/aegle.sim.tune/spec/tune
+TUNE_COMMIT ?= 483f508
+CURVE_DRAW := $(PYTHON) tools/curves.py
+
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup test signoff layout layout-png tune tanks doubler stability mismatch mismatch-bare yield crossings noise clean
+.PHONY: all setup test signoff layout layout-png tune tanks doubler stability mismatch mismatch-bare yield crossings noise \
+	clean curves $(addprefix curve-,$(CURVES)) $(addprefix record-,$(RECORDS))
 
 all: setup test signoff
 
 setup:
-	$(PYTHON) -m pip install -q numpy
+	$(PYTHON) -m pip install -q numpy matplotlib
 
 test:
 	$(PYTHON) -m unittest discover -s tests -t .
@@ -89,6 +99,36 @@ crossings:
 noise:
 	signoff sim records/noise.toml rppd_noise --corner $(call list,$(CORNERS)) --samples 0 -j $(JOBS) --out build/rppd_noise
 	signoff sim records/noise.toml noise --corner $(call list,$(CORNERS)) --at lp=0,1 --samples 0 -j $(JOBS) --out build/noise
+
+# Datasheet curves: each record runs into its own folder under build/curves, which also keeps the
+# commit it ran at, and its plot goes to doc/curves. A run that fails is drawn as missing, so a
+# failed run does not stop the target. The lo records other than drive hold lp at 0, since the
+# configuration's low-power rows would add a low-power run at each point.
+curves: $(addprefix curve-,$(CURVES))
+
+# The commit is read before the run, since signoff empties the out folder first.
+record = commit=$$(git describe --always --dirty); \
+	signoff sim $(CONFIG) $(2) --samples 0 -j $(JOBS) --out build/curves/$(1); \
+	echo $$commit > build/curves/$(1)/commit
+
+record-tanks record-doubler:
+	$(call record,$(@:record-%=%),$(@:record-%=%) --corner $(call list,$(CORNERS)))
+
+record-spectrum:
+	$(call record,spectrum,lo --corner typical --at lp=0)
+
+record-drive:
+	$(call record,drive,lo --corner typical --at drive_dbm=$(call list,$(DRIVES)) --at lp=0$(comma)1)
+
+record-band:
+	$(call record,band,lo --corner typical$(comma)slow_hot --at lo_ghz=$(call list,$(BAND_GHZ)) --at lp=0)
+
+curve-tanks curve-doubler curve-spectrum curve-drive curve-band: curve-%: record-%
+	$(CURVE_DRAW) $* build/curves/$* doc/curves/$*.png
+
+# The tune record is make tune's own run; TUNE_RUNS can point at another tree's.
+curve-tuning:
+	$(CURVE_DRAW) tuning $(TUNE_RUNS) doc/curves/tuning.png --commit $(TUNE_COMMIT)
 
 clean:
 	rm -rf build

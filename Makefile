@@ -88,7 +88,8 @@ YIELD_SAMPLES ?= 1000
 yield:
 	signoff sim $(CONFIG) model --corner slow --samples 0 --out build/yield
 	$(PYTHON) tools/yield.py build/yield/spec/model/slow/model.json build/mismatch/bare/spec/lo build/mismatch/slow/spec/lo \
-		--samples $(YIELD_SAMPLES) --seed $(SEED) --png doc/curves/yield.png
+		--samples $(YIELD_SAMPLES) --seed $(SEED) --png doc/curves/yield.png \
+		--run "make yield at commit $$(git describe --always --dirty)"
 
 # Each block's shortest bench at the crossings of the specification's ranges.
 crossings:

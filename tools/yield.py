@@ -108,6 +108,7 @@ def main():
     parser.add_argument("--samples", type=int, default=1000)
     parser.add_argument("--seed", type=int, default=1)
     parser.add_argument("--png", type=Path)
+    parser.add_argument("--run", default="", help="the run that made the plot, for its caption")
     arguments = parser.parse_args()
 
     fitted, notes = model.load(arguments.fitted)
@@ -188,10 +189,10 @@ def main():
           f"{with_draws:.3f} deg (sweep {rows[0][3]:.3f} deg)")
 
     if arguments.png:
-        plot(arguments.png, curves, notes)
+        plot(arguments.png, curves, notes, f"{arguments.run}, {arguments.samples} samples a point, seed {arguments.seed}")
 
 
-def plot(path: Path, curves: dict, notes: dict):
+def plot(path: Path, curves: dict, notes: dict, caption: str):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -206,7 +207,8 @@ def plot(path: Path, curves: dict, notes: dict):
     axes.set_title(f"Yield on the model, {notes['corner']}, fitted on the extracted core", fontsize=9)
     axes.grid(True, alpha=0.3)
     axes.legend(fontsize=8)
-    figure.tight_layout()
+    figure.text(0.01, 0.01, caption, fontsize=6, color="0.3")
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
     figure.savefig(path)
 
 

@@ -154,6 +154,13 @@ given above. The phase error's mean less and plus three sigma, -2.40 to +2.97 de
 5 deg of phase_imbalance_mismatch; in the CI run of commit b482d7f it was -2.49 to +3.36 deg, and the 4.8 GHz
 amplitude's sigma at slow was 8.9 mV on 190 mV (4.7%) against 6.0 mV on 206.8 mV (2.9%) here.
 
+`make mismatch-bare` at commit a6b6051 (`signoff sim records/mismatch.toml lo --corner slow --at
+inductor_sigma=0 --samples 50 --seed 1 -j 3 --out build/mismatch/bare`) repeats the first 50 of those
+samples with the inductors matched. Every other draw is the same, so the difference is what the inductors
+add. Without them the phase error has a mean of +0.34 deg and a sigma of 0.47 deg (-1.06 to +1.74 deg at
+three sigma), the amplitude error -3.48% and 0.24%, and the 4.8 GHz amplitude 207.1 mV and 5.98 mV. So at
+0.1% the inductors carry about three quarters of the phase variance; the yield record below splits it.
+
 ## The lo2x tank at the peak of the 4.8 GHz output
 
 At slow the search's vcd of peak output leaves the lo2x tank's small-signal resonance 1.65% above 4.8 GHz,
@@ -239,6 +246,133 @@ with the three-length bank it passes 2.4 GHz near 75%, and at fast_low_wcs, the 
 trim search and the whole circuit were not run at the crossings, since the tuning table has no entries for
 them; the block benches above are each block's shortest bench, and no block stops working or misses a row
 there.
+
+## Model against the whole circuit
+
+`signoff sim signoff/aegle.toml model --corner typical,slow,slow_hot,fast --samples 0 -j 4 --out
+build/model_all` at commit c150250, extracted core. The model bench (benches/model.py, aegle/model.py) fits
+the model from block runs at the corner and runs the whole circuit from its operating point at the tuning
+table's pins, measured 250 ns after the drive starts, for comparison. The block runs are a power-up of the
+bias, DC sweeps of the pair and of M1 over gate and drain, small-signal runs of the whole circuit at 2.4, 4.8,
+7.2 and 9.6 GHz with a unit current into gm, gate, lo_p, lo_n and lo2x in turn, sweeps of each tank's
+impedance, and a charge curve of the tuning network at each tank node. Rejection is the 4.8 GHz line at lo2x
+over the other line named, and the error is the model's less the whole circuit's.
+
+| Corner | Rejection, model | Rejection, circuit | Error | 2.4 GHz error | 7.2 GHz error | 9.6 GHz error | 4.8 GHz, model | 4.8 GHz, circuit | CPU |
+|---|---|---|---|---|---|---|---|---|---|
+| typical | 27.9 dB | 28.6 dB | 0.69 dB | -3.2 dB | -3.1 dB | -0.69 dB | 264.6 mV | 243.2 mV | 149 s |
+| slow | 28.6 dB | 29.5 dB | 0.95 dB | -4.2 dB | -2.9 dB | -0.95 dB | 231.3 mV | 207.0 mV | 150 s |
+| slow_hot | 29.9 dB | 30.7 dB | 0.84 dB | -2.3 dB | -3.3 dB | -0.84 dB | 204.2 mV | 189.9 mV | 145 s |
+| fast | 29.2 dB | 29.6 dB | 0.41 dB | -2.1 dB | -3.8 dB | -0.41 dB | 291.1 mV | 275.0 mV | 150 s |
+
+In both the model and the circuit the 9.6 GHz line binds at every corner, and model_agreement (3 dB) is met
+with 2 dB to spare. The model reads the 2.4 and 7.2 GHz lines 2 to 4 dB high and the 4.8 GHz line 0.5 to
+1 dB high, and its LO swing is 3 to 5% above the circuit's. It puts the phase error 0.5 to 1.4 deg below the
+circuit's (-0.67 against 0.00 deg at typical, -1.18 against +0.26 deg at slow) and the amplitude error within
+0.9%. The CPU time is per corner on one thread, with four runs at once.
+
+The tank values are those seen at each node with everything else in place, fitted as a parallel L, C and
+loss over 4% either side of the resonance at the operating point. The source tank's fitted inductance sits
+below the 4.7 nH of L_S because M1, a source follower, loads lo_p through its gate.
+
+| Corner | Drain tank | Source tank | lo2x tank | lo2x load at 2.4, 7.2, 9.6 GHz |
+|---|---|---|---|---|
+| typical | 4.44 nH, 941 fF, Q 9.5, 2.463 GHz | 3.49 nH, 1182 fF, Q 5.2, 2.477 GHz | 3.41 nH, 323 fF, Q 5.0, 4.795 GHz | 68, 119, 69 ohm |
+| slow | 4.48 nH, 951 fF, Q 9.3, 2.438 GHz | 4.00 nH, 1075 fF, Q 5.4, 2.427 GHz | 3.41 nH, 313 fF, Q 5.0, 4.870 GHz | 67, 126, 72 ohm |
+| slow_hot | 4.43 nH, 920 fF, Q 9.5, 2.493 GHz | 3.47 nH, 1170 fF, Q 5.2, 2.497 GHz | 3.41 nH, 318 fF, Q 4.9, 4.834 GHz | 67, 123, 70 ohm |
+| fast | 4.41 nH, 957 fF, Q 9.7, 2.449 GHz | 3.00 nH, 1353 fF, Q 4.9, 2.498 GHz | 3.41 nH, 329 fF, Q 4.9, 4.749 GHz | 69, 116, 67 ohm |
+
+The pair's fitted series at typical has a2 = 6.6 mA/V2 and a4 = 22.8 mA/V4 a device over a gate swing of
+297 mV, and a fourth-order fit of the pair alone gives a 9.6 GHz current about 26 dB below its 4.8 GHz current
+(the doubler bench prints -25.7 dB at 300 mV of drive). Most of the 9.6 GHz line comes instead from the lo2x
+varactor bank, whose charge grows faster than the voltage over the output's own swing (doc/failures.md).
+
+## Yield against inductor matching
+
+`make yield` at commit c150250: the model bench at slow (`--out build/yield`), then tools/yield.py with 1000
+samples a point and seed 1. Each sample draws the four inductors at the matching named, one sigma each,
+and adds their change to the fitted circuit exactly (a Sherman-Morrison update of each harmonic's
+transimpedances), and the model gives the sample's figures. The transistor and capacitor spread comes from
+`make mismatch-bare` at the same commit: the first 50 samples of the slow mismatch record (seed 1) again with
+the inductors matched, where the phase error has a sigma of 0.47 deg, the amplitude error 0.24%, the 4.8 GHz
+amplitude 6.0 mV and the rejection 0.15 dB. Each sample adds a Gaussian draw of those sigmas, independent of
+each other. The model's own figures at slow are the centre (phase error -1.18 deg, amplitude error -2.60%,
+rejection 28.6 dB, 4.8 GHz 231.3 mV), so the amplitude yield is optimistic by the 0.9% that the model reads
+above the circuit's -3.46%.
+
+| Inductor matching | Phase error, mean and sigma | Amplitude error, mean and sigma | Rejection, mean and sigma | 4.8 GHz, mean and sigma | Yield: phase, amplitude, rejection, 4.8 GHz, all four |
+|---|---|---|---|---|---|
+| 0.1% | -1.19, 0.84 deg | -2.60, 0.57% | 28.55, 0.15 dB | 231.4, 5.9 mV | 100.0, 99.4, 100.0, 100.0, 99.4% |
+| 0.2% | -1.21, 1.51 deg | -2.58, 1.05% | 28.56, 0.15 dB | 231.3, 6.1 mV | 99.1, 91.3, 100.0, 100.0, 90.4% |
+| 0.5% | -1.14, 3.59 deg | -2.59, 2.57% | 28.55, 0.21 dB | 230.7, 7.1 mV | 81.7, 68.9, 100.0, 100.0, 56.2% |
+
+Shares of the phase sigma at 0.1% matching, from one-sigma draws of each source alone on the model (the MIM
+units at 1% over the square root of their area in um2, as the kit's mismatch library draws cap_cmim):
+
+| Source | Phase sigma | Share of the variance |
+|---|---|---|
+| L_D | 0.52 deg | 35% |
+| L_S | 0.53 deg | 36% |
+| L_G and L_R | under 0.01 deg | 0% |
+| Tank MIM units | 0.19 deg | 5% |
+| Transistors (the bare record less the MIM units) | 0.43 deg | 24% |
+| All | 0.88 deg | |
+
+L_G moves both outputs together and L_R only the doubler tank, so neither unbalances the LO. For 99.9% yield
+on the phase row alone the inductors of the two balun tanks must match to 0.154% one sigma (a Gaussian
+estimate about the model's -1.18 deg, with 0.74 deg of phase sigma per 0.1% of matching and 0.47 deg from
+the transistors). The amplitude row can't reach 99.9% at any matching, since the trim search puts the
+amplitude error at 3.5% where its zero of phase lies beyond it, as the mismatch records show.
+
+Check of the 0.1% point at slow: the first 50 samples of the 200-sample slow record (with 0.1% inductor draws)
+and the same samples with matched inductors differ in phase error by 0.70 deg one sigma, against the model's
+0.74 deg for the inductors alone, and those 50 samples have a phase sigma of 0.87 deg against the sweep's
+0.84 deg. The 200 samples give 0.90 deg.
+
+## Added phase noise of the doubler
+
+`make noise` at commit fed3798 (`signoff sim records/noise.toml noise --corner typical,slow,slow_hot,fast
+--at lp=0,1 --samples 0 -j 2 --out build/noise`), extracted core. These figures are an estimate from a
+small-signal `.noise` run, since ngspice has no periodic noise analysis and its devices make no noise in a
+transient. The whole circuit sits at its operating point with the drive off and the pins at the tuning
+table's values, and the output noise is read at lo2x from 4.0 to 5.6 GHz. The carrier A is the 4.8 GHz
+amplitude of the bench's own settled run with the drive on, from the same operating point, which agrees
+with the lo bench within 0.1%. Half of additive noise of one-sided density S_v is phase noise, so the added
+single-sideband floor is L = S_v / A^2. An ideal doubler raises the input's phase noise by 6.02 dB, and the
+last column is the input phase noise whose doubled value equals the added floor.
+
+The pair is the 16 extracted devices of the doubler (each 8.75/0.13 um device with two fingers extracts as
+two), and the tank is everything else on lo2x: L_R's loss resistor, the varactor bank with its feed, pin
+filter and the vcd pin's 10 kohm, and the divider model's 40 ohm. The rest (the balun, the bias, the pair's
+gate resistors and the source) adds under 0.2%.
+
+| Corner | Mode | Noise at 4.8 GHz | Pair | L_R | Varactors | Divider | Carrier | Added floor | Input at the floor |
+|---|---|---|---|---|---|---|---|---|---|
+| typical | full | 3.49 nV/rtHz | 24.5% | 35.3% | 11.9% | 28.1% | 243.2 mV | -156.9 dBc/Hz | -162.9 dBc/Hz |
+| typical | low | 3.22 nV/rtHz | 3.6% | 45.1% | 15.3% | 35.9% | 109.3 mV | -150.6 dBc/Hz | -156.6 dBc/Hz |
+| slow | full | 3.02 nV/rtHz | 18.7% | 40.3% | 8.9% | 32.1% | 207.0 mV | -156.7 dBc/Hz | -162.7 dBc/Hz |
+| slow | low | 2.91 nV/rtHz | 2.4% | 46.8% | 13.5% | 37.3% | 92.4 mV | -150.0 dBc/Hz | -156.1 dBc/Hz |
+| slow_hot | full | 3.75 nV/rtHz | 24.2% | 36.4% | 10.3% | 29.0% | 189.9 mV | -154.1 dBc/Hz | -160.1 dBc/Hz |
+| slow_hot | low | 3.50 nV/rtHz | 3.6% | 45.6% | 14.4% | 36.3% | 74.5 mV | -146.6 dBc/Hz | -152.6 dBc/Hz |
+| fast | full | 3.97 nV/rtHz | 35.4% | 30.3% | 10.1% | 24.1% | 274.9 mV | -156.8 dBc/Hz | -162.8 dBc/Hz |
+| fast | low | 3.56 nV/rtHz | 6.4% | 43.6% | 15.2% | 34.7% | 130.9 mV | -151.3 dBc/Hz | -157.3 dBc/Hz |
+
+The floor is set mostly by the lo2x tank's real part, and is highest at slow_hot in low-power mode, where the
+carrier is smallest. The tank's bandwidth is about 480 MHz, so the floor is white over offsets of tens of
+MHz. Each run took 105 to 125 s of CPU.
+
+The estimate leaves out the pair's cyclostationary noise (each side conducts in pulses twice a period, so
+its channel noise is modulated and noise near 2.4 and 7.2 GHz folds onto 4.8 GHz), the balun's noise near
+2.4 GHz that the pair converts (M1, the balun tanks' losses and the source), flicker noise of the pair and of
+the bias and low-frequency noise on vcd that modulate the output close to the carrier, and the divider's own
+input noise. It also assumes that the divider ignores AM. No mismatch samples were run.
+
+Before this, `signoff sim records/noise.toml rppd_noise` (same target) ran the doubler's 20 kohm rppd
+(0.5/38.5 um) into a noiseless transconductance at 1 MHz. Its `.noise` density equals 4kTR within 0.6 ppm at
+each corner (18.07 nV/rtHz for 19.69 kohm at 27 C), so the kit's rppd makes full thermal noise in .noise.
+Both decks ask for `.option sparse`, and every analysis logs "Using SPARSE 1.3", so KLU is off (a copy with
+`.option klu` stops with ngspice's "Noise simulation is not (yet) supported with 'option KLU'"), and the
+noise bench stops if another solver is reported.
 
 # Earlier records of the schematic
 

@@ -59,16 +59,21 @@ away from the plan, the row says so.
      - The balun's own 4.8 GHz content mixes in the pair into 2.4 and 7.2 GHz whatever the balance, so an
        imbalance-only model is 10 to 15 dB off.
      - medium
-     - The model is not built yet. It must carry M1's power series and the balun tanks at 4.8 GHz.
-     - model_agreement (pending with the model).
+     - The model drives the pair with the balun's 2.4 and 4.8 GHz content from a harmonic balance that
+       carries M1's power series and the tanks at every harmonic. The balun's 4.8 GHz content turned out to
+       come mostly from its varactors, and the line that binds is 9.6 GHz, not 2.4 or 7.2 GHz (second table,
+       row 10). The model bench prints its error for each line: 2 to 4 dB at 2.4 and 7.2 GHz, under 1 dB at
+       9.6 GHz (doc/records.md, model bench at commit c150250).
+     - model_agreement at four corners.
    * - 7
      - Inductor mismatch times tank Q: 0.5% one sigma gives 3 to 4 deg of phase sigma, which a schematic
        mismatch run with ideal inductors can't see.
      - high
      - aegle_inductor draws 0.1% one sigma per instance when the lo bench runs a mismatch sample
-       (tests/test_inductor.py shows two instances drawing apart and a nominal run drawing nothing). The
-       yield sweep over 0.1, 0.2 and 0.5% waits on the model.
-     - phase_imbalance_mismatch; make yield (pending with the model).
+       (tests/test_inductor.py shows two instances drawing apart and a nominal run drawing nothing). On the
+       model at slow, 0.1% gives 0.74 deg of phase sigma (0.70 deg measured on 50 transistor samples with and
+       without the draws), 0.5% gives 3.6 deg, and 99.9% phase yield needs 0.154% or better.
+     - phase_imbalance_mismatch; make yield (doc/records.md).
    * - 8
      - The kit draws width and length mismatch once an instance, so a single wide device carries a large
        length error.
@@ -220,6 +225,9 @@ the test or run that covers it. The figures in the fix column were rerun on the 
      - 9.6 GHz binds the rejection at every corner, so a model of imbalance leakage alone would be 5 to
        6 dB off.
      - high
-     - Not built yet: the model must carry the pair's fourth harmonic and the lo2x load at 2.4, 7.2 and
-       9.6 GHz.
-     - model_agreement (pending with the model).
+     - The model carries the lo2x load at every harmonic, and the doubler bench prints the pair's fourth
+       harmonic (-25.7 dB against its second at 300 mV, typical). That is too little for the line: most of
+       it comes from the lo2x varactor bank's charge over the output's own swing, which the model carries as
+       a charge series fitted from the tuning network (doc/failures.md). Model and circuit then agree within
+       1 dB, with 9.6 GHz binding at every corner in both.
+     - model_agreement at four corners; the doubler bench.

@@ -1,0 +1,141 @@
+# AEGLE datasheet
+
+AEGLE turns the single-ended 2.4 GHz output of an on-chip parametric divider into a balanced LO (lo_p,
+lo_n) and returns 4.8 GHz (lo2x) to the divider's feedback input. It is built on IHP SG13G2 with thin-oxide
+devices only and runs from one supply of 0.81 to 0.99 V over -20 to 85 C. A static pin selects full or
+low-power bias. The balun is one common-source NMOS with tuned tanks at its drain and source, the doubler is
+a push-push pair into a 4.8 GHz tank, and two analog pins tune the tanks with MOS varactors.
+
+Unless a figure says otherwise it comes from the extracted core (the balun and doubler, drawn), with the
+bias, the tuning network, the inductors and the routes outside the core as schematics, and each table names
+the run that made it. The corners are typical (tt, 0.9 V, 27 C), slow (ss, 0.81 V, -20 C), slow_hot (ss,
+0.81 V, 85 C) and fast (ff, 0.99 V, 85 C), with the passives at wcs for the slow corners and bcs for fast.
+The source is 2.4 GHz at -10 dBm available from 50 ohm, each LO output carries 50 fF, and lo2x carries
+150 fF in series with 40 ohm (the divider's pump port).
+
+The design has no logic. lp is a static pin, and vcb and vcd are analog, so there is no logic testbench,
+reset test or digital flow.
+
+## Ports
+
+| Port | Type | Function | Impedance |
+|---|---|---|---|
+| vdd, vss | supply | 0.81 to 0.99 V, nominal 0.9 V | |
+| rf_in | input | 2.4 GHz from the divider, AC-coupled inside by 2 pF | 24.8 - j6.1 ohm at 2.441 GHz (24.9 - j13.9 at 2.402, 24.9 + j1.6 at 2.480), typical, small signal |
+| lo_p | output | 2.4 GHz LO, in phase with rf_in (the source tank) | 228 + j55 ohm at 2.4 GHz, typical, small signal |
+| lo_n | output | 2.4 GHz LO, in antiphase (the drain tank) | 500 + j225 ohm at 2.4 GHz, typical, small signal |
+| lo2x | output | 4.8 GHz to the divider | 511 ohm at 4.8 GHz with the divider's load in place, typical |
+| vcb | analog input | tunes both balun tanks, 0 V to vdd | a 2 kohm and 0.5 pF filter into varactor gates, no DC current |
+| vcd | analog input | tunes the doubler tank, 0 V to vdd | as vcb |
+| lp | static input | 0 V full bias, vdd low-power bias | CMOS gates only |
+
+The impedances are from the model bench's small-signal runs at the table's pins (commit c150250), each with
+everything else connected. The testbenches drive vcb and vcd through 10 kohm and lp through 1 kohm.
+
+## Both modes
+
+The whole circuit from power-up with the pins at the tuning table's values (`signoff sim signoff/aegle.toml
+lo --corner typical,slow,slow_hot,fast --at lp=0,1 --samples 0` at commit 483f508, the circuit and table
+that CI runs today). Errors are lo_p against lo_n.
+
+| Corner | 4.8 GHz, full | 4.8 GHz, low | Power, full | Power, low | Phase error, full | Phase error, low | Amplitude error, full | Amplitude error, low | Rejection, full | Rejection, low |
+|---|---|---|---|---|---|---|---|---|---|---|
+| typical | 243.3 mV | 109.3 mV | 863.7 uW | 443.0 uW | -0.01 deg | +0.74 deg | +1.46% | -3.49% | 28.6 dB | 32.5 dB |
+| slow | 207.0 mV | 92.4 mV | 623.7 uW | 331.7 uW | +0.26 deg | +2.45 deg | -3.45% | -3.48% | 29.5 dB | 33.0 dB |
+| slow_hot | 189.9 mV | 74.5 mV | 657.1 uW | 332.7 uW | -0.07 deg | +1.19 deg | +3.52% | -3.48% | 30.7 dB | 35.9 dB |
+| fast | 275.0 mV | 130.9 mV | 1208.1 uW | 593.3 uW | -0.25 deg | +0.01 deg | +3.53% | -1.71% | 29.6 dB | 33.8 dB |
+
+The specification asks for at least 150 mV (full) and 60 mV (low power) at the worst corner, at most 1.0 mW
+and 0.5 mW at typical, phase and amplitude imbalance within 5 deg and 4% in full mode, and 25 dB of
+rejection of 2.4, 7.2 and 9.6 GHz. The LO outputs swing 278 to 327 mV in full mode and 254 to 299 mV in low
+power. The README's results table holds the figures of the last CI run.
+
+## Tuning table
+
+circuit/tuning.csv, written by `make tune` at commit 483f508 from the trim search on the extracted core. The
+values are shares of vdd.
+
+| Corner | vcb, full | vcd, full | vcb, low | vcd, low |
+|---|---|---|---|---|
+| typical | 35.40% | 30.94% | 42.69% | 31.13% |
+| slow | 45.76% | 37.55% | 44.35% | 40.28% |
+| slow_hot | 30.06% | 29.42% | 40.81% | 31.29% |
+| fast | 31.47% | 26.47% | 43.46% | 24.11% |
+
+vcb is the setting of least phase imbalance whose amplitude error stays within the specification's 4% less a
+margin of 0.5%. Zeros and minima of the phase error within 0.2 deg of each other count as equal, and then
+the smaller amplitude error wins. Where no zero meets the amplitude limit, the edge of the range of vcb that
+does is taken, which is why six of the eight entries sit at 3.5%. vcd is the peak of the 4.8 GHz amplitude.
+The tank error of the specification's vcd row is the distance of the lo2x tank's small-signal resonance (the
+peak of |Z| at lo2x with the drive off, at the operating point) from 4.8 GHz at that vcd. It is 0.1% at
+typical, 1.65% at slow, 0.9% at slow_hot and -0.8% at fast, and the slow figure misses the 1% row, because
+the large-signal output peaks above the tank's small-signal resonance there (doc/records.md).
+
+![Phase and amplitude error over vcb](curves/tuning.png)
+
+The coarse scans of that search, 15 ns after the drive starts, full mode. The phase error crosses zero twice
+at every corner, and the table takes the first crossing, where the amplitudes balance within a few percent.
+
+![Tank resonances over their pins](curves/tanks.png)
+
+Small-signal resonances over each pin (`make record-tanks`, commit 7bda66a). The balun tanks cover 2.26 to
+2.72 GHz and the doubler tank 4.52 to 5.07 GHz over the four corners, and each crosses its frequency between
+25 and 50% of its pin at every corner.
+
+## Curves
+
+![Doubler conversion](curves/doubler.png)
+
+The doubler pair alone with its drains held at vdd (`make record-doubler`, commit 7bda66a). The 4.8 GHz
+current over the DC current rises from 0.43 to 0.71 at 100 mV a gate to 0.90 to 1.04 at 300 mV.
+
+![Output spectrum](curves/spectrum.png)
+
+lo2x at typical in full mode, the corner with the least rejection (`make record-spectrum`, commit e6cc9b7).
+The 9.6 GHz line is the worst at 28.6 dB below 4.8 GHz, 2.4 GHz is 38.3 dB below and 7.2 GHz 35.8 dB.
+
+![Outputs over drive level](curves/drive.png)
+
+-16 to -4 dBm at typical (`make record-drive`, commit 5c782a2). The rows are set at -10 dBm. Above -8 dBm the
+phase imbalance grows fast (3.5 deg at -6 dBm), and from -6 dBm the largest gate-source or gate-drain voltage
+of M1 and the pair (1.69 V, and 1.94 V at -4 dBm) exceeds the kit's 1.65 V rating, so the drive must stay at
+or below -8 dBm. At -4 dBm the rejection falls to 23.8 dB. Below -10 dBm the 4.8 GHz output falls under the
+specification's levels: 148.6 mV in full mode and 53.9 mV in low power at -12 dBm.
+
+![Across the band](curves/band.png)
+
+2.402, 2.441 and 2.480 GHz with the table's 2.4 GHz settings, full mode (`make record-band`, commit 7bda66a).
+The phase error stays within 0.7 deg and the 4.8 GHz amplitude within 10%, but the amplitude error reaches
+-6.0% at 2.48 GHz at typical (-4.7% at slow_hot), beyond the 4% that the specification holds after tuning at
+2.4 GHz. A channel at the top of the band needs vcb set for that channel.
+
+## Model, yield and noise
+
+The harmonic model (aegle/model.py) is fitted from block runs at each corner and predicts the rejection
+within 1 dB of the whole circuit at every corner (the model bench at commit c150250, doc/records.md). On the
+model at slow, with the transistor spread of the mismatch record:
+
+![Yield against inductor matching](curves/yield.png)
+
+| Inductor matching, one sigma | Phase sigma | Phase yield | All four rows |
+|---|---|---|---|
+| 0.1% | 0.84 deg | 100.0% | 99.4% |
+| 0.2% | 1.51 deg | 99.1% | 90.4% |
+| 0.5% | 3.59 deg | 81.7% | 56.2% |
+
+`make yield` at commit c150250, 1000 samples a point. The balun tanks' inductors must match to 0.154% one
+sigma for 99.9% yield on the phase row. The amplitude row limits the joint yield at every matching, since
+the tuning table sits near 3.5% of amplitude error at most corners.
+
+The doubler adds a phase-noise floor of -154.1 to -156.9 dBc/Hz in full mode and -146.6 to -151.3 dBc/Hz in
+low power at lo2x. This is an estimate from `.noise` at the operating point (`make noise` at commit fed3798),
+not a periodic noise analysis, and it leaves out the pair's cyclostationary noise and the noise that it
+converts from 2.4 GHz (doc/records.md). An input quieter than that floor less 6 dB is masked by the doubler.
+
+## Layout
+
+![The drawn core](aegle_core.png)
+
+The core is 56.00 x 148.92 um (8352 um2), DRC clean and LVS matched in signoff/aegle_core.toml. The
+inductors (15, 4.5, 4.7 and 3.3 nH, Q of 10) sit outside it, and their matching sets most of the balance's
+spread, as the yield table shows.

@@ -194,8 +194,9 @@ percent here.
 | tune | benches/tune.py | trim search from the operating point: vcb for least phase imbalance, vcd for the largest 4.8 GHz output, both slopes of vcb there, the lo2x tank's distance from 4.8 GHz, what the table's values lose against the optimum, the slow nodes' drift |
 | startup | benches/startup.sp | replica currents after a 10 ns and a 10 us ramp and after lp returns to full, against a forced start |
 | quiet | benches/quiet.sp | peak-to-peak swing at the outputs after a 1 ns supply ramp with no drive, and the replica and supply currents against a forced start |
-| tanks | benches/tanks.sp | each tank's resonance at 0, 25, 50, 75 and 100% of its pin |
-| doubler | benches/doubler.sp | the pair's DC and 4.8 GHz currents over 100 to 300 mV a gate |
+| tanks | benches/tanks.sp | each tank's resonance at 0, 25, 50, 75 and 100% of its pin; the rows doubler_tank_top and doubler_tank_bottom hold the lo2x tank's range across 4.8 GHz |
+| doubler | benches/doubler.sp | the pair's DC, 4.8 GHz and 9.6 GHz currents over 100 to 300 mV a gate |
+| model | benches/model.py | the harmonic model fitted from block runs, its predicted rejection and each line's error against the whole circuit at the same corner, and the fitted series and tank values |
 
 The source is a 0.2 V peak sine through 50 ohm, DC-coupled. Each LO output carries 50 fF (a mixer's switch
 gates), lo2x carries 150 fF in series with 40 ohm (the divider's pump port), the tuning pins are driven
@@ -264,8 +265,27 @@ lines say that it is a deliberate test bug.
 | startup_gate_on_vss | signoff/aegle.toml | the start-up injector's gate tied to vss, so at slow the bias never starts | startup |
 | quiet_dead_bias | signoff/aegle.toml | the same patch, seen from quiet's 1 ns ramp | quiet_bias |
 | pair_gate_on_other_bus | signoff/aegle_core.toml | one letter of the doubler pair's pattern wrong in layout/aegle_core.py, so an M2 device sits on the gate_n bus | lvs |
+| lo2x_inductor_copied | signoff/aegle.toml | the lo2x inductor's line copied from L_D's with its values unedited (4.5 nH), which moves the model's fitted lo2x inductance from 3.41 to 4.57 nH at typical | doubler_tank_top (4.23 GHz at slow) |
 
-The circuit fault that must move a figure of the model comes with the model.
+## Model
+
+aegle/model.py is a harmonic model of the balun and doubler, and benches/model.py fits it at each corner from
+block runs of the netlist that CI simulates: DC sweeps of the pair and of M1 over gate and drain, small-signal
+transimpedances of the whole circuit at 2.4, 4.8, 7.2 and 9.6 GHz, each tank's impedance, and a charge curve of
+the tuning network at each tank node. M1 and the pair get fourth-order power series in their gate voltage with
+drain terms for their output conductance, and each tank node a charge series for its varactors, all fitted over
+the swings that the model finds. A harmonic balance over one LO period then gives every node's first four
+harmonics. The bench also runs the whole circuit at the same corner and prints rejection_error_db, the model's
+rejection against the circuit's, which model_agreement holds to 3 dB, and the error of each line.
+
+The balun's 4.8 GHz content and the 9.6 GHz line at lo2x both come mostly from the varactors' charge over their
+own swing, so a model of the transistors alone put the 9.6 GHz line 15 dB low (doc/failures.md). `make yield`
+runs the model with drawn inductors, and `make noise` estimates the doubler's added phase noise from .noise.
+Both records and the model's per-corner figures are in doc/records.md, and doc/datasheet.md gives the
+datasheet with its curves (doc/curves/, drawn by tools/curves.py and tools/yield.py).
+
+The design has no logic. lp is a static pin and vcb and vcd are analog, so there is no logic testbench, no
+reset test in Icarus and no OpenROAD flow.
 
 ## Commands
 
@@ -273,8 +293,8 @@ Two commands do all the set-up and the work on a fresh machine, from the project
 
 | Command | What it does |
 |---|---|
-| `make setup layout signoff` | installs NumPy, draws the core's GDS, runs `signoff run` whole on every configuration in signoff/, and prints signoff/pending |
-| `make setup test` | installs NumPy and runs the project's tests (measurement code, trim search helpers, inductor model) |
+| `make setup layout signoff` | installs NumPy and Matplotlib, draws the core's GDS, runs `signoff run` whole on every configuration in signoff/, and prints signoff/pending |
+| `make setup test` | installs NumPy and Matplotlib and runs the project's tests (measurement code, trim search helpers, inductor model, harmonic model, noise and curve readers) |
 
 CI runs both through `.ci/run`. `make layout-png` redraws doc/aegle_core.png from the GDS. Longer records are make targets and are not in CI, and doc/records.md holds
 their last results:
@@ -285,6 +305,10 @@ their last results:
 | `make tanks`, `make doubler` | the tank and doubler records at the four corners |
 | `make stability` | quiet at slow and fast with the idle source at 10 ohm, 200 ohm, 1 kohm and open (1 Tohm) |
 | `make mismatch` | lo with 30 mismatch samples at slow_hot in each mode and 200 at slow, then tools/sample_stats.py on each run's spec/values.csv (several CPU-hours) |
+| `make mismatch-bare` | the first 50 slow samples of `make mismatch` again with the inductors matched |
+| `make yield` | the model bench at slow, then tools/yield.py: 1000 samples at 0.1, 0.2 and 0.5% inductor matching, the share of each source in the phase sigma, the matching for 99.9%, and the check against the two slow records; draws doc/curves/yield.png |
+| `make noise` | the doubler's added phase noise from .noise at every corner and mode, with the check that rppd makes thermal noise |
+| `make curves` | the datasheet's records (tanks, doubler, spectrum, drive level, band) into build/curves and their plots into doc/curves; `make curve-NAME` redoes one |
 | `make crossings` | startup, tanks and doubler at the crossings of records/crossings.toml, which includes signoff/aegle.toml and adds ss at 0.81 V and -20 C with bcs passives, ff at 0.81 V and 85 C with bcs and with wcs passives, and ff at 0.99 V and -20 C |
 | `make curves` | the datasheet's curves in doc/curves, drawn by tools/curves.py: the tank and doubler records, the lo2x spectrum at typical, lo at -16 to -4 dBm of drive in both modes and across the band at typical and slow_hot, each run into its own folder under build/curves, and the trim search's runs.csv (from `make tune`, or `TUNE_RUNS=` another tree's); `make curve-drive` and the like redo one |
 
@@ -299,7 +323,6 @@ failed stands on the pending list.
 
 ## Pending
 
-signoff/pending lists every row and part that is not met or not built yet, with its reason. At present
-these are: vcd_tank at slow (the lo2x tank lies 1.65% from 4.8 GHz at the peak of the output, against 1%),
-the model and its agreement row, the datasheet, the planted fault that comes with the model, and the run
-times, which are over the plan's budgets.
+signoff/pending lists every row and part that is not met yet, with its reason. At present these are vcd_tank
+at slow (the lo2x tank lies 1.65% from 4.8 GHz at the peak of the output, against 1%) and the run times,
+which are over the plan's budgets and the 30-minute aim.

@@ -43,13 +43,13 @@ def main():
     # First the linear circuit alone, then fits over the swings that each balance finds.
     phasors = np.zeros_like(network.source)
     phasors[0] = env.source_peak_v * network.source[0]
-    for rounds in range(FIT_ROUNDS):
+    for fit_round in range(FIT_ROUNDS):
         swing = swings(phasors)
         pair = model.fit_series(*pair_sweep, (vgd, env.vdd), swing["pair"])
         m1 = model.fit_series(*m1_sweep, (vgb, env.vdd), swing["m1"])
         # The linear circuit alone leaves lo2x nearly still, and a series fitted over a few mV is
         # ill-conditioned, so the charges join once the pair has set the swings.
-        charges = {node: model.fit_charge(*curves[node], swing[node]) for node in CHARGE_NODES} if rounds else {}
+        charges = {node: model.fit_charge(*curves[node], swing[node]) for node in CHARGE_NODES} if fit_round else {}
         prediction = model.balance(network, env.source_peak_v, m1, pair, charges)
         phasors = prediction.phasors
 

@@ -24,8 +24,8 @@ beta-multiplier bias with its own start-up sets the RF devices near threshold th
 
 ## Results
 
-These are the figures of the CI runs of commits 72ea963 and ad36a80, which gave the same figures (`.ci/run` in a fresh clone with an empty HOME:
-`make setup test`, `make layout`, then `signoff run` on each configuration; 36.5 and 32 minutes on 8 cores, exit 0).
+These are the figures of the CI run of commit a439f12 (`.ci/run` in a fresh clone with an empty HOME:
+`make setup test`, `make layout`, then `signoff run` on each configuration; 42 minutes on 8 cores, exit 0).
 signoff/aegle.toml ended SIGNOFF OPEN with only pending items failing, and signoff/aegle_core.toml SIGNOFF
 PASS. Each figure is the worst over the corners that its row names: typical (tt, 0.9 V, 27 C), slow (ss,
 0.81 V, -20 C), slow_hot (ss, 0.81 V, 85 C) and fast (ff, 0.99 V, 85 C), with passives at wcs for the slow
@@ -49,7 +49,7 @@ schematic" because those blocks are not drawn.
 | startup | Replica currents against a forced start | 0.95 to 1.05 | 1.000 | all four |
 | startup_time | Bias settling after the 10 us ramp | at most 5 us | 1.69 us | slow |
 | stability | Output swing with no drive | at most 1 mV | 2.1e-6 mV | slow_hot |
-| model_agreement | Model against transistors, rejection | at most 3 dB | not built (pending) | |
+| model_agreement | Model against transistors, rejection | at most 3 dB | 0.95 dB (model 28.6, circuit 29.5 dB) | slow |
 | phase_imbalance_stretch | Stretch: phase imbalance at typical | at most 2 deg | 0.005 deg | typical |
 | rejection_stretch | Stretch: harmonic rejection | at least 35 dB | 28.6 dB, missed | typical |
 
@@ -65,13 +65,16 @@ The project's own rows in the same run:
 | table_amplitude | 4.8 GHz lost at the table's vcd, full mode | at most 0.5% | 0.000% | typical |
 | table_phase_low, table_amplitude_low | The same in low-power mode | 0.5 deg, 0.5% | 0.005 deg, 0.000% | slow_hot |
 | quiet_bias | Replica and supply currents after quiet's 1 ns ramp, against a forced start | 0.98 to 1.02 | 1.000 | all four |
+| doubler_tank_top, doubler_tank_bottom | lo2x tank's small-signal resonance with vcd at 0 V and at vdd | at least and at most 4.8 GHz | 4.948 GHz, 4.608 GHz | slow, fast |
 | core_rejection (signoff/aegle_core.toml) | Rejection of the core alone, pins mid-range | at least 25 dB | 29.7 dB | slow |
 
-The planted faults startup_gate_on_vss, quiet_dead_bias and pair_gate_on_other_bus were each caught. In the
-same run a lo run took 105 to 138 s of CPU on one thread (the plan's budget is 90 s) and a trim search
-620 to 806 s over 30 to 36 runs (budget 10 minutes), so both budgets and the 30-minute aim for CI are
-missed and listed in signoff/pending. The low-power amplitude at slow_hot (24% above its limit), power_low
-at typical (11%) and rejection at typical (3.6 dB) have the least margin.
+The planted faults startup_gate_on_vss, quiet_dead_bias, lo2x_inductor_copied and pair_gate_on_other_bus
+were each caught. The model bench's rejection error was 0.69, 0.95, 0.84 and 0.41 dB at typical, slow,
+slow_hot and fast, with 9.6 GHz the worst line in model and circuit alike. In the same run a lo run took 105
+to 125 s of CPU on one thread (the plan's budget is 90 s), a trim search 631 to 811 s (budget 10 minutes) and
+a model bench run 149 to 152 s, so both budgets and the 30-minute aim for CI are missed and listed in
+signoff/pending. The low-power amplitude at slow_hot (24% above its limit), power_low at typical (11%) and
+rejection at typical (3.6 dB) have the least margin.
 
 ## Ports
 

@@ -530,19 +530,20 @@ class Search:
         found = []
         for index, (vcb, vcd) in enumerate(settings):
             raw_path = self.env.folder / f"{name}_{index}.raw"
-            self._check_bias(raw_path, vcb, vcd)
+            self.check_bias(raw_path, f"run at vcb {vcb:.3f}, vcd {vcd:.3f}")
             figures = bench.figures(raw_path, self.env.vdd, window, orders=(1, 2), probes=self.probes)
             found.append(Point(vcb, vcd, figures.balance.phase_error_deg, figures.balance.amplitude_error_pct,
                                figures.out_mv, settled, figures.drift_mv))
         self.runs += found
         return found
 
-    def _check_bias(self, raw_path: Path, vcb: float, vcd: float):
+    def check_bias(self, raw_path: Path, run: str, prefix: str = "xdut."):
+        """Stop where a run from the operating point starts in another bias state than a power-up's."""
         raw = read_raw(raw_path)
         for node, settled in zip(("vgb", "vgd"), self.bias):
-            start = float(raw[f"v(xdut.{node})"][0])
+            start = float(raw[f"v({prefix}{node})"][0])
             if abs(start - settled) > BIAS_TOLERANCE_V:
-                raise bench.BenchError(f"run at vcb {vcb:.3f}, vcd {vcd:.3f} started with {node} at {start:.4f} V, "
+                raise bench.BenchError(f"{run} started with {node} at {start:.4f} V, "
                                        f"not the {settled:.4f} V of a power-up: the operating point found another bias state")
 
     def drift_mv(self) -> dict[str, float]:
@@ -561,7 +562,7 @@ class Search:
         control = (f"op\nwrite {name}_op.raw v(xdut.vgb) v(xdut.vgd)\n"
                    f"ac lin 801 {center * (1 - TANK_SPAN):g} {center * (1 + TANK_SPAN):g}\nwrite {name}.raw v(lo2x)")
         self._run(name, body, control)
-        self._check_bias(self.env.folder / f"{name}_op.raw", vcb, vcd)
+        self.check_bias(self.env.folder / f"{name}_op.raw", f"run at vcb {vcb:.3f}, vcd {vcd:.3f}")
         raw = read_raw(self.env.folder / f"{name}.raw")
         magnitude = np.abs(raw["v(lo2x)"])
         peak = int(np.argmax(magnitude))

@@ -8,7 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from aegle import bench, model
+from aegle import bench, model, trim
 from aegle.raw import read_raw
 
 # DC sweeps about each device's bias, wider than any swing that the balance finds
@@ -16,7 +16,6 @@ SWEEP_V = 0.45
 SWEEP_STEP_V = 2e-3
 DRAIN_SWEEP_V = 0.8
 DRAIN_STEP_V = 0.1
-BIAS_TOLERANCE_V = 2e-3
 # tank sweeps, and the share of the resonance that each fit takes in
 TANK_SWEEPS = {"lo_n": (1.9e9, 2.9e9), "lo_p": (1.9e9, 2.9e9), "lo2x": (3.9e9, 5.7e9)}
 TANK_POINTS = 181
@@ -35,9 +34,11 @@ def main():
     vcb, vcd = bench.tuning_point(env.corner, env.mode)
     runs = Runs(env)
 
-    vgb, vgd = runs.bias()
+    # the bias of a power-up, which every run from the operating point must start in
+    search = trim.Search(env)
+    vgb, vgd = search.bias
     pair_sweep, m1_sweep = runs.sweeps(vgb, vgd)
-    network, tanks = runs.small_signal(vcb, vcd, (vgb, vgd))
+    network, tanks = runs.small_signal(vcb, vcd, search)
     curves = runs.charges(vcb, vcd)
 
     # First the linear circuit alone, then fits over the swings that each balance finds.
@@ -53,7 +54,7 @@ def main():
         prediction = model.balance(network, env.source_peak_v, m1, pair, charges)
         phasors = prediction.phasors
 
-    simulated = runs.whole_circuit(vcb, vcd, (vgb, vgd))
+    simulated = runs.whole_circuit(vcb, vcd, search)
     simulated_db = {1: simulated.rejection.db[1], 3: simulated.rejection.db[3], 4: simulated.rejection.db[4]}
     predicted_db = prediction.rejection_db
 
@@ -159,14 +160,6 @@ class Runs:
         bench.run_ngspice(path, self.env.folder / f"{name}.log")
         return self.env.folder
 
-    def bias(self) -> tuple[float, float]:
-        """vgb and vgd after a power-up with no drive."""
-        body = bench.circuit(self.env, 0.5, 0.5, power_up=True, drive=False)
-        saved = "v(xdut.vgb) v(xdut.vgd)"
-        self.run("bias", body, f"save {saved}\ntran 1n {bench.DRIVE_START_S:g}\nwrite bias.raw {saved}")
-        raw = read_raw(self.env.folder / "bias.raw")
-        return float(raw["v(xdut.vgb)"][-1]), float(raw["v(xdut.vgd)"][-1])
-
     def sweeps(self, vgb: float, vgd: float):
         """DC sweeps of the pair's current against vgd and of M1's against its gate.
 
@@ -207,7 +200,7 @@ write m1_sweep.raw v(gate) v(lo_n) i(vdrain)
                 raise bench.BenchError(f"the {name} sweep does not rise from off: {middle[0]:.3g} to {middle[-1]:.3g} A")
         return pair, m1
 
-    def small_signal(self, vcb: float, vcd: float, settled: tuple[float, float]):
+    def small_signal(self, vcb: float, vcd: float, search: trim.Search):
         """Transimpedances at the LO harmonics and the tanks' impedances, at the operating point."""
         body = bench.circuit(self.env, f"{vcb:.6f}", f"{vcd:.6f}", power_up=False, drive=False, flat=True, ac=True)
         body += "\n* unit test currents\n" + "\n".join(f"iinject_{node} 0 {node} dc 0 ac 0" for node in INJECTED) + "\n"
@@ -224,12 +217,8 @@ write m1_sweep.raw v(gate) v(lo_n) i(vdrain)
             steps.append(f"alter iinject_{node} acmag = 0")
         self.run("small_signal", body, "\n".join(steps))
 
-        operating = read_raw(self.env.folder / "operating.raw")
-        for node, value in zip(("vgb", "vgd"), settled):
-            found = float(operating[f"v({node})"][0])
-            if abs(found - value) > BIAS_TOLERANCE_V:
-                raise bench.BenchError(f"the operating point has {node} at {found:.4f} V, not the {value:.4f} V of a "
-                                       "power-up: it found another bias state")
+        # the small-signal top level is flat, so vgb and vgd are top-level nets
+        search.check_bias(self.env.folder / "operating.raw", "the small-signal run", prefix="")
 
         def responses(name):
             raw = read_raw(self.env.folder / f"ac_{name}.raw")
@@ -294,19 +283,14 @@ xtuning 0 vcb vcd lo_p lo_n lo2x aegle_tuning
             curves[node] = charge_curve(voltage, charge - charge.mean())
         return curves
 
-    def whole_circuit(self, vcb: float, vcd: float, settled: tuple[float, float]) -> bench.Figures:
+    def whole_circuit(self, vcb: float, vcd: float, search: trim.Search) -> bench.Figures:
         """The whole circuit from its operating point at the table's pins, measured once settled."""
         window = bench.SETTLE_S
         body = bench.circuit(self.env, f"{vcb:.6f}", f"{vcd:.6f}", power_up=False, pace_start=window - bench.PACE_LEAD_S)
         saved = " ".join(bench.SAVED)
         stop = window + bench.WINDOW_PERIODS / self.env.lo_hz
         self.run("whole", body, f"save {saved}\ntran {bench.COARSE_STEP_S:g} {stop:g}\nwrite whole.raw {saved}")
-        raw = read_raw(self.env.folder / "whole.raw")
-        for node, value in zip(("vgb", "vgd"), settled):
-            found = float(raw[f"v(xdut.{node})"][0])
-            if abs(found - value) > BIAS_TOLERANCE_V:
-                raise bench.BenchError(f"the whole-circuit run started with {node} at {found:.4f} V, not the "
-                                       f"{value:.4f} V of a power-up")
+        search.check_bias(self.env.folder / "whole.raw", "the whole-circuit run")
         return bench.figures(self.env.folder / "whole.raw", self.env.vdd, window, lo_hz=self.env.lo_hz)
 
 

@@ -10,7 +10,6 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from aegle import bench, noise, trim
-from aegle.raw import read_raw
 
 OUT_HZ = 2 * bench.LO_HZ
 BAND_HZ = (4.0e9, 5.6e9)
@@ -34,7 +33,7 @@ def main():
     (point,) = search.evaluate([(vcb, vcd)], True)
     carrier_v = 1e-3 * point.out_mv
 
-    plot = small_signal(env, vcb, vcd, search.bias)
+    plot = small_signal(env, vcb, vcd, search)
     groups = device_groups(plot, env.netlist)
 
     total_v = plot.at("onoise_spectrum", OUT_HZ)
@@ -61,7 +60,7 @@ def main():
     })
 
 
-def small_signal(env: bench.Environment, vcb: float, vcd: float, bias: tuple[float, float]) -> noise.NoisePlot:
+def small_signal(env: bench.Environment, vcb: float, vcd: float, search: trim.Search) -> noise.NoisePlot:
     """.noise at lo2x over the band, with per-device contributions, from the operating point."""
     name = "noise"
     body = bench.circuit(env, vcb, vcd, power_up=False, drive=False)
@@ -81,11 +80,7 @@ def small_signal(env: bench.Environment, vcb: float, vcd: float, bias: tuple[flo
     if solvers != {"SPARSE"}:
         raise bench.BenchError(f"the noise run used {sorted(solvers) or 'no reported'} solver(s), not Sparse alone")
 
-    raw = read_raw(env.folder / f"{name}_op.raw")
-    for node, settled in zip(("vgb", "vgd"), bias):
-        found = float(raw[f"v(xdut.{node})"][0])
-        if abs(found - settled) > trim.BIAS_TOLERANCE_V:
-            raise bench.BenchError(f"the operating point has {node} at {found:.4f} V, not the {settled:.4f} V of a power-up")
+    search.check_bias(env.folder / f"{name}_op.raw", "the noise run")
     return noise.read_noise(env.folder / f"{name}.raw")
 
 

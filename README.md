@@ -24,8 +24,9 @@ beta-multiplier bias with its own start-up sets the RF devices near threshold th
 
 ## Results
 
-These are the figures of the CI run of commit a439f12 (`.ci/run` in a fresh clone with an empty HOME:
-`make setup test`, `make layout`, then `signoff run` on each configuration; 42 minutes on 8 cores, exit 0).
+These are the figures of the CI runs of commits a439f12 and 9c09dc8, which gave the same figures (`.ci/run` in a
+fresh clone with an empty HOME: `make setup test`, `make layout`, then `signoff run` on each configuration;
+42 and 54 minutes on 8 cores, exit 0).
 signoff/aegle.toml ended SIGNOFF OPEN with only pending items failing, and signoff/aegle_core.toml SIGNOFF
 PASS. Each figure is the worst over the corners that its row names: typical (tt, 0.9 V, 27 C), slow (ss,
 0.81 V, -20 C), slow_hot (ss, 0.81 V, 85 C) and fast (ff, 0.99 V, 85 C), with passives at wcs for the slow
@@ -70,10 +71,10 @@ The project's own rows in the same run:
 
 The planted faults startup_gate_on_vss, quiet_dead_bias, lo2x_inductor_copied and pair_gate_on_other_bus
 were each caught. The model bench's rejection error was 0.69, 0.95, 0.84 and 0.41 dB at typical, slow,
-slow_hot and fast, with 9.6 GHz the worst line in model and circuit alike. In the same run a lo run took 105
-to 125 s of CPU on one thread (the plan's budget is 90 s), a trim search 631 to 811 s (budget 10 minutes) and
-a model bench run 149 to 152 s, so both budgets and the 30-minute aim for CI are missed and listed in
-signoff/pending. The low-power amplitude at slow_hot (24% above its limit), power_low at typical (11%) and
+slow_hot and fast, with 9.6 GHz the worst line in model and circuit alike. In the run of a439f12 a lo run took
+105 to 125 s of CPU on one thread (the plan's budget is 90 s), a trim search 631 to 811 s (budget 10 minutes)
+and a model bench run 149 to 152 s; in the run of 9c09dc8 they took 113 to 131 s, 733 to 987 s and 164 to
+177 s. Both budgets and the 30-minute aim for CI are missed and listed in signoff/pending. The low-power amplitude at slow_hot (24% above its limit), power_low at typical (11%) and
 rejection at typical (3.6 dB) have the least margin.
 
 ## Ports

@@ -58,9 +58,14 @@ def main():
     simulated_db = {1: simulated.rejection.db[1], 3: simulated.rejection.db[3], 4: simulated.rejection.db[4]}
     predicted_db = prediction.rejection_db
 
-    # for make yield, which runs the model again with drawn inductors
+    # For make yield, which runs the model again with drawn inductors. Its samples are centred on the
+    # whole circuit's figures, since the model reads the balance up to a degree and a percent off.
+    circuit = {"phase_error_deg": simulated.balance.phase_error_deg,
+               "amplitude_error_pct": simulated.balance.amplitude_error_pct,
+               "rejection_db": simulated.rejection.worst_db, "out_mv": simulated.out_mv}
+    circuit = {name: float(value) for name, value in circuit.items()}
     model.save(env.folder / "model.json", model.Fitted(network, env.source_peak_v, m1, pair, charges),
-               corner=env.corner, mode=env.mode, vgb=vgb, vgd=vgd)
+               corner=env.corner, mode=env.mode, vgb=vgb, vgd=vgd, circuit=circuit)
 
     lo2x = model.NODES.index("lo2x")
     figures = {

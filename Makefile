@@ -14,6 +14,7 @@ SOURCE_OHMS := 10 200 1000 1e12
 SEED ?= 1
 HOT_SAMPLES ?= 30
 SLOW_SAMPLES ?= 200
+LOW_SAMPLES ?= 30
 
 # datasheet curves
 CURVES := tanks tuning doubler spectrum drive band
@@ -65,15 +66,16 @@ tanks doubler:
 stability:
 	signoff sim $(CONFIG) quiet --corner slow,fast --at source_ohm=$(call list,$(SOURCE_OHMS)) --samples 0 -j $(JOBS) --out build/stability
 
-# Mismatch records: 4.8 GHz amplitude at slow_hot in both modes, and the balance at slow.
+# Mismatch records: slow_hot in both modes, slow in low-power mode, and the balance at slow in full mode.
 # A missed row is part of the record, so the tables are printed whatever signoff says.
+MISMATCH_FIGURES := mismatch_phase_error mismatch_amplitude_error mismatch_out_amplitude
 mismatch:
 	-signoff sim records/mismatch.toml lo --corner slow_hot --samples $(HOT_SAMPLES) --seed $(SEED) -j $(JOBS) --out build/mismatch/full
 	-signoff sim records/mismatch.toml lo --corner slow_hot --at lp=1 --samples $(HOT_SAMPLES) --seed $(SEED) -j $(JOBS) --out build/mismatch/low
+	-signoff sim records/mismatch.toml lo --corner slow --at lp=1 --samples $(LOW_SAMPLES) --seed $(SEED) -j $(JOBS) --out build/mismatch/slow_low
 	-signoff sim records/mismatch.toml lo --corner slow --samples $(SLOW_SAMPLES) --seed $(SEED) -j $(JOBS) --out build/mismatch/slow
-	$(PYTHON) tools/sample_stats.py build/mismatch/full/spec/values.csv mismatch_out_amplitude
-	$(PYTHON) tools/sample_stats.py build/mismatch/low/spec/values.csv mismatch_out_amplitude
-	$(PYTHON) tools/sample_stats.py build/mismatch/slow/spec/values.csv mismatch_phase_error mismatch_amplitude_error mismatch_out_amplitude
+	for run in full low slow_low slow; do \
+		$(PYTHON) tools/sample_stats.py build/mismatch/$$run/spec/values.csv $(MISMATCH_FIGURES) || exit 1; done
 
 # The first samples at slow again with the inductors matched, for the yield sweep's transistor and
 # capacitor spread; the seed gives every other draw as in the run above.
@@ -82,12 +84,18 @@ mismatch-bare:
 	-signoff sim records/mismatch.toml lo --corner slow --at inductor_sigma=0 --samples $(BARE_SAMPLES) --seed $(SEED) -j $(JOBS) --out build/mismatch/bare
 	$(PYTHON) tools/sample_stats.py build/mismatch/bare/spec/values.csv mismatch_phase_error mismatch_amplitude_error mismatch_out_amplitude
 
-# Yield against inductor matching on the model fitted at slow, with the transistor spread of
-# make mismatch-bare and the 0.1% samples of make mismatch as its check.
+# Yield against inductor matching at slow and slow_hot in both modes: each sample is the whole circuit's
+# figures from the model bench's own run, moved by the model's inductor draws and a transistor draw.
+# The transistor spread is make mismatch-bare's at slow in full mode, and elsewhere the records of make
+# mismatch less the model's inductor part; those records are also the check at 0.1%.
 YIELD_SAMPLES ?= 1000
+YIELD_CORNERS := slow slow_hot
 yield:
-	signoff sim $(CONFIG) model --corner slow --samples 0 --out build/yield
-	$(PYTHON) tools/yield.py build/yield/spec/model/slow/model.json build/mismatch/bare/spec/lo build/mismatch/slow/spec/lo \
+	signoff sim $(CONFIG) model --corner $(call list,$(YIELD_CORNERS)) --at lp=0,1 --samples 0 -j $(JOBS) --out build/yield
+	$(PYTHON) tools/yield.py build/yield/spec/model/*/model.json \
+		--record slow:full=build/mismatch/slow/spec/lo --record slow:low=build/mismatch/slow_low/spec/lo \
+		--record slow_hot:full=build/mismatch/full/spec/lo --record slow_hot:low=build/mismatch/low/spec/lo \
+		--bare slow:full=build/mismatch/bare/spec/lo \
 		--samples $(YIELD_SAMPLES) --seed $(SEED) --png doc/curves/yield.png \
 		--run "make yield at commit $$(git describe --always --dirty)"
 

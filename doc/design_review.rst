@@ -27,12 +27,15 @@ away from the plan, the row says so.
      - A fixed C_S/C_D offset over-corrects at one corner (two phase minima off centre, 5 to 19%
        amplitude imbalance) and under-corrects at another.
      - high
-     - The needed offset was measured at each corner: 30.5 to 31 fF at the four CI corners and 33 fF at
-       ff, 0.81 V, 85 C, so a MOS part that follows the transistor corner is not needed. The offset now
-       lies in L_S (4.7 nH against 4.5 nH) and a source varactor bank 1.4% under the drain's. It still
-       over-corrects where the tanks straddle 2.4 GHz, so the phase crosses zero twice (second table,
-       finding 1), and the trim search holds to the amplitude row; the tune bench reports the amplitude
-       imbalance at its vcb.
+     - No fixed offset nulls the phase and amplitude errors together at every corner. In the trim
+       search's coarse scans of the CI run of commit bba77ef, the phase error where the fundamentals'
+       amplitudes balance is +0.4 deg at slow, -0.8 deg at typical, -0.9 deg at slow_hot and -1.6 deg at
+       fast, about 5 fF of offset apart at 2.7 fF a degree (row 9). The offset lies in L_S (4.7 nH against
+       4.5 nH) and a source varactor bank 1.4% under the drain's, and vcb sets the phase at each corner,
+       which leaves an amplitude imbalance of up to the row less its margin (3.5%). It over-corrects
+       where the tanks straddle 2.4 GHz, so the phase crosses zero twice (second table, finding 1), and
+       the trim search holds to the amplitude row; the tune bench reports the amplitude imbalance at its
+       vcb.
      - phase_imbalance and amplitude_imbalance at four corners; tune.amplitude_imbalance_pct; the project
        rows table_phase and table_amplitude.
    * - 3

@@ -308,16 +308,16 @@ their last results:
 | `make tune` | renews circuit/tuning.csv from the trim search at every corner and mode (about 17 minutes on 8 cores) |
 | `make tanks`, `make doubler` | the tank and doubler records at the four corners |
 | `make stability` | quiet at slow and fast with the idle source at 10 ohm, 200 ohm, 1 kohm and open (1 Tohm) |
-| `make mismatch` | lo with 30 mismatch samples at slow_hot in each mode and 200 at slow, then tools/sample_stats.py on each run's spec/values.csv (several CPU-hours) |
+| `make mismatch` | lo with 30 mismatch samples at slow_hot in each mode and at slow in low-power mode, and 200 at slow, then tools/sample_stats.py on each run's spec/values.csv (several CPU-hours) |
 | `make mismatch-bare` | the first 50 slow samples of `make mismatch` again with the inductors matched |
-| `make yield` | the model bench at slow, then tools/yield.py: 1000 samples at 0.1, 0.2 and 0.5% inductor matching, the share of each source in the phase sigma, the matching for 99.9%, and the check against the two slow records; draws doc/curves/yield.png |
+| `make yield` | the model bench at slow and slow_hot in both modes, then tools/yield.py: 1000 samples at 0.1, 0.2 and 0.5% inductor matching about the whole circuit's figures, the share of each source in the phase and amplitude sigma, the matching for 99.9%, and the sweep beside the mismatch records at 0.1%; draws doc/curves/yield.png |
 | `make noise` | the doubler's added phase noise from .noise at every corner and mode, with the check that rppd makes thermal noise |
 | `make curves` | the datasheet's records (tanks, doubler, spectrum, drive level, band) into build/curves and their plots into doc/curves; `make curve-NAME` redoes one |
 | `make crossings` | startup, tanks and doubler at the crossings of records/crossings.toml, which includes signoff/aegle.toml and adds ss at 0.81 V and -20 C with bcs passives, ff at 0.81 V and 85 C with bcs and with wcs passives, and ff at 0.99 V and -20 C |
 | `make curves` | the datasheet's curves in doc/curves, drawn by tools/curves.py: the tank and doubler records, the lo2x spectrum at typical, lo at -16 to -4 dBm of drive in both modes and across the band at typical and slow_hot, each run into its own folder under build/curves, and the trim search's runs.csv (from `make tune`, or `TUNE_RUNS=` another tree's); `make curve-drive` and the like redo one |
 
 These targets run two simulations at a time (`JOBS=2`). The mismatch runs take a fixed seed (`SEED=1`), and
-`HOT_SAMPLES` and `SLOW_SAMPLES` set their counts. records/mismatch.toml adds stretch rows that list every
+`HOT_SAMPLES`, `LOW_SAMPLES` and `SLOW_SAMPLES` set their counts. records/mismatch.toml adds stretch rows that list every
 sample of the 4.8 GHz amplitude, the phase error and the amplitude error, since a row without a statistic is
 what puts each sample's value into spec/values.csv.
 

@@ -112,20 +112,34 @@ The phase error stays within 0.7 deg and the 4.8 GHz amplitude within 10%, but t
 ## Model, yield and noise
 
 The harmonic model (aegle/model.py) is fitted from block runs at each corner and predicts the rejection
-within 1 dB of the whole circuit at every corner (the model bench at commit c150250, doc/records.md). On the
-model at slow, with the transistor spread of the mismatch record:
+within 1 dB of the whole circuit at every corner (the model bench at commit c150250, doc/records.md). It
+reads the balance less well. At slow it puts the amplitude error at -2.60% where the circuit gives -3.46%,
+and at slow_hot at +3.82% against +3.52% (the model bench at commit 59acd17).
 
-![Yield against inductor matching](curves/yield.png)
+The yield is therefore centred on the whole circuit. `make yield` starts each sample from the circuit's
+figures in the model bench's own run at the corner and mode, adds the change that one draw of the four
+inductors makes on the model, and adds a Gaussian draw of the transistor and capacitor spread. That spread
+is taken from the mismatch samples with matched inductors at slow in full mode. The other three have no such
+record, so the tool takes the spread of the record with 0.1% inductor draws less the model's inductor part,
+which assumes that the model's inductor spread is right.
 
-| Inductor matching, one sigma | Phase sigma | Phase yield | All four rows |
-|---|---|---|---|
-| 0.1% | 0.84 deg | 100.0% | 99.4% |
-| 0.2% | 1.51 deg | 99.1% | 90.4% |
-| 0.5% | 3.59 deg | 81.7% | 56.2% |
+The trim search holds the amplitude error about 0.5% inside the 4% row at both corners and in both modes, so
+the amplitude row sets the yield. At 0.1% inductor matching, one sigma:
 
-`make yield` at commit c150250, 1000 samples a point. The balun tanks' inductors must match to 0.154% one
-sigma for 99.9% yield on the phase row. The amplitude row limits the joint yield at every matching, since
-the tuning table sits near 3.5% of amplitude error at most corners.
+| Corner | Mode | Amplitude error, circuit | Amplitude yield, model | Amplitude yield, records | Phase yield, model | Phase yield, records |
+|---|---|---|---|---|---|---|
+| slow | full | -3.46% | open | 86.4% (173 of 200) | open | 100.0% (200 of 200) |
+| slow | low | -3.48% | open | open | open | open |
+| slow_hot | full | +3.52% | open | 72.5% (23 of 30) | open | 100.0% (30 of 30) |
+| slow_hot | low | -3.48% | open | 86.2% (25 of 30) | open | 100.0% (30 of 30) |
+
+The circuit's errors are from the model bench at commit 59acd17, extracted core. The records are `make
+mismatch` with the circuit and table of commit 0a4a0a6, extracted core, and each record's yield is a
+Gaussian of its samples' mean and sigma, with the number of samples inside the row. The open cells wait for
+the next `make mismatch` and `make yield`, which also give the yield at 0.2 and 0.5% and the matching that
+99.9% on the phase row needs. With matched inductors the slow samples still give a Gaussian yield of 98.5% on the
+amplitude row (`make mismatch-bare` at commit a6b6051), so no inductor matching reaches 99.9% while the table sits at
+3.5%.
 
 The doubler adds a phase-noise floor of -154.1 to -156.9 dBc/Hz in full mode and -146.6 to -151.3 dBc/Hz in
 low power at lo2x. This is an estimate from `.noise` at the operating point (`make noise` at commit fed3798),
@@ -138,4 +152,4 @@ converts from 2.4 GHz (doc/records.md). An input quieter than that floor less 6 
 
 The core is 56.00 x 148.92 um (8352 um2), DRC clean and LVS matched in signoff/aegle_core.toml. The
 inductors (15, 4.5, 4.7 and 3.3 nH, Q of 10) sit outside it, and their matching sets most of the balance's
-spread, as the yield table shows.
+spread (doc/records.md).

@@ -289,16 +289,84 @@ varactor bank, whose charge grows faster than the voltage over the output's own 
 
 ## Yield against inductor matching
 
-`make yield` at commit c150250: the model bench at slow (`--out build/yield`), then tools/yield.py with 1000
-samples a point and seed 1. Each sample draws the four inductors at the matching named, one sigma each,
-and adds their change to the fitted circuit exactly (a Sherman-Morrison update of each harmonic's
-transimpedances), and the model gives the sample's figures. The transistor and capacitor spread comes from
-`make mismatch-bare` at the same commit: the first 50 samples of the slow mismatch record (seed 1) again with
-the inductors matched, where the phase error has a sigma of 0.47 deg, the amplitude error 0.24%, the 4.8 GHz
-amplitude 6.0 mV and the rejection 0.15 dB. Each sample adds a Gaussian draw of those sigmas, independent of
-each other. The model's own figures at slow are the centre (phase error -1.18 deg, amplitude error -2.60%,
-rejection 28.6 dB, 4.8 GHz 231.3 mV), so the amplitude yield is optimistic by the 0.9% that the model reads
-above the circuit's -3.46%.
+`make yield` runs the model bench at slow and slow_hot in both modes and then tools/yield.py, with 1000
+samples a point at 0.1, 0.2 and 0.5% inductor matching and seed 1. Each sample starts from the whole
+circuit's figures in the model bench's own run at that corner and mode (the run from the operating point at
+the tuning table's pins, read 250 ns after the drive starts). It adds the change that one draw of the four
+inductors makes on the model, whose fitted circuit takes each drawn inductor exactly (a Sherman-Morrison
+update of each harmonic's transimpedances), and a Gaussian draw of the transistor and capacitor spread for
+each figure. The model thus gives only the spread, never the centre. The tool holds each sample to the
+specification's rows: the phase and amplitude errors to 5 deg and 4% (low-power mode to the same rows, as
+the trim search holds it), the rejection to 25 dB, and the 4.8 GHz amplitude to 150 mV in full mode and
+60 mV in low power.
+
+The transistor and capacitor spread at slow in full mode comes from `make mismatch-bare`, the first 50
+samples of the slow record again with the inductors matched. The other three corners and modes have no
+record with matched inductors. There the tool takes the variance of the record with 0.1% inductor draws
+(`make mismatch`) less the model's own inductor variance at 0.1%, and floors it at zero. This assumes that
+the model's inductor spread is right and independent of the transistors. At slow it was right within 6%
+for the phase and read about 20% high for the amplitude error (below). Where it reads high, the transistor
+part comes out low by as much, so the sweep's spread at 0.1% still matches the record's, and at wider
+matching the yield reads a little low.
+
+### The model and the circuit at the yield corners
+
+`signoff sim signoff/aegle.toml model --corner slow,slow_hot --at lp=0,1 --samples 0 -j 2 --out build/yield`
+at commit 59acd17 (the first step of `make yield`), extracted core, with the circuit and table of commit
+0a4a0a6. Errors are lo_p against lo_n, and rejection is the worst line.
+
+| Corner | Mode | Phase error, model | Phase error, circuit | Amplitude error, model | Amplitude error, circuit | Rejection, model | Rejection, circuit | 4.8 GHz, model | 4.8 GHz, circuit | CPU |
+|---|---|---|---|---|---|---|---|---|---|---|
+| slow | full | -1.18 deg | +0.26 deg | -2.60% | -3.46% | 28.6 dB | 29.5 dB | 231.3 mV | 207.0 mV | 159 s |
+| slow | low | +0.69 deg | +2.45 deg | -2.35% | -3.48% | 31.6 dB | 33.0 dB | 110.1 mV | 92.4 mV | 163 s |
+| slow_hot | full | -0.75 deg | -0.07 deg | +3.82% | +3.52% | 29.9 dB | 30.7 dB | 204.2 mV | 189.9 mV | 167 s |
+| slow_hot | low | -0.18 deg | +1.19 deg | -2.92% | -3.48% | 33.6 dB | 35.9 dB | 85.9 mV | 74.5 mV | 164 s |
+
+The circuit's figures agree with the lo bench's from power-up (whole circuit at the table, above) within
+0.01 deg and 0.01%. The model reads the amplitude error 0.56 to 1.13% nearer zero at three of the four and
+0.30% further at slow_hot in full mode, and the phase error 0.7 to 1.8 deg below the circuit's.
+
+### Why the first cut read 99.4%
+
+The first cut of `make yield` (commit c150250, at slow only) centred every sample on the model's own
+figures. At slow its amplitude error of -2.60% with a sigma of 0.57% at 0.1% matching lies 2.46 sigma inside
+the 4% row, which gave 99.4% on the amplitude row and on all four. The 200-sample slow record reads -3.45%
+with a sigma of 0.50%, a Gaussian yield of 86.4%, and 27 of its samples lie beyond 4% (173 of 200 inside).
+The spread was close, the centre 0.86% off. A Gaussian of the first cut's 0.57% about the circuit's -3.46%
+gives 82.8%. At slow the model's inductor part of the amplitude sigma is 0.52% (the first cut's 0.57% less
+the 0.24% of the samples with matched inductors, in quadrature), against 0.44% in the records (0.50% less
+0.24%), and for the phase 0.74 deg against 0.70 deg. The other corners and modes sit at the same edge, since the trim search
+parks the amplitude error at 3.5% (the row less its margin) at six of the eight table entries, so the
+amplitude row sets the yield everywhere.
+
+### The records at 0.1% matching
+
+The transistor records of `make mismatch` with the circuit and table of commit 0a4a0a6 (the mismatch
+record above), each sample with 0.1% inductor draws. The Gaussian yield comes from the samples' mean and
+sigma, and the count is of samples inside the row.
+
+| Corner | Mode | Samples | Amplitude error | Amplitude yield, Gaussian | Inside | Phase error | Phase yield, Gaussian | Inside |
+|---|---|---|---|---|---|---|---|---|
+| slow | full | 200 | -3.45%, sigma 0.50% | 86.4% | 173 | +0.28 deg, sigma 0.90 deg | 100.0% | 200 |
+| slow | low | | not run yet | | | | | |
+| slow_hot | full | 30 | +3.48%, sigma 0.87% | 72.5% | 23 | -0.06 deg, sigma 0.73 deg | 100.0% | 30 |
+| slow_hot | low | 30 | -3.52%, sigma 0.44% | 86.2% | 25 | +1.21 deg, sigma 0.83 deg | 100.0% | 30 |
+
+With the inductors matched the slow samples read -3.48% with a sigma of 0.24% (`make mismatch-bare` at
+commit a6b6051), a Gaussian yield of 98.5%, so the amplitude row can't reach 99.9% at any matching while
+the table sits at 3.5%. The yield tool's own figures on these records, and the record at slow in low-power
+mode (`make mismatch` now runs it, 30 samples, seed 1), are open until the mismatch records are run again.
+The yield tool was run end to end on the slow fit above with 12-sample records at slow (`signoff sim
+records/mismatch.toml lo --corner slow --samples 12 --seed 1 -j 2`, with and without `--at
+inductor_sigma=0`) to check the tools; 12 samples are too few for a record.
+
+### The first cut's sweep at slow
+
+`make yield` at commit c150250, on the model's own figures at slow (phase error -1.18 deg, amplitude error
+-2.60%, rejection 28.6 dB, 4.8 GHz 231.3 mV), with the transistor and capacitor spread of `make
+mismatch-bare` at the same commit (phase error 0.47 deg, amplitude error 0.24%, 4.8 GHz 6.0 mV and
+rejection 0.15 dB, drawn independently). The spreads stand, and the means and yields are superseded by the
+centring above.
 
 | Inductor matching | Phase error, mean and sigma | Amplitude error, mean and sigma | Rejection, mean and sigma | 4.8 GHz, mean and sigma | Yield: phase, amplitude, rejection, 4.8 GHz, all four |
 |---|---|---|---|---|---|
@@ -318,11 +386,10 @@ units at 1% over the square root of their area in um2, as the kit's mismatch lib
 | Transistors (the bare record less the MIM units) | 0.43 deg | 24% |
 | All | 0.88 deg | |
 
-L_G moves both outputs together and L_R only the doubler tank, so neither unbalances the LO. For 99.9% yield
-on the phase row alone the inductors of the two balun tanks must match to 0.154% one sigma (a Gaussian
-estimate about the model's -1.18 deg, with 0.74 deg of phase sigma per 0.1% of matching and 0.47 deg from
-the transistors). The amplitude row can't reach 99.9% at any matching, since the trim search puts the
-amplitude error at 3.5% where its zero of phase lies beyond it, as the mismatch records show.
+L_G moves both outputs together and L_R only the doubler tank, so neither unbalances the LO. The first cut
+put the matching for 99.9% on the phase row at 0.154% one sigma, a Gaussian estimate about the model's
+-1.18 deg with 0.74 deg per 0.1% of matching and 0.47 deg from the transistors. About the circuit's
++0.26 deg the same estimate allows wider matching, and the tool now prints it.
 
 Check of the 0.1% point at slow: the first 50 samples of the 200-sample slow record (with 0.1% inductor draws)
 and the same samples with matched inductors differ in phase error by 0.70 deg one sigma, against the model's

@@ -137,9 +137,9 @@ The circuit's errors are from the model bench at commit 59acd17, extracted core.
 mismatch` with the circuit and table of commit 0a4a0a6, extracted core, and each record's yield is a
 Gaussian of its samples' mean and sigma, with the number of samples inside the row. The open cells wait for
 the next `make mismatch` and `make yield`, which also give the yield at 0.2 and 0.5% and the matching that
-99.9% on the phase row needs. With matched inductors the slow samples still give a Gaussian yield of 98.5% on the
-amplitude row (`make mismatch-bare` at commit a6b6051), so no inductor matching reaches 99.9% while the table sits at
-3.5%.
+99.9% on the phase row needs. With matched inductors the slow samples still give a Gaussian yield of 98.5%
+on the amplitude row (`make mismatch-bare` at commit a6b6051), so no inductor matching reaches 99.9% while
+the table sits at 3.5%.
 
 The doubler adds a phase-noise floor of -154.1 to -156.9 dBc/Hz in full mode and -146.6 to -151.3 dBc/Hz in
 low power at lo2x. This is an estimate from `.noise` at the operating point (`make noise` at commit fed3798),

@@ -9,9 +9,10 @@ from dataclasses import dataclass
 import numpy as np
 
 __all__ = [
-    "MeasureError", "SineFit", "Balance", "Rejection",
+    "MeasureError", "SineFit", "Balance", "Rejection", "Resonance", "DrivenTank",
     "SAMPLES_PER_PERIOD", "MIN_PERIODS", "MIN_STEPS_PER_PERIOD",
     "uniform", "last_periods", "sine_fit", "balance", "harmonics", "rejection", "supply_power",
+    "resonance", "driven_tank",
 ]
 
 # Uniform grid points per period of the fundamental; harmonics up to order 63 are resolved.
@@ -22,6 +23,9 @@ MIN_PERIODS = 4
 # interpolation reads an amplitude low by about (pi f h)^2 / 3 for a step h:
 # 0.8 % (0.07 dB) at this bound, 0.2 % at 40 steps per period.
 MIN_STEPS_PER_PERIOD = 20
+
+# Largest tank phase that driven_tank turns into a frequency through the small-signal slope.
+DRIVEN_PHASE_LIMIT_DEG = 45.0
 
 # Slack on the whole-period count, in periods.
 _PERIOD_SLACK = 1e-6
@@ -70,6 +74,24 @@ class Rejection:
     db: dict[int, float]
     worst_db: float
     worst_order: int
+
+
+@dataclass(frozen=True)
+class Resonance:
+    """Where a parallel tank's small-signal impedance is real, its phase falling through zero,
+    and the slope of that phase there in degrees per Hz (negative)."""
+
+    frequency: float
+    slope_deg_per_hz: float
+
+
+@dataclass(frozen=True)
+class DrivenTank:
+    """A tank's resonance under drive: the phase of its impedance at the driven frequency, read
+    from the output against the push-push drive, and the frequency that phase puts it at."""
+
+    phase_deg: float
+    frequency: float
 
 
 def uniform(time, values, start: float, stop: float, points: int) -> tuple[np.ndarray, np.ndarray]:
@@ -226,6 +248,57 @@ def supply_power(time, current, voltage, start: float, stop: float) -> float:
     return mean
 
 
+def resonance(frequency, impedance) -> Resonance:
+    """A tank's resonance from a small-signal sweep of its impedance.
+
+    The phase must fall through zero exactly once over the sweep; the
+    crossing is interpolated linearly between the two points around it, and
+    the slope is theirs.
+    """
+    frequency = _time_like(frequency, "frequency")
+    if not np.iscomplexobj(impedance):
+        raise MeasureError("impedance must be complex, as an AC sweep gives it")
+    impedance = np.asarray(impedance, dtype=complex)
+    if impedance.shape != frequency.shape:
+        raise MeasureError(f"impedance has {impedance.size} points but frequency has {frequency.size}")
+    if not np.all(np.isfinite(impedance)) or np.any(impedance == 0):
+        raise MeasureError("impedance has a zero or non-finite point")
+    phase = np.degrees(np.angle(impedance))
+    falling = [index for index in range(len(phase) - 1) if phase[index] > 0 >= phase[index + 1]]
+    if len(falling) != 1:
+        raise MeasureError(f"the impedance's phase falls through zero {len(falling)} times over "
+                           f"{frequency[0]:g} to {frequency[-1]:g} Hz, not once")
+    index = falling[0]
+    slope = (phase[index + 1] - phase[index]) / (frequency[index + 1] - frequency[index])
+    crossing = frequency[index] - phase[index] / slope
+    return Resonance(float(crossing), float(slope))
+
+
+def driven_tank(time, output, gate_p, gate_n, fundamental: float, start: float, stop: float,
+                tank: Resonance) -> DrivenTank:
+    """The resonance of a push-push doubler's output tank under drive, over [start, stop).
+
+    The pair's current at twice the fundamental follows the square of its
+    gate drive, of phase 2 phi for a drive of phase phi, and it flows out of
+    the tank, so the tank's impedance there has the phase
+    theta = phase(output at 2 f) - 2 phi - 180. The small-signal slope of the
+    tank's phase at its resonance turns theta into the tank's frequency,
+    2 f - theta / slope.
+    """
+    time, (output, gate_p, gate_n) = _series(time, output, gate_p, gate_n)
+    fundamental = _positive(fundamental, "fundamental")
+    slope = _finite(tank.slope_deg_per_hz, "tank phase slope")
+    if slope >= 0:
+        raise MeasureError(f"a parallel tank's phase falls with frequency, not a slope of {slope:g} deg/Hz")
+    drive = sine_fit(time, (gate_p - gate_n) / 2, fundamental, start, stop)
+    second = sine_fit(time, output, 2 * fundamental, start, stop)
+    theta = _wrap180(second.phase_deg - 2 * drive.phase_deg - 180.0)
+    if abs(theta) > DRIVEN_PHASE_LIMIT_DEG:
+        raise MeasureError(f"the tank's phase under drive is {theta:+.1f} deg, too far from resonance "
+                           f"to turn into a frequency through the small-signal slope")
+    return DrivenTank(theta, 2 * fundamental - theta / slope)
+
+
 # Checks
 
 
@@ -253,6 +326,16 @@ def _time(time) -> np.ndarray:
         index = int(np.flatnonzero(steps <= 0)[0])
         raise MeasureError(f"time does not increase at index {index + 1} ({time[index]!r} then {time[index + 1]!r})")
     return time
+
+
+def _time_like(values, name: str) -> np.ndarray:
+    """A strictly increasing real axis, such as an AC sweep's frequencies (taken as real)."""
+    if np.iscomplexobj(values):
+        values = np.real(values)
+    array = _array(values, name)
+    if not np.all(np.diff(array) > 0):
+        raise MeasureError(f"{name} does not increase")
+    return array
 
 
 def _series(time, *waves) -> tuple[np.ndarray, list[np.ndarray]]:

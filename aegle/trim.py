@@ -9,7 +9,7 @@ from typing import Callable
 
 import numpy as np
 
-from . import bench
+from . import bench, measure
 from .raw import read_raw
 
 LIMITS = bench.ROOT / "signoff" / "aegle.limits.toml"
@@ -73,6 +73,7 @@ class Point:
     out_mv: float
     settled: bool = False
     drift_mv: dict = field(default_factory=dict, compare=False)
+    raw: Path | None = field(default=None, compare=False)
 
 
 Evaluate = Callable[[list[tuple[float, float]], bool], list[Point]]
@@ -533,7 +534,7 @@ class Search:
             self.check_bias(raw_path, f"run at vcb {vcb:.3f}, vcd {vcd:.3f}")
             figures = bench.figures(raw_path, self.env.vdd, window, orders=(1, 2), probes=self.probes)
             found.append(Point(vcb, vcd, figures.balance.phase_error_deg, figures.balance.amplitude_error_pct,
-                               figures.out_mv, settled, figures.drift_mv))
+                               figures.out_mv, settled, figures.drift_mv, raw_path))
         self.runs += found
         return found
 
@@ -553,8 +554,9 @@ class Search:
             raise bench.BenchError("no settled trim run to judge the slow nodes by")
         return {name: max(point.drift_mv[name] for point in settled) for name in self.probes}
 
-    def tank_error_pct(self, vcb: float, vcd: float) -> float:
-        """Resonance of the lo2x tank at the operating point against 4.8 GHz, from |Z| at lo2x."""
+    def tank(self, vcb: float, vcd: float) -> tuple[measure.Resonance, float]:
+        """The lo2x tank at the operating point: where its small-signal impedance is real, and
+        where its magnitude peaks."""
         name = "tank"
         body = bench.circuit(self.env, f"{vcb:.6f}", f"{vcd:.6f}", power_up=False, drive=False)
         body += "\niprobe 0 lo2x dc 0 ac 1\n"
@@ -564,9 +566,19 @@ class Search:
         self._run(name, body, control)
         self.check_bias(self.env.folder / f"{name}_op.raw", f"run at vcb {vcb:.3f}, vcd {vcd:.3f}")
         raw = read_raw(self.env.folder / f"{name}.raw")
-        magnitude = np.abs(raw["v(lo2x)"])
-        peak = int(np.argmax(magnitude))
-        if peak in (0, len(magnitude) - 1):
-            raise bench.BenchError(f"the lo2x tank resonates outside 4.8 GHz +-{100 * TANK_SPAN:g}%")
-        frequency = np.real(raw["frequency"])
-        return 100 * (frequency[peak] / center - 1)
+        frequency, impedance = np.real(raw["frequency"]), raw["v(lo2x)"]
+        try:
+            resonance = measure.resonance(frequency, impedance)
+        except measure.MeasureError as error:
+            raise bench.BenchError(f"the lo2x tank has no resonance within 4.8 GHz +-{100 * TANK_SPAN:g}%: {error}") from None
+        return resonance, float(frequency[int(np.argmax(np.abs(impedance)))])
+
+    def driven_tank(self, run: Point, tank: measure.Resonance) -> measure.DrivenTank:
+        """The lo2x tank under drive in a settled run, from the phase of lo2x against the pair's drive."""
+        if not run.settled or run.raw is None:
+            raise bench.BenchError("the tank under drive is read from a settled run")
+        raw = read_raw(run.raw)
+        time = raw["time"]
+        start, stop = measure.last_periods(time, bench.LO_HZ, bench.SETTLE_S)
+        gates = [raw[f"v({self.probes[name]})"] for name in ("gate_p", "gate_n")]
+        return measure.driven_tank(time, raw["v(lo2x)"], *gates, bench.LO_HZ, start, stop, tank)

@@ -6,7 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from aegle import bench, trim
+from aegle import bench, trim, varactor
 
 
 def main():
@@ -18,7 +18,13 @@ def main():
     search = trim.Search(env)
     balun = trim.balun(search.evaluate, table_vcd, limit)
     doubler = trim.doubler(search.evaluate, balun.vcb)
-    tank_error = search.tank_error_pct(balun.vcb, doubler.vcd)
+    # The row takes the tank's small-signal resonance at the vcd of peak output; the same tank under
+    # drive comes from the doubler's settled run beside it.
+    tank, tank_peak_hz = search.tank(balun.vcb, doubler.vcd)
+    driven = search.driven_tank(doubler.settled, tank)
+    center = 2 * bench.LO_HZ
+    # the lo2x varactor branch alone at that vcd, under the settled run's own 4.8 GHz swing
+    branch = varactor.branch(env, doubler.vcd, doubler.settled.out_mv / 1e3)
 
     # What the table's values cost comes from the fits where its values lie inside them, else from settled runs there.
     phase_offset = balun.phase_offset(table_vcb)
@@ -48,8 +54,16 @@ def main():
         "phase_slope_deg_per_v": balun.phase.slope / env.vdd,
         "amplitude_slope_pct_per_mv": balun.amplitude.slope / (1e3 * env.vdd),
         "out_amplitude_mv": doubler.out_mv,
-        "tank_error_pct": abs(tank_error),
-        "tank_offset_pct": tank_error,
+        "tank_error_pct": abs(100 * (tank.frequency / center - 1)),
+        "tank_offset_pct": 100 * (tank.frequency / center - 1),
+        "tank_peak_offset_pct": 100 * (tank_peak_hz / center - 1),
+        "tank_drive_offset_pct": 100 * (driven.frequency / center - 1),
+        "tank_drive_phase_deg": driven.phase_deg,
+        "tank_drive_vcd_pct": 100 * doubler.settled.vcd,
+        "lo2x_branch_small_signal_ff": 1e15 * branch.small_signal_f,
+        "lo2x_branch_driven_ff": 1e15 * branch.driven_f,
+        "lo2x_branch_shift_ff": 1e15 * branch.shift_f,
+        "lo2x_branch_shift_magnitude_ff": 1e15 * abs(branch.shift_f),
         "table_phase_offset_deg": phase_offset,
         "table_amplitude_loss_pct": amplitude_loss,
         "table_distance_mv": 1e3 * env.vdd * max(abs(balun.vcb - table_vcb), abs(doubler.vcd - table_vcd)),

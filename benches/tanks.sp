@@ -18,7 +18,10 @@ clo_n lo_n 0 50f
 cdivider lo2x divider 150f
 rdivider divider 0 40
 
-* one test current at a time: its node's |Z| peaks at the tank resonance
+* One test current at a time. A tank resonates where its node's impedance is real, and a meas
+* that finds no crossing inside the sweep stops the run. lo_p is read with M1 in place, so the
+* source tank's figure includes M1's gate network seen through the follower, and it reads above
+* the drain tank although L_S and C_S alone are tuned below it.
 iprobe_n 0 lo_n dc 0 ac 1
 iprobe_p 0 lo_p dc 0 ac 0
 iprobe_x 0 lo2x dc 0 ac 0
@@ -39,31 +42,22 @@ foreach pin 0 25 50 75 100
   alter iprobe_p acmag = 0
   alter iprobe_x acmag = 0
   ac lin 601 1.8g 3.0g
-  let z = mag(v(lo_n))
-  let ghz = 1e-9 * vecmax(real(frequency) * (z ge vecmax(z)))
-  if z[0] ge vecmax(z) or z[length(z) - 1] ge vecmax(z)
-    echo Error: the drain tank resonates outside the sweep
-  end
+  meas ac drain_hz when vp(lo_n)=0 fall=1
+  let ghz = 1e-9 * drain_hz
   echo drain_tank_at_{$pin}pct_ghz = $&ghz
 
   alter iprobe_n acmag = 0
   alter iprobe_p acmag = 1
   ac lin 601 1.8g 3.0g
-  let z = mag(v(lo_p))
-  let ghz = 1e-9 * vecmax(real(frequency) * (z ge vecmax(z)))
-  if z[0] ge vecmax(z) or z[length(z) - 1] ge vecmax(z)
-    echo Error: the source tank resonates outside the sweep
-  end
+  meas ac source_hz when vp(lo_p)=0 fall=1
+  let ghz = 1e-9 * source_hz
   echo source_tank_at_{$pin}pct_ghz = $&ghz
 
   alter iprobe_p acmag = 0
   alter iprobe_x acmag = 1
   ac lin 601 3.6g 6.0g
-  let z = mag(v(lo2x))
-  let ghz = 1e-9 * vecmax(real(frequency) * (z ge vecmax(z)))
-  if z[0] ge vecmax(z) or z[length(z) - 1] ge vecmax(z)
-    echo Error: the doubler tank resonates outside the sweep
-  end
+  meas ac doubler_hz when vp(lo2x)=0 fall=1
+  let ghz = 1e-9 * doubler_hz
   echo doubler_tank_at_{$pin}pct_ghz = $&ghz
 end
 .endc

@@ -17,5 +17,4 @@ xm3b lo2x gate_n vss vss sg13_lv_nmos w=8.75u l=0.13u ng=2
 xm3c lo2x gate_n vss vss sg13_lv_nmos w=8.75u l=0.13u ng=2
 xm3d lo2x gate_n vss vss sg13_lv_nmos w=8.75u l=0.13u ng=2
 
-xcm lo2x vss cap_cmim w=6.2u l=6.2u            $ 59 fF, with the load's 145 fF and the varactor tunes 3.3 nH to 4.8 GHz
 .ends aegle_doubler

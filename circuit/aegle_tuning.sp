@@ -75,9 +75,13 @@ xvp24 vss var_p vss vss sg13_lv_nmos w=9.86u l=0.13u ng=1
 xvp25 vss var_p vss vss sg13_lv_nmos w=9.86u l=0.13u ng=1
 
 * doubler tank varactor
-xccx lo2x var_x cap_cmim w=16.3u l=16.3u       $ 0.4 pF
-xvx1 vss var_x vss vss sg13_lv_nmos w=5u l=0.5u ng=1   $ 4 units tune the lo2x tank by -5 to +4%
-xvx2 vss var_x vss vss sg13_lv_nmos w=5u l=0.5u ng=1
-xvx3 vss var_x vss vss sg13_lv_nmos w=5u l=0.5u ng=1
-xvx4 vss var_x vss vss sg13_lv_nmos w=5u l=0.5u ng=1
+* A tap: 0.16 pF into a bank of 0.23 to 0.8 pF, so the varactors see 25 to 40% of the lo2x swing and
+* their capacitance under drive stays within about 1 fF of the small-signal value. The bank is five
+* units of five fingers, since its mismatch only moves the lo2x tank, which vcd trims.
+xccx lo2x var_x cap_cmim w=10.59u l=10.59u
+xvx1 vss var_x vss vss sg13_lv_nmos w=26u l=0.5u ng=5
+xvx2 vss var_x vss vss sg13_lv_nmos w=26u l=0.5u ng=5
+xvx3 vss var_x vss vss sg13_lv_nmos w=26u l=0.5u ng=5
+xvx4 vss var_x vss vss sg13_lv_nmos w=26u l=0.5u ng=5
+xvx5 vss var_x vss vss sg13_lv_nmos w=26u l=0.5u ng=5
 .ends aegle_tuning

@@ -18,7 +18,6 @@ SIZES = {
     "coupling": {"side": 20.0},
     "block": {"side": 36.5},
     "match": {"side": 13.6},
-    "load": {"side": 6.2},
     "gate_bias": {"w": 0.5, "l": 57.7},
     "pair_bias": {"w": 0.5, "l": 38.5},
 }
@@ -155,7 +154,6 @@ offset_cell, offset_plate = capacitor(SIZES["offset"]["side"])
 coupling_cell, coupling_plate = capacitor(SIZES["coupling"]["side"])
 block_cell, block_plate = capacitor(SIZES["block"]["side"])
 match_cell, match_plate = capacitor(SIZES["match"]["side"])
-load_cell, load_plate = capacitor(SIZES["load"]["side"])
 gate_bias_cell = pcell("rppd", w=SIZES["gate_bias"]["w"], l=SIZES["gate_bias"]["l"], b=0)
 pair_bias_cell = pcell("rppd", w=SIZES["pair_bias"]["w"], l=SIZES["pair_bias"]["l"], b=0)
 
@@ -359,18 +357,8 @@ for sign in (-1, 1):
     rect("Metal2", x1, far_bus[0], x2, coupling_bottom)
     stack("Metal2", "Metal5", x1, coupling_bottom - MIM_MARGIN, x2, coupling_bottom + 1.6)
 
-# lo2x from the drain bus through C_M to the bottom edge
-load_side = SIZES["load"]["side"]
+# lo2x from the drain bus to the bottom edge
 stack("Metal3", "TopMetal2", -1.2, drain_bus[0] - 0.7, 1.2, drain_bus[1] + 0.7)
-load_top = rail[0] - 1.2 - MIM_MARGIN
-load_bottom = load_top - load_side
-place(load_cell, -load_side / 2, load_bottom)
-plate = (-load_side / 2 + load_plate.left, load_bottom + load_plate.bottom,
-         -load_side / 2 + load_plate.right, load_bottom + load_plate.top)
-rect("TopMetal2", *plate)
-cuts("TopVia2", *plate)
-rect("Metal5", -load_side / 2 - MIM_MARGIN, load_top, -load_side / 2 + 2.0, rail[1] - 0.1)
-stack("Metal1", "Metal5", -load_side / 2 - MIM_MARGIN, rail[0] + 0.1, -load_side / 2 + 2.0, rail[1] - 0.1)
 
 # Doubler bias resistors outside the coupling caps, gate ends up at the caps' bottom plates
 bias_width = SIZES["pair_bias"]["w"]
@@ -394,7 +382,7 @@ for sign in (-1, 1):
 vgd_bus = (bias_bottom + lower_pad.bottom - 0.2, bias_bottom + lower_pad.top + 0.2)
 rect("Metal3", -bias_x - bias_width, vgd_bus[0], bias_x + bias_width, vgd_bus[1])
 
-BOTTOM = min(load_bottom - MIM_MARGIN, vgd_bus[0]) - 3.0
+BOTTOM = vgd_bus[0] - 3.0
 rect("Metal3", -bias_x - bias_width, BOTTOM, -bias_x, vgd_bus[1])
 label("Metal3", "vgd", -bias_x - bias_width / 2, BOTTOM + 0.6)
 rect("TopMetal2", -1.5, BOTTOM, 1.5, drain_bus[1] + 0.7)

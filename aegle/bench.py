@@ -150,7 +150,8 @@ def tuning_point(corner: str, mode: str, table: Path = TUNING_TABLE) -> tuple[fl
 
 
 def circuit(env: Environment, vcb: float | str, vcd: float | str, power_up: bool = True, drive: bool = True,
-            pace_start: float | str | None = None, flat: bool = False, ac: bool = False) -> str:
+            pace_start: float | str | None = None, flat: bool = False, ac: bool = False,
+            source_ohm: float = SOURCE_OHM, ramp_s: float = RAMP_S) -> str:
     """The top level between a 50-ohm source and its real loads.
 
     vcb and vcd are shares of vdd, as numbers or parameter names. From power-up
@@ -159,11 +160,12 @@ def circuit(env: Environment, vcb: float | str, vcd: float | str, power_up: bool
     from the operating point. The step pacer starts at pace_start, a time or
     a parameter name. A flat top level places the aegle cell's own
     instances here, so that a small-signal run can reach its inner nets, and
-    ac gives the source a unit AC magnitude.
+    ac gives the source a unit AC magnitude. The stability runs, which hold
+    the drive at 0 V, set the source's impedance and the ramp's length.
     """
     sigma = env.inductor_sigma if env.seed else 0
     lp = "{vdd}" if env.low_power else "0"
-    supply = f"pwl(0 0 {RAMP_S:g} {{vdd}})" if power_up else "{vdd}"
+    supply = f"pwl(0 0 {ramp_s:g} {{vdd}})" if power_up else "{vdd}"
     delay = DRIVE_START_S if power_up else 0
     source = f"sin(0 {env.source_peak_v:.6g} {env.lo_hz:g} {delay:g})" if drive else "0"
     if ac:
@@ -172,7 +174,7 @@ def circuit(env: Environment, vcb: float | str, vcd: float | str, power_up: bool
     return f"""
 vvdd vdd 0 {supply}
 vrf source 0 {source}
-rsource source rf_in {SOURCE_OHM}
+rsource source rf_in {source_ohm:g}
 vcb_pin vcb_source 0 {{{vcb}*vdd}}
 rcb vcb_source vcb {PIN_OHM:g}
 vcd_pin vcd_source 0 {{{vcd}*vdd}}

@@ -175,9 +175,12 @@ class Ring:
         return "\n".join(lines) + "\n"
 
     def control(self, raw: str, saved, coarse_step_s: float = 1e-9) -> str:
-        """The run: options into the log, so that the method can be checked, then the transient."""
+        """The transient, then the options it ran with, into the log, so that the method can be checked.
+
+        Before a first analysis ngspice prints its defaults, not the deck's options.
+        """
         saved = " ".join(saved)
-        return f"save {saved}\noption\ntran {coarse_step_s:g} {self.stop_s:g}\nwrite {raw} {saved}"
+        return f"save {saved}\ntran {coarse_step_s:g} {self.stop_s:g}\noption\nwrite {raw} {saved}"
 
     def windows_s(self) -> list[tuple[float, float]]:
         start = self.kick_s + self.first_s
@@ -309,8 +312,15 @@ def largest_step(time, start: float, stop: float) -> float:
 
 
 def check_trapezoidal(log: str):
-    """The run's own options, printed into its log, must name the trapezoidal method, and only it."""
-    methods = set(_METHOD.findall(log))
+    """The options printed after the run, in its log, must name the trapezoidal method, and only it.
+
+    Options printed before a first analysis are ngspice's defaults, which name
+    it too, so only what follows the transient's row count is read.
+    """
+    rows = log.rfind("No. of Data Rows")
+    if rows < 0:
+        raise StabilityError("the run's log has no transient row count, so its options cannot be read")
+    methods = set(_METHOD.findall(log[rows:]))
     if methods != {"TRAPEZOIDAL"}:
-        raise StabilityError(f"the run's log names the integration method {sorted(methods) or 'nowhere'}, "
-                             "not TRAPEZOIDAL alone")
+        raise StabilityError(f"the run's log names the integration method {sorted(methods) or 'nowhere'} "
+                             "after the transient, not TRAPEZOIDAL alone")

@@ -167,9 +167,12 @@ class Windows(unittest.TestCase):
 class Method(unittest.TestCase):
 
     def test_trapezoidal_alone(self):
-        stability.check_trapezoidal("Integration method summary:\nIntegration Method = TRAPEZOIDAL\nMaxOrder = 2\n")
-        for log in ("Integration Method = GEAR\n", "no options printed\n", "",
-                    "Integration Method = TRAPEZOIDAL\nIntegration Method = GEAR\n"):
+        after = "No. of Data Rows : 20727\n\nIntegration method summary:\nIntegration Method = {}\nMaxOrder = 2\n"
+        stability.check_trapezoidal(after.format("TRAPEZOIDAL"))
+        stability.check_trapezoidal("Integration Method = GEAR\n" + after.format("TRAPEZOIDAL"))
+        for log in (after.format("GEAR"), "No. of Data Rows : 5\nno options printed\n", "",
+                    "Integration Method = TRAPEZOIDAL\nNo. of Data Rows : 5\n",
+                    after.format("TRAPEZOIDAL") + "Integration Method = GEAR\n"):
             with self.subTest(log=log), self.assertRaises(StabilityError):
                 stability.check_trapezoidal(log)
 
@@ -212,7 +215,7 @@ class RingFromRaw(unittest.TestCase):
         self.folder = Path(tempfile.mkdtemp())
         self.addCleanup(shutil.rmtree, self.folder)
         self.ring = stability.Ring(KICK_S, {"tank": 20e-15})
-        self.log = "Integration Method = TRAPEZOIDAL\n"
+        self.log = "No. of Data Rows : 9000\nIntegration Method = TRAPEZOIDAL\n"
 
     def write(self, time, alpha=ALPHA, name="ring.raw"):
         after = np.clip(time - KICK_S, 0, None)
@@ -255,7 +258,8 @@ class RingFromRaw(unittest.TestCase):
 
     def test_gear_refused(self):
         with self.assertRaisesRegex(StabilityError, "TRAPEZOIDAL"):
-            self.ring.read(self.write(self.grid()), "Integration Method = GEAR\n", {"tank": "v(tank)"})
+            self.ring.read(self.write(self.grid()), "No. of Data Rows : 9000\nIntegration Method = GEAR\n",
+                           {"tank": "v(tank)"})
 
     def test_missing_or_garbled_input(self):
         path = self.write(self.grid())
@@ -308,12 +312,23 @@ class Tanks(unittest.TestCase):
             bench.run_ngspice(deck, cls.folder / f"sweep_{name}.log")
             cls.sweeps[name] = cls.ports.read(cls.folder, f"sweep_{name}", "open")["tank"]
 
+        # the same ring without the deck's own method line
+        body = Path(case("tank_stable.sp")).read_text() + cls.ring.body().replace(stability.TRAPEZOIDAL, "")
+        deck = cls.folder / "ring_gear.sp"
+        deck.write_text(bench.deck(cls.env, "ring of the stable tank under the header's method",
+                                   body, cls.ring.control("ring_gear.raw", ["v(tank)"])))
+        cls.gear_log = bench.run_ngspice(deck, cls.folder / "ring_gear.log")
+
     @classmethod
     def tearDownClass(cls):
         shutil.rmtree(cls.folder)
 
-    def test_header_asks_for_gear(self):
+    def test_deck_overrides_the_header(self):
         self.assertIn("method=gear", (self.folder / "header.spice").read_text())
+        self.assertIn("Integration Method = TRAPEZOIDAL", (self.folder / "ring_stable.log").read_text())
+        self.assertIn("Integration Method = GEAR", self.gear_log)
+        with self.assertRaisesRegex(StabilityError, "GEAR"):
+            self.ring.read(self.folder / "ring_gear.raw", self.gear_log, {"tank": "v(tank)"})
 
     def test_stable_tank_decays_at_its_rate(self):
         alpha, hz = tank(1 / R_TANK)

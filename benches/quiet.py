@@ -19,7 +19,7 @@ BIAS_WINDOW_S = (5.3e-6, 5.5e-6)
 
 # Charge of each kick, in C. A 2.4 GHz ring loses about 6.5 dB a ns, and these leave every output
 # ringing at 15 mV or more from 1 to 3 ns after the kick.
-KICKS = {"lo_p": 80e-15, "lo_n": 40e-15, "lo2x": 100e-15, "gate": 12e-15}
+KICKS = {"lo_p": 120e-15, "lo_n": 40e-15, "lo2x": 100e-15, "gate": 12e-15}
 NODES = {"lo_p": "lo_p", "lo_n": "lo_n", "lo2x": "lo2x", "gate": "xdut.gate"}
 SWING_NODES = ("lo_p", "lo_n", "lo2x")
 # An undamped ring must fail the stability row by a wide margin, so every output must start

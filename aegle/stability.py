@@ -12,7 +12,7 @@ import numpy as np
 from .raw import RawFileError, read_raw
 
 __all__ = [
-    "StabilityError", "Conductance", "Ports", "Ring", "RingReading",
+    "StabilityError", "Conductance", "Ports", "Ring", "NodeRing", "RingReading",
     "least_conductance", "least", "window_ring", "largest_step", "check_trapezoidal",
 ]
 
@@ -120,11 +120,11 @@ class Ports:
 class Ring:
     """A short current pulse into each kicked node, and the windows after it that are read.
 
-    Times of windows are from the start of the kick. The decay is read from
-    each node's ring in windows of window_s from first_s on, and the late
-    swing as the peak-to-peak over late.
-    The step pacer, a sine into a capacitor on a node of its own, holds the
-    step small from pace_lead_s before the kick to the end.
+    charges maps each kicked node to its charge in C. Times of windows are
+    from the start of the kick. The decay is read from each node's ring in
+    windows of window_s from first_s on, and the late swing as the
+    peak-to-peak over late. The step pacer, a sine into a capacitor on a node
+    of its own, holds the step small from pace_lead_s before the kick to the end.
     """
 
     kick_s: float
@@ -141,6 +141,8 @@ class Ring:
     pace_lead_s: float = 2e-9
 
     def __post_init__(self):
+        if not self.charges or not all(charge > 0 for charge in self.charges.values()):
+            raise StabilityError("a ring needs at least one kick, each of a charge above zero")
         if self.windows < 2:
             raise StabilityError("the decay needs at least two windows")
         if not 0 < 2 * self.edge_s < self.width_s:

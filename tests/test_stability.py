@@ -276,6 +276,18 @@ class RingFromRaw(unittest.TestCase):
                          {"late": (25e-9, 20e-9)}):
             with self.subTest(settings=settings), self.assertRaises(StabilityError):
                 stability.Ring(KICK_S, {"tank": 20e-15}, **settings)
+        for charges in ({}, {"tank": 0.0}, {"tank": 20e-15, "gate": -1e-15}):
+            with self.subTest(charges=charges), self.assertRaises(StabilityError):
+                stability.Ring(KICK_S, charges)
+
+    def test_kick_carries_its_charge(self):
+        ring = stability.Ring(KICK_S, {"tank": 20e-15, "xdut.gate": 5e-15})
+        lines = [line.split() for line in ring.body().splitlines() if line.startswith("ikick_")]
+        self.assertEqual([line[:3] for line in lines], [["ikick_tank", "0", "tank"], ["ikick_xdut_gate", "0", "xdut.gate"]])
+        for line, charge in zip(lines, (20e-15, 5e-15)):
+            height, delay, rise, fall, flat = map(float, line[4:9])
+            self.assertEqual(delay, KICK_S)
+            self.assertAlmostEqual(height * (flat + (rise + fall) / 2) / charge, 1, delta=1e-5)
 
 
 class Tanks(unittest.TestCase):

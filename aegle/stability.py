@@ -221,8 +221,8 @@ class Ring:
 
 @dataclass(frozen=True)
 class NodeRing:
-    """One node's ring: its amplitude in each window and its frequency in the last, and the
-    peak-to-peak over the first and the late window, in V."""
+    """One node's ring: its amplitude in each window, the frequency of its tallest line in the
+    last, and the peak-to-peak over the first and the late window, in V."""
 
     levels: tuple
     hz: float
@@ -240,11 +240,6 @@ class NodeRing:
         """The least of the decays, per ns."""
         return min(self.decays_db) / (1e9 * self.window_s)
 
-    @property
-    def decay_db_per_cycle(self) -> float:
-        """The least of the decays, per period of the ring; 8.686 pi / Q for a tank of quality Q."""
-        return 1e9 * self.decay_db_per_ns / self.hz
-
 
 @dataclass(frozen=True)
 class RingReading:
@@ -252,11 +247,11 @@ class RingReading:
     largest_step_s: float
 
     def slowest(self, names=None) -> tuple[str, float]:
-        """The node whose ring loses least in a period, and that loss in dB; the first of equals."""
+        """The node whose ring dies away slowest, and its decay in dB/ns; the first of equals."""
         names = list(self.nodes) if names is None else list(names)
         if not names:
             raise StabilityError("no node to choose from")
-        decays = [(name, self.nodes[name].decay_db_per_cycle) for name in names]
+        decays = [(name, self.nodes[name].decay_db_per_ns) for name in names]
         return min(decays, key=lambda pair: pair[1])
 
     def largest_swing(self, names) -> tuple[str, float]:
@@ -274,33 +269,46 @@ def decibels(first: float, second: float) -> float:
 
 
 def window_ring(time, values, start: float, stop: float, points: int = 4096) -> tuple[float, float]:
-    """Peak amplitude and RMS frequency of a ring over [start, stop], under a Hann taper.
+    """Peak amplitude of a ring over [start, stop] under a Hann taper, and the frequency of the
+    tallest line of its spectrum above two bins of the window.
 
-    The waveform is taken as linear between its points. Its straight line, by
-    least squares under the same taper, is taken out first, since a kick leaves
+    The waveform is taken as linear between its points. Its parabola, by least
+    squares under the same taper, is taken out first, since a kick leaves
     charge on a node that has no DC path but a bias resistor, and that charge
-    leaks away slowly. Under a rectangular window a damped sine reads up to 4%
-    off in decay, by where its periods fall, and the taper takes that below 0.1%.
+    leaks away over a few windows. Under a rectangular window a damped sine
+    reads up to 4% off in decay, by where its periods fall, and the taper takes
+    that below 0.1%.
     """
     time, values = np.asarray(time, dtype=float), np.asarray(values, dtype=float)
     if not (time[0] <= start < stop <= time[-1]):
         raise StabilityError(f"window {start:g} to {stop:g} s lies outside the run, {time[0]:g} to {time[-1]:g} s")
-    if np.count_nonzero((time >= start) & (time <= stop)) < 8:
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 8:
         raise StabilityError(f"window {start:g} to {stop:g} s holds fewer than 8 points of the run")
     grid = np.linspace(start, stop, points)
     wave = np.interp(grid, time, values)
-    taper = np.sin(np.pi * (grid - start) / (stop - start)) ** 2
-    basis = np.column_stack([np.ones(points), (grid - start) / (stop - start)])
+    place = (grid - start) / (stop - start)
+    taper = np.sin(np.pi * place) ** 2
+    basis = np.column_stack([np.ones(points), place, place ** 2])
     weight = np.sqrt(taper)
-    line, *_ = np.linalg.lstsq(basis * weight[:, None], wave * weight, rcond=None)
-    wave = wave - basis @ line
-    slope = np.gradient(wave, grid)
+    fit, *_ = np.linalg.lstsq(basis * weight[:, None], wave * weight, rcond=None)
+    wave = wave - basis @ fit
     power = np.sum(taper * wave ** 2) / np.sum(taper)
-    # a straight line leaves only rounding behind
-    if not power > (1e-12 * np.max(np.abs(values[(time >= start) & (time <= stop)]))) ** 2:
+    # a parabola leaves only rounding behind
+    if not power > (1e-12 * np.max(np.abs(values[inside]))) ** 2:
         raise StabilityError(f"the ring is flat from {start:g} to {stop:g} s")
-    omega = np.sqrt(np.sum(taper * slope ** 2) / np.sum(taper) / power)
-    return float(np.sqrt(2 * power)), float(omega / (2 * np.pi))
+
+    # tallest line, zero-padded to an eighth of a bin and placed by a parabola through its log
+    padded = 8 * points
+    spectrum = np.abs(np.fft.rfft(taper * wave, padded))
+    frequency = np.fft.rfftfreq(padded, grid[1] - grid[0])
+    lowest = int(np.searchsorted(frequency, 2 / (stop - start)))
+    peak = lowest + int(np.argmax(spectrum[lowest:-1]))
+    if peak == lowest:
+        raise StabilityError(f"the ring from {start:g} to {stop:g} s has no line above {frequency[lowest]:g} Hz")
+    left, middle, right = np.log(spectrum[peak - 1:peak + 2])
+    shift = 0.5 * (left - right) / (left - 2 * middle + right)
+    return float(np.sqrt(2 * power)), float(frequency[peak] + shift * (frequency[1] - frequency[0]))
 
 
 def largest_step(time, start: float, stop: float) -> float:

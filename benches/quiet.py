@@ -51,10 +51,9 @@ def main():
 
     figures = {"swing_mv": 1e3 * swing_v, "swing_node": SWING_NODES.index(swing_node)}
     figures |= {f"swing_{name}_mv": 1e3 * reading.nodes[name].late_pp for name in SWING_NODES}
-    figures |= {"decay_db_cycle": decay, "decay_node": list(reading.nodes).index(slow_node),
+    figures |= {"decay_db_ns": decay, "decay_node": list(reading.nodes).index(slow_node),
                 "ring_ghz": reading.nodes[slow_node].hz / 1e9}
     for name, node in reading.nodes.items():
-        figures[f"decay_{name}_db_cycle"] = node.decay_db_per_cycle
         figures[f"decay_{name}_db_ns"] = node.decay_db_per_ns
         figures |= {f"decay_{name}_{index + 1}_db": value for index, value in enumerate(node.decays_db)}
         figures[f"ring_{name}_ghz"] = node.hz / 1e9

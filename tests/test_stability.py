@@ -146,6 +146,19 @@ class Windows(unittest.TestCase):
                 self.assertAlmostEqual(two / one, 2, delta=1e-9)
                 self.assertAlmostEqual(read / hz, 1, delta=3e-3)
 
+    def test_tallest_line_of_two(self):
+        time = uneven(0, 5e-9, 2e-12)
+        for low, high in ((0.02, 0.01), (0.01, 0.02)):
+            wave = low * np.sin(2 * np.pi * 2.47e9 * time) + high * np.sin(2 * np.pi * 8.4e9 * time + 1)
+            _, hz = stability.window_ring(time, wave, 1e-9, 3e-9)
+            with self.subTest(low=low, high=high):
+                self.assertAlmostEqual(hz / (2.47e9 if low > high else 8.4e9), 1, delta=5e-3)
+
+    def test_no_line_above_two_bins(self):
+        time = uneven(0, 12e-9, 3e-12)
+        with self.assertRaisesRegex(StabilityError, "no line"):
+            stability.window_ring(time, np.sin(2 * np.pi * 0.2e9 * time), 2e-9, 4e-9)
+
     def test_window_outside_empty_or_flat(self):
         time = uneven(0, 5e-9, 3e-12)
         wave = np.sin(2 * np.pi * 2.4e9 * time)
@@ -183,12 +196,11 @@ class Rings(unittest.TestCase):
         node = NodeRing((1.0, 0.1, 0.01, 0.02), 2.5e9, 0.05, 1e-4, 2e-9)
         np.testing.assert_allclose(node.decays_db, [20, 20, -20 * math.log10(2)], atol=1e-12)
         self.assertAlmostEqual(node.decay_db_per_ns, -10 * math.log10(2), delta=1e-12)
-        self.assertAlmostEqual(node.decay_db_per_cycle, -10 * math.log10(2) / 2.5, delta=1e-12)
 
     def test_dead_window_fails(self):
-        for rms in ((1.0, 0.0), (0.0, 1.0), (1.0, math.nan)):
-            with self.subTest(rms=rms), self.assertRaises(StabilityError):
-                NodeRing(rms, 2.4e9, 0.1, 0.0, 2e-9).decays_db
+        for levels in ((1.0, 0.0), (0.0, 1.0), (1.0, math.nan)):
+            with self.subTest(levels=levels), self.assertRaises(StabilityError):
+                NodeRing(levels, 2.4e9, 0.1, 0.0, 2e-9).decays_db
 
     def test_slowest_and_largest_in_either_order(self):
         fast = NodeRing((1.0, 0.01), 2.4e9, 0.05, 1e-6, 2e-9)
@@ -237,7 +249,6 @@ class RingFromRaw(unittest.TestCase):
                 node = reading.nodes["tank"]
                 self.assertAlmostEqual(node.decay_db_per_ns / (DB * alpha * 1e-9), 1, delta=0.01)
                 self.assertAlmostEqual(node.hz / RING_HZ, 1, delta=2e-3)
-                self.assertAlmostEqual(node.decay_db_per_cycle / (DB * alpha / RING_HZ), 1, delta=0.012)
                 self.assertLess(reading.largest_step_s, 3e-12 + 1e-18)
                 # the ring's peak-to-peak where the late window starts
                 start = 0.04 * math.exp(-alpha * self.ring.late[0])

@@ -197,7 +197,8 @@ percent here.
 | lo | benches/lo.py | the whole circuit from a supply ramp, pins from circuit/tuning.csv: phase and amplitude imbalance, 4.8 GHz amplitude, rejection of 2.4, 7.2 and 9.6 GHz, supply power, the slow nodes' drift, peak voltages across M1 and the doubler pair |
 | tune | benches/tune.py | trim search from the operating point: vcb for least phase imbalance, vcd for the largest 4.8 GHz output, both slopes of vcb there, the lo2x tank's distance from 4.8 GHz, what the table's values lose against the optimum, the slow nodes' drift |
 | startup | benches/startup.sp | replica currents after a 10 ns and a 10 us ramp and after lp returns to full, against a forced start |
-| quiet | benches/quiet.sp | peak-to-peak swing at the outputs after a 1 ns supply ramp with no drive, and the replica and supply currents against a forced start |
+| quiet | benches/quiet.py | the whole circuit from a 1 ns supply ramp with no drive, pins from circuit/tuning.csv, kicked at 5.5 us: the swing 20 to 25 ns after the kick, the ring's decay in each window and per period, the largest step after the kick, and the replica and supply currents against a forced start |
+| ports | benches/ports.py | from the operating point, pins from circuit/tuning.csv: the least real part of the admittance into rf_in, M1's gate, lo_p, lo_n and lo2x from 0.1 to 20 GHz, with the 50 ohm source and open, and where it falls |
 | tanks | benches/tanks.sp | each tank's resonance at 0, 25, 50, 75 and 100% of its pin; the rows doubler_tank_top and doubler_tank_bottom hold the lo2x tank's range across 4.8 GHz |
 | doubler | benches/doubler.sp | the pair's DC, 4.8 GHz and 9.6 GHz currents over 100 to 300 mV a gate |
 | model | benches/model.py | the harmonic model fitted from block runs, its predicted rejection and each line's error against the whole circuit at the same corner, and the fitted series and tank values |
@@ -219,8 +220,7 @@ drive (SETTLE_S in aegle/bench.py). Both benches print drift_mv, the largest dis
 from its undriven value over the window (lo: the value just before the drive starts, trim runs: the
 operating point), and one figure per node. The project rows lo_steady, lo_steady_low and tune_steady hold
 it to 1 mV. In the extracted core the doubler gates are probed by their flattened names (xdoubler_gate_p),
-and the benches stop if neither that name nor the schematic's is in the netlist. quiet powers up from a
-1 ns ramp and reads its figures over 5.5 to 6 us.
+and the benches stop if neither that name nor the schematic's is in the netlist.
 
 ngspice's step is set by its truncation error alone (trtol 7), about 7.4 ps while the drive is on, and
 ngspice can't change it during a run. A 20 GHz sine into 1 pF on a node of its own starts 5 ns before each
@@ -258,6 +258,79 @@ The lo bench prints the peak gate-source, gate-drain and drain-source voltages o
 doubler over its window, and the peak forward voltage of each junction against the bulk on vss (the doubler's
 sources are on vss). The rows gate_oxide and drain_source hold them to the kit's ratings for the thin-oxide
 NMOS (SG13G2 Process Specification, section 2.1): VGS at most 1.65 V at 125 C, and BVDSS of at least 2.0 V.
+
+### Stability
+
+M1 works as a source follower with 15 nH in its gate and a tank at its source, which is a Colpitts
+arrangement, so the circuit is checked for oscillation twice: in the frequency domain by the ports bench,
+and in time by quiet. Both run at the tuning table's pins in both modes, with the bench's real loads.
+
+The ports bench starts from the operating point and checks its bias against a power-up's, as the trim
+search does. It then drives a unit AC current into rf_in, M1's gate, lo_p, lo_n and lo2x in turn, from 0.1
+to 20 GHz at 400 points a decade, once with the 50 ohm source at rf_in and once with the input open
+(1 Tohm). The real part of the admittance that each node sees must stay above zero, since a node of
+negative conductance can oscillate with a load other than the bench's. What a node sees is the whole
+circuit with its loads and the source, so at rf_in the source's own 20 mS is included when it is
+attached, and the open case gives the IP's own input. admittance_us is the least over all nodes and both
+sources, admittance_ghz its frequency, and admittance_node and admittance_source its place (nodes 0 to 4 in
+the order above, source 0 for 50 ohm and 1 for open). Each node has its own figures for each source, for
+example gate_open_us and gate_open_ghz.
+
+quiet powers up the whole circuit from a 1 ns ramp with the drive held at 0 V through 50 ohm. At 5.5 us,
+when the bias has settled at slow, a 20 ps current pulse kicks lo_p, lo_n, lo2x and M1's gate (120, 40, 100
+and 12 fC). Each node's ring is read in four 2 ns windows from 1 ns after the kick, as an amplitude under a
+Hann taper with the window's parabola taken out. The taper keeps out the error of up to 4% in decay that a
+rectangular window makes by where the periods fall, and the parabola the charge that the kick leaves on the
+gate, which leaks away through R_bias. The decay from one window to the next is printed for every node
+(decay_lo_n_2_db, for example), and decay_db_ns is the least of them, with the node and the frequency of
+its tallest line (decay_node, ring_ghz). swing_mv is the largest peak-to-peak at lo_p, lo_n and lo2x from
+20 to 25 ns after the kick. A ring that decays as the inductors alone damp it (6.55 dB/ns) has lost about
+130 dB by then, while an undamped one keeps the 13.9 mV or more that the kick leaves at each output from 1 to
+3 ns after it (the bench stops if any output rings at less than 10 mV there), so the stability row's 1 mV
+lies more than 20 dB from both. The bias ratio compares the replica and supply currents over 5.3 to 5.5 us
+with a forced-start copy, which runs as a deck of its own with its supply on from the start.
+
+The ring is integrated by the trapezoidal rule, which adds no damping of its own. With method=gear at a
+40 ps step, as quiet ran before, the integration's own damping is like a Q of 17 at 2.4 GHz, so a slowly
+growing ring would still have read as quiet. Every simulation gets signoff's [spice] options, method=gear
+among them, in its header, and a deck's own `.option method=trap` after the header overrides it. So does
+`option method=trap` in .control, but only until a `reset`, which restores the deck's options. ngspice
+prints its defaults until a first analysis has run, so quiet prints its options after the transient and
+reads the method there (Integration Method = TRAPEZOIDAL in quiet.log). A 30 GHz sine into 1 pF on a node of
+its own holds the step near 1.8 ps from 2 ns before the kick. The bench prints the largest step after the
+kick (window_step_ps) and stops if it passes 4 ps.
+
+| Row | Figure | Limit | Mode |
+|---|---|---|---|
+| stability (locked) | quiet.swing_mv | at most 1 mV | full |
+| stability_low | quiet.swing_mv | at most 1 mV | low power |
+| ring_decay, ring_decay_low | quiet.decay_db_ns | at least 3.3 dB/ns | full, low power |
+| quiet_bias | quiet.bias_ratio | 0.98 to 1.02 | full |
+| admittance, admittance_low | ports.admittance_us | at least 0 | full, low power |
+
+Each inductor is a lumped model with a series resistor for a Q of 10 at 2.4 GHz (4.8 GHz for L_R), so its
+loss alone damps a ring by R / 2L, 6.55 dB/ns, at any frequency. A ring that decays at 3.3 dB/ns or more
+keeps at least half of that, so it would not yet oscillate with inductors of half the modelled loss. A
+bound per period would judge the inductor model instead, because with the input open the gate's loop rings
+at 8.4 GHz, where the same series resistor gives L_G a Q of 35.
+
+The measuring code is aegle/stability.py. Its tests (tests/test_stability.py) run two tanks in ngspice
+through the benches' own deck, run and reading code: a lossy tank whose decay of 5.13 dB/ns reads within
+0.1%, and the same tank with a negative resistor across it, which grows at 1.07 dB/ns and reads as unstable
+on both checks. A third run of the lossy tank without the deck's method line shows GEAR in its log.
+
+The record in doc/records.md (commit 239ebc2, extracted core) met every row at the four corners in both
+modes. The least conductance is 6.55 uS, at rf_in with the input open at 20 GHz, where the 15 nH of L_G
+leaves the input almost purely reactive. The slowest ring decays at 6.39 to 6.74 dB/ns, the swing after it
+is at most 4.0 uV, and a run takes 34 to 41 s of CPU for quiet and 10 to 12 s for ports, against 389 s for
+the earlier quiet at typical. M1 itself does present a negative conductance at its gate near 3 GHz, above
+the source tank's resonance. With the input open it takes the gate's conductance 10.5 uS below R_bias's
+36.6 uS at fast in full mode, and 2 to 3 uS below at typical and slow_hot. On the schematic core, with less
+wiring capacitance, it takes 29.6 uS at fast, which leaves 7 uS. In `make stability`, with the idle source
+at 10 ohm to open, the slowest ring decays at 4.85 to 6.86 dB/ns, the least at 10 ohm. On a copy with the
+planted fault quiet_dead_bias the bias stays off at slow, quiet_bias reads 9.4e-8 there, and the bench
+runs through (`signoff sim signoff/aegle.toml quiet --corner typical,slow,slow_hot,fast --samples 0` on the
+patched copy at commit 239ebc2).
 
 ### Planted faults
 
@@ -298,7 +371,7 @@ Two commands do all the set-up and the work on a fresh machine, from the project
 | Command | What it does |
 |---|---|
 | `make setup layout signoff` | installs NumPy and Matplotlib, draws the core's GDS, runs `signoff run` whole on every configuration in signoff/, and prints signoff/pending |
-| `make setup test` | installs NumPy and Matplotlib and runs the project's tests (measurement code, trim search helpers, inductor model, harmonic model, noise and curve readers) |
+| `make setup test` | installs NumPy and Matplotlib and runs the project's tests (measurement code, stability measures, trim search helpers, inductor model, harmonic model, noise and curve readers) |
 
 CI runs both through `.ci/run`. `make layout-png` redraws doc/aegle_core.png from the GDS. Longer records are make targets and are not in CI, and doc/records.md holds
 their last results:
@@ -307,7 +380,7 @@ their last results:
 |---|---|
 | `make tune` | renews circuit/tuning.csv from the trim search at every corner and mode (about 17 minutes on 8 cores) |
 | `make tanks`, `make doubler` | the tank and doubler records at the four corners |
-| `make stability` | quiet at slow and fast with the idle source at 10 ohm, 200 ohm, 1 kohm and open (1 Tohm) |
+| `make stability` | quiet at slow and fast in both modes with the idle source at 10 ohm, 200 ohm, 1 kohm and open (1 Tohm) |
 | `make mismatch` | lo with 30 mismatch samples at slow_hot in each mode and 200 at slow, then tools/sample_stats.py on each run's spec/values.csv (several CPU-hours) |
 | `make mismatch-bare` | the first 50 slow samples of `make mismatch` again with the inductors matched |
 | `make yield` | the model bench at slow, then tools/yield.py: 1000 samples at 0.1, 0.2 and 0.5% inductor matching, the share of each source in the phase sigma, the matching for 99.9%, and the check against the two slow records; draws doc/curves/yield.png |

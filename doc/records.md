@@ -90,7 +90,91 @@ The largest gate voltage (1.39 V) is 0.26 V under the 1.65 V rating and the larg
 biased by at most 0.35 V at the peak of each cycle, below where a junction conducts, and no drain junction
 is forward biased (M1's drain stays at least 0.50 V, and lo2x 0.59 V, above vss).
 
-## Stability into other source impedances
+## Stability
+
+`signoff sim signoff/aegle.toml quiet --corner typical,slow,slow_hot,fast --at lp=0,1 --samples 0 -j 2`
+and the same for ports, at commit 239ebc2, extracted core, pins from circuit/tuning.csv and the 50 ohm
+source. Two runs went at once, each on one thread, and the CPU is ngspice's own for the run. quiet kicks the
+circuit at 5.5 us after its 1 ns ramp. The swing is the largest peak-to-peak at lo_p, lo_n and lo2x from 20
+to 25 ns after the kick, the decay the least from one 2 ns window to the next from 1 to 9 ns after it, at
+the node named with the frequency of its tallest line, and the least kick the smallest peak-to-peak at an
+output from 1 to 3 ns after the kick.
+
+| Corner | Mode | Swing | Slowest ring | Decay | Least kick | Largest step | Bias ratio | CPU |
+|---|---|---|---|---|---|---|---|---|
+| typical | full | 2.27 uV | lo_n, 2.48 GHz | 6.65 dB/ns | 15.6 mV | 3.39 ps | 1.0000 | 38 s |
+| typical | low | 1.47 uV | lo_n, 2.42 GHz | 6.39 dB/ns | 25.5 mV | 3.34 ps | 1.0000 | 41 s |
+| slow | full | 1.39 uV | lo_n, 2.46 GHz | 6.56 dB/ns | 16.3 mV | 3.40 ps | 1.0000 | 35 s |
+| slow | low | 0.88 uV | lo_n, 2.47 GHz | 6.43 dB/ns | 26.2 mV | 3.41 ps | 1.0000 | 35 s |
+| slow_hot | full | 1.92 uV | gate, 2.51 GHz | 6.74 dB/ns | 16.9 mV | 3.29 ps | 1.0000 | 35 s |
+| slow_hot | low | 1.24 uV | lo_n, 2.44 GHz | 6.52 dB/ns | 26.1 mV | 3.44 ps | 1.0000 | 38 s |
+| fast | full | 3.95 uV | lo_n, 2.47 GHz | 6.63 dB/ns | 13.9 mV | 3.26 ps | 1.0000 | 37 s |
+| fast | low | 2.61 uV | lo_n, 2.41 GHz | 6.54 dB/ns | 24.7 mV | 3.36 ps | 1.0000 | 34 s |
+
+Every run's log names the trapezoidal method after its transient. All eight runs took 295 s of user time
+in all, signoff's own included. The earlier quiet took 389 s at typical (`signoff sim signoff/aegle.toml
+quiet --corner typical --samples 0` at commit bba77ef): it ran the circuit and its forced-start copy in one
+deck for 6 us at a 40 ps step, about 150,000 steps of both. Now the forced copy runs on its own in about
+1 s. ngspice on the bench's own deck at typical in full mode, run again by itself, took 11.2 s for the
+5955 steps of the power-up to 2 ns before the kick and 40.8 s for the whole run, so the 27 ns at the fine
+step cost about 30 s for 14,700 steps.
+
+In the ports bench, the least is the real part of the admittance into each node from 0.1 to 20 GHz, with
+the 50 ohm source or with the input open. The dip at the gate is how far the gate's conductance with the
+input open falls below its value at 0.1 GHz, which is R_bias's. That dip is M1's negative conductance near
+3 GHz, where the source tank is above its resonance and looks capacitive.
+
+| Corner | Mode | Least | Where | Gate, open | Dip at the gate | Gate, 50 ohm | lo_n, open | lo2x | CPU |
+|---|---|---|---|---|---|---|---|---|---|
+| typical | full | 6.56 uS | rf_in, open, 20.0 GHz | 30.6 uS at 3.06 GHz | -3.0 uS at 3.06 GHz | 110 uS at 12.9 GHz | 483 uS at 8.2 GHz | 1942 uS at 5.14 GHz | 11 s |
+| typical | low | 6.56 uS | rf_in, open, 20.0 GHz | 33.5 uS at 0.10 GHz | none | 114 uS at 13.0 GHz | 463 uS at 8.1 GHz | 1863 uS at 5.11 GHz | 12 s |
+| slow | full | 6.57 uS | rf_in, open, 20.0 GHz | 30.8 uS at 0.10 GHz | none | 116 uS at 12.5 GHz | 444 uS at 8.1 GHz | 1910 uS at 5.14 GHz | 11 s |
+| slow | low | 6.57 uS | rf_in, open, 20.0 GHz | 30.8 uS at 0.10 GHz | none | 118 uS at 12.6 GHz | 399 uS at 8.1 GHz | 1858 uS at 5.11 GHz | 10 s |
+| slow_hot | full | 6.57 uS | rf_in, open, 20.0 GHz | 28.3 uS at 3.10 GHz | -2.0 uS at 3.10 GHz | 112 uS at 12.5 GHz | 465 uS at 8.1 GHz | 1940 uS at 5.14 GHz | 11 s |
+| slow_hot | low | 6.57 uS | rf_in, open, 20.0 GHz | 30.3 uS at 0.10 GHz | none | 116 uS at 12.6 GHz | 435 uS at 8.1 GHz | 1860 uS at 5.11 GHz | 10 s |
+| fast | full | 6.55 uS | rf_in, open, 20.0 GHz | 26.1 uS at 3.13 GHz | -10.5 uS at 3.13 GHz | 102 uS at 13.2 GHz | 544 uS at 8.3 GHz | 2003 uS at 5.14 GHz | 10 s |
+| fast | low | 6.55 uS | rf_in, open, 20.0 GHz | 34.5 uS at 2.96 GHz | -2.1 uS at 2.96 GHz | 109 uS at 13.3 GHz | 514 uS at 8.2 GHz | 1873 uS at 5.11 GHz | 10 s |
+
+lo_p is the node of most conductance (1.5 to 4.1 mS at its least), because its tank is loaded by M1's
+source. On the schematic core (`signoff sim signoff/aegle.toml ports --corner typical,fast --schematic
+--samples 0` at commit a5b8e35, whose ports bench and circuit are those of 239ebc2), with less wiring
+capacitance at the gate, the dip is deeper. The gate's conductance with the input open falls to 7.1 uS at
+3.28 GHz at fast in full mode, 29.6 uS below R_bias's, and to 15.1, 21.1 and 26.5 uS at typical in full
+mode, fast in low-power mode and typical in low-power mode.
+
+`make stability` at the same commit runs quiet at slow and fast in both modes with the idle source at
+other impedances, 1 Tohm standing for an open input.
+
+| Corner | Mode | Source | Swing | Slowest ring | Decay | Least kick | Bias ratio |
+|---|---|---|---|---|---|---|---|
+| slow | full | 10 ohm | 1.40 uV | gate, 2.45 GHz | 6.07 dB/ns | 16.5 mV | 1.0000 |
+| slow | full | 200 ohm | 1.37 uV | lo_n, 2.46 GHz | 6.58 dB/ns | 16.0 mV | 1.0000 |
+| slow | full | 1 kohm | 1.28 uV | lo_p, 2.46 GHz | 6.60 dB/ns | 15.6 mV | 1.0000 |
+| slow | full | open | 18.52 uV | lo_p, 2.46 GHz | 6.67 dB/ns | 15.1 mV | 1.0000 |
+| slow | low | 10 ohm | 0.89 uV | gate, 2.47 GHz | 6.34 dB/ns | 26.3 mV | 1.0000 |
+| slow | low | 200 ohm | 0.87 uV | lo_p, 2.47 GHz | 6.29 dB/ns | 26.2 mV | 1.0000 |
+| slow | low | 1 kohm | 0.81 uV | lo_p, 2.47 GHz | 6.26 dB/ns | 26.3 mV | 1.0000 |
+| slow | low | open | 11.90 uV | lo_p, 2.47 GHz | 6.39 dB/ns | 26.2 mV | 1.0000 |
+| fast | full | 10 ohm | 3.96 uV | lo_n, 2.47 GHz | 5.73 dB/ns | 12.7 mV | 1.0000 |
+| fast | full | 200 ohm | 3.92 uV | lo_n, 2.47 GHz | 6.83 dB/ns | 15.2 mV | 1.0000 |
+| fast | full | 1 kohm | 3.72 uV | lo_n, 2.47 GHz | 6.86 dB/ns | 15.7 mV | 1.0000 |
+| fast | full | open | 37.53 uV | gate, 2.47 GHz | 6.77 dB/ns | 14.3 mV | 1.0000 |
+| fast | low | 10 ohm | 2.62 uV | gate, 2.44 GHz | 4.85 dB/ns | 24.9 mV | 1.0000 |
+| fast | low | 200 ohm | 2.58 uV | lo_n, 2.41 GHz | 6.74 dB/ns | 24.6 mV | 1.0000 |
+| fast | low | 1 kohm | 2.44 uV | lo_n, 2.41 GHz | 6.79 dB/ns | 23.6 mV | 1.0000 |
+| fast | low | open | 24.62 uV | gate, 2.41 GHz | 6.80 dB/ns | 19.5 mV | 1.0000 |
+
+With the input open the swing rises to 12 to 38 uV. The charge that the kick leaves on the gate then
+leaks through R_bias and the gate's 0.3 pF alone, a time constant of about 9 ns, where with a source
+C_block's 2 pF joins them for about 70 ns. The gate then also rings at 8.3 to 8.4 GHz in the loop of L_G with the gate and gm
+capacitances. A spectrum of the gate's waveform over 1 to 5 and 5 to 9 ns after the kick, tapered and with
+its parabola taken out, puts that line at 0.58 to 0.71 of the 2.47 GHz line, decaying at 6.56 to 6.58 dB/ns
+at fast and slow, which is a Q of 35, the lumped L_G's own at 8.4 GHz. At 10 ohm the gate rings more
+slowly than at 50 ohm (4.85 dB/ns at fast in low-power mode), still above ring_decay's 3.3 dB/ns.
+
+## Stability into other source impedances, earlier quiet
+
+This record comes from the earlier quiet, which integrated by gear at a 40 ps step with no kick.
 
 `make stability` at commit 8cd7dbe (`signoff sim signoff/aegle.toml quiet --corner slow,fast --at
 source_ohm=10,200,1000,1e12 --samples 0 -j 2 --out build/stability`), extracted core. The whole circuit

@@ -24,3 +24,10 @@ Inputs for the tests in `tests/`. All are small (each under 200 kB).
   `ngspice_lo.raw` (binary) and `ngspice_lo_ascii.raw` (ASCII) from it with
   `ngspice -b ngspice_lo.cir` in this directory. `tests/test_cases.py` runs the
   deck again and compares.
+- `tank_stable.sp` and `tank_negative.sp` are circuit bodies for the stability
+  tests (`tests/test_stability.py`), which build their decks with the benches'
+  own code. The first is a 1 pF tank across 4.4 nH with 3 ohm in series and
+  2 kohm across it, which rings at 2.40 GHz and decays at r/2L + 1/2RC,
+  5.13 dB/ns. The second adds -700 ohm across the tank, which outweighs its
+  loss, so the ring grows at 1.07 dB/ns and the conductance at the node is
+  below zero from 2.05 GHz up, the tank's own frequency included.

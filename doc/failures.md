@@ -162,6 +162,14 @@ replica currents and the supply current with a forced-start copy of the circuit.
 a ratio of 3.8e-9 at slow (`signoff sim signoff/aegle.toml quiet --corner slow --samples 0` on a patched copy,
 schematic), and the fault quiet_dead_bias keeps it so.
 
+**quiet could not fail.** quiet integrated by gear with a 40 ps step limit and read a quiet circuit's swing
+of about 2e-6 mV. At that step gear's own damping is like a Q of 17 at 2.4 GHz and 5.7 at 4.8 GHz, of the
+order of the tanks' own, so a ring that the circuit let grow slowly would still have read as quiet, and
+nothing started a ring in the first place. quiet now kicks the tanks and M1's gate once the bias has
+settled and reads the ring by the trapezoidal rule at steps of at most 4 ps, and the ports bench looks for
+negative conductance at every port. Both checks read a tank with a negative resistor across it as unstable
+(tests/test_stability.py).
+
 ## Layout
 
 **Extraction hung on a bare via.** On the lo_n side the Metal2 from a doubler bias resistor's gate end was

@@ -33,23 +33,34 @@ INDUCTOR_SIGMA = 0.001
 # power-up timing
 RAMP_S = 20e-9
 # At slow the bias is still rising 0.6 mV per 100 ns at 3 us after a 20 ns ramp, and by 6 us it
-# has settled to well under 0.1 mV; the extra 3 us of free steps add about 3000 steps to a run.
+# has settled to well under 0.1 mV.
 DRIVE_START_S = 6e-6
 # The balun's varactor controls recover from the drive's start with a time constant of about
 # 90 ns, set by the pin's 10 kohm, and need this long to sit well inside 1 mV of their undriven values.
 SETTLE_S = 250e-9
 WINDOW_PERIODS = 24
 COARSE_STEP_S = 1e-9
-TRTOL = 7
+# Nothing moves fast before the drive starts, so the power-up may take steps this long.
+POWER_UP_STEP_S = 20e-9
 
-# step pacer
-# ngspice's maximum step holds for a whole run, so a fast sine into a capacitor on a node of its
-# own sets the step in the window instead. Its truncation error holds the step near 1.8 ps (at
-# most 4.1 ps) from PACE_LEAD_S before the window, while the power-up and the settling take the
-# 7 ps or so that TRTOL allows.
-PACE_HZ = 20e9
-PACE_F = 1e-12
+# step pacers
+# ngspice's maximum step holds for a whole run, so sines on nodes of their own set the step once
+# the drive is on: SETTLE_STEP_S from the drive's start, and WINDOW_STEP_S from PACE_LEAD_S before
+# the window. TRTOL is high so that the circuit's own truncation error stays out of their way.
+TRTOL = 50
+SETTLE_STEP_S = 8e-12
+WINDOW_STEP_S = 1.8e-12
 PACE_LEAD_S = 5e-9
+PACE_POINTS = 10
+PACE_PHASES_DEG = (0, 60, 120)
+PACE_F = 1e-15
+# ngspice's default chgtol, and gear's error constant at order 2
+CHGTOL = 1e-14
+GEAR2_ERROR = 2 / 9
+# The pacers hold the step within a few percent; a longer step means that they have lost hold.
+# ngspice picks the first steps of a run itself, so the check starts a little after the drive.
+PACE_SLACK = 1.25
+PACE_ONSET_S = 1e-9
 
 SAVED = ("v(lo_p)", "v(lo_n)", "v(lo2x)", "i(vvdd)", "v(xdut.vgb)", "v(xdut.vgd)")
 
@@ -150,16 +161,17 @@ def tuning_point(corner: str, mode: str, table: Path = TUNING_TABLE) -> tuple[fl
 
 
 def circuit(env: Environment, vcb: float | str, vcd: float | str, power_up: bool = True, drive: bool = True,
-            pace_start: float | str | None = None, flat: bool = False, ac: bool = False) -> str:
+            window: float | None = None, lead: float = PACE_LEAD_S, flat: bool = False, ac: bool = False) -> str:
     """The top level between a 50-ohm source and its real loads.
 
     vcb and vcd are shares of vdd, as numbers or parameter names. From power-up
     the supply ramps from 0 V so that the bias starts by itself, and the drive
     starts once the bias has settled. Otherwise the supply and drive are on
-    from the operating point. The step pacer starts at pace_start, a time or
-    a parameter name. A flat top level places the aegle cell's own
-    instances here, so that a small-signal run can reach its inner nets, and
-    ac gives the source a unit AC magnitude.
+    from the operating point. Given the start of a window, the step pacers
+    hold the step from the drive's start and from lead before the window. A
+    flat top level places the aegle cell's own instances here, so that a
+    small-signal run can reach its inner nets, and ac gives the source a unit
+    AC magnitude.
     """
     sigma = env.inductor_sigma if env.seed else 0
     lp = "{vdd}" if env.low_power else "0"
@@ -169,7 +181,7 @@ def circuit(env: Environment, vcb: float | str, vcd: float | str, power_up: bool
     if ac:
         source = "dc 0 ac 1"
     dut = flat_top(sigma) if flat else f"xdut vdd 0 rf_in lp vcb vcd lo_p lo_n lo2x aegle lsigma={sigma}"
-    return f"""
+    text = f"""
 vvdd vdd 0 {supply}
 vrf source 0 {source}
 rsource source rf_in {SOURCE_OHM}
@@ -187,7 +199,26 @@ clo_p lo_p 0 {LO_LOAD_F:g}
 clo_n lo_n 0 {LO_LOAD_F:g}
 cdivider lo2x divider {DIVIDER_F:g}
 rdivider divider 0 {DIVIDER_OHM}
-""" + (pacer(pace_start) if pace_start is not None else "")
+"""
+    if drive and delay > 0:
+        text += drive_start(delay)
+    if window is not None:
+        text += pacers(env, delay, window, lead)
+    return text
+
+
+def drive_start(delay: float) -> str:
+    """A breakpoint where the drive starts.
+
+    A sine's delay is no breakpoint in ngspice, so the power-up's long steps
+    would stride over the drive's first periods. The corners of a PWL are
+    breakpoints, and a second one 10 ps later keeps the first step short.
+    """
+    return f"""
+* the drive's start as a breakpoint
+vdrive_start drive_start 0 pwl(0 0 {delay:.12g} 0 {delay + 10e-12:.12g} 0)
+rdrive_start drive_start 0 1k
+"""
 
 
 def flat_top(sigma: float) -> str:
@@ -203,13 +234,57 @@ def flat_top(sigma: float) -> str:
     return "\n".join(flat)
 
 
-def pacer(start: float | str) -> str:
-    start = f"{{{start}}}" if isinstance(start, str) else f"{start:g}"
-    return f"""
-* step pacer, on a node of its own
-vpace pace 0 sin(0 1 {PACE_HZ:g} {start})
-cpace pace 0 {PACE_F:g}
-"""
+def pacers(env: Environment, start: float, window: float, lead: float = PACE_LEAD_S) -> str:
+    """Step pacers: SETTLE_STEP_S from start, and WINDOW_STEP_S from lead before the window."""
+    reltol = integration(env.header)
+    return ("\n* step pacers, on nodes of their own\n" + pacer("settle", SETTLE_STEP_S, start, reltol)
+            + pacer("window", WINDOW_STEP_S, window - lead, reltol))
+
+
+def pacer(name: str, step: float, start: float, reltol: float) -> str:
+    """Three sines 60 deg apart, each into a capacitor of its own, that hold the step near step.
+
+    While a capacitor's charge stays under chgtol, its truncation tolerance is
+    reltol chgtol / h, and gear at order 2 takes the h for which
+    h^3 = 6 trtol reltol chgtol / (2/9 |q'''|). Sampled every h, a sine of
+    PACE_POINTS steps a period has a third difference of
+    (2 sin(pi / PACE_POINTS) / h)^3 times its charge, so one charge serves
+    every step. The largest |q'''| of the three never falls below cos 30 deg
+    of its peak, so the step stays within a few percent of step and ngspice
+    rejects almost none.
+    """
+    charge = 6 * TRTOL * reltol * CHGTOL / (GEAR2_ERROR * (2 * math.sin(math.pi / PACE_POINTS)) ** 3)
+    if not charge < CHGTOL:
+        raise BenchError(f"a step pacer needs {charge:.3g} C at trtol {TRTOL:g} and reltol {reltol:g}, "
+                         f"over the {CHGTOL:g} C below which its tolerance is fixed")
+    frequency = 1 / (PACE_POINTS * step)
+    lines = []
+    for index, phase in enumerate(PACE_PHASES_DEG):
+        node = f"pace_{name}_{index}"
+        lines += [f"v{node} {node} 0 sin(0 {charge / PACE_F:.6g} {frequency:.6g} {start:.12g} 0 {phase:g})",
+                  f"c{node} {node} 0 {PACE_F:g}"]
+    return "\n".join(lines) + "\n"
+
+
+def integration(header: Path) -> float:
+    """reltol from the header's options, which must choose gear at order 2, as the pacers assume."""
+    try:
+        lines = spice_lines(header.read_text())
+    except OSError as error:
+        raise BenchError(f"cannot read the header: {error}") from None
+    options = {}
+    for line in lines:
+        words = line.split()
+        if words[0] in (".option", ".options"):
+            options.update(word.partition("=")[::2] for word in words[1:])
+    method, order = options.get("method", "trap"), options.get("maxord", "2")
+    if method != "gear" or order != "2":
+        raise BenchError(f"the step pacers are sized for gear integration at order 2, and {header.name} "
+                         f"sets method={method} maxord={order}")
+    try:
+        return float(options.get("reltol", "1e-3"))
+    except ValueError:
+        raise BenchError(f"{header.name} sets reltol={options['reltol']!r}, not a number") from None
 
 
 def deck(env: Environment, title: str, body: str, control: str, trtol: float = TRTOL) -> str:
@@ -223,25 +298,24 @@ def power_up(env: Environment, name: str, vcb: float, vcd: float) -> Figures:
     Each slow node is judged against its value just before the drive starts.
     """
     window = DRIVE_START_S + SETTLE_S
-    body = circuit(env, vcb, vcd, pace_start=window - PACE_LEAD_S)
+    body = circuit(env, vcb, vcd, window=window)
     probes = slow_probes(env.netlist)
     (env.folder / f"{name}.sp").write_text(deck(env, f"AEGLE {name} from power-up", body,
                                                   transient(f"{name}.raw", window + WINDOW_PERIODS / env.lo_hz, probes.values())))
     run_ngspice(env.folder / f"{name}.sp", env.folder / f"{name}.log")
-    return figures(env.folder / f"{name}.raw", env.vdd, window, probes=probes,
-                   reference_s=DRIVE_START_S - 1 / env.lo_hz, devices=True, lo_hz=env.lo_hz)
+    return figures(env.folder / f"{name}.raw", env.vdd, window, probes=probes, reference_s=DRIVE_START_S - 1 / env.lo_hz,
+                   devices=True, lo_hz=env.lo_hz, drive_s=DRIVE_START_S)
 
 
 def transient(raw: str, stop: float, probes=()) -> str:
-    """A transient with free steps while nothing moves fast.
-
-    The step is held by ngspice's truncation error alone, because a fixed
-    maximum step of a few ps would cost a million steps over the power-up, and
-    the step pacer tightens it in the window. The measures refuse a window
-    whose steps are too coarse.
-    """
+    """A transient whose steps are long while nothing moves fast, and held by the pacers once the drive is on."""
     saved = " ".join([*SAVED, *(f"v({probe})" for probe in probes)])
-    return f"save {saved}\ntran {COARSE_STEP_S:g} {stop:g}\nwrite {raw} {saved}"
+    return f"save {saved}\n{tran(stop)}\nwrite {raw} {saved}"
+
+
+def tran(stop: float) -> str:
+    # the stop in full, or the run ends short of its last whole period
+    return f"tran {COARSE_STEP_S:g} {stop:.12g} 0 {POWER_UP_STEP_S:g}"
 
 
 def slow_probes(netlist: Path) -> dict[str, str]:
@@ -346,16 +420,19 @@ class Figures:
 
 
 def figures(raw_path: Path, vdd: float, settle: float, orders=(1, 2, 3, 4), probes: dict | None = None,
-            reference_s: float = 0.0, devices: bool = False, lo_hz: float = LO_HZ) -> Figures:
+            reference_s: float = 0.0, devices: bool = False, lo_hz: float = LO_HZ, drive_s: float = 0.0) -> Figures:
     """Balance, harmonics and power over the last whole periods of a run.
 
     Each slow node in probes is judged against its value at reference_s by
     its mean over each LO period, and with devices the peak voltages across M1
-    and the doubler pair are taken too.
+    and the doubler pair are taken too. The steps from the drive's start at
+    drive_s must be those that the pacers set.
     """
     raw = read_raw(raw_path)
     time = raw["time"]
     start, stop = measure.last_periods(time, lo_hz, settle)
+    check_steps(time, drive_s + PACE_ONSET_S, settle - PACE_LEAD_S, SETTLE_STEP_S, "settling")
+    check_steps(time, start, stop, WINDOW_STEP_S, "window")
     balance = measure.balance(time, raw["v(lo_p)"], raw["v(lo_n)"], lo_hz, start, stop)
     amplitudes = measure.harmonics(time, raw["v(lo2x)"], lo_hz, orders, start, stop)
     power = measure.supply_power(time, raw["i(vvdd)"], vdd, start, stop)
@@ -367,6 +444,17 @@ def figures(raw_path: Path, vdd: float, settle: float, orders=(1, 2, 3, 4), prob
     peaks = device_peaks(time, raw, probes, start, stop) if devices else {}
     return Figures(balance, tuple(amplitudes), rejection, power,
                    float(raw["v(xdut.vgb)"][-1]), float(raw["v(xdut.vgd)"][-1]), drift, peaks)
+
+
+def check_steps(time, start: float, stop: float, step: float, part: str):
+    """Stop where a part of a run took longer steps than its pacer allows."""
+    inside = np.asarray(time)[(time >= start) & (time <= stop)]
+    if len(inside) < 2:
+        raise BenchError(f"the run has no steps in its {part}, {start:g} to {stop:g} s")
+    longest = float(np.max(np.diff(inside)))
+    if longest > PACE_SLACK * step:
+        raise BenchError(f"the {part} took steps of up to {1e12 * longest:.2f} ps against the pacer's "
+                         f"{1e12 * step:.2f} ps: the step pacers have lost hold")
 
 
 def drift_mv(time, values, reference: float, start: float, stop: float, lo_hz: float = LO_HZ) -> float:

@@ -499,7 +499,7 @@ class Search:
         """vgb and vgd after a power-up with no drive, the state every trim run must start in."""
         name = "bias"
         body = bench.circuit(self.env, "vcb_share", "vcd_share", power_up=True, drive=False)
-        control = f"save v(xdut.vgb) v(xdut.vgd)\ntran 1n {bench.DRIVE_START_S:g}\nwrite {name}.raw v(xdut.vgb) v(xdut.vgd)"
+        control = f"save v(xdut.vgb) v(xdut.vgd)\n{bench.tran(bench.DRIVE_START_S)}\nwrite {name}.raw v(xdut.vgb) v(xdut.vgd)"
         self._run(name, ".param vcb_share=0.5 vcd_share=0.5\n" + body, control)
         raw = read_raw(self.env.folder / f"{name}.raw")
         return float(raw["v(xdut.vgb)"][-1]), float(raw["v(xdut.vgd)"][-1])
@@ -522,9 +522,9 @@ class Search:
         steps = [f"save {saved}"]
         for index, (vcb, vcd) in enumerate(settings):
             steps += [f"alterparam vcb_share={vcb:.6f}", f"alterparam vcd_share={vcd:.6f}", "reset",
-                      f"tran {bench.COARSE_STEP_S:g} {window + PERIODS / bench.LO_HZ:g}", f"write {name}_{index}.raw {saved}"]
+                      bench.tran(window + PERIODS / bench.LO_HZ), f"write {name}_{index}.raw {saved}"]
         params = ".param vcb_share=0.5 vcd_share=0.5\n"
-        body = bench.circuit(self.env, "vcb_share", "vcd_share", power_up=False, pace_start=window - bench.PACE_LEAD_S)
+        body = bench.circuit(self.env, "vcb_share", "vcd_share", power_up=False, window=window)
         self._run(name, params + body, "\n".join(steps))
 
         found = []

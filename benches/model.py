@@ -266,9 +266,9 @@ xtuning 0 vcb vcd lo_p lo_n lo2x aegle_tuning
 """ + "\n".join(f"vdrive_{node} {node} 0 sin({dc[node]:.6f} {CHARGE_SWING_V:g} {order * lo_hz:g})"
                 for node, order in CHARGE_NODES.items()) + "\n"
         stop = CHARGE_SETTLE_S + 1 / lo_hz
-        body += bench.pacer(CHARGE_SETTLE_S - bench.PACE_LEAD_S)
+        body += bench.pacers(self.env, 0, CHARGE_SETTLE_S)
         saved = " ".join(f"v({node}) i(vdrive_{node})" for node in CHARGE_NODES)
-        control = f"save {saved}\ntran {bench.COARSE_STEP_S:g} {stop:g}\nwrite charges.raw {saved}"
+        control = f"save {saved}\n{bench.tran(stop)}\nwrite charges.raw {saved}"
         self.run("charges", body, control)
         raw = read_raw(self.env.folder / "charges.raw")
         time = raw["time"]
@@ -286,10 +286,10 @@ xtuning 0 vcb vcd lo_p lo_n lo2x aegle_tuning
     def whole_circuit(self, vcb: float, vcd: float, search: trim.Search) -> bench.Figures:
         """The whole circuit from its operating point at the table's pins, measured once settled."""
         window = bench.SETTLE_S
-        body = bench.circuit(self.env, f"{vcb:.6f}", f"{vcd:.6f}", power_up=False, pace_start=window - bench.PACE_LEAD_S)
+        body = bench.circuit(self.env, f"{vcb:.6f}", f"{vcd:.6f}", power_up=False, window=window)
         saved = " ".join(bench.SAVED)
         stop = window + bench.WINDOW_PERIODS / self.env.lo_hz
-        self.run("whole", body, f"save {saved}\ntran {bench.COARSE_STEP_S:g} {stop:g}\nwrite whole.raw {saved}")
+        self.run("whole", body, f"save {saved}\n{bench.tran(stop)}\nwrite whole.raw {saved}")
         search.check_bias(self.env.folder / "whole.raw", "the whole-circuit run")
         return bench.figures(self.env.folder / "whole.raw", self.env.vdd, window, lo_hz=self.env.lo_hz)
 

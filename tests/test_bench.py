@@ -4,8 +4,9 @@ from pathlib import Path
 
 import numpy as np
 
+from aegle import bench
 from aegle.bench import (
-    LO_HZ, BenchError, device_peaks, drift_mv, inner_net, low_power, slow_probes, tuning_point,
+    LO_HZ, BenchError, check_steps, device_peaks, drift_mv, inner_net, integration, low_power, slow_probes, tuning_point,
 )
 
 TABLE = """# made for this test
@@ -146,3 +147,109 @@ class DevicePeaks(unittest.TestCase):
         self.assertAlmostEqual(peaks["m2_vds_v"], 1.0, places=3)
         self.assertAlmostEqual(peaks["m2_drain_forward_v"], -0.6, places=3)
         self.assertNotIn("m2_source_forward_v", peaks)
+
+
+HEADER = """* typical
+.lib /pdk/cornerMOSlv.lib mos_tt
+.option seed=1 reltol=1e-4
++ method=gear
+.temp 27
+.param vdd=0.9
+"""
+
+
+def sines(text: str) -> list[tuple[float, float, float, float]]:
+    """Amplitude, frequency, delay and phase of each pacer source in a deck's text."""
+    found = []
+    for line in text.splitlines():
+        if line.startswith("vpace_"):
+            inside = line[line.index("sin(") + 4:line.index(")")].split()
+            found.append(tuple(float(word) for word in inside[1:4] + inside[5:6]))
+    return found
+
+
+class Pacer(unittest.TestCase):
+    def test_each_pacer_holds_its_step(self):
+        # ngspice's step for a capacitor's charge at gear order 2: the third divided difference over
+        # the last four points against a tolerance of reltol chgtol / h
+        for step in (bench.SETTLE_STEP_S, bench.WINDOW_STEP_S):
+            found = sines(bench.pacer("test", step, 0.0, 1e-4))
+            self.assertEqual(len(found), 3)
+            self.assertEqual([phase for *_, phase in found], [0, 60, 120])
+            time = np.arange(400) * step
+            allowed = []
+            for amplitude, frequency, _, phase in found:
+                self.assertAlmostEqual(frequency * bench.PACE_POINTS * step, 1, places=4)
+                charge = amplitude * bench.PACE_F * np.sin(2 * np.pi * frequency * time + np.radians(phase))
+                self.assertLess(np.max(np.abs(charge)), bench.CHGTOL)
+                third = np.abs(np.diff(charge, 3)) / (6 * step ** 3)
+                tolerance = 1e-4 * bench.CHGTOL / step
+                allowed.append(np.sqrt(bench.TRTOL * tolerance / (bench.GEAR2_ERROR * third)))
+            ratio = np.min(allowed, axis=0) / step
+            self.assertGreater(ratio.min(), 0.99)
+            self.assertLess(ratio.max(), 1.08)
+
+    def test_a_charge_over_chgtol_fails(self):
+        with self.assertRaisesRegex(BenchError, "chgtol|below which"):
+            bench.pacer("test", bench.SETTLE_STEP_S, 0.0, 1e-3)
+
+    def test_pacers_start_at_the_drive_and_before_the_window(self):
+        with tempfile.TemporaryDirectory() as folder:
+            header = Path(folder) / "header.spice"
+            header.write_text(HEADER)
+            env = bench.Environment(header, Path(folder) / "cells.spice", Path(folder), "typical", 0.9, "", False)
+            window = bench.DRIVE_START_S + bench.SETTLE_S
+            text = bench.circuit(env, 0.4, 0.3, window=window)
+            starts = sorted({delay for _, _, delay, _ in sines(text)})
+            self.assertEqual(len(starts), 2)
+            self.assertAlmostEqual(starts[0], bench.DRIVE_START_S, delta=1e-15)
+            self.assertAlmostEqual(starts[1], window - bench.PACE_LEAD_S, delta=1e-15)
+            self.assertIn(f"pwl(0 0 {bench.DRIVE_START_S:.12g} 0 {bench.DRIVE_START_S + 10e-12:.12g} 0)", text)
+
+            text = bench.circuit(env, 0.4, 0.3, power_up=False, window=bench.SETTLE_S, lead=2e-9)
+            self.assertEqual(sorted({delay for _, _, delay, _ in sines(text)}), [0.0, rounded(bench.SETTLE_S - 2e-9)])
+            self.assertNotIn("drive_start", text)
+            self.assertNotIn("vpace", bench.circuit(env, 0.4, 0.3, power_up=True, drive=False))
+
+
+def rounded(value: float) -> float:
+    return float(f"{value:.12g}")
+
+
+class Integration(unittest.TestCase):
+    def read(self, text):
+        with tempfile.TemporaryDirectory() as folder:
+            header = Path(folder) / "header.spice"
+            header.write_text(text)
+            return integration(header)
+
+    def test_reltol_across_a_continuation(self):
+        self.assertEqual(self.read(HEADER), 1e-4)
+
+    def test_other_integration_fails(self):
+        for text in (HEADER.replace("method=gear", ""), HEADER.replace("method=gear", "method=trap"),
+                     HEADER.replace("method=gear", "method=gear maxord=3")):
+            with self.assertRaisesRegex(BenchError, "gear"):
+                self.read(text)
+
+    def test_garbled_or_missing_header_fails(self):
+        with self.assertRaisesRegex(BenchError, "not a number"):
+            self.read(HEADER.replace("1e-4", "tight"))
+        with self.assertRaises(BenchError):
+            integration(Path("/nonexistent/header.spice"))
+
+
+class Steps(unittest.TestCase):
+    def test_steps_within_the_pacer_pass(self):
+        time = np.arange(0, 1001) * 8e-12
+        check_steps(time, 0, time[-1], 8e-12, "settling")
+
+    def test_one_long_step_fails(self):
+        time = np.delete(np.arange(0, 1001) * 8e-12, 300)
+        with self.assertRaisesRegex(BenchError, "16.00 ps"):
+            check_steps(time, 0, time[-1], 8e-12, "settling")
+        check_steps(time, 0, time[-1], 16e-12, "settling")
+
+    def test_no_steps_fails(self):
+        with self.assertRaisesRegex(BenchError, "no steps"):
+            check_steps(np.arange(10) * 1e-9, 20e-9, 30e-9, 8e-12, "window")

@@ -39,8 +39,12 @@ TANK_SPAN = 0.1
 
 # run lengths
 # Scans only place the optimum, and the settled runs correct them for what the slow nodes
-# still owe, so scans stop 15 ns after the drive starts.
+# still owe, so scans are read over four periods from 15 ns after the drive starts. Their pacer
+# starts only 2 ns before, which reads the phase about 0.1 deg low, alike over a fit's span, so
+# the settled run's level takes that up too.
 SCAN_SETTLE_S = 15e-9
+SCAN_LEAD_S = 2e-9
+SCAN_PERIODS = 4
 PERIODS = 8
 
 
@@ -517,14 +521,14 @@ class Search:
         """
         self.batches += 1
         name = f"trim{self.batches}"
-        window = bench.SETTLE_S if settled else SCAN_SETTLE_S
+        window, lead, periods = (bench.SETTLE_S, bench.PACE_LEAD_S, PERIODS) if settled else (SCAN_SETTLE_S, SCAN_LEAD_S, SCAN_PERIODS)
         saved = " ".join([*bench.SAVED, *(f"v({probe})" for probe in self.probes.values())])
         steps = [f"save {saved}"]
         for index, (vcb, vcd) in enumerate(settings):
             steps += [f"alterparam vcb_share={vcb:.6f}", f"alterparam vcd_share={vcd:.6f}", "reset",
-                      bench.tran(window + PERIODS / bench.LO_HZ), f"write {name}_{index}.raw {saved}"]
+                      bench.tran(window + periods / bench.LO_HZ), f"write {name}_{index}.raw {saved}"]
         params = ".param vcb_share=0.5 vcd_share=0.5\n"
-        body = bench.circuit(self.env, "vcb_share", "vcd_share", power_up=False, window=window)
+        body = bench.circuit(self.env, "vcb_share", "vcd_share", power_up=False, window=window, lead=lead)
         self._run(name, params + body, "\n".join(steps))
 
         found = []

@@ -343,11 +343,13 @@ def settled_fit(evaluate: Evaluate, axis: str, fixed: float, sought, figures, se
 
 @dataclass(frozen=True)
 class Balun:
-    """The vcb of least phase imbalance, with the phase and amplitude errors around it."""
+    """The vcb of least phase imbalance, with the phase and amplitude errors and the 4.8 GHz
+    output around it."""
 
     phase: Fit
     amplitude: Fit
     settled: Point
+    out: Fit
 
     @property
     def vcb(self):
@@ -430,6 +432,7 @@ def balun(evaluate: Evaluate, vcd: float, limit: float | None) -> Balun:
     bound = None if limit is None else limit - AMPLITUDE_MARGIN_PCT
     phase_figure = lambda point: point.phase_error_deg
     amplitude_figure = lambda point: point.amplitude_error_pct
+    out_figure = lambda point: point.out_mv
     levels = (0.0, 0.0)
     missed: list[tuple[str, float]] = []
     notes = []
@@ -447,19 +450,20 @@ def balun(evaluate: Evaluate, vcd: float, limit: float | None) -> Balun:
         else:
             seek, offset = phase_figure, levels[0]
         try:
-            run, (_, phase, amplitude) = settled_fit(evaluate, "vcb", vcd, seek, (phase_figure, amplitude_figure),
-                                                     "least", candidate.vcb, VCB_STEP, offset, rounds=1)
+            run, (_, phase, amplitude, out) = settled_fit(evaluate, "vcb", vcd, seek, (phase_figure, amplitude_figure, out_figure),
+                                                          "least", candidate.vcb, VCB_STEP, offset, rounds=1)
         except OutsideSpan as error:
             levels = (error.levels[1], error.levels[2])
             notes.append(f"{candidate.kind} near vcb {candidate.vcb:.4f} settles outside its fit")
             continue
         levels = (phase.level, amplitude.level)
         if bound is None:
-            return Balun(phase, amplitude, run)
+            return Balun(phase, amplitude, run, out)
         optimum = constrained(phase, amplitude, bound)
         if optimum is not None:
             return Balun(Fit(optimum, phase.model, phase.span, phase.level),
-                         Fit(optimum, amplitude.model, amplitude.span, amplitude.level), run)
+                         Fit(optimum, amplitude.model, amplitude.span, amplitude.level), run,
+                         Fit(optimum, out.model, out.span, out.level))
         missed.append((candidate.kind, run.vcb))
         notes.append(f"{candidate.kind} near vcb {run.vcb:.4f} settles at {run.amplitude_error_pct:+.2f}%")
     raise bench.BenchError(f"no vcb of least phase imbalance meets the amplitude row of {limit:g}% "
@@ -467,16 +471,30 @@ def balun(evaluate: Evaluate, vcd: float, limit: float | None) -> Balun:
                            + "; ".join(notes))
 
 
-def doubler(evaluate: Evaluate, vcb: float) -> Doubler:
+def doubler(evaluate: Evaluate, vcb: float, balun: Balun | None = None) -> Doubler:
     """Largest 4.8 GHz output over vcd: a coarse scan, a parabola over five scans around its top,
-    and one settled run at the parabola's peak to set its level."""
+    and a settled run to set its level.
+
+    Where the balun's settled run lies within the parabola's span of vcd, it
+    sets the level, and the balun's own fit of the output over vcb carries
+    the scans from its vcb to this one. Otherwise a settled run of its own at
+    the parabola's peak sets it.
+    """
     scan = sorted(evaluate([(vcb, share) for share in COARSE], False), key=lambda point: point.vcd)
     top = int(np.argmax([point.out_mv for point in scan]))
     if top in (0, len(scan) - 1):
         raise bench.BenchError(f"the 4.8 GHz output is largest at the edge of the vcd scan, {scan[top].vcd:.3f}")
     center = parabola_peak(scan[top - 1:top + 2])
-    run, (out,) = settled_fit(evaluate, "vcd", vcb, lambda point: point.out_mv, (), "peak", center, VCD_STEP)
-    return Doubler(out, run)
+    out = lambda point: point.out_mv
+    _, model, span, estimate = local_fit(evaluate, "vcd", vcb, out, "peak", center, VCD_STEP)
+    if balun is not None:
+        shared = balun.settled
+        across = [balun.out.at(place) for place in (shared.vcb, vcb)]
+        if span[0] <= shared.vcd <= span[1] and None not in across:
+            level = shared.out_mv - model(shared.vcd) - (across[0] - across[1])
+            return Doubler(Fit(estimate, model + level, span, level), shared)
+    run, (fit,) = settle(evaluate, "vcd", vcb, (out,), [model], estimate, "peak", span)
+    return Doubler(fit, run)
 
 
 def parabola_peak(points: list[Point]) -> float:

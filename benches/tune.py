@@ -17,7 +17,7 @@ def main():
 
     search = trim.Search(env)
     balun = trim.balun(search.evaluate, table_vcd, limit)
-    doubler = trim.doubler(search.evaluate, balun.vcb)
+    doubler = trim.doubler(search.evaluate, balun.vcb, balun)
     tank_error = search.tank_error_pct(balun.vcb, doubler.vcd)
 
     # What the table's values cost comes from the fits where its values lie inside them, else from settled runs there.

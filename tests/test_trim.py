@@ -26,8 +26,9 @@ class Circuit:
     """
 
     def __init__(self, phase, amplitude, out=lambda vcd: 240 - 285 * (vcd - 0.41) ** 2, shift=0.0005,
-                 phase_offset=0.15, out_offset=-0.8, scan_amplitude=None):
-        self.phase, self.amplitude, self.out = phase, amplitude, out
+                 phase_offset=0.15, out_offset=-0.8, scan_amplitude=None, across=lambda vcb: 0.0):
+        self.phase, self.amplitude = phase, amplitude
+        self.out = lambda vcb, vcd: out(vcd) + across(vcb)
         self.scan_amplitude = scan_amplitude or (lambda vcb: amplitude(vcb - shift) + 0.2)
         self.shift, self.phase_offset, self.out_offset = shift, phase_offset, out_offset
         self.scans = self.settled = 0
@@ -37,11 +38,11 @@ class Circuit:
         for vcb, vcd in settings:
             if settled:
                 self.settled += 1
-                found.append(Point(vcb, vcd, self.phase(vcb), self.amplitude(vcb), self.out(vcd), True))
+                found.append(Point(vcb, vcd, self.phase(vcb), self.amplitude(vcb), self.out(vcb, vcd), True))
             else:
                 self.scans += 1
                 found.append(Point(vcb, vcd, self.phase(vcb - self.shift) + self.phase_offset,
-                                   self.scan_amplitude(vcb), self.out(vcd - self.shift) + self.out_offset))
+                                   self.scan_amplitude(vcb), self.out(vcb - self.shift, vcd - self.shift) + self.out_offset))
         return found
 
 
@@ -283,6 +284,32 @@ class Doubler(unittest.TestCase):
         circuit = Circuit(two_zeros, lambda vcb: 0.0, out=lambda vcd: 200 - 50 * vcd)
         with self.assertRaisesRegex(BenchError, "edge of the vcd scan"):
             doubler(circuit.evaluate, 0.45)
+
+    def test_the_balun_settled_run_sets_the_level(self):
+        # The output rises 60 mV per share of vcb, and the balun's settled run sits off its optimum,
+        # so a level taken without the carry over vcb would be off by about 0.2 mV.
+        out = lambda vcd: 240 - 285 * (vcd - 0.41) ** 2
+        across = lambda vcb: 60 * (vcb - 0.45)
+        circuit = Circuit(lambda vcb: -15 * (vcb - 0.45), lambda vcb: -2 * (vcb - 0.45), phase_offset=0.2, across=across)
+        found = balun(circuit.evaluate, 0.4, LIMIT)
+        self.assertEqual(circuit.settled, 1)
+        self.assertGreater(abs(found.settled.vcb - found.vcb), 0.003)
+        result = doubler(circuit.evaluate, found.vcb, found)
+        self.assertEqual(circuit.settled, 1)
+        self.assertIs(result.settled, found.settled)
+        self.assertAlmostEqual(result.vcd, 0.41, delta=1e-3)
+        self.assertAlmostEqual(result.out_mv, out(0.41) + across(found.vcb), delta=0.02)
+        self.assertAlmostEqual(doubler(circuit.evaluate, found.vcb).out_mv, result.out_mv, delta=0.02)
+        self.assertEqual(circuit.settled, 2)
+
+    def test_a_balun_run_outside_the_span_takes_a_run_of_its_own(self):
+        circuit = Circuit(lambda vcb: -15 * (vcb - 0.45), lambda vcb: -2 * (vcb - 0.45))
+        found = balun(circuit.evaluate, 0.25, LIMIT)
+        result = doubler(circuit.evaluate, found.vcb, found)
+        self.assertEqual(circuit.settled, 2)
+        self.assertTrue(result.settled.settled)
+        self.assertAlmostEqual(result.settled.vcd, 0.41, delta=1e-3)
+        self.assertAlmostEqual(result.out_mv, 240, delta=0.02)
 
     def test_parabola_through_three(self):
         scan = [point(vcd=x, out=200 - 1000 * (x - 0.37) ** 2) for x in (0.3, 0.5, 0.7)]

@@ -74,8 +74,12 @@ were each caught. The model bench's rejection error was 0.69, 0.95, 0.84 and 0.4
 slow_hot and fast, with 9.6 GHz the worst line in model and circuit alike. In the run of a439f12 a lo run took
 105 to 125 s of CPU on one thread (the plan's budget is 90 s), a trim search 631 to 811 s (budget 10 minutes)
 and a model bench run 149 to 152 s; in the run of 9c09dc8 they took 113 to 131 s, 733 to 987 s and 164 to
-177 s. Both budgets and the 30-minute aim for CI are missed and listed in signoff/pending. The low-power amplitude at slow_hot (24% above its limit), power_low at typical (11%) and
-rejection at typical (3.6 dB) have the least margin.
+177 s. Those runs missed both budgets and the 30-minute aim for CI, and signoff/pending lists them. With the
+step pacers and the shorter trim search of commit 31f2794 (doc/records.md), `signoff sim` at typical and slow
+in both modes took 67 to 71 s for a lo run, 280 to 409 s for a trim search and 100 to 108 s for the model
+bench on one thread, with every figure within 2% of its row's margin of the runs before and the drift within
+0.07 mV. CI has not been run on that commit. The low-power amplitude at slow_hot (24% above its limit),
+power_low at typical (11%) and rejection at typical (3.6 dB) have the least margin.
 
 ## Ports
 
@@ -222,29 +226,39 @@ it to 1 mV. In the extracted core the doubler gates are probed by their flattene
 and the benches stop if neither that name nor the schematic's is in the netlist. quiet powers up from a
 1 ns ramp and reads its figures over 5.5 to 6 us.
 
-ngspice's step is set by its truncation error alone (trtol 7), about 7.4 ps while the drive is on, and
-ngspice can't change it during a run. A 20 GHz sine into 1 pF on a node of its own starts 5 ns before each
-window and holds the step near 1.8 ps there, which is what the measures need (a 2.4 and 4.8 GHz reading
-good to 0.01%, and 9.6 GHz in the lo window). At 7.4 ps the phase error reads 0.6 deg low.
+ngspice keeps one maximum step for a whole run, so step pacers on nodes of their own set the step once the
+drive is on. A pacer is three sines 60 deg apart, each into 1 fF with less charge than ngspice's chgtol, so
+its truncation tolerance is fixed and the step it allows varies by a few percent over its period, which
+leaves ngspice almost no step to reject. One pacer holds the step near 8 ps from the drive's start, and the
+other near 1.8 ps from 5 ns before each window, which is what the measures need (a 2.4 and 4.8 GHz reading
+good to 0.01%, and 9.6 GHz in the lo window). At 7.4 ps the phase error reads 0.6 deg low. trtol is 50, so
+that the circuit's own truncation error stays out of the pacers' way, and the power-up takes steps of up
+to 20 ns until a breakpoint at the drive's start. The benches stop if the settling or the window took
+longer steps than its pacer allows. The drift figures depend on the settling's step, because the bias
+(vgd and the doubler gates) creeps under the drive by an amount that shrinking the step does not settle
+(doc/records.md).
 
 ### Trim search
 
-The coarse scans (vcb and then vcd at 10 to 90% of vdd) and the local fits are short runs, measured 15 ns
-after the drive starts, and only place the optimum. Over vcb the phase error can cross zero twice or have a
-minimum that does not cross zero. Every such place whose amplitude error meets the specification's amplitude
-row (read from signoff/aegle.limits.toml) less a margin of 0.5% is a candidate, the least phase imbalance
-wins, and amplitude balance breaks ties within 0.2 deg. Where no zero or minimum meets the row, the edges of
-the range of vcb that meets it are the candidates, since the least phase imbalance within the row lies on
-such an edge. The winner gets a least-squares parabola over five scans 0.01 of vdd apart, and vcd a parabola
-over five scans 0.025 apart around the top of its scan. One settled run at each fit's optimum then sets the
-fit's level. Over a fit's span the scans agree with settled runs in shape but read the phase error up to
-0.4 deg and the 4.8 GHz line 0.3 to 0.8% off, so each settled run's levels are kept: where a candidate's
-settled fit misses the row, or its optimum leaves the fit's span, the coarse scan is ranked again with those
-levels added, and the edges of the row follow the zeros and minima. The balun's search refines at most four
-candidates and the doubler's fit is made at most three times; then the search stops with an error. The tune
-bench prints both levels (scan_phase_offset_deg, scan_out_offset_pct), and runs.csv in its run folder lists
-every run. The specification sets the amplitude row in full mode only, and low-power mode is held to the same
-row.
+The coarse scans (vcb and then vcd at 10 to 90% of vdd) and the local fits are short runs, measured over four
+periods from 15 ns after the drive starts with the window's pacer from 2 ns before, and only place the
+optimum. Over vcb the phase error can cross zero twice or have a minimum that does not cross zero. Every such
+place whose amplitude error meets the specification's amplitude row (read from signoff/aegle.limits.toml) less
+a margin of 0.5% is a candidate, the least phase imbalance wins, and amplitude balance breaks ties within 0.2
+deg. Where no zero or minimum meets the row, the edges of the range of vcb that meets it are the candidates,
+since the least phase imbalance within the row lies on such an edge. The winner gets a least-squares parabola
+over five scans 0.01 of vdd apart, and vcd a parabola over five scans 0.025 apart around the top of its scan.
+One settled run at the balun fit's optimum then sets that fit's level. It ran at the table's vcd, and where
+that lies within the doubler fit's span the same run sets the doubler fit's level too, with a parabola of the
+4.8 GHz line over the balun fit's scans to carry it to the optimum's vcb. Otherwise the doubler's fit gets a
+settled run of its own at its optimum. Over a fit's span the scans agree with settled runs in shape but read
+the phase error up to 0.45 deg and the 4.8 GHz line up to 0.6% off, so each settled run's levels are kept:
+where a candidate's settled fit misses the row, or its optimum leaves the fit's span, the coarse scan is
+ranked again with those levels added, and the edges of the row follow the zeros and minima. The balun's search
+refines at most four candidates and the doubler's fit is made at most three times; then the search stops with
+an error. The tune bench prints both levels (scan_phase_offset_deg, scan_out_offset_pct), and runs.csv in its
+run folder lists every run. The specification sets the amplitude row in full mode only, and low-power mode is
+held to the same row.
 
 What the table costs is read off the fits (the settled runs where its value lies outside a fit): how far the
 phase error at the table's vcb lies from the optimum's, in either direction, and the 4.8 GHz amplitude lost
@@ -305,7 +319,7 @@ their last results:
 
 | Command | What it does |
 |---|---|
-| `make tune` | renews circuit/tuning.csv from the trim search at every corner and mode (about 17 minutes on 8 cores) |
+| `make tune` | renews circuit/tuning.csv from the trim search at every corner and mode (each search takes 5 to 7 minutes of CPU, and the eight run at once) |
 | `make tanks`, `make doubler` | the tank and doubler records at the four corners |
 | `make stability` | quiet at slow and fast with the idle source at 10 ohm, 200 ohm, 1 kohm and open (1 Tohm) |
 | `make mismatch` | lo with 30 mismatch samples at slow_hot in each mode and 200 at slow, then tools/sample_stats.py on each run's spec/values.csv (several CPU-hours) |

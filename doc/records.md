@@ -374,6 +374,139 @@ Both decks ask for `.option sparse`, and every analysis logs "Using SPARSE 1.3",
 `.option klu` stops with ngspice's "Noise simulation is not (yet) supported with 'option KLU'"), and the
 noise bench stops if another solver is reported.
 
+## Run times of the whole-circuit benches
+
+A lo run spends nearly all of its CPU time in the 245 ns between the drive's start and the window, and a trim
+search in its scans. These splits are from the extracted core at typical in full mode. The lo run is a copy of
+the deck that `signoff sim signoff/aegle.toml lo --corner typical --samples 0` writes, run with ngspice 45 alone
+and stopped at each boundary to read `rusage` (commits bba77ef and 31f2794). Device evaluation takes
+93% of the analysis time, so the CPU follows the Newton iterations, about three for each step tried.
+
+| Part of the lo run | Steps before (rejected) | Iterations before | CPU before | Steps after (rejected) | Iterations after | CPU after |
+|---|---|---|---|---|---|---|
+| supply ramp, 0 to 20 ns | 244 (110) | 975 | 0.6 s | 89 (37) | 370 | 0.2 s |
+| power-up, to 6 us | 6125 (64) | 13450 | 8.5 s | 358 (20) | 947 | 0.5 s |
+| settling, to 6.245 us | 33493 (14586) | 145948 | 93.8 s | 30125 (5) | 95865 | 52.1 s |
+| pacer's lead and window, to 6.26 us | 8355 (3521) | 33408 | 21.1 s | 8197 (0) | 22897 | 12.4 s |
+| whole run | 48217 (18281) | 193781 | 124.0 s | 38769 (62) | 120079 | 65.2 s |
+
+Before, the power-up's step was held to the `tran` line's 1 ns, and once the drive was on the truncation
+error let the step swing from 4 to 17 ps over each LO period (7.3 ps on average). ngspice proposes each step
+from the last one and rejects it where the next point allows less than 0.9 of it, so a third of the steps
+tried after the drive's start were thrown away. The old pacer, one 20 GHz sine into 1 pF, did the same in the
+window, with steps of 1.1 to 4.1 ps. The trim search at commit bba77ef spent its time as follows (from the
+times of the run folder's files, `signoff sim signoff/aegle.toml tune --corner CORNER --samples 0`, with two
+searches at once):
+
+| Corner | Mode | Bias power-up | Scans | Settled runs | Tank AC | CPU in all |
+|---|---|---|---|---|---|---|
+| typical | full | 11 s | 28 at 16.1 s | 2 at 98 s | 0.6 s | 659 s |
+| typical | low | 18 s | 28 at 16.1 s | 2 at 101 s | 0.7 s | 670 s |
+| slow | full | 10 s | 33 at 16.2 s | 3 at 106 s | 0.9 s | 856 s |
+| slow | low | 9 s | 28 at 16.2 s | 2 at 107 s | 0.8 s | 672 s |
+
+A scan ran 10 ns at the truncation error's steps and then 8.3 ns under the old pacer, which was three
+quarters of its steps.
+
+### What changed
+
+- The power-up takes steps of up to 20 ns (POWER_UP_STEP_S). A sine's delay is no breakpoint in ngspice, and
+  a copy of the lo deck with 100 ns steps and no breakpoint still took steps of up to 0.58 ns in the settling,
+  so a PWL on a node of its own puts breakpoints at the drive's start and 10 ps after it.
+- Step pacers of three sines 60 deg apart (aegle/bench.py) hold the step near 8 ps from the drive's start and
+  near 1.8 ps from 5 ns before each window, with trtol raised from 7 to 50 so that the circuit's own
+  truncation error stays clear of them. Each sine drives 1 fF with less charge than chgtol, so its tolerance
+  is fixed and the step varies by a few percent. In the lo run at typical the settling's steps are 8.1 ps on
+  average and at most 8.6 ps, and the window's 1.83 ps and at most 1.93 ps, with almost no step rejected.
+  Every run checks that no step in its settling or window exceeds 1.25 times its pacer's.
+- Trim scans are read over four periods from 15 ns after the drive, with the window's pacer from 2 ns before
+  (it was 5 ns before and, since the stop time was written with six digits, seven periods from 15.4 ns).
+  Settled runs now get their full eight periods.
+- The doubler's fit takes its level from the balun's settled run, which ran at the table's vcd, wherever that
+  vcd lies within the fit's span. A parabola of the 4.8 GHz line over the balun fit's scans carries the level
+  from that run's vcb to the optimum's. This saves one settled run a search.
+
+The window's step was checked against a reference of 0.9 ps on copies of a trim scan at typical (vcb 0.35,
+vcd 0.3094, extracted core, read over seven periods from 15.4 ns). The uniform 1.86 ps lies closer to the
+reference in every figure than the old pacer did, and a uniform 2.5 ps would not:
+
+| Window step | Phase error | Amplitude error | 4.8 GHz | 9.6 GHz at lo2x |
+|---|---|---|---|---|
+| old pacer, 0.35 to 4.1 ps | -0.021 deg | -0.052% | +0.042% | -0.43% |
+| three sines, 1.86 ps | -0.017 deg | -0.041% | +0.044% | -0.33% |
+| a pacer of 2.5 ps | -0.032 deg | -0.094% | +0.034% | -0.81% |
+
+Against the pacer's lead of 5 ns, a lead of 2 ns reads the phase of the five scans of a fit 0.082 to 0.085
+deg lower, alike to 0.003 deg. The scans as they now stand read the base search's five local-fit scans at
+typical (vcb 0.3309 to 0.3709) 0.156 to 0.164 deg lower, and the settled run's level takes that up. At slow
+the new scans give a phase slope of -10.0 deg/V where the old gave -11.6, and the search's two settled runs
+give -9.0 and -9.3, so the shape of the scans agrees with the settled runs at least as well as before.
+
+### Figures and run times before and after
+
+`signoff sim signoff/aegle.toml lo --corner typical,slow --samples 0 -j 2` at commits bba77ef and 31f2794,
+extracted core, two runs at once on a shared machine:
+
+| Corner | Mode | Commit | Phase error | Amplitude error | 4.8 GHz | Rejection (2.4, 7.2, 9.6 GHz) | Power | Drift | CPU |
+|---|---|---|---|---|---|---|---|---|---|
+| typical | full | bba77ef | -0.005 deg | +1.459% | 243.30 mV | 38.27, 35.81, 28.62 dB | 863.7 uW | 0.17 mV | 121 s |
+| typical | full | 31f2794 | +0.000 deg | +1.460% | 243.34 mV | 38.29, 35.81, 28.61 dB | 863.8 uW | 0.21 mV | 71 s |
+| typical | low | bba77ef | +0.738 deg | -3.493% | 109.32 mV | 43.87, 36.08, 32.46 dB | 443.0 uW | 0.22 mV | 129 s |
+| typical | low | 31f2794 | +0.746 deg | -3.486% | 109.25 mV | 43.89, 36.07, 32.47 dB | 442.8 uW | 0.19 mV | 67 s |
+| slow | full | bba77ef | +0.259 deg | -3.455% | 206.97 mV | 40.08, 35.48, 29.51 dB | 623.7 uW | 0.22 mV | 130 s |
+| slow | full | 31f2794 | +0.258 deg | -3.447% | 206.75 mV | 40.10, 35.49, 29.50 dB | 623.0 uW | 0.15 mV | 71 s |
+| slow | low | bba77ef | +2.445 deg | -3.479% | 92.41 mV | 44.73, 36.79, 33.03 dB | 331.7 uW | 0.27 mV | 131 s |
+| slow | low | 31f2794 | +2.453 deg | -3.473% | 92.37 mV | 44.75, 36.79, 33.06 dB | 331.6 uW | 0.25 mV | 68 s |
+
+Each figure moved by under 2% of its row's margin, except the drift, which moved by up to 0.07 mV (8% of the
+0.83 mV that lo_steady leaves at typical) in either direction. The peak device voltages moved by under
+0.2 mV. The largest moves against their margins are the amplitude error at slow (0.008% of 0.55%), the
+4.8 GHz line at slow (0.22 mV of 57 mV) and power_low (0.26 uW of 57 uW).
+
+`signoff sim signoff/aegle.toml tune --corner typical,slow --samples 0 -j 2` at the same commits:
+
+| Corner | Mode | Commit | vcb | vcd | Table phase | Table amplitude | Tank | Drift | Runs (settled) | CPU |
+|---|---|---|---|---|---|---|---|---|---|---|
+| typical | full | bba77ef | 35.338% | 30.957% | 0.012 deg | 0.000% | +0.100% | 0.15 mV | 30 (2) | 659 s |
+| typical | full | 31f2794 | 35.319% | 31.065% | 0.015 deg | 0.000% | +0.075% | 0.20 mV | 29 (1) | 297 s |
+| typical | low | bba77ef | 42.740% | 31.136% | 0.009 deg | 0.000% | +0.050% | 0.22 mV | 30 (2) | 670 s |
+| typical | low | 31f2794 | 42.719% | 31.099% | 0.005 deg | 0.000% | +0.075% | 0.19 mV | 29 (1) | 290 s |
+| slow | full | bba77ef | 45.811% | 37.542% | 0.005 deg | 0.000% | +1.650% | 0.22 mV | 36 (3) | 856 s |
+| slow | full | 31f2794 | 45.830% | 37.455% | 0.006 deg | 0.000% | +1.675% | 0.15 mV | 35 (2) | 409 s |
+| slow | low | bba77ef | 44.391% | 40.276% | 0.006 deg | 0.000% | +0.550% | 0.30 mV | 30 (2) | 672 s |
+| slow | low | 31f2794 | 44.381% | 40.197% | 0.004 deg | 0.000% | +0.600% | 0.25 mV | 29 (1) | 280 s |
+
+The table columns are the rows table_phase and table_amplitude against the new search: the optimum moved by
+at most 0.02% of vdd in vcb and 0.11% in vcd, and the table made at commit 483f508 still lies 0.015 deg and
+0.0002% from it, against 0.5 deg and 0.5%. A scan now takes 7 s and a settled run 67 to 85 s. The phase slopes
+at the optimum read about 10% shallower (-21.0, -18.3, -10.0 and -15.6 deg/V), as the scans above explain.
+
+The model bench (`signoff sim signoff/aegle.toml model --corner typical,slow --samples 0`, same commits) gave
+a rejection error of 0.690 and 0.948 dB before and 0.677 and 0.985 dB after, at typical and slow, and took
+149 to 151 s before and 100 to 108 s after. The mismatch samples, slow_hot, fast and the noise bench were not
+run with the new benches, and CI has not been run.
+
+### The settling's step and the bias's creep
+
+The drift rows depend on the settling's step, which no affordable step settles. After the drive starts, vgd
+first falls by about 0.36 mV and then creeps upward, and the doubler gates follow it. Copies of the lo deck of
+commit bba77ef at typical, run with ngspice alone and read over their last 23 periods, with only the
+settling's pacer changed:
+
+| Settling | Step | vgd at the window | Drift of the doubler gate | 4.8 GHz | Phase error |
+|---|---|---|---|---|---|
+| truncation error, trtol 7 (before) | 4 to 17 ps | 0.10 mV | 0.13 mV | 243.21 mV | -0.001 deg |
+| pacer, gear | 10.3 ps | 0.16 mV | 0.20 mV | 243.31 mV | +0.013 deg |
+| pacer, gear | 8.5 ps | 0.18 mV | 0.22 mV | 243.36 mV | +0.000 deg |
+| pacer, gear | 4.3 ps | 0.46 mV | 0.52 mV | 243.89 mV | -0.013 deg |
+| pacer, gear | 2.2 ps | 0.61 mV | 0.68 mV | 244.21 mV | -0.033 deg |
+| pacer, trapezoidal | 8.8 ps | 0.02 mV | 0.04 mV | 242.99 mV | +0.004 deg |
+
+At 2.2 ps vgd is still rising by about 0.3 mV per 100 ns at the window. The creep is the bias's response to
+what of the drive reaches it, which gear damps more at longer steps, so every figure of lo_steady and
+tune_steady so far is optimistic, by about 0.5 mV on the doubler gates at typical. Settling at 2.2 ps
+costs about 200 s a run. The benches keep an 8 ps settling, whose drift lies within 0.07 mV of the old one's.
+
 # Earlier records of the schematic
 
 

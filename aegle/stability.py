@@ -18,6 +18,9 @@ __all__ = [
 
 # A run that rings is integrated by the trapezoidal rule, which adds no damping of its own.
 TRAPEZOIDAL = ".option method=trap"
+# The whole-circuit decks raise trtol for their own step pacers; the ring's pacer needs ngspice's
+# truncation error at the value that it was sized for.
+RING_TRTOL = ".option trtol=7"
 _METHOD = re.compile(r"Integration Method\s*=\s*(\S+)")
 
 
@@ -165,7 +168,7 @@ class Ring:
         return self.charges[node] / (self.width_s - self.edge_s)
 
     def body(self) -> str:
-        lines = ["* trapezoidal integration, so that a ring is damped by the circuit alone", TRAPEZOIDAL,
+        lines = ["* trapezoidal integration, so that a ring is damped by the circuit alone", TRAPEZOIDAL, RING_TRTOL,
                  "* kick"]
         for node in self.charges:
             flat = self.width_s - 2 * self.edge_s

@@ -28,7 +28,7 @@ def main():
     search = trim.Search(env)
     probes = bench.slow_probes(env.netlist)
     window = bench.SETTLE_S
-    body = bench.circuit(env, f"{vcb:.6f}", f"{vcd:.6f}", power_up=False, pace_start=window - bench.PACE_LEAD_S)
+    body = bench.circuit(env, f"{vcb:.6f}", f"{vcd:.6f}", power_up=False, window=window)
     name = "core"
     (env.folder / f"{name}.sp").write_text(bench.deck(env, "AEGLE core at the table's pins, from the operating point", body,
                                                       bench.transient(f"{name}.raw", window + bench.WINDOW_PERIODS / env.lo_hz,

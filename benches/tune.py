@@ -17,7 +17,7 @@ def main():
 
     search = trim.Search(env)
     balun = trim.balun(search.evaluate, table_vcd, limit)
-    doubler = trim.doubler(search.evaluate, balun.vcb)
+    doubler = trim.doubler(search.evaluate, balun.vcb, balun)
     # The row takes the tank's small-signal resonance at the vcd of peak output; the same tank under
     # drive comes from the doubler's settled run beside it.
     tank, tank_peak_hz = search.tank(balun.vcb, doubler.vcd)

@@ -139,7 +139,7 @@ class Ring:
     windows: int = 4
     late: tuple = (20e-9, 25e-9)
     max_step_s: float = 4e-12
-    pace_hz: float = 30e9
+    pace_hz: float = 40e9
     pace_f: float = 1e-12
     pace_lead_s: float = 2e-9
 

@@ -159,6 +159,11 @@ class Runs:
         text = env.netlist.read_text()
         self.gates = {name: bench.inner_net(text, "aegle_core", "xdoubler", name) for name in ("gate_p", "gate_n")}
 
+    def probes(self) -> dict:
+        """The model's inner nodes as probes below the whole circuit's top level."""
+        return {"gm": "xdut.gm", "gate": "xdut.gate",
+                **{name: f"xdut.xcore.{net}" for name, net in self.gates.items()}}
+
     def run(self, name: str, body: str, control: str):
         path = self.env.folder / f"{name}.sp"
         path.write_text(bench.deck(self.env, f"AEGLE model {name}", body, control))
@@ -292,7 +297,7 @@ xtuning 0 vcb vcd lo_p lo_n lo2x aegle_tuning
         """The whole circuit from its operating point at the table's pins, measured once settled."""
         window = bench.SETTLE_S
         body = bench.circuit(self.env, f"{vcb:.6f}", f"{vcd:.6f}", power_up=False, window=window)
-        saved = " ".join(bench.SAVED)
+        saved = " ".join([*bench.SAVED, *(f"v({probe})" for probe in self.probes().values())])
         stop = window + bench.WINDOW_PERIODS / self.env.lo_hz
         self.run("whole", body, f"save {saved}\n{bench.tran(stop)}\nwrite whole.raw {saved}")
         search.check_bias(self.env.folder / "whole.raw", "the whole-circuit run")

@@ -31,15 +31,19 @@ class ModelError(ValueError):
 
 @dataclass(frozen=True)
 class PowerSeries:
-    """i(v, w) = a0 + a1 v + ... + a4 v^4 + w (b0 + b1 v + ... + b4 v^4) about the bias, in A and V.
+    """i(v, w, u) = a0 + a1 v + ... + a4 v^4 + w (b0 + ... + b4 v^4) + u (c0 + ... + c4 v^4) about the bias, in A and V.
 
-    v is the gate-source and w the drain-source voltage away from the bias. The
-    series is fitted over the swings that the device sees, with the gate sampled
-    evenly in phase (v = swing cos theta), so that its first four harmonics at
-    that swing are those of the device. The drain terms carry the output
-    conductance, which grows with the current over the cycle and loads the tank
-    far more than at the bias. gm and gds are the small-signal values at the
-    bias, which the linear circuit already holds, so only the rest is added.
+    v is the gate-source, w the drain-source and u the source-bulk voltage away
+    from the bias. The series is fitted over the swings that the device sees,
+    with the gate sampled evenly in phase (v = swing cos theta), so that its
+    first four harmonics at that swing are those of the device. The drain terms
+    carry the output conductance, which grows with the current over the cycle
+    and loads the tank far more than at the bias. The body terms carry the
+    threshold's rise with the source, which matters for M1: its source swings
+    about 0.3 V against its bulk and takes away a third of the second harmonic
+    that its gate-source swing alone would give. gm, gds and gmb are the
+    small-signal values at the bias, which the linear circuit already holds, so
+    only the rest is added.
     """
 
     gate: tuple
@@ -48,31 +52,31 @@ class PowerSeries:
     gds: float
     gate_swing: float
     drain_swing: float
+    body: tuple = (0.0,) * (ORDER + 1)
+    gmb: float = 0.0
+    source_swing: float = 0.0
 
-    def current(self, v, w=0.0):
-        v, w = np.asarray(v), np.asarray(w)
-        return sum((a + w * b) * v ** k for k, (a, b) in enumerate(zip(self.gate, self.drain)))
+    def current(self, v, w=0.0, u=0.0):
+        v, w, u = np.asarray(v), np.asarray(w), np.asarray(u)
+        return sum((a + w * b + u * c) * v ** k for k, (a, b, c) in enumerate(zip(self.gate, self.drain, self.body)))
 
-    def excess(self, v, w=0.0):
-        return self.current(v, w) - self.gate[0] - self.gm * np.asarray(v) - self.gds * np.asarray(w)
+    def excess(self, v, w=0.0, u=0.0):
+        return (self.current(v, w, u) - self.gate[0] - self.gm * np.asarray(v) - self.gds * np.asarray(w)
+                - self.gmb * np.asarray(u))
 
 
-def fit_series(gate, drain, current, bias: tuple, swing: tuple, order: int = ORDER) -> PowerSeries:
+def fit_series(gate, drain, current, bias: tuple, swing: tuple, order: int = ORDER, source: tuple | None = None) -> PowerSeries:
     """The series from a DC sweep: current[j, i] at gate[i] and drain[j], about bias (gate, drain).
 
     The drain levels used are those within the drain swing of its bias, and at
-    least the two on either side of it.
+    least the two on either side of it. source, for a device whose source moves
+    against its bulk, is a second sweep (levels, current[m, i], swing): the
+    current at each source-bulk level with the drain at its bias, over the same
+    gate-source points. Its levels are taken in the same way about 0 V.
     """
     gate = _finite_array(gate, "sweep gate voltage")
     drain = _finite_array(drain, "sweep drain voltage")
-    try:
-        current = np.asarray(current, dtype=float)
-    except (TypeError, ValueError):
-        raise ModelError("the sweep current is not numeric") from None
-    if current.shape != (len(drain), len(gate)):
-        raise ModelError(f"the sweep current is {current.shape}, not {len(drain)} drain levels by {len(gate)} gate points")
-    if not np.all(np.isfinite(current)):
-        raise ModelError("the sweep current holds a value that is not finite")
+    current = _current_grid(current, len(drain), len(gate), "drain levels")
     if len(gate) < 4 * order:
         raise ModelError(f"a sweep of {len(gate)} gate points is too short for a series of order {order}")
     if np.any(np.diff(gate) <= 0) or np.any(np.diff(drain) <= 0):
@@ -84,31 +88,70 @@ def fit_series(gate, drain, current, bias: tuple, swing: tuple, order: int = ORD
     if gate_bias - gate_swing < gate[0] or gate_bias + gate_swing > gate[-1]:
         raise ModelError(f"the gate swing {gate_bias - gate_swing:.3f} to {gate_bias + gate_swing:.3f} V lies outside "
                          f"the sweep {gate[0]:.3f} to {gate[-1]:.3f} V")
-    centre = int(np.argmin(np.abs(drain - drain_bias)))
-    if abs(drain[centre] - drain_bias) > 1e-6 or centre in (0, len(drain) - 1):
-        raise ModelError(f"the drain bias {drain_bias:.3f} V must be an inner level of the sweep")
-    if drain_bias - drain_swing < drain[0] - 1e-9 or drain_bias + drain_swing > drain[-1] + 1e-9:
-        raise ModelError(f"the drain swing of {drain_swing:.3f} V reaches outside the sweep")
+    centre = _levels(drain, drain_bias, drain_swing, "drain")[0]
     if np.ptp(current[centre]) <= 1e-12 * max(1.0, np.max(np.abs(current))):
         raise ModelError("the sweep current does not change with gate voltage")
 
-    levels = [j for j in range(len(drain)) if abs(drain[j] - drain_bias) <= drain_swing + 1e-9]
-    levels = sorted(set(levels) | {centre - 1, centre, centre + 1})
     theta = (np.arange(POINTS) + 0.5) * 2 * np.pi / POINTS
     v = gate_swing * np.cos(theta)
+    powers = np.vander(v, order + 1, increasing=True)
+    body = source is not None
     rows, values = [], []
-    for j in levels:
+    for j in _levels(drain, drain_bias, drain_swing, "drain")[1]:
         w = drain[j] - drain_bias
-        powers = np.vander(v, order + 1, increasing=True)
-        rows.append(np.hstack([powers, w * powers]))
+        rows.append(np.hstack([powers, w * powers] + [0 * powers] * body))
         values.append(np.interp(gate_bias + v, gate, current[j]))
+    if body:
+        levels, source_current, source_swing = source
+        levels = _finite_array(levels, "source level voltage")
+        source_current = _current_grid(source_current, len(levels), len(gate), "source levels")
+        if np.any(np.diff(levels) <= 0):
+            raise ModelError("the source levels must rise at every step")
+        if not source_swing > 0:
+            raise ModelError(f"the source swing must be positive, not {source_swing}")
+        middle, used = _levels(levels, 0.0, source_swing, "source")
+        if not np.allclose(source_current[middle], current[centre], rtol=1e-3, atol=1e-9):
+            raise ModelError("the source sweep at 0 V does not match the drain sweep at its bias")
+        for m in used:
+            u = levels[m]
+            rows.append(np.hstack([powers, 0 * powers, u * powers]))
+            values.append(np.interp(gate_bias + v, gate, source_current[m]))
     coefficients, *_ = np.linalg.lstsq(np.vstack(rows), np.concatenate(values), rcond=None)
+    coefficients = [tuple(float(c) for c in coefficients[n * (order + 1):(n + 1) * (order + 1)]) for n in range(2 + body)]
 
     gm = float(np.interp(gate_bias, gate, np.gradient(current[centre], gate)))
     step = drain[centre + 1] - drain[centre - 1]
     gds = float((np.interp(gate_bias, gate, current[centre + 1]) - np.interp(gate_bias, gate, current[centre - 1])) / step)
-    return PowerSeries(tuple(float(a) for a in coefficients[:order + 1]), tuple(float(b) for b in coefficients[order + 1:]),
-                       gm, gds, float(gate_swing), float(drain_swing))
+    if not body:
+        return PowerSeries(*coefficients, gm, gds, float(gate_swing), float(drain_swing))
+    step = levels[middle + 1] - levels[middle - 1]
+    gmb = float((np.interp(gate_bias, gate, source_current[middle + 1])
+                 - np.interp(gate_bias, gate, source_current[middle - 1])) / step)
+    return PowerSeries(coefficients[0], coefficients[1], gm, gds, float(gate_swing), float(drain_swing),
+                       coefficients[2], gmb, float(source_swing))
+
+
+def _current_grid(current, levels: int, points: int, name: str) -> np.ndarray:
+    try:
+        current = np.asarray(current, dtype=float)
+    except (TypeError, ValueError):
+        raise ModelError("the sweep current is not numeric") from None
+    if current.shape != (levels, points):
+        raise ModelError(f"the sweep current is {current.shape}, not {levels} {name} by {points} gate points")
+    if not np.all(np.isfinite(current)):
+        raise ModelError("the sweep current holds a value that is not finite")
+    return current
+
+
+def _levels(levels: np.ndarray, bias: float, swing: float, name: str) -> tuple[int, list]:
+    """The level at the bias, and those within the swing of it with at least the two either side."""
+    centre = int(np.argmin(np.abs(levels - bias)))
+    if abs(levels[centre] - bias) > 1e-6 or centre in (0, len(levels) - 1):
+        raise ModelError(f"the {name} bias {bias:.3f} V must be an inner level of the sweep")
+    if bias - swing < levels[0] - 1e-9 or bias + swing > levels[-1] + 1e-9:
+        raise ModelError(f"the {name} swing of {swing:.3f} V reaches outside the sweep")
+    used = [j for j in range(len(levels)) if abs(levels[j] - bias) <= swing + 1e-9]
+    return centre, sorted(set(used) | {centre - 1, centre, centre + 1})
 
 
 def fit_charge(voltage, charge, swing: float, order: int = ORDER) -> PowerSeries:
@@ -273,7 +316,7 @@ def balance(network: Network, source_peak: float, m1: PowerSeries, pair: PowerSe
     """Node voltages with M1's and the pair's nonlinear currents in the linear circuit.
 
     M1's channel current leaves lo_n and enters lo_p, and is set by the AC part
-    of its gate-source and drain-source voltages. Each pair device draws its
+    of its gate-source, drain-source and source voltages. Each pair device draws its
     current out of lo2x, set by its gate and by lo2x. charges holds a charge
     series for each tank node, whose current dq/dt leaves the node. The DC is
     held by the inductors and the bias, so only the harmonics are balanced.
@@ -297,7 +340,8 @@ def balance(network: Network, source_peak: float, m1: PowerSeries, pair: PowerSe
 
     def target(phasors):
         waves = np.real(phasors.T @ basis)
-        m1_current = m1.excess(waves[index["gate"]] - waves[index["lo_p"]], waves[index["lo_n"]] - waves[index["lo_p"]])
+        m1_current = m1.excess(waves[index["gate"]] - waves[index["lo_p"]], waves[index["lo_n"]] - waves[index["lo_p"]],
+                               waves[index["lo_p"]])
         pair_current = (pair.excess(waves[index["gate_p"]], waves[index["lo2x"]])
                         + pair.excess(waves[index["gate_n"]], waves[index["lo2x"]]))
         m1_phasor = 2 * (basis.conj() @ m1_current) / POINTS

@@ -16,6 +16,9 @@ SWEEP_V = 0.45
 SWEEP_STEP_V = 2e-3
 DRAIN_SWEEP_V = 0.8
 DRAIN_STEP_V = 0.1
+# M1's source against its bulk, with the drain at its bias
+SOURCE_SWEEP_V = 0.5
+SOURCE_STEP_V = 0.1
 # tank sweeps, and the share of the resonance that each fit takes in
 TANK_SWEEPS = {"lo_n": (1.9e9, 2.9e9), "lo_p": (1.9e9, 2.9e9), "lo2x": (3.9e9, 5.7e9)}
 TANK_POINTS = 181
@@ -37,7 +40,7 @@ def main():
     # the bias of a power-up, which every run from the operating point must start in
     search = trim.Search(env)
     vgb, vgd = search.bias
-    pair_sweep, m1_sweep = runs.sweeps(vgb, vgd)
+    pair_sweep, m1_sweep, m1_source = runs.sweeps(vgb, vgd)
     network, tanks = runs.small_signal(vcb, vcd, search)
     curves = runs.charges(vcb, vcd)
 
@@ -47,7 +50,7 @@ def main():
     for fit_round in range(FIT_ROUNDS):
         swing = swings(phasors)
         pair = model.fit_series(*pair_sweep, (vgd, env.vdd), swing["pair"])
-        m1 = model.fit_series(*m1_sweep, (vgb, env.vdd), swing["m1"])
+        m1 = model.fit_series(*m1_sweep, (vgb, env.vdd), swing["m1"], source=(*m1_source, swing["lo_p"]))
         # The linear circuit alone leaves lo2x nearly still, and a series fitted over a few mV is
         # ill-conditioned, so the charges join once the pair has set the swings.
         charges = {node: model.fit_charge(*curves[node], swing[node]) for node in CHARGE_NODES} if fit_round else {}
@@ -118,9 +121,13 @@ def swings(phasors) -> dict:
 
 
 def series_figures(series: model.PowerSeries) -> dict:
-    return {**{f"a{k}": a for k, a in enumerate(series.gate)}, **{f"b{k}": b for k, b in enumerate(series.drain)},
-            "gm_ms": 1e3 * series.gm, "gds_ms": 1e3 * series.gds,
-            "gate_swing_mv": 1e3 * series.gate_swing, "drain_swing_mv": 1e3 * series.drain_swing}
+    figures = {**{f"a{k}": a for k, a in enumerate(series.gate)}, **{f"b{k}": b for k, b in enumerate(series.drain)},
+               "gm_ms": 1e3 * series.gm, "gds_ms": 1e3 * series.gds,
+               "gate_swing_mv": 1e3 * series.gate_swing, "drain_swing_mv": 1e3 * series.drain_swing}
+    if series.source_swing:
+        figures.update({**{f"c{k}": c for k, c in enumerate(series.body)}, "gmb_ms": 1e3 * series.gmb,
+                        "source_swing_mv": 1e3 * series.source_swing})
+    return figures
 
 
 def tank_figures(tank: model.Tank) -> dict:
@@ -176,39 +183,52 @@ class Runs:
         The core is held at its DC operating point (lo_n and lo2x at vdd, lo_p
         at ground) with the other device off. The pair's gates take vgd through
         their bias resistors, and the sweep reads both devices, so each has half.
+        M1's gate and drain sources stand on lo_p, so a second sweep moves its
+        source against the bulk at a fixed gate-source and drain-source voltage.
         """
         body = f"""
 vvdd vdd 0 {{vdd}}
 xcore 0 rf_in gm gate vgb vgd lo_p lo_n lo2x aegle_core
 rsource rf_in 0 {bench.SOURCE_OHM}
 vgm gm 0 0
-vgate gate 0 0
+vgate gate lo_p 0
 vgate_bias vgb gate 0
 vsource lo_p 0 0
-vdrain lo_n 0 {{vdd}}
+vdrain lo_n lo_p {{vdd}}
 vpair_drain lo2x 0 {{vdd}}
 vpair vgd 0 0
 """
         vdd = self.env.vdd
         drain = f"{vdd - DRAIN_SWEEP_V:.4f} {vdd + DRAIN_SWEEP_V + DRAIN_STEP_V / 2:.4f} {DRAIN_STEP_V:g}"
+        source = f"{-SOURCE_SWEEP_V:.4f} {SOURCE_SWEEP_V + SOURCE_STEP_V / 2:.4f} {SOURCE_STEP_V:g}"
+        gate = f"{vgb - SWEEP_V:.4f} {vgb + SWEEP_V:.4f} {SWEEP_STEP_V:g}"
         control = f"""
 dc vpair {vgd - SWEEP_V:.4f} {vgd + SWEEP_V:.4f} {SWEEP_STEP_V:g} vpair_drain {drain}
 write pair_sweep.raw v(vgd) v(lo2x) i(vpair_drain)
 alter vpair dc = 0
-dc vgate {vgb - SWEEP_V:.4f} {vgb + SWEEP_V:.4f} {SWEEP_STEP_V:g} vdrain {drain}
+dc vgate {gate} vdrain {drain}
 write m1_sweep.raw v(gate) v(lo_n) i(vdrain)
+alter vdrain dc = {vdd:.6f}
+dc vgate {gate} vsource {source}
+write m1_source.raw v(gate) v(lo_p) i(vdrain)
 """
         self.run("sweeps", body, control)
         pair = grid(read_raw(self.env.folder / "pair_sweep.raw"), "v(vgd)", "v(lo2x)", "i(vpair_drain)")
         m1 = grid(read_raw(self.env.folder / "m1_sweep.raw"), "v(gate)", "v(lo_n)", "i(vdrain)")
+        source_raw = read_raw(self.env.folder / "m1_source.raw")
+        source_raw["vgs"] = source_raw["v(gate)"] - source_raw["v(lo_p)"]
+        m1_source = grid(source_raw, "vgs", "v(lo_p)", "i(vdrain)")
         # both pair devices carry the sweep's current, and each source delivers what its device draws
         pair = (pair[0], pair[1], -0.5 * pair[2])
         m1 = (m1[0], m1[1], -m1[2])
+        if not np.allclose(m1_source[0], m1[0], atol=1e-6):
+            raise bench.BenchError("M1's source sweep does not take the gate points of its drain sweep")
+        m1_source = (m1_source[1], -m1_source[2])
         for name, (_, drain_levels, current) in (("pair", pair), ("M1", m1)):
             middle = current[int(np.argmin(np.abs(drain_levels - vdd)))]
             if not middle[-1] > middle[0] > -1e-6:
                 raise bench.BenchError(f"the {name} sweep does not rise from off: {middle[0]:.3g} to {middle[-1]:.3g} A")
-        return pair, m1
+        return pair, m1, m1_source
 
     def small_signal(self, vcb: float, vcd: float, search: trim.Search):
         """Transimpedances at the LO harmonics and the tanks' impedances, at the operating point."""

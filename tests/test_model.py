@@ -84,6 +84,80 @@ class PowerSeriesFit(unittest.TestCase):
                 model.fit_series(*arguments)
 
 
+SOURCE = np.round(np.arange(-0.5, 0.51, 0.1), 6)
+
+
+def source_sweep(function, gate=np.linspace(0.0, 1.0, 1001)):
+    """A device of gate-source, drain-source and source-bulk voltage, swept as the model bench sweeps M1."""
+    drain = sweep(lambda gate, drain: function(gate, drain, 0.0), gate)
+    return drain, (SOURCE, np.array([function(gate, 0.9, level) for level in SOURCE]))
+
+
+class BodyTerms(unittest.TestCase):
+    gate_terms = (1e-4, 2e-3, 4e-3, -3e-3, 5e-3)
+    drain_terms = (2e-6, 1e-4, 3e-4, 0.0, -1e-4)
+    body_terms = (-3e-5, -2.5e-3, -8e-3, 1e-3, 2e-2)
+
+    def device(self, gate, drain, source):
+        v, w, u = gate - 0.45, drain - 0.9, source
+        return sum((a + w * b + u * c) * v ** k
+                   for k, (a, b, c) in enumerate(zip(self.gate_terms, self.drain_terms, self.body_terms)))
+
+    def test_known_coefficients(self):
+        drain, (levels, current) = source_sweep(self.device)
+        fit = model.fit_series(*drain, (0.45, 0.9), (0.25, 0.6), source=(levels, current, 0.32))
+        for found, expected in zip(fit.gate + fit.drain + fit.body, self.gate_terms + self.drain_terms + self.body_terms):
+            self.assertAlmostEqual(found, expected, delta=1e-3 * abs(expected) + 1e-9)
+        self.assertAlmostEqual(fit.gmb, self.body_terms[0], delta=1e-3 * abs(self.body_terms[0]))
+        self.assertAlmostEqual(fit.source_swing, 0.32)
+        v, w, u = np.array([0.1, -0.2]), np.array([0.3, -0.1]), np.array([-0.25, 0.3])
+        self.assertTrue(np.allclose(fit.excess(v, w, u), fit.current(v, w, u) - fit.gate[0] - fit.gm * v
+                                    - fit.gds * w - fit.gmb * u, rtol=0, atol=1e-12))
+
+    def test_without_a_source_sweep_the_body_is_zero(self):
+        drain, _ = source_sweep(self.device)
+        fit = model.fit_series(*drain, (0.45, 0.9), (0.25, 0.6))
+        self.assertEqual(fit.body, (0.0,) * (model.ORDER + 1))
+        self.assertEqual((fit.gmb, fit.source_swing), (0.0, 0.0))
+
+    def test_source_in_phase_with_the_gate_takes_away_second_harmonic(self):
+        # M1 as a source follower: gate G cos, lo_p S cos, and i = a2 v^2 + c1 u v,
+        # so the second harmonic is (a2 (G - S)^2 + c1 S (G - S)) / 2 into lo_n's impedance
+        a2, c1, z = 1e-2, -2.5e-3, 40.0
+        gate, source = 0.55, 0.32
+        network = network_of(lo_swing=0.0)
+        index = model.NODES.index
+        network.source[0, index("gate")], network.source[0, index("lo_p")] = gate / 0.2, source / 0.2
+        network.impedance[1, index("lo_n"), index("lo_n")] = z
+        for sign in (1, -1):
+            with self.subTest(sign=sign):
+                m1 = model.PowerSeries((0.0, 0.0, a2, 0.0, 0.0), (0.0,) * 5, 0.0, 0.0, 0.23, 0.0,
+                                       (0.0, sign * c1, 0.0, 0.0, 0.0), 0.0, 0.32)
+                result = model.balance(network, 0.2, m1, ZERO)
+                expected = z * (a2 * (gate - source) ** 2 + sign * c1 * source * (gate - source)) / 2
+                self.assertAlmostEqual(result.amplitude("lo_n", 2), expected, delta=1e-9)
+
+    def test_garbage_fails(self):
+        drain, (levels, current) = source_sweep(self.device)
+        shifted = np.round(levels + 0.05, 6)
+        hole = current.copy()
+        hole[3, 500] = np.nan
+        cases = {
+            "no zero level": (shifted, current, 0.3),
+            "zero at the edge": (levels[5:], current[5:], 0.0001),
+            "swing outside": (levels, current, 0.6),
+            "no swing": (levels, current, 0.0),
+            "falling": (levels[::-1], current[::-1], 0.3),
+            "shape": (levels, current[:, :-1], 0.3),
+            "nan": (levels, hole, 0.3),
+            "not numeric": (["a"] * len(levels), current, 0.3),
+            "other device": (levels, 2 * current, 0.3),
+        }
+        for name, source in cases.items():
+            with self.subTest(name), self.assertRaises(model.ModelError):
+                model.fit_series(*drain, (0.45, 0.9), (0.25, 0.6), source=source)
+
+
 class TankFit(unittest.TestCase):
     def test_known_tank(self):
         tank = model.Tank(4.5e-9, 0.95e-12, 1 / 600)

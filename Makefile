@@ -27,7 +27,7 @@ CURVE_DRAW := $(PYTHON) tools/curves.py
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup test signoff layout layout-png tune tanks doubler stability mismatch mismatch-bare yield crossings noise \
+.PHONY: all setup test signoff layout layout-png tune tanks doubler varactor stability mismatch mismatch-bare yield crossings noise \
 	clean curves $(addprefix curve-,$(CURVES)) $(addprefix record-,$(RECORDS))
 
 all: setup test signoff
@@ -61,6 +61,10 @@ tune:
 # Records outside CI: tank resonances over the pins, and the doubler pair over gate swing.
 tanks doubler:
 	signoff sim $(CONFIG) $@ --corner $(call list,$(CORNERS))
+
+# The lo2x varactor branch alone over vcd, small-signal and under a 4.8 GHz drive, in both modes
+varactor:
+	signoff sim $(CONFIG) varactor --corner $(call list,$(CORNERS)) --at lp=0,1 --samples 0 -j $(JOBS) --out build/varactor
 
 # Stability with the idle source at other impedances; 1e12 ohm stands for an open input. The rows
 # hold at 50 ohm, so a missed row here is part of the record, as in make mismatch.

@@ -73,6 +73,32 @@ came to 143 mV, below the 150 mV row. The L-match's 0.3 pF shunt and the gate's 
 moved the network off its peak step-up. Cutting the shunt to 0.28 pF (13.6 um) raised the LO swing from 256
 to 280 mV and the 4.8 GHz output to 172 mV there, for 7% more supply power at typical.
 
+## Doubler tank
+
+**The lo2x tank under drive sat below its small-signal resonance.** vcd_tank read 1.65% at slow, and four
+banks of different sizes on the same 0.4 pF coupling (doc/records.md, earlier records) moved the tank's range
+without moving that offset. The cause was the varactor's own swing. The coupling passed about 90% of the
+lo2x swing to the gates, and at slow's vcd (0.30 V on the gate, just below the C-V knee) the branch was
+43.9 fF small-signal but 55.2 fF under a 300 mV drive (the varactor bench, driven against AC). The extra
+charge lowered the tank under drive by about 1.3%, so the output peaked where the small-signal tank sat
+above 4.8 GHz, and the same charge made most of the 9.6 GHz line.
+
+**A capacitive tap alone could not cover the MIM corners.** A tap cuts the swing on the varactor, but the
+branch then follows its coupling capacitor, a MIM that moves 10% with the corner, and a tap that leaves the
+varactor a third of the swing tunes only about a fifth of its own level. Scans of the branch alone in scratch
+decks outside signoff (trapezoidal, 4.8 GHz drive of 200 to 290 mV) showed the shift under drive largest just below the knee,
+2 to 5 fF for taps of 0.4 to 0.3 of the swing, and small above it. With the 59 fF C_M kept, no tap put every
+corner's optimum outside that region while the fast corner, with bcs MIMs, still reached 4.8 GHz at the top
+of vcd; a larger bank on a stronger tap needed more tank capacitance than 3.3 nH allows. Spreading the
+knee over three gate voltages from a divider widened the C-V step but did not lower its positive lobe. The
+fix removes C_M from the core, so that every fixed capacitance on lo2x but the branch is not a MIM, and sizes
+a 0.16 pF tap into five 26/0.5 um units so that slow sits just above its knee and fast keeps 1% of margin
+at the top of vcd.
+
+**Fingered units turn on more steeply.** The scans used 5/0.5 um units. The same area as five-finger
+devices has less overlap capacitance and a steeper knee, so the shift just below it rose from 3.5 to
+4.5 fF at slow, and the tap and bank were sized again from the fingered units.
+
 ## Power
 
 **Low-power mode drew 621 uW at typical.** The doubler replica's always-on leg of 1 uA held vgd at 0.30 V, which left the doubler at 340 uA. The leg is now 0.3 uA (vgd 0.26 V) and two of the ten vgb units are switched off too, for about 470 uW.

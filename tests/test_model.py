@@ -315,3 +315,21 @@ class Saved(unittest.TestCase):
                 model.load(path)
         self.assertEqual(notes, {"corner": "slow"})
         self.assertTrue(np.allclose(loaded.predict().phasors, fitted.predict().phasors))
+
+    def test_body_terms_survive_saving(self):
+        import tempfile
+        from pathlib import Path
+        network = network_of()
+        index = model.NODES.index
+        network.source[0, index("gate")] = 2.75
+        network.impedance[1, index("lo_n"), index("lo_n")] = 40.0
+        m1 = model.PowerSeries((0.0, 2e-3, 1e-2, 0.0, 0.0), (0.0,) * 5, 2e-3, 0.0, 0.23, 0.0,
+                               (0.0, -2.5e-3, -8e-3, 0.0, 0.0), -2e-4, 0.32)
+        fitted = model.Fitted(network, 0.2, m1, ZERO, {})
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "model.json"
+            model.save(path, fitted)
+            loaded, _ = model.load(path)
+        self.assertEqual(loaded.m1, m1)
+        plain = model.Fitted(network, 0.2, model.PowerSeries(m1.gate, m1.drain, m1.gm, m1.gds, 0.23, 0.0), ZERO, {})
+        self.assertGreater(abs(loaded.predict().amplitude("lo_n", 2) / plain.predict().amplitude("lo_n", 2) - 1), 0.1)

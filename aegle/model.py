@@ -31,7 +31,7 @@ class ModelError(ValueError):
 
 @dataclass(frozen=True)
 class PowerSeries:
-    """i(v, w, u) = a0 + a1 v + ... + a4 v^4 + w (b0 + ... + b4 v^4) + u (c0 + ... + c4 v^4) about the bias, in A and V.
+    """i(v, w, u) = sum of (a_k + w b_k + u c_k) v^k for k = 0..4 about the bias, in A and V.
 
     v is the gate-source, w the drain-source and u the source-bulk voltage away
     from the bias. The series is fitted over the swings that the device sees,
@@ -65,7 +65,8 @@ class PowerSeries:
                 - self.gmb * np.asarray(u))
 
 
-def fit_series(gate, drain, current, bias: tuple, swing: tuple, order: int = ORDER, source: tuple | None = None) -> PowerSeries:
+def fit_series(gate, drain, current, bias: tuple, swing: tuple, order: int = ORDER,
+               source: tuple | None = None) -> PowerSeries:
     """The series from a DC sweep: current[j, i] at gate[i] and drain[j], about bias (gate, drain).
 
     The drain levels used are those within the drain swing of its bias, and at
@@ -96,10 +97,11 @@ def fit_series(gate, drain, current, bias: tuple, swing: tuple, order: int = ORD
     v = gate_swing * np.cos(theta)
     powers = np.vander(v, order + 1, increasing=True)
     body = source is not None
+    blank = np.zeros_like(powers)
     rows, values = [], []
     for j in _levels(drain, drain_bias, drain_swing, "drain")[1]:
         w = drain[j] - drain_bias
-        rows.append(np.hstack([powers, w * powers] + [0 * powers] * body))
+        rows.append(np.hstack([powers, w * powers, blank] if body else [powers, w * powers]))
         values.append(np.interp(gate_bias + v, gate, current[j]))
     if body:
         levels, source_current, source_swing = source
@@ -114,7 +116,7 @@ def fit_series(gate, drain, current, bias: tuple, swing: tuple, order: int = ORD
             raise ModelError("the source sweep at 0 V does not match the drain sweep at its bias")
         for m in used:
             u = levels[m]
-            rows.append(np.hstack([powers, 0 * powers, u * powers]))
+            rows.append(np.hstack([powers, blank, u * powers]))
             values.append(np.interp(gate_bias + v, gate, source_current[m]))
     coefficients, *_ = np.linalg.lstsq(np.vstack(rows), np.concatenate(values), rcond=None)
     coefficients = [tuple(float(c) for c in coefficients[n * (order + 1):(n + 1) * (order + 1)]) for n in range(2 + body)]
@@ -316,10 +318,11 @@ def balance(network: Network, source_peak: float, m1: PowerSeries, pair: PowerSe
     """Node voltages with M1's and the pair's nonlinear currents in the linear circuit.
 
     M1's channel current leaves lo_n and enters lo_p, and is set by the AC part
-    of its gate-source, drain-source and source voltages. Each pair device draws its
-    current out of lo2x, set by its gate and by lo2x. charges holds a charge
-    series for each tank node, whose current dq/dt leaves the node. The DC is
-    held by the inductors and the bias, so only the harmonics are balanced.
+    of its gate-source and drain-source voltages and of lo_p against its bulk.
+    Each pair device draws its current out of lo2x, set by its gate and by
+    lo2x. charges holds a charge series for each tank node, whose current dq/dt
+    leaves the node. The DC is held by the inductors and the bias, so only the
+    harmonics are balanced.
     """
     theta = 2 * np.pi * np.arange(POINTS) / POINTS
     orders = np.arange(1, HARMONICS + 1)

@@ -361,19 +361,21 @@ lines say that it is a deliberate test bug.
 ## Model
 
 aegle/model.py is a harmonic model of the balun and doubler, and benches/model.py fits it at each corner from
-block runs of the netlist that CI simulates: DC sweeps of the pair and of M1 over gate and drain, small-signal
-transimpedances of the whole circuit at 2.4, 4.8, 7.2 and 9.6 GHz, each tank's impedance, and a charge curve of
-the tuning network at each tank node. M1 and the pair get fourth-order power series in their gate voltage with
-drain terms for their output conductance, and each tank node a charge series for its varactors, all fitted over
+block runs of the netlist that CI simulates: DC sweeps of the pair and of M1 over gate and drain and of M1 over
+its source, small-signal transimpedances of the whole circuit at 2.4, 4.8, 7.2 and 9.6 GHz, each tank's
+impedance, and a charge curve of the tuning network at each tank node. M1 and the pair get fourth-order power
+series in their gate voltage with drain terms for their output conductance, M1's with body terms too because its
+source swings about 0.3 V against its bulk, and each tank node a charge series for its varactors, all fitted over
 the swings that the model finds. A harmonic balance over one LO period then gives every node's first four
 harmonics. The bench also runs the whole circuit at the same corner and prints rejection_error_db, the model's
 rejection against the circuit's, which model_agreement holds to 3 dB, and the error of each line.
 
-The balun's 4.8 GHz content and the 9.6 GHz line at lo2x both come mostly from the varactors' charge over their
-own swing, so a model of the transistors alone put the 9.6 GHz line 15 dB low (doc/failures.md). `make yield`
-runs the model with drawn inductors, and `make noise` estimates the doubler's added phase noise from .noise.
-Both records and the model's per-corner figures are in doc/records.md, and doc/datasheet.md gives the
-datasheet with its curves (doc/curves/, drawn by tools/curves.py and tools/yield.py).
+The balun's 4.8 GHz content and the 9.6 GHz line at lo2x both come largely from the varactors' charge over their
+own swing, so a model of the transistors alone put the 9.6 GHz line 15 dB low, and without M1's body terms the
+2.4 and 7.2 GHz lines read 3 dB high (doc/failures.md). `make yield` runs the model with drawn inductors, and
+`make noise` estimates the doubler's added phase noise from .noise. Both records and the model's per-corner
+figures are in doc/records.md, and doc/datasheet.md gives the datasheet with its curves (doc/curves/, drawn by
+tools/curves.py and tools/yield.py).
 
 The design has no logic. lp is a static pin and vcb and vcd are analog, so there is no logic testbench, no
 reset test in Icarus and no OpenROAD flow.

@@ -238,3 +238,19 @@ balance now drives the LO line alone.
 where lo2x barely moves, and a charge series fitted over a few millivolts has huge high-order terms. The
 charges now join from the second round, when the pair has set the swing at lo2x, and a balance that still
 fails starts again with a third of its step.
+
+**M1's series left out its body effect, and the 2.4 and 7.2 GHz lines read 3 dB high.** While 9.6 GHz bound
+this did not count, but with the lo2x varactor on its tap the 7.2 GHz line bound, and model_agreement read
+3.03 dB at typical and 3.51 dB at fast. The lines come from the difference of the 4.8 GHz content at the
+doubler gates mixing with the LO in the pair. The model put that difference at 22.6 mV against the circuit's
+16.9 mV at typical, while it read M1's gate within 0.1 dB, and fed with the circuit's own waves its pair gave
+the lines at lo2x within 0.7 dB. The excess came from M1. It is a source follower, and its source (lo_p) swings
+about 0.3 V either side of its bulk in step with its gate-source voltage, so its threshold rises on each peak. The DC
+sweep held lo_p at 0 V, so the series knew only the gate-source and drain-source voltages. A scratch deck outside
+signoff replayed the circuit's gate, lo_p and lo_n waves at typical on the kit's device at 24 kHz. It gave
+0.494 mA at 2.4 GHz and 0.201 mA at 4.8 GHz, while the series gave 0.641 and 0.286 mA (2.3 and 3.1 dB high),
+and the device with its bulk tied to its source gave 0.609 and 0.263 mA. A second sweep now moves M1's source
+against the bulk at fixed gate-source and drain-source voltages, and M1's series takes terms linear in the
+source voltage, u (c0 + c1 v + ... + c4 v^4). On the replay these read both currents within 0.3 dB, and terms
+in u squared did no better. Every line now agrees within 1 dB at the four corners, and the 4.8 GHz output and
+LO swing, which read 6 to 11% and 3 to 5% high, within 1.5% and 0.5% (doc/records.md).

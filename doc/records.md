@@ -333,14 +333,96 @@ there.
 
 ## Model against the whole circuit
 
+`signoff sim signoff/aegle.toml model --corner typical,slow,slow_hot,fast --samples 0 -j 2 --out build/after` at
+commit 7f6a976, and the same run with `--out build/before` of the model and bench of commit f221a73, both on the
+extracted core with the tuning table of f221a73. The model bench (benches/model.py, aegle/model.py) fits the
+model from block runs at the corner and runs the whole circuit from its operating point at the tuning table's
+pins, measured 250 ns after the drive starts, for comparison. The block runs are a power-up of the bias, DC
+sweeps of the pair and of M1 over gate and drain and of M1 over its source, small-signal runs of the whole
+circuit at 2.4, 4.8, 7.2 and 9.6 GHz with a unit current into gm, gate, lo_p, lo_n and lo2x in turn, sweeps of
+each tank's impedance, and a charge curve of the tuning network at each tank node. Rejection is the 4.8 GHz
+line at lo2x over the worst of the other lines, and each error is the model's less the whole circuit's.
+Commit f221a73 is the model without M1's body terms, 7f6a976 the model with them (doc/failures.md).
+
+| Corner | Rejection, circuit | Model, before | Error, before | Model, after | Error, after |
+|---|---|---|---|---|---|
+| typical | 35.74 dB (7.2 GHz) | 32.71 dB (7.2 GHz) | 3.03 dB, missed | 35.83 dB (7.2 GHz) | 0.09 dB |
+| slow | 32.53 dB (9.6 GHz) | 32.37 dB (9.6 GHz) | 0.17 dB | 33.04 dB (9.6 GHz) | 0.50 dB |
+| slow_hot | 34.79 dB (9.6 GHz) | 34.07 dB (7.2 GHz) | 0.72 dB | 34.97 dB (9.6 GHz) | 0.18 dB |
+| fast | 37.13 dB (2.4 GHz) | 33.61 dB (7.2 GHz) | 3.51 dB, missed | 37.29 dB (2.4 GHz) | 0.16 dB |
+
+Each line's error, before and after:
+
+| Corner | 2.4 GHz | 7.2 GHz | 9.6 GHz |
+|---|---|---|---|
+| typical | -3.22, +0.20 dB | -3.03, +0.09 dB | +0.12, +0.79 dB |
+| slow | -3.99, -0.39 dB | -3.03, -0.91 dB | -0.17, +0.50 dB |
+| slow_hot | -2.35, -0.54 dB | -3.33, -0.45 dB | -0.17, +0.18 dB |
+| fast | -2.20, +0.16 dB | -3.63, +0.39 dB | +0.42, +0.73 dB |
+
+The other figures, model before, model after and circuit. The CPU time is the bench's own simulations on one
+thread each, before and after, with two runs at once.
+
+| Corner | 4.8 GHz | LO swing | Phase error | Amplitude error | CPU |
+|---|---|---|---|---|---|
+| typical | 273.8, 250.2, 250.7 mV | 323.6, 309.7, 311.2 mV | -0.68, +0.53, +0.01 deg | +2.08, +2.34, +1.48% | 101, 107 s |
+| slow | 235.8, 213.5, 212.5 mV | 291.5, 278.1, 278.3 mV | -1.09, +0.14, +0.25 deg | -2.69, -2.32, -3.52% | 105, 111 s |
+| slow_hot | 210.3, 197.8, 195.0 mV | 294.3, 285.4, 284.2 mV | -0.78, +0.08, -0.09 deg | +3.77, +3.98, +3.49% | 102, 119 s |
+| fast | 301.2, 285.7, 285.2 mV | 335.8, 326.3, 327.4 mV | -0.76, +0.17, -0.30 deg | +3.39, +3.82, +3.46% | 98, 113 s |
+
+With the body terms every line lies within 1 dB of the circuit's at every corner, the 4.8 GHz output within
+1.5% and the LO swing within 0.5%. The model now binds on the same line as the circuit at all four corners.
+The phase error stays within 0.6 deg of the circuit's, now above it at typical, and the amplitude error
+within 1.2%.
+
+No row holds the model in low-power mode. The same bench at commit 7f6a976 with `--corner slow,slow_hot --at
+lp=1` gave 1.37 dB at slow and 1.50 dB at slow_hot, with the 7.2 GHz line binding in both and read 1.4 and
+1.5 dB high, and the 4.8 GHz output 1.3 and 1.8% high (96.4 against 95.2 mV, 78.1 against 76.7 mV).
+
+The node harmonics at typical show where the old model went wrong. The model bench saves M1's gate, the
+doubler gates, lo_p, lo_n and lo2x in its whole-circuit run, and a scratch script outside signoff compared them
+with the model's phasors (`signoff sim signoff/aegle.toml model --corner typical --samples 0` at commit 6d6e429,
+the model of f221a73 with the table before it, extracted core, and the run at 7f6a976 above). M1's gate agreed
+within 0.1 dB in both. The circuit's figures are those of the first run, and the second's lie within
+0.06 mV of them. All figures are peak values.
+
+| Node, line | Circuit | Model without body terms | Model with body terms |
+|---|---|---|---|
+| M1's gate, 2.4 GHz | 550.3 mV | 550.3 mV | 549.6 mV |
+| lo_p, 2.4 GHz | 313.4 mV | 326.9 mV | 313.3 mV |
+| lo_n, 2.4 GHz | 308.9 mV | 320.3 mV | 306.1 mV |
+| lo_p less lo_n, 4.8 GHz | 18.4 mV | 24.6 mV | 19.2 mV |
+| doubler gates, difference at 4.8 GHz | 16.9 mV | 22.6 mV | 17.6 mV |
+| doubler gates, mean at 4.8 GHz | 26.9 mV | 28.6 mV | 26.6 mV |
+| lo2x, 2.4 GHz | 2.94 mV | 4.65 mV | 2.87 mV |
+| lo2x, 7.2 GHz | 4.14 mV | 6.43 mV | 4.05 mV |
+
+Fed with the circuit's own node waves, the old model's pair and lo2x load gave the 2.4, 4.8 and 7.2 GHz lines
+at lo2x within 0.7 dB (3.18, 250.0 and 4.15 mV), so the error arose in the balun. There its map gave 27.7 mV of
+4.8 GHz between lo_p and lo_n against the circuit's 18.4 mV, and 22.9 mV of that came from M1's series.
+
+The tank values are those seen at each node with everything else in place, fitted as a parallel L, C and
+loss over 4% either side of the resonance at the operating point (the run at 7f6a976). The source tank's
+fitted inductance sits below the 4.7 nH of L_S because M1, a source follower, loads lo_p through its gate.
+
+| Corner | Drain tank | Source tank | lo2x tank | lo2x load at 2.4, 7.2, 9.6 GHz |
+|---|---|---|---|---|
+| typical | 4.44 nH, 940 fF, Q 9.5, 2.464 GHz | 3.49 nH, 1181 fF, Q 5.2, 2.478 GHz | 3.41 nH, 326 fF, Q 5.2, 4.773 GHz | 68, 118, 68 ohm |
+| slow | 4.48 nH, 952 fF, Q 9.3, 2.437 GHz | 4.00 nH, 1077 fF, Q 5.4, 2.426 GHz | 3.41 nH, 322 fF, Q 5.2, 4.803 GHz | 68, 121, 69 ohm |
+| slow_hot | 4.43 nH, 920 fF, Q 9.5, 2.492 GHz | 3.47 nH, 1170 fF, Q 5.2, 2.496 GHz | 3.41 nH, 323 fF, Q 5.1, 4.797 GHz | 68, 120, 69 ohm |
+| fast | 4.41 nH, 960 fF, Q 9.8, 2.447 GHz | 3.01 nH, 1352 fF, Q 4.9, 2.496 GHz | 3.41 nH, 323 fF, Q 5.0, 4.791 GHz | 68, 119, 69 ohm |
+
+The pair's fitted series at typical has a2 = 6.5 mA/V2 and a4 = 23.4 mA/V4 a device over a gate swing of
+285 mV. M1's has a2 = 11.1 mA/V2 over 238 mV of gate-source swing, and its body terms c1 = -2.6 mA/V2 and
+c2 = -7.7 mA/V3 over 337 mV of source swing, against a small-signal gmb of 0.25 mS beside its gm of 2.37 mS.
+Fed with the circuit's own waves at typical, the old model's pair gave 2.6 mV of the 9.6 GHz line at lo2x and
+the lo2x varactor bank 3.5 mV, so since the tap the bank makes only a little more of that line than the pair.
+
+### Before the lo2x tap
+
 `signoff sim signoff/aegle.toml model --corner typical,slow,slow_hot,fast --samples 0 -j 4 --out
-build/model_all` at commit c150250, extracted core. The model bench (benches/model.py, aegle/model.py) fits
-the model from block runs at the corner and runs the whole circuit from its operating point at the tuning
-table's pins, measured 250 ns after the drive starts, for comparison. The block runs are a power-up of the
-bias, DC sweeps of the pair and of M1 over gate and drain, small-signal runs of the whole circuit at 2.4, 4.8,
-7.2 and 9.6 GHz with a unit current into gm, gate, lo_p, lo_n and lo2x in turn, sweeps of each tank's
-impedance, and a charge curve of the tuning network at each tank node. Rejection is the 4.8 GHz line at lo2x
-over the other line named, and the error is the model's less the whole circuit's.
+build/model_all` at commit c150250, extracted core, with the lo2x varactor straight on the tank and the model
+without M1's body terms.
 
 | Corner | Rejection, model | Rejection, circuit | Error | 2.4 GHz error | 7.2 GHz error | 9.6 GHz error | 4.8 GHz, model | 4.8 GHz, circuit | CPU |
 |---|---|---|---|---|---|---|---|---|---|
@@ -349,27 +431,10 @@ over the other line named, and the error is the model's less the whole circuit's
 | slow_hot | 29.9 dB | 30.7 dB | 0.84 dB | -2.3 dB | -3.3 dB | -0.84 dB | 204.2 mV | 189.9 mV | 145 s |
 | fast | 29.2 dB | 29.6 dB | 0.41 dB | -2.1 dB | -3.8 dB | -0.41 dB | 291.1 mV | 275.0 mV | 150 s |
 
-In both the model and the circuit the 9.6 GHz line binds at every corner, and model_agreement (3 dB) is met
-with 2 dB to spare. The model reads the 2.4 and 7.2 GHz lines 2 to 4 dB high and the 4.8 GHz line 0.5 to
-1 dB high, and its LO swing is 3 to 5% above the circuit's. It puts the phase error 0.5 to 1.4 deg below the
-circuit's (-0.67 against 0.00 deg at typical, -1.18 against +0.26 deg at slow) and the amplitude error within
-0.9%. The CPU time is per corner on one thread, with four runs at once.
-
-The tank values are those seen at each node with everything else in place, fitted as a parallel L, C and
-loss over 4% either side of the resonance at the operating point. The source tank's fitted inductance sits
-below the 4.7 nH of L_S because M1, a source follower, loads lo_p through its gate.
-
-| Corner | Drain tank | Source tank | lo2x tank | lo2x load at 2.4, 7.2, 9.6 GHz |
-|---|---|---|---|---|
-| typical | 4.44 nH, 941 fF, Q 9.5, 2.463 GHz | 3.49 nH, 1182 fF, Q 5.2, 2.477 GHz | 3.41 nH, 323 fF, Q 5.0, 4.795 GHz | 68, 119, 69 ohm |
-| slow | 4.48 nH, 951 fF, Q 9.3, 2.438 GHz | 4.00 nH, 1075 fF, Q 5.4, 2.427 GHz | 3.41 nH, 313 fF, Q 5.0, 4.870 GHz | 67, 126, 72 ohm |
-| slow_hot | 4.43 nH, 920 fF, Q 9.5, 2.493 GHz | 3.47 nH, 1170 fF, Q 5.2, 2.497 GHz | 3.41 nH, 318 fF, Q 4.9, 4.834 GHz | 67, 123, 70 ohm |
-| fast | 4.41 nH, 957 fF, Q 9.7, 2.449 GHz | 3.00 nH, 1353 fF, Q 4.9, 2.498 GHz | 3.41 nH, 329 fF, Q 4.9, 4.749 GHz | 69, 116, 67 ohm |
-
-The pair's fitted series at typical has a2 = 6.6 mA/V2 and a4 = 22.8 mA/V4 a device over a gate swing of
-297 mV, and a fourth-order fit of the pair alone gives a 9.6 GHz current about 26 dB below its 4.8 GHz current
-(the doubler bench prints -25.7 dB at 300 mV of drive). Most of the 9.6 GHz line comes instead from the lo2x
-varactor bank, whose charge grows faster than the voltage over the output's own swing (doc/failures.md).
+In both the model and the circuit the 9.6 GHz line bound at every corner, so the 2.4 and 7.2 GHz lines, which
+the model read 2 to 4 dB high, did not count. The model put the 4.8 GHz line 0.5 to 1 dB high, its LO swing 3
+to 5% above the circuit's and the phase error 0.5 to 1.4 deg below it. The CPU time is per corner on one
+thread, with four runs at once.
 
 ## Yield against inductor matching
 

@@ -20,8 +20,8 @@ rdivider divider 0 40
 
 * One test current at a time. A tank resonates where its node's impedance is real, and a meas
 * that finds no crossing inside the sweep stops the run. lo_p is read with M1 in place, so the
-* source tank's figure includes M1's gate network seen through the follower, and it reads above
-* the drain tank although L_S and C_S alone are tuned below it.
+* source tank's figure includes M1's gate network seen through the follower. It reads above the
+* drain tank at three corners although L_S and C_S alone are tuned below it.
 iprobe_n 0 lo_n dc 0 ac 1
 iprobe_p 0 lo_p dc 0 ac 0
 iprobe_x 0 lo2x dc 0 ac 0

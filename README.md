@@ -100,9 +100,9 @@ Each block is one hand-written SPICE file under circuit/, with the reason for ea
 | File | Block |
 |---|---|
 | aegle_balun.sp | M1 (20/0.13 um), its L-match shunt and DC block, and the four equal MIM units of C_D and of C_S |
-| aegle_doubler.sp | the pair (4 instances of 8.75/0.13 um a side), its coupling and bias resistors, C_M |
+| aegle_doubler.sp | the pair (4 instances of 8.75/0.13 um a side), its coupling and bias resistors |
 | aegle_core.sp | balun and doubler together, the block that will be drawn |
-| aegle_tuning.sp | NMOS varactors with source and drain on vss (25 units a balun tank in three lengths, 4 on lo2x), coupling caps, pin filters |
+| aegle_tuning.sp | NMOS varactors with source and drain on vss (25 units a balun tank in three lengths, and five 26/0.5 um units on a 0.16 pF tap from lo2x), coupling caps, pin filters |
 | aegle_bias.sp | beta multiplier, start-up, the lp switch and the replicas behind vgb and vgd |
 | aegle_inductor.sp | lumped inductor, L with series R for a Q of 10 at its own frequency, with a mismatch draw |
 | aegle_wires.sp | estimated wire loads of the routes outside the drawn core, with the basis of each |
@@ -114,7 +114,15 @@ and since M1 works as a source follower into its source tank, the LO outputs swi
 is what lets the doubler convert efficiently: at 0.28 V a gate its 4.8 GHz current is 0.88 to 0.99 of its
 DC current at typical (the doubler bench). The source tank's 4.7 nH against the drain tank's 4.5 nH and a
 source varactor bank 1.4% smaller than the drain's set the offset that cancels M1's feedthrough, so the
-drawn tank array holds equal units on both nets. Design failures met along the way are in
+drawn tank array holds equal units on both nets.
+
+The lo2x tank has no fixed MIM of its own. Its tuning is a 0.16 pF tap into a bank of 0.23 to 0.8 pF, so
+the varactors see only 25 to 40% of the 4.8 GHz swing and their capacitance under drive stays within about
+1 fF of the small-signal value at the vcd of peak output (the tune bench prints both). With the varactors
+on 0.4 pF of coupling, as before, they saw about 90% of the swing, the tank under drive sat 1.3% below its
+small-signal resonance at slow, and their charge made most of the 9.6 GHz line. Every other capacitance on
+lo2x (the divider, the pair's drains and the wiring) is not a MIM, so the tap's own MIM corner is all that
+vcd has to cover. Design failures met along the way are in
 doc/failures.md, the reviews of the plan and of the first circuit, with the run that covers each finding,
 in doc/design_review.rst, and the records of runs outside CI in doc/records.md.
 
@@ -272,6 +280,16 @@ The lo bench prints the peak gate-source, gate-drain and drain-source voltages o
 doubler over its window, and the peak forward voltage of each junction against the bulk on vss (the doubler's
 sources are on vss). The rows gate_oxide and drain_source hold them to the kit's ratings for the thin-oxide
 NMOS (SG13G2 Process Specification, section 2.1): VGS at most 1.65 V at 125 C, and BVDSS of at least 2.0 V.
+
+BVDSS is a breakdown voltage, not an operating limit. The kit's documents give no drain-source operating
+limit of their own for the thin-oxide devices, only that their oxide serves 1.2 V logic (the same
+specification, section 1), and M1 passes 1.2 V from drain to source for part of each cycle. Hot-carrier
+stress needs a high drain voltage and a high current at once, and in M1 the two fall apart in the cycle. In
+a lo run at fast in full mode on the schematic core (the lo bench's deck with M1's drain current saved,
+outside signoff), M1's drain-source voltage peaks at 1.62 V while it carries 85 uA, 7% of its 1.22 mA
+peak, and its current peaks with 0.41 V across it. Above 1.2 V (38% of the cycle) it carries at most
+426 uA, and above 1.5 V (19% of the cycle) at most 222 uA. The extracted core peaks at 1.65 V at the same
+corner (the lo bench).
 
 ### Stability
 

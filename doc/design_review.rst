@@ -234,3 +234,89 @@ the test or run that covers it. The figures in the fix column were rerun on the 
        a charge series fitted from the tuning network (doc/failures.md). Model and circuit then agree within
        1 dB, with 9.6 GHz binding at every corner in both.
      - model_agreement at four corners; the doubler bench.
+
+Review of the drawn circuit
+---------------------------
+
+The landing with the drawn core, the model and the datasheet was reviewed from its netlists, benches and
+the run folders of a clean-clone CI run of commit bba77ef, with five settled lo2x runs at slow and runs of
+the lo2x varactor branch alone. Each row gives the failing case, its severity, what was done, and the test
+or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 38 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - vcd_tank read 1.65% at slow. The lo2x varactors sat on 0.4 pF of coupling and saw about 90% of the
+       lo2x swing, and just below their C-V knee the branch was 43.9 fF small-signal but 52.5 fF under
+       drive, so the tank under drive sat 1.3% below the small-signal resonance that the row read (on the
+       peak of abs(Z), itself about 0.2% above the frequency where the impedance is real). The same charge
+       made the 9.6 GHz line that bound the rejection.
+     - high
+     - The varactors moved onto a tap: 0.16 pF into five 26/0.5 um units, so they see 25 to 40% of the
+       swing. C_M left the core, so that the tap's MIM is the only one on lo2x whose corner vcd must cover
+       (doc/failures.md gives the taps that could not). The row now reads the tank where its
+       small-signal impedance is real, at the vcd of peak output, and the tune bench prints the tank under
+       drive and the branch alone under the settled run's swing beside it. `make tune` at commit 807c860:
+       vcd_tank at most 0.57% (typical), the branch's shift under drive at most 1.10 fF, and the worst
+       rejection 32.5 dB (slow, 9.6 GHz) against 28.6 dB before.
+     - vcd_tank, lo2x_varactor_drive and lo2x_varactor_drive_low, doubler_tank_top and
+       doubler_tank_bottom, rejection; tests/test_tank.py (tanks above and below 4.8 GHz, small-signal and
+       under drive); `make varactor` (doc/records.md).
+   * - 2
+     - The datasheet gave 99.4% yield on all four rows at 0.1% inductor matching, while the transistor
+       records put 27 of 200 slow samples beyond 4% of amplitude error.
+     - high
+     - The yield tool centred every sample on the model's own figures, and the model reads the amplitude
+       error 0.9% inside the circuit's at slow. Each sample now starts from the whole circuit's figures at
+       the same corner and mode, and takes only its spread from the model's inductor draws and the
+       transistor records. The datasheet states the amplitude and phase yields at slow and slow_hot in both
+       modes from the model and from the records side by side. No fixed offset meets the phase and
+       amplitude zeros at every corner (first table, row 2, corrected), so the table still sits on the edge
+       of the amplitude row; the per-die fix is the calibration loop.
+     - `make mismatch` and `make yield` (doc/records.md, doc/datasheet.md); tests/test_yield.py.
+   * - 3
+     - quiet ran gear at a 40 ps step, whose numerical damping is like a Q of 17 at 2.4 GHz, so a slowly
+       growing oscillation could read 2e-6 mV. M1 with 15 nH at its gate and a tank at its source is a
+       Colpitts arrangement. Pins at 0.45 of vdd, full mode only.
+     - medium
+     - quiet powers up, kicks the tanks and M1's gate, and follows the ring by the trapezoidal rule at
+       steps of at most 4 ps, with the decay printed and held; the ports bench finds the least real part
+       of the admittance into rf_in, M1's gate, lo_p, lo_n and lo2x from 0.1 to 20 GHz, with the source
+       and with it open. Both run at the table's pins in both modes, and both read a tank with a negative
+       resistor across it as unstable. M1 does show negative conductance at its gate near 3 GHz, where
+       the source tank looks capacitive, but with the input open the gate node keeps at least 26 uS of
+       R_bias's 37 uS (fast, full mode).
+     - stability, stability_low, ring_decay, ring_decay_low, quiet_bias and admittance, admittance_low at
+       four corners; tests/test_stability.py with tests/cases/tank_stable.sp and tank_negative.sp.
+   * - 4
+     - core_rejection was read 40 to 50 ns after the drive with both pins at half of vdd, before M1's gate
+       bias had recovered.
+     - medium
+     - benches/core.py runs from the operating point at the tuning table's pins and reads 250 ns after
+       the drive, with the slow nodes' drift printed.
+     - core_rejection and core_steady at typical, slow and fast (signoff/aegle_core.toml).
+   * - 5
+     - CI took 46.5 minutes against 30: quiet 420 s a corner and again for its fault, trim searches of
+       12 to 16 minutes, lo runs of about 120 s.
+     - high
+     - Step pacers of three sines hold the settling's step at about 8 ps and the window's at 1.8 ps with
+       almost no rejected steps, the power-up takes 20 ns steps, scans read four periods, and the doubler
+       shares the balun's settled run where it can. A lo run takes 64 to 72 s and a trim search 262 to
+       542 s (`make tune` at commit 807c860); quiet takes 41 to 45 s and ports 10 to 12 s.
+     - the benches' cpu_s figures; the CI run in the README.
+   * - 6
+     - The tanks bench's "source tank" reads lo_p through M1's follower, and drain_source is held to BVDSS,
+       a breakdown voltage.
+     - low
+     - The tanks bench says what its source tank figure holds. The kit's documents give no drain-source
+       operating limit for the thin-oxide devices beyond their 1.2 V logic supply; the README's device
+       voltage section gives where M1's 1.62 to 1.65 V peak falls against its current (at 7% of its peak
+       current, on the schematic core at fast).
+     - gate_oxide and drain_source rows; README, Device voltages.

@@ -10,85 +10,85 @@ records of the schematic, which the design notes in doc/failures.md refer to.
 
 ## Trim search
 
-`make tune` at commit 483f508, extracted core (`signoff sim signoff/aegle.toml tune --corner
-typical,slow,slow_hot,fast --at lp=0,1`), which wrote circuit/tuning.csv. Shares are of vdd. The slopes
-are of the phase and amplitude errors over vcb at the optimum, the tank is the lo2x tank's small-signal
-resonance against 4.8 GHz at the vcd of peak output, and drift is the largest distance of a slow node from
-its operating point over the settled runs. The CPU time (one thread, eight searches at once on eight
-cores) includes two settled runs at the old table's values, which lay outside the fits; with the table
-renewed a search takes two settled runs fewer, about 200 s less.
+`make tune` at commit 807c860, extracted core (`signoff sim signoff/aegle.toml tune --corner
+typical,slow,slow_hot,fast --at lp=0,1`), which wrote circuit/tuning.csv. Shares are of vdd. The slopes are
+of the phase and amplitude errors over vcb at the optimum. The tank is the lo2x tank's small-signal
+resonance against 4.8 GHz at the vcd of peak output, taken where its impedance is real (the row vcd_tank),
+with the peak of its magnitude beside it. Under drive is the same tank read from the phase of lo2x against
+the pair's drive in a settled run, at the vcd of that run (the old table's, in this run) and turned into
+a frequency through the small-signal phase slope. The branch is the lo2x varactor branch alone at the vcd of
+peak output, small-signal, and what the settled run's own 4.8 GHz swing adds to it. Drift is the largest
+distance of a slow node from its operating point over the settled runs. The CPU time is on one thread,
+eight searches at once on eight cores.
 
-| Corner | Mode | vcb | vcd | Phase error | Amplitude imbalance | Phase slope | Amplitude slope | 4.8 GHz | Tank | Drift | CPU | Runs (settled) |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| typical | full | 35.40% | 30.94% | -0.00 deg | 1.43% | -21.2 deg/V | -0.057 %/mV | 243.3 mV | +0.125% | 0.34 mV | 894 s | 32 (4) |
-| typical | low | 42.69% | 31.13% | +0.75 deg | 3.50% | -20.0 deg/V | -0.055 %/mV | 109.3 mV | +0.050% | 0.29 mV | 887 s | 32 (4) |
-| slow | full | 45.76% | 37.55% | +0.26 deg | 3.50% | -11.5 deg/V | -0.077 %/mV | 207.0 mV | +1.650% | 0.50 mV | 1046 s | 38 (5) |
-| slow | low | 44.35% | 40.28% | +2.47 deg | 3.50% | -17.2 deg/V | -0.083 %/mV | 92.4 mV | +0.550% | 0.37 mV | 901 s | 32 (4) |
-| slow_hot | full | 30.06% | 29.42% | -0.07 deg | 3.50% | -16.8 deg/V | -0.057 %/mV | 189.8 mV | +0.925% | 0.46 mV | 876 s | 32 (4) |
-| slow_hot | low | 40.81% | 31.29% | +1.20 deg | 3.50% | -11.6 deg/V | -0.065 %/mV | 74.5 mV | +0.350% | 0.30 mV | 877 s | 32 (4) |
-| fast | full | 31.47% | 26.47% | -0.24 deg | 3.50% | -17.9 deg/V | -0.028 %/mV | 274.9 mV | -0.800% | 0.30 mV | 877 s | 32 (4) |
-| fast | low | 43.46% | 24.11% | +0.01 deg | 1.76% | 0.0 deg/V | -0.033 %/mV | 130.9 mV | -0.200% | 0.22 mV | 1142 s | 43 (5) |
+| Corner | Mode | vcb | vcd | Phase error | Amplitude imbalance | Phase slope | Amplitude slope | 4.8 GHz | Tank | Tank, peak of abs(Z) | Under drive | Branch, shift | Drift | CPU | Runs (settled) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| typical | full | 35.35% | 32.70% | +0.00 deg | 1.47% | -21.0 deg/V | -0.060 %/mV | 250.9 mV | -0.573% | -0.350% | -0.124% at 30.94% | 124.8 fF, -1.10 fF | 0.15 mV | 274 s | 29 (1) |
+| typical | low | 42.72% | 31.53% | +0.73 deg | 3.50% | -18.4 deg/V | -0.056 %/mV | 112.9 mV | -0.224% | -0.025% | +0.069% at 31.13% | 122.8 fF, -0.24 fF | 0.20 mV | 262 s | 29 (1) |
+| slow | full | 45.89% | 40.07% | +0.25 deg | 3.50% | -10.0 deg/V | -0.075 %/mV | 212.5 mV | +0.066% | +0.275% | +0.563% at 37.55% | 118.6 fF, +0.50 fF | 0.28 mV | 377 s | 35 (2) |
+| slow | low | 44.39% | 40.30% | +2.44 deg | 3.50% | -15.6 deg/V | -0.082 %/mV | 95.2 mV | -0.013% | +0.175% | +0.072% at 40.28% | 119.4 fF, +0.02 fF | 0.27 mV | 262 s | 29 (1) |
+| slow_hot | full | 30.18% | 30.77% | -0.09 deg | 3.50% | -16.1 deg/V | -0.060 %/mV | 195.0 mV | -0.068% | +0.150% | +0.085% at 29.42% | 119.6 fF, +0.04 fF | 0.19 mV | 272 s | 29 (1) |
+| slow_hot | low | 40.85% | 30.68% | +1.18 deg | 3.50% | -10.0 deg/V | -0.065 %/mV | 76.7 mV | -0.001% | +0.200% | +0.077% at 31.29% | 119.4 fF, +0.02 fF | 0.29 mV | 262 s | 29 (1) |
+| fast | full | 31.76% | 33.56% | -0.28 deg | 3.50% | -19.0 deg/V | -0.031 %/mV | 285.2 mV | -0.191% | +0.050% | -0.290% at 33.56% | 124.3 fF, -0.07 fF | 0.14 mV | 391 s | 31 (3) |
+| fast | low | 42.94% | 31.05% | +0.01 deg | 1.53% | 0.0 deg/V | -0.035 %/mV | 135.3 mV | +0.001% | +0.200% | -0.056% at 31.05% | 123.4 fF, +0.00 fF | 0.11 mV | 542 s | 47 (4) |
 
-Where the phase error's zero lies beyond the amplitude row less its 0.5% margin (3.5%), the search takes
-the edge of the range that meets it, so six entries sit at 3.50%. At fast in low-power mode the phase has
-a minimum of 0.01 deg rather than a zero, hence the zero slope. From the slopes at the optimum, the slow
-corner's phase zero lies near vcb 48.5% with about -5% amplitude error, so a degree of phase costs about
-7% of amplitude balance there.
+vcd_tank is met at every entry, at most 0.57% (typical, full mode), where the commit before the tap read
+1.65% at slow on the peak of abs(Z). The driven and small-signal readings agree within 0.5% wherever the
+settled run sat at the vcd of peak output, and slow's +0.56% under drive was read 2.5% of vdd below it,
+where the tank sits higher. At typical in full mode the tank lies 0.57% below 4.8 GHz at the output's peak
+because the varactors' loss falls as they turn on, so the output keeps rising a little past the tank's
+resonance. Where the phase error's zero lies beyond the amplitude row less its 0.5% margin (3.5%), the
+search takes the edge of the range that meets it, so six entries sit at 3.50%, and at fast in low-power
+mode the phase has a minimum rather than a zero, hence the zero slope.
 
 The coarse scans (15 ns after the drive, the first nine rows of the tune bench's runs.csv) still show two
-zeros. In full mode the phase error reads, for vcb of 10 to 90% of vdd:
+zeros. In full mode the phase and amplitude errors read, for vcb of 10 to 90% of vdd:
 
 | Corner | 10% | 20% | 30% | 40% | 50% | 60% | 70% | 80% | 90% |
 |---|---|---|---|---|---|---|---|---|---|
-| typical | +3.78 | +2.74 | +0.96 | -0.93 | -2.00 | -0.19 | +2.07 | +3.05 | +3.48 deg |
-| amplitude error | +7.70 | +7.30 | +4.45 | -0.51 | -5.25 | -7.26 | -6.41 | -5.75 | -5.43% |
-| slow_hot | +2.43 | +1.33 | -0.15 | -1.17 | -1.33 | +0.05 | +2.22 | +3.57 | +4.19 deg |
-| amplitude error | +7.75 | +6.96 | +3.82 | -1.40 | -6.04 | -8.25 | -7.59 | -6.43 | -5.77% |
-| fast | +3.01 | +1.71 | +0.05 | -1.60 | -1.70 | -0.65 | +0.09 | +0.54 | +0.84 deg |
-| amplitude error | +7.38 | +6.42 | +4.09 | +1.00 | -2.21 | -3.63 | -4.12 | -4.34 | -4.47% |
+| typical | +3.79 | +2.68 | +0.81 | -1.07 | -2.02 | -0.11 | +2.11 | +3.05 | +3.46 deg |
+| amplitude error | +7.83 | +7.54 | +4.55 | -0.68 | -5.45 | -7.22 | -6.27 | -5.62 | -5.32% |
+| slow | +3.99 | +3.49 | +2.10 | +0.46 | -0.43 | -0.49 | +1.66 | +3.98 | +4.90 deg |
+| amplitude error | +7.62 | +7.50 | +6.01 | +0.55 | -5.66 | -9.17 | -9.06 | -6.76 | -5.57% |
+| slow_hot | +2.37 | +1.22 | -0.26 | -1.19 | -1.25 | +0.15 | +2.24 | +3.53 | +4.13 deg |
+| amplitude error | +7.90 | +7.07 | +3.70 | -1.66 | -6.16 | -8.11 | -7.37 | -6.27 | -5.66% |
+| fast | +3.06 | +1.70 | -0.08 | -1.78 | -1.74 | -0.59 | +0.17 | +0.62 | +0.91 deg |
+| amplitude error | +7.50 | +6.66 | +4.26 | +0.91 | -2.39 | -3.71 | -4.13 | -4.32 | -4.42% |
 
 The first zero, on the falling flank, lies where the amplitudes balance within a few percent, and the
-second, near 60%, where lo_p is 7 to 8% below lo_n. The dip between them is the offset's over-correction
+second, near 60%, where lo_p is 7 to 9% below lo_n. The dip between them is the offset's over-correction
 where the two tanks straddle 2.4 GHz. The flank is kept rather than the under-correction of the plan,
-because on it the amplitude row is met at every corner with the phase error at its zero or within 0.26 deg
-of it (the table above), and the search can't reach the second zero.
+because on it the amplitude row is met at every corner with the phase error at its zero or within 0.3 deg
+of it, and the search can't reach the second zero.
 
 ## Whole circuit at the table
 
 `signoff sim signoff/aegle.toml lo --corner typical,slow,slow_hot,fast --at lp=0,1 --samples 0 -j 6` at
-commit 483f508 with the table above, extracted core. Phase and amplitude errors are lo_p against lo_n,
+commit f221a73 with the table above, extracted core. Phase and amplitude errors are lo_p against lo_n,
 drift is the largest distance of a slow node over the window from its value before the drive, and the CPU
-time is on one thread with six runs at once. A lo run is over its 90 s budget.
+time is on one thread with six runs at once.
 
-| Corner | Mode | 4.8 GHz | Supply power | Phase error | Amplitude error | Rejection | LO swing | Drift | CPU |
-|---|---|---|---|---|---|---|---|---|---|
-| typical | full | 243.3 mV | 863.7 uW | -0.01 deg | +1.46% | 28.6 dB | 311.2 mV | 0.17 mV | 113 s |
-| typical | low | 109.3 mV | 443.0 uW | +0.74 deg | -3.49% | 32.5 dB | 284.3 mV | 0.22 mV | 121 s |
-| slow | full | 207.0 mV | 623.7 uW | +0.26 deg | -3.45% | 29.5 dB | 278.2 mV | 0.22 mV | 116 s |
-| slow | low | 92.4 mV | 331.7 uW | +2.45 deg | -3.48% | 33.0 dB | 254.1 mV | 0.27 mV | 122 s |
-| slow_hot | full | 189.9 mV | 657.1 uW | -0.07 deg | +3.52% | 30.7 dB | 284.2 mV | 0.14 mV | 115 s |
-| slow_hot | low | 74.5 mV | 332.7 uW | +1.19 deg | -3.48% | 35.9 dB | 259.4 mV | 0.30 mV | 122 s |
-| fast | full | 275.0 mV | 1208.1 uW | -0.25 deg | +3.53% | 29.6 dB | 327.3 mV | 0.30 mV | 130 s |
-| fast | low | 130.9 mV | 593.3 uW | +0.01 deg | -1.71% | 33.8 dB | 298.9 mV | 0.16 mV | 126 s |
+| Corner | Mode | 4.8 GHz | Supply power | Phase error | Amplitude error | Rejection | 2.4, 7.2, 9.6 GHz below 4.8 GHz | LO swing | Drift | CPU |
+|---|---|---|---|---|---|---|---|---|---|---|
+| typical | full | 250.7 mV | 860.5 uW | +0.01 deg | +1.48% | 35.7 dB | 38.6, 35.7, 37.3 dB | 311.2 mV | 0.19 mV | 69 s |
+| typical | low | 112.9 mV | 442.5 uW | +0.73 deg | -3.50% | 36.3 dB | 44.2, 36.3, 41.1 dB | 284.3 mV | 0.20 mV | 66 s |
+| slow | full | 212.5 mV | 621.8 uW | +0.25 deg | -3.51% | 32.5 dB | 40.3, 35.6, 32.5 dB | 278.3 mV | 0.30 mV | 72 s |
+| slow | low | 95.2 mV | 331.4 uW | +2.44 deg | -3.49% | 37.0 dB | 45.0, 37.0, 38.3 dB | 254.1 mV | 0.26 mV | 67 s |
+| slow_hot | full | 195.0 mV | 655.5 uW | -0.09 deg | +3.49% | 34.8 dB | 37.4, 37.4, 34.8 dB | 284.2 mV | 0.20 mV | 68 s |
+| slow_hot | low | 76.7 mV | 332.4 uW | +1.18 deg | -3.49% | 38.0 dB | 47.7, 38.0, 39.9 dB | 259.4 mV | 0.29 mV | 65 s |
+| fast | full | 285.2 mV | 1206.2 uW | -0.30 deg | +3.46% | 37.1 dB | 37.1, 37.2, 38.3 dB | 327.4 mV | 0.15 mV | 65 s |
+| fast | low | 135.2 mV | 590.7 uW | +0.01 deg | -1.53% | 37.5 dB | 45.4, 37.5, 45.2 dB | 298.9 mV | 0.13 mV | 64 s |
 
-Against the aims of at least 10% margin after extraction: amplitude_full has 26.6% at slow_hot, amplitude_low
-24.2% at slow_hot, power_low 11.4% at typical (443.0 against 500 uW), and rejection 3.6 dB (14%) at typical.
-The amplitude imbalance keeps 0.47% of its 4% row at fast, because the search holds it there on purpose.
+With the varactor on its tap the 9.6 GHz line fell by 5 to 9 dB, and the worst rejection in full mode rose
+from 28.6 to 32.5 dB (slow, where 9.6 GHz still binds). 7.2 GHz now binds at typical and 2.4 GHz at fast.
+The 4.8 GHz output rose 2.7 to 5.2% in full mode and 3.3 to 3.8% in low power, which we take to be the
+tap's lower loss (most of the branch's reactance is now in a MIM); no run separated that from the new vcd. Against the aims of at least 10% margin after extraction, amplitude_full has 30% at slow_hot,
+amplitude_low 28% at slow_hot, power_low 11.5% at typical, and rejection 7.5 dB at slow.
 
-Peak voltages across the devices over the same windows, full mode (M2 and M3 are the two sides of the
-doubler; low-power mode is within 0.04 V of these):
-
-| Corner | M1 VGS | M1 VGD | M1 VDS | M1 source forward | Doubler VGS | Doubler VGD | Doubler VDS |
-|---|---|---|---|---|---|---|---|
-| typical | 0.74 V | 1.25 V | 1.52 V | 0.33 V | 0.62 V | 0.82 V | 1.13 V |
-| slow | 0.80 V | 1.05 V | 1.36 V | 0.29 V | 0.67 V | 0.61 V | 1.01 V |
-| slow_hot | 0.77 V | 1.06 V | 1.37 V | 0.30 V | 0.62 V | 0.67 V | 0.99 V |
-| fast | 0.67 V | 1.39 V | 1.65 V | 0.35 V | 0.55 V | 1.02 V | 1.26 V |
-
-The largest gate voltage (1.39 V) is 0.26 V under the 1.65 V rating and the largest drain-source voltage
-(1.65 V) 0.35 V under BVDSS (SG13G2 Process Specification, section 2.1). M1's source junction is forward
-biased by at most 0.35 V at the peak of each cycle, below where a junction conducts, and no drain junction
-is forward biased (M1's drain stays at least 0.50 V, and lo2x 0.59 V, above vss).
+The largest gate voltage and drain-source voltage over the same windows in full mode, 1.25, 1.05, 1.06
+and 1.39 V and 1.52, 1.36, 1.37 and 1.65 V at typical, slow, slow_hot and fast, are the earlier record's
+(commit 483f508) to 0.01 V, the largest forward junction voltage is 0.35 V (fast), and in low-power mode
+the largest gate voltage is 1.43 V (fast).
 
 ## Stability
 

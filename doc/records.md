@@ -245,7 +245,37 @@ add. Without them the phase error has a mean of +0.34 deg and a sigma of 0.47 de
 three sigma), the amplitude error -3.48% and 0.24%, and the 4.8 GHz amplitude 207.1 mV and 5.98 mV. So at
 0.1% the inductors carry about three quarters of the phase variance; the yield record below splits it.
 
-## The lo2x tank at the peak of the 4.8 GHz output
+## The lo2x varactor branch
+
+`make varactor` at commit 8683c5d (`signoff sim signoff/aegle.toml varactor --corner
+typical,slow,slow_hot,fast --at lp=0,1 --samples 0 -j 1 --out build/varactor`). The varactor bench runs the
+lo2x branch of aegle_tuning alone (the 0.16 pF tap, the five 26/0.5 um units, the feed and the pin's filter,
+with vcd through 10 kohm), drives lo2x at vdd plus a 4.8 GHz sine of 300 mV (full mode) or 150 mV (low
+power), a little above the largest lo2x amplitude of each mode, and integrates by the trapezoidal rule at
+2 ps so that no numerical loss reads as capacitance. Each cell is the branch's small-signal capacitance and
+what the drive adds to it at the fundamental.
+
+| Corner | Mode | vcd 0% | 10% | 20% | 25% | 30% | 35% | 40% | 45% | 50% | 60% | 80% | 100% |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| typical | full | 92.7, +0.17 | 92.5, +1.48 | 97.4, +4.65 | 107.3, +2.27 | 119.7, -1.17 | 128.0, -1.24 | 132.5, -0.51 | 134.9, -0.19 | 136.3, -0.06 | 138.0, +0.01 | 139.5, +0.04 | 140.3, +0.04 fF |
+| typical | low | 92.7, +0.05 | 92.5, +0.29 | 97.4, +1.57 | 107.3, +0.76 | 119.7, -0.41 | 128.0, -0.28 | 132.5, -0.09 | 134.9, -0.01 | 136.3, +0.02 | 138.0, +0.04 | 139.5, +0.04 | 140.3, +0.04 fF |
+| slow | full | 96.1, +0.07 | 95.6, +0.13 | 95.3, +1.30 | 95.6, +3.52 | 97.3, +6.50 | 104.0, +6.75 | 118.4, +1.17 | 132.2, -2.63 | 139.8, -1.66 | 145.7, -0.23 | 149.1, +0.02 | 150.3, +0.04 fF |
+| slow | low | 96.1, +0.04 | 95.6, +0.04 | 95.3, +0.19 | 95.6, +0.68 | 97.3, +1.96 | 104.0, +2.66 | 118.4, +0.24 | 132.2, -0.84 | 139.8, -0.35 | 145.7, -0.02 | 149.1, +0.04 | 150.3, +0.05 fF |
+| slow_hot | full | 96.7, +0.33 | 96.6, +1.73 | 100.5, +4.53 | 107.3, +3.76 | 117.8, +0.74 | 128.2, -1.40 | 135.5, -1.33 | 139.9, -0.70 | 142.7, -0.33 | 145.8, -0.07 | 148.5, +0.03 | 149.7, +0.04 fF |
+| slow_hot | low | 96.7, +0.08 | 96.6, +0.37 | 100.5, +1.42 | 107.3, +1.29 | 117.8, +0.17 | 128.2, -0.43 | 135.5, -0.31 | 139.9, -0.14 | 142.7, -0.05 | 145.8, +0.02 | 148.5, +0.04 | 149.7, +0.05 fF |
+| fast | full | 89.2, +1.27 | 96.0, +2.48 | 114.3, -0.81 | 119.9, -0.49 | 122.9, -0.19 | 124.7, -0.06 | 125.9, -0.01 | 126.7, +0.01 | 127.2, +0.02 | 128.0, +0.03 | 128.9, +0.04 | 129.4, +0.04 fF |
+| fast | low | 89.2, +0.30 | 96.0, +0.81 | 114.3, -0.20 | 119.9, -0.09 | 122.9, -0.02 | 124.7, +0.01 | 125.9, +0.03 | 126.7, +0.03 | 127.2, +0.04 | 128.0, +0.04 | 128.9, +0.04 | 129.4, +0.04 fF |
+
+The shift is positive just below the C-V knee, where the drive reaches into inversion, and negative just above
+it. The table's vcd (typical 32.7%, slow 40.1%, slow_hot 30.8% and fast 33.6% of vdd in full mode) lies on
+or above the knee at every corner, and there the shift at this 300 mV drive is at most 1.2 fF. At the
+settled runs' own swing (195 to 285 mV in full mode) the tune bench reads at most 1.10 fF (typical, make tune
+at commit 807c860). The branch on the old 0.4 pF coupling read 43.9 fF small-signal and 55.2 fF under the
+same 300 mV at slow's vcd of then (37.55%), 11.3 fF apart (the same bench on the circuit of commit bba77ef,
+run before the tap).
+
+## The lo2x tank before the tap
+
 
 At slow the search's vcd of peak output leaves the lo2x tank's small-signal resonance 1.65% above 4.8 GHz,
 against the 1% of vcd_tank. The output is flat there (204.9 to 205.7 mV over 0.32 to 0.42 of vdd in the
@@ -263,9 +293,9 @@ from the same |Z| measure as the tune bench.
 | 4 x 5/0.5 and 4 x 5/0.2 um on 0.3 pF | +0.05% | 207.4 mV | at the pin's low end | +0.05%, still rising |
 
 In every variant the output still rises where the small-signal tank passes 4.8 GHz, so a bank that moves
-the tank's range moves the peak with it, and the offset between the two (about 1.4% at slow, 0.1% at
-typical, 0.9% at slow_hot and -0.8% at fast in the search above) is not the bank's to remove. The row stays
-open in signoff/pending with its best figure, 1.65%.
+the tank's range moves the peak with it. That offset (about 1.4% at slow, 0.1% at typical, 0.9% at slow_hot
+and -0.8% at fast in the search above) was the varactors' own swing, which every variant kept on the same
+coupling: the branch's capacitance under drive differed from its small-signal value (below).
 
 ## Tanks and doubler
 

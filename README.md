@@ -171,47 +171,50 @@ at the top, and the doubler at the bottom. Matching is drawn as follows:
 The core is 56.00 x 148.92 um (8352 um2 in signoff's report). signoff/aegle.toml gives aegle_core its layout,
 so every run of that configuration simulates the extracted core, and circuit/aegle_wires.sp holds only the
 routes outside it. The wiring capacitance of the core's nets, summed from the extracted core that the lo
-runs of commit 483f508 simulated:
+runs of commit f221a73 simulated:
 
 | Net | To vss | To every other net |
 |---|---|---|
 | lo_p | 14.77 fF | 15.99 fF |
 | lo_n | 14.45 fF | 15.58 fF |
-| lo2x | 13.36 fF | 1.27 fF |
+| lo2x | 11.88 fF | 1.24 fF |
 | gate | 10.05 fF | 4.22 fF |
 | gm | 15.95 fF | 3.41 fF |
-| gate_p (doubler) | 9.99 fF | 4.75 fF |
-| gate_n (doubler) | 9.97 fF | 4.82 fF |
+| gate_p (doubler) | 9.98 fF | 4.74 fF |
+| gate_n (doubler) | 9.95 fF | 4.82 fF |
 
 Between lo_p and lo_n the extraction gives 13.17 fF. It loads both tanks alike in the differential mode,
 so it moves the tuning rather than the balance. lo_p carries 0.32 fF more than lo_n to vss, about 0.1 deg
 by the design review's 2.7 fF a degree, and the gate couples 1.35 fF to lo_p against 0.92 fF to lo_n, since
 M1 has three source strips and two drain strips. The balun was retuned on the extracted core (doc/failures.md).
 
-The core's own row, core_rejection, runs benches/core.sp: the extracted core between its inductors, the
-bias and the tuning network as schematics, the real loads and the 50 ohm source, with both pins at half of
-vdd in full mode, for 50 ns from the operating point. These figures are from the extracted core in the
-same CI run:
+The core's own rows, core_rejection and core_steady, run benches/core.py: the extracted core between its
+inductors, with the bias, the tuning network and the outside routes as schematics, the real loads and the
+50 ohm source, the pins at the tuning table's values in full mode, from the operating point. It reads the
+last 24 periods after 250 ns of drive, as the lo bench does, and holds the slow nodes within 1 mV of the
+operating point. These figures are from `signoff sim signoff/aegle_core.toml core --corner typical,slow,fast`
+at commit f221a73, extracted core:
 
-| Corner | Rejection (at least 25 dB) | 4.8 GHz at lo2x | lo_p, lo_n at 2.4 GHz |
-|---|---|---|---|
-| typical | 35.9 dB | 248.4 mV | 304.9, 321.9 mV |
-| slow | 29.7 dB | 203.3 mV | 271.0, 286.9 mV |
-| fast | 38.8 dB | 291.2 mV | 326.4, 333.8 mV |
+| Corner | Rejection (at least 25 dB) | 4.8 GHz at lo2x | lo_p, lo_n at 2.4 GHz | Drift |
+|---|---|---|---|---|
+| typical | 35.7 dB | 250.7 mV | 313.5, 308.9 mV | 0.19 mV |
+| slow | 32.5 dB | 212.5 mV | 273.3, 283.3 mV | 0.30 mV |
+| fast | 37.1 dB | 285.2 mV | 333.0, 321.8 mV | 0.15 mV |
 
-With both pins at half of vdd the tanks are not at the table's values, so lo_p and lo_n differ by a few
-percent here.
+They agree with the whole circuit from power-up (the lo bench) within 0.1 dB and 0.1 mV.
 
 ## Testbenches
 
 | Bench | Form | Figures |
 |---|---|---|
 | lo | benches/lo.py | the whole circuit from a supply ramp, pins from circuit/tuning.csv: phase and amplitude imbalance, 4.8 GHz amplitude, rejection of 2.4, 7.2 and 9.6 GHz, supply power, the slow nodes' drift, peak voltages across M1 and the doubler pair |
-| tune | benches/tune.py | trim search from the operating point: vcb for least phase imbalance, vcd for the largest 4.8 GHz output, both slopes of vcb there, the lo2x tank's distance from 4.8 GHz, what the table's values lose against the optimum, the slow nodes' drift |
+| tune | benches/tune.py | trim search from the operating point: vcb for least phase imbalance, vcd for the largest 4.8 GHz output, both slopes of vcb there, the lo2x tank's distance from 4.8 GHz where its small-signal impedance is real, the same tank under drive from a settled run, the lo2x varactor branch alone under that run's swing, what the table's values lose against the optimum, the slow nodes' drift |
 | startup | benches/startup.sp | replica currents after a 10 ns and a 10 us ramp and after lp returns to full, against a forced start |
 | quiet | benches/quiet.py | the whole circuit from a 1 ns supply ramp with no drive, pins from circuit/tuning.csv, kicked at 5.5 us: the swing 20 to 25 ns after the kick, the ring's decay in each window and per period, the largest step after the kick, and the replica and supply currents against a forced start |
 | ports | benches/ports.py | from the operating point, pins from circuit/tuning.csv: the least real part of the admittance into rf_in, M1's gate, lo_p, lo_n and lo2x from 0.1 to 20 GHz, with the 50 ohm source and open, and where it falls |
-| tanks | benches/tanks.sp | each tank's resonance at 0, 25, 50, 75 and 100% of its pin; the rows doubler_tank_top and doubler_tank_bottom hold the lo2x tank's range across 4.8 GHz |
+| tanks | benches/tanks.sp | each tank's resonance, where its impedance is real, at 0, 25, 50, 75 and 100% of its pin; the rows doubler_tank_top and doubler_tank_bottom hold the lo2x tank's range across 4.8 GHz. lo_p is read with M1 in place, so the source tank's figure includes M1's gate network seen through the follower |
+| varactor | benches/varactor.py | the lo2x varactor branch alone over vcd, small-signal and under a 4.8 GHz drive of 300 mV (full) or 150 mV (low power), by the trapezoidal rule (`make varactor`, no row) |
+| core | benches/core.py (signoff/aegle_core.toml) | the extracted core at the table's pins from the operating point: rejection, output and drift |
 | doubler | benches/doubler.sp | the pair's DC, 4.8 GHz and 9.6 GHz currents over 100 to 300 mV a gate |
 | model | benches/model.py | the harmonic model fitted from block runs, its predicted rejection and each line's error against the whole circuit at the same corner, and the fitted series and tank values |
 
@@ -273,6 +276,18 @@ phase error at the table's vcb lies from the optimum's, in either direction, and
 at the table's vcd against the peak. The rows table_phase and table_amplitude hold them to 0.5 deg and 0.5%
 at the four corners in full mode, and table_phase_low and table_amplitude_low at slow_hot in low-power mode,
 where amplitude_low binds.
+
+The lo2x tank's resonance for vcd_tank is taken from a small-signal sweep at lo2x from the operating point,
+at the optimum's vcb and vcd, where the impedance's phase falls through zero (aegle/measure.py resonance).
+The peak of its magnitude lies up to 0.3% above that and is printed beside it. The tank under drive comes
+from the settled run that set the doubler fit's level: the pair's current at 4.8 GHz follows the square of
+its gate drive, so the phase of lo2x's second harmonic against twice the phase of the differential gate
+drive, less 180 deg, is the tank's phase there, and the small-signal phase slope at the resonance turns it
+into a frequency (driven_tank, with tests of tanks above and below 4.8 GHz). That run sits at the table's
+vcd, so the figure names its vcd. The bench then runs the lo2x varactor branch alone (aegle/varactor.py) at
+the optimum's vcd under that run's 4.8 GHz swing, and the rows lo2x_varactor_drive and
+lo2x_varactor_drive_low hold what the swing adds to its capacitance to 1.5 fF, 0.23% of the tank's
+frequency.
 
 ### Device voltages
 

@@ -46,10 +46,10 @@ def main():
         "noise_peak_nv": 1e9 * float(plot.total[peak]),
         "noise_peak_ghz": 1e-9 * float(plot.frequency[peak]),
         "pair_share_pct": shares["pair"],
-        "tank_share_pct": sum(shares[name] for name in ("inductor", "varactor", "core_lo2x", "divider")),
+        "tank_share_pct": sum(shares.get(name, 0.0) for name in ("inductor", "varactor", "core_lo2x", "divider")),
         "inductor_share_pct": shares["inductor"],
         "varactor_share_pct": shares["varactor"],
-        "core_lo2x_share_pct": shares["core_lo2x"],
+        **({"core_lo2x_share_pct": shares["core_lo2x"]} if "core_lo2x" in shares else {}),
         "divider_share_pct": shares["divider"],
         "other_share_pct": shares["other"],
         "pair_devices": len(groups["pair"]),
@@ -96,7 +96,9 @@ def device_groups(plot: noise.NoisePlot, netlist: Path) -> dict[str, list[str]]:
     def below(instances):
         return [device for device in devices if any(path(device).startswith(f"xdut.xcore.{instance}.") for instance in instances)]
 
-    groups = {"pair": below(pair), "core_lo2x": below(on_lo2x)}
+    # The core holds no device on lo2x but the pair since C_M left it; a listing that misses one the
+    # netlist has still stops the bench.
+    groups = {"pair": below(pair)} | ({"core_lo2x": below(on_lo2x)} if on_lo2x else {})
     for name, pattern in TANK.items():
         groups[name] = [device for device in devices if re.fullmatch(pattern, path(device))]
     for name, found in groups.items():

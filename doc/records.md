@@ -299,27 +299,28 @@ coupling: the branch's capacitance under drive differed from its small-signal va
 
 ## Tanks and doubler
 
-`signoff sim signoff/aegle.toml tanks doubler --corner typical,slow,slow_hot,fast --samples 0 -j 2` at
-commit 8cd7dbe (what `make tanks` and `make doubler` run), extracted core. The tank figures are
-small-signal, with the circuit at its operating point and no drive: under drive the varactors see about
-0.25 V of swing, so the large-signal optima of the table lie at lower vcb than these crossings of 2.4 GHz.
-The balun tanks now span 2.26 to 2.72 GHz over their pin, against 2.29 to 2.88 GHz with the first
-circuit's varactors (the earlier record below).
+The tanks: `signoff sim signoff/aegle.toml ports tanks startup --corner typical,slow,slow_hot,fast --samples
+0 -j 6` at commit f221a73 (what `make tanks` runs for the tanks), extracted core. The tank figures are
+small-signal, with the circuit at its operating point and no drive, each where its node's impedance is real:
+under drive the balun varactors see about 0.25 V of swing, so the large-signal optima of the table lie at
+lower vcb than these crossings of 2.4 GHz. The balun tanks span 2.23 to 2.70 GHz over their pin. The lo2x
+tank spans 4.58 to 5.08 GHz and passes 4.8 GHz with at least 1.0% to spare at either end of vcd (fast at
+vdd). The doubler figures below are from commit 8cd7dbe, since the pair has not changed.
 
 | Tank | Corner | 0% | 25% | 50% | 75% | 100% of vdd |
 |---|---|---|---|---|---|---|
-| drain | typical | 2.614 GHz | 2.576 GHz | 2.370 GHz | 2.316 GHz | 2.298 GHz |
-| drain | slow | 2.556 GHz | 2.554 GHz | 2.414 GHz | 2.282 GHz | 2.258 GHz |
-| drain | slow_hot | 2.558 GHz | 2.536 GHz | 2.370 GHz | 2.290 GHz | 2.268 GHz |
-| drain | fast | 2.674 GHz | 2.524 GHz | 2.390 GHz | 2.360 GHz | 2.346 GHz |
-| source | typical | 2.642 GHz | 2.608 GHz | 2.414 GHz | 2.360 GHz | 2.344 GHz |
-| source | slow | 2.572 GHz | 2.572 GHz | 2.438 GHz | 2.308 GHz | 2.284 GHz |
-| source | slow_hot | 2.582 GHz | 2.560 GHz | 2.406 GHz | 2.328 GHz | 2.306 GHz |
-| source | fast | 2.716 GHz | 2.582 GHz | 2.456 GHz | 2.426 GHz | 2.412 GHz |
-| doubler | typical | 5.008 GHz | 4.924 GHz | 4.624 GHz | 4.576 GHz | 4.556 GHz |
-| doubler | slow | 4.948 GHz | 4.952 GHz | 4.648 GHz | 4.540 GHz | 4.516 GHz |
-| doubler | slow_hot | 4.948 GHz | 4.896 GHz | 4.616 GHz | 4.548 GHz | 4.524 GHz |
-| doubler | fast | 5.068 GHz | 4.780 GHz | 4.652 GHz | 4.620 GHz | 4.608 GHz |
+| drain | typical | 2.596 GHz | 2.557 GHz | 2.352 GHz | 2.298 GHz | 2.281 GHz |
+| drain | slow | 2.539 GHz | 2.537 GHz | 2.397 GHz | 2.266 GHz | 2.242 GHz |
+| drain | slow_hot | 2.541 GHz | 2.518 GHz | 2.353 GHz | 2.273 GHz | 2.250 GHz |
+| drain | fast | 2.656 GHz | 2.507 GHz | 2.372 GHz | 2.342 GHz | 2.328 GHz |
+| source | typical | 2.607 GHz | 2.571 GHz | 2.365 GHz | 2.307 GHz | 2.289 GHz |
+| source | slow | 2.526 GHz | 2.524 GHz | 2.388 GHz | 2.254 GHz | 2.229 GHz |
+| source | slow_hot | 2.544 GHz | 2.522 GHz | 2.362 GHz | 2.279 GHz | 2.255 GHz |
+| source | fast | 2.698 GHz | 2.556 GHz | 2.416 GHz | 2.382 GHz | 2.367 GHz |
+| doubler | typical | 5.028 GHz | 4.907 GHz | 4.690 GHz | 4.669 GHz | 4.662 GHz |
+| doubler | slow | 4.981 GHz | 4.986 GHz | 4.652 GHz | 4.593 GHz | 4.582 GHz |
+| doubler | slow_hot | 4.977 GHz | 4.891 GHz | 4.633 GHz | 4.597 GHz | 4.586 GHz |
+| doubler | fast | 5.075 GHz | 4.824 GHz | 4.769 GHz | 4.758 GHz | 4.753 GHz |
 
 The doubler pair's 4.8 GHz current over its DC current, driven in antiphase at 100, 150, 200, 250 and
 300 mV a gate: typical 0.57, 0.76, 0.87, 0.94, 0.98; slow 0.71, 0.87, 0.96, 1.01, 1.04; slow_hot 0.54,
@@ -327,11 +328,13 @@ The doubler pair's 4.8 GHz current over its DC current, driven in antiphase at 1
 
 ## Crossings
 
-`make crossings JOBS=3` at commit 8cd7dbe (`signoff sim records/crossings.toml startup tanks doubler --corner
+`make crossings JOBS=3` at commit 8683c5d (`signoff sim records/crossings.toml startup tanks doubler --corner
 slow_bcs,fast_low_bcs,fast_low_wcs,fast_cold --samples 0 -j 3 --out build/crossings`), extracted core.
 records/crossings.toml includes signoff/aegle.toml and adds the corners below. The bias starts and settles
 at every crossing, the doubler converts as well as at the CI corners, and every tank crosses its frequency
-within its pin (small-signal, with no drive, as in the tanks bench).
+within its pin (small-signal, with no drive, where the tank's impedance is real, as in the tanks bench).
+The bias and doubler figures are those of the run at commit 8cd7dbe to the digits below, since neither
+block changed.
 
 | Corner | Process, supply, temperature, passives | Bias ratio | Settling | 4.8 GHz over DC current at 100, 200, 300 mV a gate |
 |---|---|---|---|---|
@@ -342,18 +345,18 @@ within its pin (small-signal, with no drive, as in the tanks bench).
 
 | Tank | Corner | 0% | 25% | 50% | 75% | 100% of vdd |
 |---|---|---|---|---|---|---|
-| drain | slow_bcs | 2.694 GHz | 2.692 GHz | 2.540 GHz | 2.402 GHz | 2.376 GHz |
-| source | slow_bcs | 2.726 GHz | 2.724 GHz | 2.582 GHz | 2.444 GHz | 2.418 GHz |
-| doubler | slow_bcs | 5.064 GHz | 5.068 GHz | 4.760 GHz | 4.648 GHz | 4.624 GHz |
-| drain | fast_low_bcs | 2.674 GHz | 2.570 GHz | 2.416 GHz | 2.372 GHz | 2.354 GHz |
-| source | fast_low_bcs | 2.712 GHz | 2.620 GHz | 2.474 GHz | 2.432 GHz | 2.414 GHz |
-| doubler | fast_low_bcs | 5.060 GHz | 4.836 GHz | 4.668 GHz | 4.628 GHz | 4.608 GHz |
-| drain | fast_low_wcs | 2.538 GHz | 2.442 GHz | 2.296 GHz | 2.254 GHz | 2.236 GHz |
-| source | fast_low_wcs | 2.564 GHz | 2.474 GHz | 2.336 GHz | 2.296 GHz | 2.280 GHz |
-| doubler | fast_low_wcs | 4.944 GHz | 4.728 GHz | 4.556 GHz | 4.516 GHz | 4.496 GHz |
-| drain | fast_cold | 2.674 GHz | 2.596 GHz | 2.384 GHz | 2.350 GHz | 2.338 GHz |
-| source | fast_cold | 2.712 GHz | 2.640 GHz | 2.438 GHz | 2.402 GHz | 2.390 GHz |
-| doubler | fast_cold | 5.072 GHz | 4.896 GHz | 4.644 GHz | 4.612 GHz | 4.596 GHz |
+| drain | slow_bcs | 2.676 GHz | 2.675 GHz | 2.523 GHz | 2.384 GHz | 2.359 GHz |
+| source | slow_bcs | 2.686 GHz | 2.685 GHz | 2.535 GHz | 2.387 GHz | 2.359 GHz |
+| doubler | slow_bcs | 5.080 GHz | 5.084 GHz | 4.806 GHz | 4.758 GHz | 4.749 GHz |
+| drain | fast_low_bcs | 2.655 GHz | 2.552 GHz | 2.397 GHz | 2.354 GHz | 2.336 GHz |
+| source | fast_low_bcs | 2.690 GHz | 2.592 GHz | 2.433 GHz | 2.385 GHz | 2.365 GHz |
+| doubler | fast_low_bcs | 5.067 GHz | 4.855 GHz | 4.771 GHz | 4.756 GHz | 4.749 GHz |
+| drain | fast_low_wcs | 2.520 GHz | 2.425 GHz | 2.278 GHz | 2.236 GHz | 2.220 GHz |
+| source | fast_low_wcs | 2.529 GHz | 2.437 GHz | 2.291 GHz | 2.246 GHz | 2.228 GHz |
+| doubler | fast_low_wcs | 4.963 GHz | 4.709 GHz | 4.606 GHz | 4.587 GHz | 4.580 GHz |
+| drain | fast_cold | 2.656 GHz | 2.578 GHz | 2.366 GHz | 2.332 GHz | 2.320 GHz |
+| source | fast_cold | 2.680 GHz | 2.605 GHz | 2.384 GHz | 2.346 GHz | 2.333 GHz |
+| doubler | fast_cold | 5.084 GHz | 4.897 GHz | 4.766 GHz | 4.754 GHz | 4.750 GHz |
 
 With the first circuit's varactors the drain tank came down only to 2.412 GHz at the top of vcb at slow_bcs;
 with the three-length bank it passes 2.4 GHz near 75%, and at fast_low_wcs, the other end, near 30%. The

@@ -35,41 +35,42 @@ everything else connected. The testbenches drive vcb and vcd through 10 kohm and
 ## Both modes
 
 The whole circuit from power-up with the pins at the tuning table's values (`signoff sim signoff/aegle.toml
-lo --corner typical,slow,slow_hot,fast --at lp=0,1 --samples 0` at commit 483f508, the circuit and table
-that CI runs today). Errors are lo_p against lo_n.
+lo --corner typical,slow,slow_hot,fast --at lp=0,1 --samples 0` at commit f221a73, the circuit and table
+that CI runs). Errors are lo_p against lo_n.
 
 | Corner | 4.8 GHz, full | 4.8 GHz, low | Power, full | Power, low | Phase error, full | Phase error, low | Amplitude error, full | Amplitude error, low | Rejection, full | Rejection, low |
 |---|---|---|---|---|---|---|---|---|---|---|
-| typical | 243.3 mV | 109.3 mV | 863.7 uW | 443.0 uW | -0.01 deg | +0.74 deg | +1.46% | -3.49% | 28.6 dB | 32.5 dB |
-| slow | 207.0 mV | 92.4 mV | 623.7 uW | 331.7 uW | +0.26 deg | +2.45 deg | -3.45% | -3.48% | 29.5 dB | 33.0 dB |
-| slow_hot | 189.9 mV | 74.5 mV | 657.1 uW | 332.7 uW | -0.07 deg | +1.19 deg | +3.52% | -3.48% | 30.7 dB | 35.9 dB |
-| fast | 275.0 mV | 130.9 mV | 1208.1 uW | 593.3 uW | -0.25 deg | +0.01 deg | +3.53% | -1.71% | 29.6 dB | 33.8 dB |
+| typical | 250.7 mV | 112.9 mV | 860.5 uW | 442.5 uW | +0.01 deg | +0.73 deg | +1.48% | -3.50% | 35.7 dB | 36.3 dB |
+| slow | 212.5 mV | 95.2 mV | 621.8 uW | 331.4 uW | +0.25 deg | +2.44 deg | -3.51% | -3.49% | 32.5 dB | 37.0 dB |
+| slow_hot | 195.0 mV | 76.7 mV | 655.5 uW | 332.4 uW | -0.09 deg | +1.18 deg | +3.49% | -3.49% | 34.8 dB | 38.0 dB |
+| fast | 285.2 mV | 135.2 mV | 1206.2 uW | 590.7 uW | -0.30 deg | +0.01 deg | +3.46% | -1.53% | 37.1 dB | 37.5 dB |
 
 The specification asks for at least 150 mV (full) and 60 mV (low power) at the worst corner, at most 1.0 mW
 and 0.5 mW at typical, phase and amplitude imbalance within 5 deg and 4% in full mode, and 25 dB of
 rejection of 2.4, 7.2 and 9.6 GHz. The LO outputs swing 278 to 327 mV in full mode and 254 to 299 mV in low
-power. The README's results table holds the figures of the last CI run.
+power. The line that binds the rejection is 9.6 GHz at slow and slow_hot, 7.2 GHz at typical and 2.4 GHz at
+fast. The README's results table holds the figures of the last CI run.
 
 ## Tuning table
 
-circuit/tuning.csv, written by `make tune` at commit 483f508 from the trim search on the extracted core. The
+circuit/tuning.csv, written by `make tune` at commit 807c860 from the trim search on the extracted core. The
 values are shares of vdd.
 
 | Corner | vcb, full | vcd, full | vcb, low | vcd, low |
 |---|---|---|---|---|
-| typical | 35.40% | 30.94% | 42.69% | 31.13% |
-| slow | 45.76% | 37.55% | 44.35% | 40.28% |
-| slow_hot | 30.06% | 29.42% | 40.81% | 31.29% |
-| fast | 31.47% | 26.47% | 43.46% | 24.11% |
+| typical | 35.35% | 32.70% | 42.72% | 31.53% |
+| slow | 45.89% | 40.07% | 44.39% | 40.30% |
+| slow_hot | 30.18% | 30.77% | 40.85% | 30.68% |
+| fast | 31.76% | 33.56% | 42.94% | 31.05% |
 
 vcb is the setting of least phase imbalance whose amplitude error stays within the specification's 4% less a
 margin of 0.5%. Zeros and minima of the phase error within 0.2 deg of each other count as equal, and then
 the smaller amplitude error wins. Where no zero meets the amplitude limit, the edge of the range of vcb that
 does is taken, which is why six of the eight entries sit at 3.5%. vcd is the peak of the 4.8 GHz amplitude.
-The tank error of the specification's vcd row is the distance of the lo2x tank's small-signal resonance (the
-peak of |Z| at lo2x with the drive off, at the operating point) from 4.8 GHz at that vcd. It is 0.1% at
-typical, 1.65% at slow, 0.9% at slow_hot and -0.8% at fast, and the slow figure misses the 1% row, because
-the large-signal output peaks above the tank's small-signal resonance there (doc/records.md).
+The tank error of the specification's vcd row is the distance from 4.8 GHz of the frequency where the lo2x
+tank's small-signal impedance is real, with the drive off at the operating point, at that vcd. It is at most
+0.57% (typical, full mode; 0.07% at slow, 0.07% at slow_hot and 0.19% at fast), and the same tank read under
+drive agrees within 0.5% (doc/records.md).
 
 ![Phase and amplitude error over vcb](curves/tuning.png)
 
@@ -141,8 +142,8 @@ the next `make mismatch` and `make yield`, which also give the yield at 0.2 and 
 on the amplitude row (`make mismatch-bare` at commit a6b6051), so no inductor matching reaches 99.9% while
 the table sits at 3.5%.
 
-The doubler adds a phase-noise floor of -154.1 to -156.9 dBc/Hz in full mode and -146.6 to -151.3 dBc/Hz in
-low power at lo2x. This is an estimate from `.noise` at the operating point (`make noise` at commit fed3798),
+The doubler adds a phase-noise floor of -154.0 to -157.1 dBc/Hz in full mode and -146.6 to -151.8 dBc/Hz in
+low power at lo2x. This is an estimate from `.noise` at the operating point (`make noise` at commit 420f9f3),
 not a periodic noise analysis, and it leaves out the pair's cyclostationary noise and the noise that it
 converts from 2.4 GHz (doc/records.md). An input quieter than that floor less 6 dB is masked by the doubler.
 

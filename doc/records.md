@@ -580,7 +580,7 @@ and the same samples with matched inductors differ in phase error by 0.70 deg on
 
 ## Added phase noise of the doubler
 
-`make noise` at commit fed3798 (`signoff sim records/noise.toml noise --corner typical,slow,slow_hot,fast
+`make noise` at commit 420f9f3 (`signoff sim records/noise.toml noise --corner typical,slow,slow_hot,fast
 --at lp=0,1 --samples 0 -j 2 --out build/noise`), extracted core. These figures are an estimate from a
 small-signal `.noise` run, since ngspice has no periodic noise analysis and its devices make no noise in a
 transient. The whole circuit sits at its operating point with the drive off and the pins at the tuning
@@ -591,24 +591,24 @@ single-sideband floor is L = S_v / A^2. An ideal doubler raises the input's phas
 last column is the input phase noise whose doubled value equals the added floor.
 
 The pair is the 16 extracted devices of the doubler (each 8.75/0.13 um device with two fingers extracts as
-two), and the tank is everything else on lo2x: L_R's loss resistor, the varactor bank with its feed, pin
-filter and the vcd pin's 10 kohm, and the divider model's 40 ohm. The rest (the balun, the bias, the pair's
+two), and the tank is everything else on lo2x: L_R's loss resistor, the varactor bank on its tap with its feed, pin
+filter and the vcd pin's 10 kohm, and the divider model's 40 ohm (the core holds no other device on lo2x). The rest (the balun, the bias, the pair's
 gate resistors and the source) adds under 0.2%.
 
 | Corner | Mode | Noise at 4.8 GHz | Pair | L_R | Varactors | Divider | Carrier | Added floor | Input at the floor |
 |---|---|---|---|---|---|---|---|---|---|
-| typical | full | 3.49 nV/rtHz | 24.5% | 35.3% | 11.9% | 28.1% | 243.2 mV | -156.9 dBc/Hz | -162.9 dBc/Hz |
-| typical | low | 3.22 nV/rtHz | 3.6% | 45.1% | 15.3% | 35.9% | 109.3 mV | -150.6 dBc/Hz | -156.6 dBc/Hz |
-| slow | full | 3.02 nV/rtHz | 18.7% | 40.3% | 8.9% | 32.1% | 207.0 mV | -156.7 dBc/Hz | -162.7 dBc/Hz |
-| slow | low | 2.91 nV/rtHz | 2.4% | 46.8% | 13.5% | 37.3% | 92.4 mV | -150.0 dBc/Hz | -156.1 dBc/Hz |
-| slow_hot | full | 3.75 nV/rtHz | 24.2% | 36.4% | 10.3% | 29.0% | 189.9 mV | -154.1 dBc/Hz | -160.1 dBc/Hz |
-| slow_hot | low | 3.50 nV/rtHz | 3.6% | 45.6% | 14.4% | 36.3% | 74.5 mV | -146.6 dBc/Hz | -152.6 dBc/Hz |
-| fast | full | 3.97 nV/rtHz | 35.4% | 30.3% | 10.1% | 24.1% | 274.9 mV | -156.8 dBc/Hz | -162.8 dBc/Hz |
-| fast | low | 3.56 nV/rtHz | 6.4% | 43.6% | 15.2% | 34.7% | 130.9 mV | -151.3 dBc/Hz | -157.3 dBc/Hz |
+| typical | full | 3.51 nV/rtHz | 25.9% | 37.3% | 6.9% | 29.7% | 250.7 mV | -157.1 dBc/Hz | -163.1 dBc/Hz |
+| typical | low | 3.23 nV/rtHz | 3.9% | 48.2% | 9.5% | 38.4% | 112.9 mV | -150.9 dBc/Hz | -156.9 dBc/Hz |
+| slow | full | 3.17 nV/rtHz | 18.5% | 39.8% | 9.8% | 31.7% | 212.5 mV | -156.5 dBc/Hz | -162.5 dBc/Hz |
+| slow | low | 2.98 nV/rtHz | 2.5% | 47.7% | 11.8% | 38.0% | 95.2 mV | -150.1 dBc/Hz | -156.1 dBc/Hz |
+| slow_hot | full | 3.87 nV/rtHz | 24.3% | 36.6% | 9.8% | 29.2% | 195.0 mV | -154.0 dBc/Hz | -160.1 dBc/Hz |
+| slow_hot | low | 3.58 nV/rtHz | 3.6% | 46.6% | 12.5% | 37.2% | 76.7 mV | -146.6 dBc/Hz | -152.6 dBc/Hz |
+| fast | full | 3.98 nV/rtHz | 38.3% | 32.7% | 2.8% | 26.1% | 285.2 mV | -157.1 dBc/Hz | -163.1 dBc/Hz |
+| fast | low | 3.49 nV/rtHz | 7.2% | 49.0% | 4.7% | 39.0% | 135.3 mV | -151.8 dBc/Hz | -157.8 dBc/Hz |
 
 The floor is set mostly by the lo2x tank's real part, and is highest at slow_hot in low-power mode, where the
 carrier is smallest. The tank's bandwidth is about 480 MHz, so the floor is white over offsets of tens of
-MHz. Each run took 105 to 125 s of CPU.
+MHz. Each run took 61 to 69 s of CPU.
 
 The estimate leaves out the pair's cyclostationary noise (each side conducts in pulses twice a period, so
 its channel noise is modulated and noise near 2.4 and 7.2 GHz folds onto 4.8 GHz), the balun's noise near

@@ -756,6 +756,28 @@ what of the drive reaches it, which gear damps more at longer steps, so every fi
 tune_steady so far is optimistic, by about 0.5 mV on the doubler gates at typical. Settling at 2.2 ps
 costs about 200 s a run. The benches keep an 8 ps settling, whose drift lies within 0.07 mV of the old one's.
 
+With the lo2x varactor on its tap the creep is gone. Copies of the lo deck of commit f221a73 at typical in
+full mode, run with ngspice alone for 750 ns of drive, give each node's mean over ten periods against its
+value before the drive (mV):
+
+| Settling | Node | 50 ns | 100 ns | 200 ns | 250 ns | 350 ns | 500 ns | 650 ns | 730 ns |
+|---|---|---|---|---|---|---|---|---|---|
+| pacer, gear, 8.1 ps (the benches') | vgd | -0.34 | -0.27 | -0.17 | -0.14 | -0.08 | -0.04 | -0.01 | -0.00 |
+| | var_p | -2.94 | -1.61 | -0.36 | -0.10 | +0.14 | +0.23 | +0.25 | +0.25 |
+| | var_x | +0.23 | +0.48 | +0.50 | +0.50 | +0.49 | +0.50 | +0.50 | +0.50 |
+| pacer, gear, 1.8 ps | vgd | -0.35 | -0.28 | -0.18 | -0.14 | -0.09 | -0.04 | -0.02 | -0.01 |
+| | var_p | -3.04 | -1.77 | -0.58 | -0.32 | -0.10 | -0.01 | +0.01 | +0.01 |
+| | var_x | -0.18 | +0.05 | +0.07 | +0.07 | +0.07 | +0.07 | +0.07 | +0.07 |
+| pacer, trapezoidal, 2.6 ps | vgd | -0.35 | -0.28 | -0.18 | -0.14 | -0.09 | -0.04 | -0.02 | -0.01 |
+| | var_p | -3.03 | -1.76 | -0.56 | -0.31 | -0.08 | +0.01 | +0.02 | +0.03 |
+| | var_x | -0.17 | +0.07 | +0.09 | +0.09 | +0.09 | +0.09 | +0.09 | +0.09 |
+
+At 1.8 ps gear agrees with the trapezoidal rule within 0.02 mV, so that is the settled answer: vgd and the
+doubler gates fall by 0.35 mV when the drive starts and recover toward their undriven values with no
+creep, and at 250 ns the largest distance is var_p's 0.32 mV. The benches' 8 ps settling reads var_p
+0.22 mV short there and var_x 0.43 mV high throughout, so its drift figure (the largest node) stays within
+about 0.2 mV of the settled one, well inside the rows' 1 mV.
+
 # Earlier records of the schematic
 
 

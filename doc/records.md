@@ -92,8 +92,8 @@ the largest gate voltage is 1.43 V (fast).
 
 ## Stability
 
-`signoff sim signoff/aegle.toml quiet --corner typical,slow,slow_hot,fast --at lp=0,1 --samples 0 -j 2`
-and the same for ports, at commit 239ebc2, extracted core, pins from circuit/tuning.csv and the 50 ohm
+`signoff sim signoff/aegle.toml quiet --corner typical,slow,slow_hot,fast --at lp=0,1 --samples 0 -j 6`
+at commit f221a73 (and the same for ports at commit 239ebc2, below), extracted core, pins from circuit/tuning.csv and the 50 ohm
 source. Two runs went at once, each on one thread, and the CPU is ngspice's own for the run. quiet kicks the
 circuit at 5.5 us after its 1 ns ramp. The swing is the largest peak-to-peak at lo_p, lo_n and lo2x from 20
 to 25 ns after the kick, the decay the least from one 2 ns window to the next from 1 to 9 ns after it, at
@@ -102,14 +102,23 @@ output from 1 to 3 ns after the kick.
 
 | Corner | Mode | Swing | Slowest ring | Decay | Least kick | Largest step | Bias ratio | CPU |
 |---|---|---|---|---|---|---|---|---|
-| typical | full | 2.27 uV | lo_n, 2.48 GHz | 6.65 dB/ns | 15.6 mV | 3.39 ps | 1.0000 | 38 s |
-| typical | low | 1.47 uV | lo_n, 2.42 GHz | 6.39 dB/ns | 25.5 mV | 3.34 ps | 1.0000 | 41 s |
-| slow | full | 1.39 uV | lo_n, 2.46 GHz | 6.56 dB/ns | 16.3 mV | 3.40 ps | 1.0000 | 35 s |
-| slow | low | 0.88 uV | lo_n, 2.47 GHz | 6.43 dB/ns | 26.2 mV | 3.41 ps | 1.0000 | 35 s |
-| slow_hot | full | 1.92 uV | gate, 2.51 GHz | 6.74 dB/ns | 16.9 mV | 3.29 ps | 1.0000 | 35 s |
-| slow_hot | low | 1.24 uV | lo_n, 2.44 GHz | 6.52 dB/ns | 26.1 mV | 3.44 ps | 1.0000 | 38 s |
-| fast | full | 3.95 uV | lo_n, 2.47 GHz | 6.63 dB/ns | 13.9 mV | 3.26 ps | 1.0000 | 37 s |
-| fast | low | 2.61 uV | lo_n, 2.41 GHz | 6.54 dB/ns | 24.7 mV | 3.36 ps | 1.0000 | 34 s |
+| typical | full | 2.27 uV | lo_n, 2.48 GHz | 6.65 dB/ns | 18.8 mV | 2.53 ps | 1.0000 | 42 s |
+| typical | low | 1.47 uV | lo_n, 2.42 GHz | 6.39 dB/ns | 29.0 mV | 2.60 ps | 1.0000 | 43 s |
+| slow | full | 1.39 uV | lo_n, 2.45 GHz | 6.56 dB/ns | 18.9 mV | 2.50 ps | 1.0000 | 45 s |
+| slow | low | 0.88 uV | lo_n, 2.47 GHz | 6.43 dB/ns | 29.2 mV | 2.56 ps | 1.0000 | 44 s |
+| slow_hot | full | 1.92 uV | gate, 2.51 GHz | 6.74 dB/ns | 19.7 mV | 2.62 ps | 1.0000 | 45 s |
+| slow_hot | low | 1.24 uV | lo_n, 2.44 GHz | 6.52 dB/ns | 29.0 mV | 2.55 ps | 1.0000 | 43 s |
+| fast | full | 3.95 uV | lo_n, 2.47 GHz | 6.63 dB/ns | 13.7 mV | 2.61 ps | 1.0000 | 41 s |
+| fast | low | 2.61 uV | lo_n, 2.41 GHz | 6.54 dB/ns | 28.3 mV | 2.56 ps | 1.0000 | 42 s |
+
+This table is the same command at commit f221a73, with the lo2x varactor on its tap, the renewed table and
+the ring's pacer at 40 GHz (at 30 GHz the low-power run at typical took a 4.01 ps step once the whole-circuit
+decks' trtol rose to 50, and the bench refused it). The figures below are those of commit 239ebc2. Its
+swings and decays agree with this run within 0.01 uV and 0.01 dB/ns, the ports bench at commit f221a73
+(`signoff sim signoff/aegle.toml ports tanks startup --corner typical,slow,slow_hot,fast --samples 0 -j 6`)
+gives the same least conductances and gate figures as the table below to 0.05 uS, and `make stability` at
+commit f851874 meets every row, with swings of at most 37.5 uV (fast, open input) and a least decay of
+4.83 dB/ns (fast, low power, 10 ohm).
 
 Every run's log names the trapezoidal method after its transient. All eight runs took 295 s of user time
 in all, signoff's own included. The earlier quiet took 389 s at typical (`signoff sim signoff/aegle.toml

@@ -117,7 +117,7 @@ decks' trtol rose to 50, and the bench refused it). The figures below are those 
 swings and decays agree with this run within 0.01 uV and 0.01 dB/ns, the ports bench at commit f221a73
 (`signoff sim signoff/aegle.toml ports tanks startup --corner typical,slow,slow_hot,fast --samples 0 -j 6`)
 gives the same least conductances and gate figures as the table below to 0.05 uS, and `make stability` at
-commit f851874 meets every row, with swings of at most 37.5 uV (fast, open input) and a least decay of
+commit 9c2cf5a meets every row, with swings of at most 37.5 uV (fast, open input) and a least decay of
 4.83 dB/ns (fast, low power, 10 ohm).
 
 Every run's log names the trapezoidal method after its transient. All eight runs took 295 s of user time

@@ -209,43 +209,38 @@ still settling (doc/failures.md).
 
 ## Mismatch
 
-Run with the circuit and tuning table of commit 0a4a0a6, extracted core, with the commands of
-`make mismatch` (seed 1): `signoff sim records/mismatch.toml lo --corner slow_hot --samples 30 --seed 1 -j 4
---out build/mismatch/full`, the same with `--at lp=1` and `--out build/mismatch/low`, and `signoff sim
-records/mismatch.toml lo --corner slow --samples 200 --seed 1 -j 8 --out build/mismatch/slow`, each followed
-by tools/sample_stats.py on its spec/values.csv. The slow run was started on its own with eight jobs instead
-of the target's four; its samples are the same. Each sample also draws each inductor at 0.1% one sigma.
+`make mismatch JOBS=5` at commit 8683c5d, extracted core, seed 1: `signoff sim records/mismatch.toml lo
+--corner slow_hot --samples 30 --seed 1 -j 5 --out build/mismatch/full`, the same with `--at lp=1` and
+`--out build/mismatch/low`, `signoff sim records/mismatch.toml lo --corner slow --at lp=1 --samples 30 --seed 1
+-j 5 --out build/mismatch/slow_low`, and `signoff sim records/mismatch.toml lo --corner slow --samples 200
+--seed 1 -j 5 --out build/mismatch/slow`, each followed by tools/sample_stats.py on its spec/values.csv.
+Each sample also draws each inductor at 0.1% one sigma.
 
-At slow_hot, 30 samples in each mode:
+| Corner | Mode | Samples | Figure | Mean | Sigma | Mean - 3 sigma | Mean + 3 sigma | Least | Greatest |
+|---|---|---|---|---|---|---|---|---|---|
+| slow_hot | full | 30 | 4.8 GHz amplitude | 195.2 mV | 4.73 mV | 181.0 mV | 209.4 mV | 184.6 mV | 201.9 mV |
+| slow_hot | full | 30 | phase error | +0.03 deg | 0.84 deg | -2.48 deg | +2.55 deg | -1.91 deg | +1.27 deg |
+| slow_hot | full | 30 | amplitude error | +3.33% | 1.01% | +0.29% | +6.37% | +1.86% | +5.64% |
+| slow_hot | low | 30 | 4.8 GHz amplitude | 76.7 mV | 3.12 mV | 67.4 mV | 86.1 mV | 70.1 mV | 82.1 mV |
+| slow_hot | low | 30 | phase error | +1.34 deg | 0.98 deg | -1.59 deg | +4.27 deg | -0.93 deg | +2.63 deg |
+| slow_hot | low | 30 | amplitude error | -3.57% | 0.49% | -5.04% | -2.11% | -4.42% | -2.51% |
+| slow | low | 30 | 4.8 GHz amplitude | 95.1 mV | 4.16 mV | 82.7 mV | 107.6 mV | 86.4 mV | 101.5 mV |
+| slow | low | 30 | phase error | +2.59 deg | 0.98 deg | -0.34 deg | +5.53 deg | +0.28 deg | +3.91 deg |
+| slow | low | 30 | amplitude error | -3.60% | 0.65% | -5.56% | -1.65% | -4.58% | -2.12% |
+| slow | full | 200 | 4.8 GHz amplitude | 212.4 mV | 6.20 mV | 193.8 mV | 231.0 mV | 195.5 mV | 231.5 mV |
+| slow | full | 200 | phase error | +0.27 deg | 0.91 deg | -2.47 deg | +3.01 deg | -3.12 deg | +2.71 deg |
+| slow | full | 200 | amplitude error | -3.52% | 0.50% | -5.03% | -2.01% | -4.79% | -1.57% |
 
-| Mode | Figure | Mean | Sigma | Mean - 3 sigma | Mean + 3 sigma | Least | Greatest |
-|---|---|---|---|---|---|---|---|
-| full | 4.8 GHz amplitude | 190.0 mV | 4.43 mV | 176.7 mV | 203.3 mV | 180.4 mV | 197.0 mV |
-| full | phase error | -0.06 deg | 0.73 deg | -2.25 deg | +2.14 deg | -1.26 deg | +1.64 deg |
-| full | amplitude error | +3.48% | 0.87% | +0.87% | +6.09% | +1.33% | +4.93% |
-| low power | 4.8 GHz amplitude | 74.5 mV | 3.04 mV | 65.4 mV | 83.7 mV | 68.2 mV | 79.7 mV |
-| low power | phase error | +1.21 deg | 0.83 deg | -1.29 deg | +3.71 deg | -0.08 deg | +3.08 deg |
-| low power | amplitude error | -3.52% | 0.44% | -4.83% | -2.20% | -4.56% | -2.79% |
-
-The mean less three sigma of the 4.8 GHz amplitude reaches 176.7 mV against 150 mV in full mode and 65.4 mV
-against 60 mV in low-power mode. The amplitude error is centred on the edge of the row less its margin
-(3.5%), where the search puts it, so 7 of 30 samples in full mode and 5 of 30 in low power read more than 4%; the specification
-holds the amplitude imbalance at each corner after tuning, and no row holds it under mismatch.
-
-At slow, 200 samples (samples 10001 to 10200 of seed 1), full mode:
-
-| Figure | Mean | Sigma | Mean - 3 sigma | Mean + 3 sigma | Least | Greatest |
-|---|---|---|---|---|---|---|
-| phase error | +0.28 deg | 0.90 deg | -2.40 deg | +2.97 deg | -2.71 deg | +2.39 deg |
-| amplitude error | -3.45% | 0.50% | -4.93% | -1.96% | -4.76% | -1.78% |
-| 4.8 GHz amplitude | 206.8 mV | 6.04 mV | 188.7 mV | 224.9 mV | 189.6 mV | 224.5 mV |
-
-The first 30 of these samples give a phase error of +0.30 deg mean and 0.87 deg sigma, an amplitude error of
--3.51% and 0.48%, and a 4.8 GHz amplitude of 206.8 mV and 6.02 mV, so 30 samples put the spread within a few
-percent of what 200 do. CI's own 30 samples at slow, in the run of commit 72ea963, gave a phase error of -2.59 to +2.53 deg (mean less and plus three sigma). 27 of the 200 samples read an amplitude error beyond -4%, for the reason
-given above. The phase error's mean less and plus three sigma, -2.40 to +2.97 deg, sits well inside the
-5 deg of phase_imbalance_mismatch; in the CI run of commit b482d7f it was -2.49 to +3.36 deg, and the 4.8 GHz
-amplitude's sigma at slow was 8.9 mV on 190 mV (4.7%) against 6.0 mV on 206.8 mV (2.9%) here.
+The mean less three sigma of the 4.8 GHz amplitude is 181.0 mV against 150 mV in full mode and 67.4 mV
+against 60 mV in low power at slow_hot. The phase error's mean plus and minus three sigma at slow in full
+mode, -2.47 to +3.01 deg, sits inside the 5 deg of phase_imbalance_mismatch. The amplitude error is
+centred near the edge of the row less its margin (3.5%), where the search puts it, so 9 of 30 samples at
+slow_hot in full mode, 5 of 30 at slow_hot and 8 of 30 at slow in low power, and 31 of 200 at slow in full
+mode read more than 4%; the specification holds the amplitude imbalance at each corner after tuning, and no
+row holds it under mismatch. In low-power mode at slow the phase error's mean plus three sigma is 5.53 deg,
+since its nominal sits at +2.44 deg; the specification's mismatch row is in full mode, and low power has no
+phase row of its own. The earlier records of commit 0a4a0a6 (the varactor on its old coupling) gave at slow
+in full mode +0.28 +- 0.90 deg, -3.45 +- 0.50% and 206.8 +- 6.04 mV, with 27 of 200 beyond 4%.
 
 `make mismatch-bare` at commit a6b6051 (`signoff sim records/mismatch.toml lo --corner slow --at
 inductor_sigma=0 --samples 50 --seed 1 -j 3 --out build/mismatch/bare`) repeats the first 50 of those

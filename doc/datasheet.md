@@ -79,36 +79,42 @@ at every corner, and the table takes the first crossing, where the amplitudes ba
 
 ![Tank resonances over their pins](curves/tanks.png)
 
-Small-signal resonances over each pin (`make record-tanks`, commit 7bda66a). The balun tanks cover 2.26 to
-2.72 GHz and the doubler tank 4.52 to 5.07 GHz over the four corners, and each crosses its frequency between
-25 and 50% of its pin at every corner.
+Small-signal resonances over each pin, where each tank's impedance is real (`make record-tanks`, commit
+2455e14). The balun tanks cover 2.23 to 2.70 GHz and the doubler tank 4.58 to 5.08 GHz over the four corners.
+Each balun tank crosses 2.4 GHz between 25 and 50% of its pin at every corner, and the doubler tank crosses
+4.8 GHz between 25 and 50% at three corners and between 0 and 25% at fast, with at least 1% to spare at
+either end of vcd.
 
 ## Curves
 
 ![Doubler conversion](curves/doubler.png)
 
-The doubler pair alone with its drains held at vdd (`make record-doubler`, commit 7bda66a). The 4.8 GHz
-current over the DC current rises from 0.43 to 0.71 at 100 mV a gate to 0.90 to 1.04 at 300 mV.
+The doubler pair alone with its drains held at vdd (`make record-doubler`, commit 2455e14 with the records
+uncommitted). The 4.8 GHz current over the DC current rises from 0.43 to 0.71 at 100 mV a gate to 0.90 to
+1.04 at 300 mV.
 
 ![Output spectrum](curves/spectrum.png)
 
-lo2x at typical in full mode, the corner with the least rejection (`make record-spectrum`, commit e6cc9b7).
-The 9.6 GHz line is the worst at 28.6 dB below 4.8 GHz, 2.4 GHz is 38.3 dB below and 7.2 GHz 35.8 dB.
+lo2x at typical in full mode (`make record-spectrum`, commit 2455e14 with the records uncommitted). The
+7.2 GHz line is the worst at 35.7 dB below 4.8 GHz, 9.6 GHz is 37.3 dB below and 2.4 GHz 38.6 dB. With the
+lo2x varactor on its old coupling the 9.6 GHz line was 28.6 dB below.
 
 ![Outputs over drive level](curves/drive.png)
 
--16 to -4 dBm at typical (`make record-drive`, commit 5c782a2). The rows are set at -10 dBm. Above -8 dBm the
-phase imbalance grows fast (3.5 deg at -6 dBm), and from -6 dBm the largest gate-source or gate-drain voltage
-of M1 and the pair (1.69 V, and 1.94 V at -4 dBm) exceeds the kit's 1.65 V rating, so the drive must stay at
-or below -8 dBm. At -4 dBm the rejection falls to 23.8 dB. Below -10 dBm the 4.8 GHz output falls under the
-specification's levels: 148.6 mV in full mode and 53.9 mV in low power at -12 dBm.
+-16 to -4 dBm at typical (`make record-drive`, commit 2455e14 with the records uncommitted). The rows are
+set at -10 dBm. Above -8 dBm the phase imbalance grows fast (3.5 deg at -6 dBm), and from -6 dBm the largest
+gate-source or gate-drain voltage of M1 and the pair (1.69 V, and 1.94 V at -4 dBm) exceeds the kit's
+1.65 V rating, so the drive must stay at or below -8 dBm. At -4 dBm the rejection falls to 26.7 dB. Below
+-10 dBm the 4.8 GHz output falls to 153.4 mV in full mode and 55.7 mV in low power at -12 dBm, under the
+specification's 60 mV in low power.
 
 ![Across the band](curves/band.png)
 
-2.402, 2.441 and 2.480 GHz with the table's 2.4 GHz settings, full mode (`make record-band`, commit 7bda66a).
-The phase error stays within 0.7 deg and the 4.8 GHz amplitude within 10%, but the amplitude error reaches
--6.0% at 2.48 GHz at typical (-4.7% at slow_hot), beyond the 4% that the specification holds after tuning at
-2.4 GHz. A channel at the top of the band needs vcb set for that channel.
+2.402, 2.441 and 2.480 GHz with the table's 2.4 GHz settings, full mode (`make record-band`, commit cd60f7a
+with the records uncommitted). The phase error stays within 0.7 deg and the 4.8 GHz amplitude within 11%,
+but the amplitude error reaches 6.0% at 2.48 GHz at typical (4.7% at slow_hot), beyond the 4% that the
+specification holds after tuning at 2.4 GHz. A channel at the top of the band needs vcb set for that
+channel.
 
 ## Model, yield and noise
 

@@ -81,9 +81,9 @@ at every corner, and the table takes the first crossing, where the amplitudes ba
 
 Small-signal resonances over each pin, where each tank's impedance is real (`make record-tanks`, commit
 2455e14). The balun tanks cover 2.23 to 2.70 GHz and the doubler tank 4.58 to 5.08 GHz over the four corners.
-Each balun tank crosses 2.4 GHz between 25 and 50% of its pin at every corner, and the doubler tank crosses
-4.8 GHz between 25 and 50% at three corners and between 0 and 25% at fast, with at least 1% to spare at
-either end of vcd.
+The balun tanks cross 2.4 GHz between 25 and 50% of their pin, but for the source tank at fast (between 50
+and 75%), and the doubler tank crosses 4.8 GHz between 25 and 50% of vcd at every corner, with at least 1% to
+spare at either end of vcd.
 
 ## Curves
 

@@ -242,12 +242,12 @@ since its nominal sits at +2.44 deg; the specification's mismatch row is in full
 phase row of its own. The earlier records of commit 0a4a0a6 (the varactor on its old coupling) gave at slow
 in full mode +0.28 +- 0.90 deg, -3.45 +- 0.50% and 206.8 +- 6.04 mV, with 27 of 200 beyond 4%.
 
-`make mismatch-bare` at commit a6b6051 (`signoff sim records/mismatch.toml lo --corner slow --at
-inductor_sigma=0 --samples 50 --seed 1 -j 3 --out build/mismatch/bare`) repeats the first 50 of those
+`make mismatch-bare JOBS=5` at commit 8683c5d (`signoff sim records/mismatch.toml lo --corner slow --at
+inductor_sigma=0 --samples 50 --seed 1 -j 5 --out build/mismatch/bare`) repeats the first 50 of the slow
 samples with the inductors matched. Every other draw is the same, so the difference is what the inductors
-add. Without them the phase error has a mean of +0.34 deg and a sigma of 0.47 deg (-1.06 to +1.74 deg at
-three sigma), the amplitude error -3.48% and 0.24%, and the 4.8 GHz amplitude 207.1 mV and 5.98 mV. So at
-0.1% the inductors carry about three quarters of the phase variance; the yield record below splits it.
+add. Without them the phase error has a mean of +0.29 deg and a sigma of 0.52 deg (-1.27 to +1.85 deg at
+three sigma), the amplitude error -3.53% and 0.25%, and the 4.8 GHz amplitude 212.6 mV and 6.08 mV. So at
+0.1% the inductors carry about two thirds of the phase variance; the yield record below splits it.
 
 ## The lo2x varactor branch
 

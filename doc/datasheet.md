@@ -135,18 +135,21 @@ the amplitude row sets the yield. At 0.1% inductor matching, one sigma:
 
 | Corner | Mode | Amplitude error, circuit | Amplitude yield, model | Amplitude yield, records | Phase yield, model | Phase yield, records |
 |---|---|---|---|---|---|---|
-| slow | full | -3.46% | open | 86.4% (173 of 200) | open | 100.0% (200 of 200) |
-| slow | low | -3.48% | open | open | open | open |
-| slow_hot | full | +3.52% | open | 72.5% (23 of 30) | open | 100.0% (30 of 30) |
-| slow_hot | low | -3.48% | open | 86.2% (25 of 30) | open | 100.0% (30 of 30) |
+| slow | full | -3.52% | 78.8% | 82.9% (169 of 200) | 100.0% | 100.0% (200 of 200) |
+| slow | low | -3.50% | 79.6% | 72.9% (22 of 30) | 99.8% | 99.3% (30 of 30) |
+| slow_hot | full | +3.49% | 70.3% | 74.5% (21 of 30) | 100.0% | 100.0% (30 of 30) |
+| slow_hot | low | -3.49% | 87.2% | 80.8% (25 of 30) | 100.0% | 100.0% (30 of 30) |
 
-The circuit's errors are from the model bench at commit 59acd17, extracted core. The records are `make
-mismatch` with the circuit and table of commit 0a4a0a6, extracted core, and each record's yield is a
-Gaussian of its samples' mean and sigma, with the number of samples inside the row. The open cells wait for
-the next `make mismatch` and `make yield`, which also give the yield at 0.2 and 0.5% and the matching that
-99.9% on the phase row needs. With matched inductors the slow samples still give a Gaussian yield of 98.5%
-on the amplitude row (`make mismatch-bare` at commit a6b6051), so no inductor matching reaches 99.9% while
-the table sits at 3.5%.
+![Yield against inductor matching](curves/yield.png)
+
+The circuit's errors and the model's yields are from `make yield` at commit a282443 (1000 samples a point,
+seed 1), and the records from `make mismatch` at commit 8683c5d, extracted core. Each record's yield is a
+Gaussian of its samples' mean and sigma, with the number of samples inside the row. At 0.2 and 0.5% matching
+all four rows hold for 63 to 72% and 48 to 55% of dies. For 99.9% on the phase row the balun tanks'
+inductors must match to 0.194% one sigma at slow and 0.219% at slow_hot in full mode (0.068% and 0.149% in
+low power, where the phase sits at +2.44 and +1.18 deg). With matched inductors the slow samples still give a
+Gaussian yield of 97.6% on the amplitude row (`make mismatch-bare` at commit 8683c5d), so no inductor matching
+reaches 99.9% while the table sits at 3.5%. A die that needs more must set its own vcb.
 
 The doubler adds a phase-noise floor of -154.0 to -157.1 dBc/Hz in full mode and -146.6 to -151.8 dBc/Hz in
 low power at lo2x. This is an estimate from `.noise` at the operating point (`make noise` at commit 420f9f3),

@@ -497,20 +497,45 @@ matching the yield reads a little low.
 
 ### The model and the circuit at the yield corners
 
-`signoff sim signoff/aegle.toml model --corner slow,slow_hot --at lp=0,1 --samples 0 -j 2 --out build/yield`
-at commit 59acd17 (the first step of `make yield`), extracted core, with the circuit and table of commit
-0a4a0a6. Errors are lo_p against lo_n, and rejection is the worst line.
+`make yield` at commit a282443, extracted core, with the circuit and table of commits 807c860 and f221a73 (the
+tapped lo2x varactor and the model with M1's body effect), and the records of `make mismatch` and `make
+mismatch-bare` above. Its first step is `signoff sim signoff/aegle.toml model --corner slow,slow_hot --at
+lp=0,1 --samples 0 -j 2 --out build/yield`. Errors are lo_p against lo_n, and rejection is the worst line.
 
 | Corner | Mode | Phase error, model | Phase error, circuit | Amplitude error, model | Amplitude error, circuit | Rejection, model | Rejection, circuit | 4.8 GHz, model | 4.8 GHz, circuit | CPU |
 |---|---|---|---|---|---|---|---|---|---|---|
-| slow | full | -1.18 deg | +0.26 deg | -2.60% | -3.46% | 28.6 dB | 29.5 dB | 231.3 mV | 207.0 mV | 159 s |
-| slow | low | +0.69 deg | +2.45 deg | -2.35% | -3.48% | 31.6 dB | 33.0 dB | 110.1 mV | 92.4 mV | 163 s |
-| slow_hot | full | -0.75 deg | -0.07 deg | +3.82% | +3.52% | 29.9 dB | 30.7 dB | 204.2 mV | 189.9 mV | 167 s |
-| slow_hot | low | -0.18 deg | +1.19 deg | -2.92% | -3.48% | 33.6 dB | 35.9 dB | 85.9 mV | 74.5 mV | 164 s |
+| slow | full | +0.14 deg | +0.25 deg | -2.32% | -3.52% | 33.0 dB | 32.5 dB | 213.5 mV | 212.5 mV | 106 s |
+| slow | low | +2.22 deg | +2.44 deg | -2.43% | -3.50% | 35.6 dB | 37.0 dB | 96.4 mV | 95.2 mV | 99 s |
+| slow_hot | full | +0.08 deg | -0.09 deg | +3.98% | +3.49% | 35.0 dB | 34.8 dB | 197.8 mV | 195.0 mV | 102 s |
+| slow_hot | low | +0.98 deg | +1.18 deg | -2.76% | -3.49% | 36.5 dB | 38.0 dB | 78.1 mV | 76.7 mV | 98 s |
 
-The circuit's figures agree with the lo bench's from power-up (whole circuit at the table, above) within
-0.01 deg and 0.01%. The model reads the amplitude error 0.56 to 1.13% nearer zero at three of the four and
-0.30% further at slow_hot in full mode, and the phase error 0.7 to 1.8 deg below the circuit's.
+The circuit's figures agree with the lo bench's from power-up within 0.01 deg and 0.03%. The model now
+reads the phase error within 0.22 deg of the circuit's, but still reads the amplitude error 0.7 to 1.2% nearer
+zero at three of the four and 0.5% further at slow_hot in full mode, which is why the sweep takes its centre
+from the circuit.
+
+### The sweep about the circuit
+
+Yield at each matching, 1000 samples, seed 1, and at 0.1% beside the records (the Gaussian yield of each
+record's mean and sigma, and its samples inside the row). Low-power mode is held to the full-mode balance
+and rejection rows and to 60 mV.
+
+| Corner | Mode | Amplitude at 0.1%, sweep | Amplitude at 0.1%, record | Phase at 0.1%, sweep | Phase at 0.1%, record | All four at 0.1, 0.2, 0.5% | Matching for 99.9% on phase |
+|---|---|---|---|---|---|---|---|
+| slow | full | 78.8% | 82.9%, 169 of 200 | 100.0% | 100.0%, 200 of 200 | 78.8, 65.1, 48.3% | 0.194% |
+| slow | low | 79.6% | 72.9%, 22 of 30 | 99.8% | 99.3%, 30 of 30 | 79.6, 66.5, 54.8% | 0.068% |
+| slow_hot | full | 70.3% | 74.5%, 21 of 30 | 100.0% | 100.0%, 30 of 30 | 70.3, 62.8, 48.2% | 0.219% |
+| slow_hot | low | 87.2% | 80.8%, 25 of 30 | 100.0% | 100.0%, 30 of 30 | 87.2, 72.4, 55.1% | 0.149% |
+
+The sweep and the records agree within 4 to 7% on the amplitude row and within 0.5% on the phase row, and
+the amplitude row sets the joint yield everywhere, because the trim search parks the amplitude error near
+3.5% at six of the eight table entries. With matched inductors the amplitude row's Gaussian yield is 97.6%
+at slow in full mode (`make mismatch-bare`) and 88.7% at slow_hot in full mode, so it can't reach 99.9% at
+any matching while the table sits there. At slow the shares of the phase variance at 0.1% are L_D and L_S
+together about two thirds and the transistors about a third, and the inductor draws move the phase error of
+the 50 paired samples by 0.78 deg one sigma against the model's 0.73 deg, and the amplitude error by 0.44%
+against 0.54%. In low-power mode at slow the phase centre of +2.44 deg leaves room for only 0.068% of
+inductor matching at 99.9%.
 
 ### Why the first cut read 99.4%
 
@@ -524,27 +549,6 @@ the 0.24% of the samples with matched inductors, in quadrature), against 0.44% i
 0.24%), and for the phase 0.74 deg against 0.70 deg. The other corners and modes sit at the same edge, since the trim search
 parks the amplitude error at 3.5% (the row less its margin) at six of the eight table entries, so the
 amplitude row sets the yield everywhere.
-
-### The records at 0.1% matching
-
-The transistor records of `make mismatch` with the circuit and table of commit 0a4a0a6 (the mismatch
-record above), each sample with 0.1% inductor draws. The Gaussian yield comes from the samples' mean and
-sigma, and the count is of samples inside the row.
-
-| Corner | Mode | Samples | Amplitude error | Amplitude yield, Gaussian | Inside | Phase error | Phase yield, Gaussian | Inside |
-|---|---|---|---|---|---|---|---|---|
-| slow | full | 200 | -3.45%, sigma 0.50% | 86.4% | 173 | +0.28 deg, sigma 0.90 deg | 100.0% | 200 |
-| slow | low | | not run yet | | | | | |
-| slow_hot | full | 30 | +3.48%, sigma 0.87% | 72.5% | 23 | -0.06 deg, sigma 0.73 deg | 100.0% | 30 |
-| slow_hot | low | 30 | -3.52%, sigma 0.44% | 86.2% | 25 | +1.21 deg, sigma 0.83 deg | 100.0% | 30 |
-
-With the inductors matched the slow samples read -3.48% with a sigma of 0.24% (`make mismatch-bare` at
-commit a6b6051), a Gaussian yield of 98.5%, so the amplitude row can't reach 99.9% at any matching while
-the table sits at 3.5%. The yield tool's own figures on these records, and the record at slow in low-power
-mode (`make mismatch` now runs it, 30 samples, seed 1), are open until the mismatch records are run again.
-The yield tool was run end to end on the slow fit above with 12-sample records at slow (`signoff sim
-records/mismatch.toml lo --corner slow --samples 12 --seed 1 -j 2`, with and without `--at
-inductor_sigma=0`) to check the tools; 12 samples are too few for a record.
 
 ### The first cut's sweep at slow
 

@@ -309,7 +309,9 @@ or run that covers it.
      - Step pacers of three sines hold the settling's step at about 8 ps and the window's at 1.8 ps with
        almost no rejected steps, the power-up takes 20 ns steps, scans read four periods, and the doubler
        shares the balun's settled run where it can. A lo run takes 64 to 72 s and a trim search 262 to
-       542 s (`make tune` at commit 807c860); quiet takes 41 to 45 s and ports 10 to 12 s.
+       542 s (`make tune` at commit 807c860); quiet takes 41 to 45 s and ports 10 to 12 s. The CI run of
+       commit 4c72854 took 15.2 minutes on 8 cores, with lo runs of 65 to 73 s and trim searches of 242
+       to 352 s.
      - the benches' cpu_s figures; the CI run in the README.
    * - 6
      - The tanks bench's "source tank" reads lo_p through M1's follower, and drain_source is held to BVDSS,

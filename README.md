@@ -24,62 +24,62 @@ beta-multiplier bias with its own start-up sets the RF devices near threshold th
 
 ## Results
 
-These are the figures of the CI runs of commits a439f12 and 9c09dc8, which gave the same figures (`.ci/run` in a
-fresh clone with an empty HOME: `make setup test`, `make layout`, then `signoff run` on each configuration;
-42 and 54 minutes on 8 cores, exit 0).
-signoff/aegle.toml ended SIGNOFF OPEN with only pending items failing, and signoff/aegle_core.toml SIGNOFF
-PASS. Each figure is the worst over the corners that its row names: typical (tt, 0.9 V, 27 C), slow (ss,
-0.81 V, -20 C), slow_hot (ss, 0.81 V, 85 C) and fast (ff, 0.99 V, 85 C), with passives at wcs for the slow
-corners and bcs for fast. Every figure comes from the extracted core, with the bias, the tuning network,
-the inductors and the routes outside the core as schematics; signoff's own lines call these runs "on the
-schematic" because those blocks are not drawn.
+These are the figures of the CI run of commit 4c72854 (`.ci/run` in a fresh clone with an empty HOME: `make
+setup test`, `make layout`, then `signoff run` on each configuration; 15.2 minutes on 8 cores, exit 0). Both
+signoff/aegle.toml and signoff/aegle_core.toml ended SIGNOFF PASS. Each figure is the worst over the corners
+that its row names: typical (tt, 0.9 V, 27 C), slow (ss, 0.81 V, -20 C), slow_hot (ss, 0.81 V, 85 C) and
+fast (ff, 0.99 V, 85 C), with passives at wcs for the slow corners and bcs for fast. Every figure comes from
+the extracted core, with the bias, the tuning network, the inductors and the routes outside the core as
+schematics; signoff's own lines call these runs "on the schematic" because those blocks are not drawn.
 
 | Row | Figure | Limit | Worst | Corner |
 |---|---|---|---|---|
-| phase_imbalance | Phase imbalance after tuning, full mode | at most 5 deg | 0.26 deg | slow |
-| amplitude_imbalance | Amplitude imbalance after tuning, full mode | at most 4% | 3.53% | fast |
-| phase_imbalance_mismatch | Phase error, mean -/+ 3 sigma, 30 mismatch samples | within +-5 deg | -2.59 to +2.53 deg | slow |
-| rejection | 4.8 GHz over 2.4, 7.2 and 9.6 GHz | at least 25 dB | 28.6 dB (9.6 GHz) | typical |
-| amplitude_full | 4.8 GHz amplitude, full mode | at least 150 mV | 189.9 mV | slow_hot |
-| amplitude_low | 4.8 GHz amplitude, low-power mode | at least 60 mV | 74.5 mV | slow_hot |
-| power_full | Supply power, full mode | at most 1000 uW | 863.7 uW | typical |
-| power_low | Supply power, low-power mode | at most 500 uW | 443.0 uW | typical |
-| vcb_optimum | vcb of least phase imbalance, share of vdd | 10 to 90% | 30.1 to 45.8% | all four |
-| vcd_tank | lo2x tank from 4.8 GHz at the vcd of peak output | at most 1% | 1.65%, missed (pending) | slow |
-| function_typical | Whole circuit from power-up, 4.8 GHz amplitude | at least 150 mV | 243.3 mV | typical |
+| phase_imbalance | Phase imbalance after tuning, full mode | at most 5 deg | 0.30 deg | fast |
+| amplitude_imbalance | Amplitude imbalance after tuning, full mode | at most 4% | 3.51% | slow |
+| phase_imbalance_mismatch | Phase error, mean -/+ 3 sigma, 30 mismatch samples | within +-5 deg | -2.36 to +2.64 deg | slow |
+| rejection | 4.8 GHz over 2.4, 7.2 and 9.6 GHz | at least 25 dB | 32.5 dB (9.6 GHz) | slow |
+| amplitude_full | 4.8 GHz amplitude, full mode | at least 150 mV | 195.0 mV | slow_hot |
+| amplitude_low | 4.8 GHz amplitude, low-power mode | at least 60 mV | 76.7 mV | slow_hot |
+| power_full | Supply power, full mode | at most 1000 uW | 860.5 uW | typical |
+| power_low | Supply power, low-power mode | at most 500 uW | 442.5 uW | typical |
+| vcb_optimum | vcb of least phase imbalance, share of vdd | 10 to 90% | 30.2 to 45.8% | all four |
+| vcd_tank | lo2x tank from 4.8 GHz at the vcd of peak output, where its impedance is real | at most 1% | 0.57% | typical |
+| function_typical | Whole circuit from power-up, 4.8 GHz amplitude | at least 150 mV | 250.7 mV | typical |
 | startup | Replica currents against a forced start | 0.95 to 1.05 | 1.000 | all four |
 | startup_time | Bias settling after the 10 us ramp | at most 5 us | 1.69 us | slow |
-| stability | Output swing with no drive | at most 1 mV | 2.1e-6 mV | slow_hot |
-| model_agreement | Model against transistors, rejection | at most 3 dB | 0.95 dB (model 28.6, circuit 29.5 dB) | slow |
-| phase_imbalance_stretch | Stretch: phase imbalance at typical | at most 2 deg | 0.005 deg | typical |
-| rejection_stretch | Stretch: harmonic rejection | at least 35 dB | 28.6 dB, missed | typical |
+| stability | Output swing 20 to 25 ns after a kick, no drive | at most 1 mV | 4.0e-3 mV | fast |
+| model_agreement | Model against transistors, rejection | at most 3 dB | 0.50 dB (model 33.0, circuit 32.5 dB) | slow |
+| phase_imbalance_stretch | Stretch: phase imbalance at typical | at most 2 deg | 0.012 deg | typical |
+| rejection_stretch | Stretch: harmonic rejection | at least 35 dB | 32.5 dB, missed (34.8 dB at slow_hot) | slow |
 
 The project's own rows in the same run:
 
 | Row | Figure | Limit | Worst | Corner |
 |---|---|---|---|---|
-| lo_steady, lo_steady_low | Slow nodes' drift over the lo window | at most 1 mV | 0.30 mV | fast, slow_hot low |
-| tune_steady | Slow nodes' drift over the settled trim runs | at most 1 mV | 0.32 mV | fast |
+| lo_steady, lo_steady_low | Slow nodes' drift over the lo window | at most 1 mV | 0.30 mV | slow |
+| tune_steady | Slow nodes' drift over the settled trim runs | at most 1 mV | 0.29 mV | slow |
 | gate_oxide, gate_oxide_low | Peak gate-source or gate-drain voltage of M1 and the pair | at most 1.65 V | 1.43 V | fast, low power |
 | drain_source, drain_source_low | Peak drain-source voltage of M1 and the pair | at most 2.0 V | 1.65 V | fast |
-| table_phase | Table's phase error from the optimum's, full mode | at most 0.5 deg | 0.023 deg | fast |
-| table_amplitude | 4.8 GHz lost at the table's vcd, full mode | at most 0.5% | 0.000% | typical |
-| table_phase_low, table_amplitude_low | The same in low-power mode | 0.5 deg, 0.5% | 0.005 deg, 0.000% | slow_hot |
+| table_phase | Table's phase error from the optimum's, full mode | at most 0.5 deg | 0.009 deg | fast |
+| table_amplitude | 4.8 GHz lost at the table's vcd, full mode | at most 0.5% | 0.000% | slow |
+| table_phase_low, table_amplitude_low | The same in low-power mode | 0.5 deg, 0.5% | 0.000 deg, 0.000% | slow_hot |
+| lo2x_varactor_drive, lo2x_varactor_drive_low | lo2x varactor branch under the settled swing less its small-signal capacitance | at most 1.5 fF | 1.10 fF, 0.02 fF | typical, slow_hot low |
+| stability_low | As stability, low-power mode | at most 1 mV | 2.6e-3 mV | fast |
+| ring_decay, ring_decay_low | Least decay of the ring after the kick | at least 3.3 dB/ns | 6.56, 6.39 dB/ns | slow, typical low |
 | quiet_bias | Replica and supply currents after quiet's 1 ns ramp, against a forced start | 0.98 to 1.02 | 1.000 | all four |
-| doubler_tank_top, doubler_tank_bottom | lo2x tank's small-signal resonance with vcd at 0 V and at vdd | at least and at most 4.8 GHz | 4.948 GHz, 4.608 GHz | slow, fast |
-| core_rejection (signoff/aegle_core.toml) | Rejection of the core alone, pins mid-range | at least 25 dB | 29.7 dB | slow |
+| admittance, admittance_low | Least real part of the admittance into rf_in, the gate and the outputs, 0.1 to 20 GHz | above 0 | 6.55 uS (rf_in, open, 20 GHz) | fast |
+| doubler_tank_top, doubler_tank_bottom | lo2x tank's resonance with vcd at 0 V and at vdd | at least and at most 4.8 GHz | 4.977 GHz, 4.753 GHz | slow_hot, fast |
+| core_rejection, core_steady (signoff/aegle_core.toml) | The core alone at the table's pins: rejection, drift | at least 25 dB, at most 1 mV | 32.5 dB, 0.30 mV | slow |
 
 The planted faults startup_gate_on_vss, quiet_dead_bias, lo2x_inductor_copied and pair_gate_on_other_bus
-were each caught. The model bench's rejection error was 0.69, 0.95, 0.84 and 0.41 dB at typical, slow,
-slow_hot and fast, with 9.6 GHz the worst line in model and circuit alike. In the run of a439f12 a lo run took
-105 to 125 s of CPU on one thread (the plan's budget is 90 s), a trim search 631 to 811 s (budget 10 minutes)
-and a model bench run 149 to 152 s; in the run of 9c09dc8 they took 113 to 131 s, 733 to 987 s and 164 to
-177 s. Those runs missed both budgets and the 30-minute aim for CI, and signoff/pending lists them. With the
-step pacers and the shorter trim search of commit 31f2794 (doc/records.md), `signoff sim` at typical and slow
-in both modes took 67 to 71 s for a lo run, 280 to 409 s for a trim search and 100 to 108 s for the model
-bench on one thread, with every figure within 2% of its row's margin of the runs before and the drift within
-0.07 mV. CI has not been run on that commit. The low-power amplitude at slow_hot (24% above its limit),
-power_low at typical (11%) and rejection at typical (3.6 dB) have the least margin.
+were each caught. The model bench's rejection error was 0.09, 0.50, 0.18 and 0.16 dB at typical, slow,
+slow_hot and fast, on the line that binds in the circuit (7.2 GHz at typical, 9.6 GHz at slow and slow_hot,
+2.4 GHz at fast). The tune bench read the lo2x tank under drive 0.15 to 0.50% from 4.8 GHz at the same
+corners. On one thread a lo run took 65 to 73 s of CPU (the plan's budget is 90 s), a trim search 242 to
+352 s (budget 10 minutes), a quiet run 38 to 40 s and a ports run 2 to 3 s (budget 2 minutes), and a model
+bench run 93 to 102 s; the spec group took 747 s and the faults 81 s of the run. The low-power amplitude at
+slow_hot (28% above its limit), power_low at typical (11.5%) and doubler_tank_bottom at fast (1.0%) have the
+least margin.
 
 ## Ports
 
@@ -427,8 +427,9 @@ their last results:
 
 | Command | What it does |
 |---|---|
-| `make tune` | renews circuit/tuning.csv from the trim search at every corner and mode (each search takes 5 to 7 minutes of CPU, and the eight run at once) |
+| `make tune` | renews circuit/tuning.csv from the trim search at every corner and mode (each search takes 4 to 9 minutes of CPU, and the eight run at once) |
 | `make tanks`, `make doubler` | the tank and doubler records at the four corners |
+| `make varactor` | the lo2x varactor branch alone over vcd at the four corners in both modes, small-signal and under drive |
 | `make stability` | quiet at slow and fast in both modes with the idle source at 10 ohm, 200 ohm, 1 kohm and open (1 Tohm) |
 | `make mismatch` | lo with 30 mismatch samples at slow_hot in each mode and at slow in low-power mode, and 200 at slow, then tools/sample_stats.py on each run's spec/values.csv (several CPU-hours) |
 | `make mismatch-bare` | the first 50 slow samples of `make mismatch` again with the inductors matched |
@@ -449,6 +450,7 @@ failed stands on the pending list.
 
 ## Pending
 
-signoff/pending lists every row and part that is not met yet, with its reason. At present these are vcd_tank
-at slow (the lo2x tank lies 1.65% from 4.8 GHz at the peak of the output, against 1%) and the run times,
-which are over the plan's budgets and the 30-minute aim.
+signoff/pending lists every row and part that is not met yet, with its reason. At present it is empty: every
+row of the specification is met at the four corners on the extracted core, and the CI run above is within
+its 30-minute aim. The stretch row on rejection (35 dB) is printed as missed at slow and slow_hot and gates
+nothing.

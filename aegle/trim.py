@@ -560,6 +560,18 @@ class Search:
         self.runs += found
         return found
 
+    def whole(self, name: str, vcb: float, vcd: float, probes: dict) -> bench.Figures:
+        """The whole circuit from the operating point at vcb and vcd, read over the lo window's periods
+        SETTLE_S after the drive starts, with each probe saved and judged for drift against the
+        operating point."""
+        window = bench.SETTLE_S
+        body = bench.circuit(self.env, f"{vcb:.6f}", f"{vcd:.6f}", power_up=False, window=window)
+        stop = window + bench.WINDOW_PERIODS / self.env.lo_hz
+        self._run(name, body, bench.transient(f"{name}.raw", stop, probes.values()))
+        self.check_bias(self.env.folder / f"{name}.raw", f"the {name} run")
+        return bench.figures(self.env.folder / f"{name}.raw", self.env.vdd, window, probes=probes, reference_s=0.0,
+                             lo_hz=self.env.lo_hz)
+
     def check_bias(self, raw_path: Path, run: str, prefix: str = "xdut."):
         """Stop where a run from the operating point starts in another bias state than a power-up's."""
         raw = read_raw(raw_path)

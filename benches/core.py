@@ -25,18 +25,8 @@ def main():
     netlist.write_text("\n".join(parts))
     env = dataclasses.replace(env, netlist=netlist)
 
-    search = trim.Search(env)
-    probes = bench.slow_probes(env.netlist)
-    window = bench.SETTLE_S
-    body = bench.circuit(env, f"{vcb:.6f}", f"{vcd:.6f}", power_up=False, window=window)
-    name = "core"
-    (env.folder / f"{name}.sp").write_text(bench.deck(env, "AEGLE core at the table's pins, from the operating point", body,
-                                                      bench.transient(f"{name}.raw", window + bench.WINDOW_PERIODS / env.lo_hz,
-                                                                      probes.values())))
-    bench.run_ngspice(env.folder / f"{name}.sp", env.folder / f"{name}.log")
-    search.check_bias(env.folder / f"{name}.raw", "the core run")
     # Each slow node is judged against the operating point, where the run starts.
-    result = bench.figures(env.folder / f"{name}.raw", env.vdd, window, probes=probes, reference_s=0.0)
+    result = trim.Search(env).whole("core", vcb, vcd, bench.slow_probes(env.netlist))
 
     rejection = result.rejection
     bench.report({

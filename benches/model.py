@@ -315,14 +315,7 @@ xtuning 0 vcb vcd lo_p lo_n lo2x aegle_tuning
 
     def whole_circuit(self, vcb: float, vcd: float, search: trim.Search) -> bench.Figures:
         """The whole circuit from its operating point at the table's pins, measured once settled."""
-        window = bench.SETTLE_S
-        body = bench.circuit(self.env, f"{vcb:.6f}", f"{vcd:.6f}", power_up=False, window=window)
-        saved = " ".join([*bench.SAVED, *(f"v({probe})" for probe in self.probes().values())])
-        stop = window + bench.WINDOW_PERIODS / self.env.lo_hz
-        self.run("whole", body, f"save {saved}\n{bench.tran(stop)}\nwrite whole.raw {saved}")
-        search.check_bias(self.env.folder / "whole.raw", "the whole-circuit run")
-        return bench.figures(self.env.folder / "whole.raw", self.env.vdd, window, lo_hz=self.env.lo_hz)
-
+        return search.whole("whole", vcb, vcd, self.probes())
 
 if __name__ == "__main__":
     bench.command("model", main)

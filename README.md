@@ -24,9 +24,9 @@ beta-multiplier bias with its own start-up sets the RF devices near threshold th
 
 ## Results
 
-These are the figures of the CI runs of commits 4c72854 and c08108b, which gave the same figures in every
-row (`.ci/run` in a fresh clone with an empty HOME: `make setup test`, `make layout`, then `signoff run` on
-each configuration; 15.2 and 16.1 minutes on 8 cores, exit 0). Both signoff/aegle.toml and
+These are the figures of the CI runs of commits 4c72854, c08108b and 000796e, which gave the same figures in
+every row (`.ci/run` in a fresh clone with an empty HOME: `make setup test`, `make layout`, then `signoff run`
+on each configuration; 15.2, 16.1 and 15.5 minutes on 8 cores against the 30-minute aim, exit 0). Both signoff/aegle.toml and
 signoff/aegle_core.toml ended SIGNOFF PASS. Each figure is the worst over the corners
 that its row names: typical (tt, 0.9 V, 27 C), slow (ss, 0.81 V, -20 C), slow_hot (ss, 0.81 V, 85 C) and
 fast (ff, 0.99 V, 85 C), with passives at wcs for the slow corners and bcs for fast. Every figure comes from

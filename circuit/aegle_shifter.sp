@@ -1,0 +1,23 @@
+* AEGLE level shifters between the vdd_dig logic and the vdd analog domain
+
+* down: two inverters on vdd, 4 devices. A high input (up to 1.32 V) only turns the PMOS
+* harder off, and it stays under the 1.65 V gate rating.
+.subckt aegle_shifter_down vdd vss in out
+xmp1 mid in vdd vdd sg13_lv_pmos w=1u l=0.13u
+xmn1 mid in vss vss sg13_lv_nmos w=0.5u l=0.13u
+xmp2 out mid vdd vdd sg13_lv_pmos w=1u l=0.13u
+xmn2 out mid vss vss sg13_lv_nmos w=0.5u l=0.13u
+.ends aegle_shifter_down
+
+* up: cross-coupled PMOS on vdd_dig, 8 devices. The pull-downs see only vdd on their gates
+* (0.81 V against 1.32 V at the widest split), so they are wide and the cross pair long and narrow.
+.subckt aegle_shifter_up vdd vdd_dig vss in out
+xmpi in_n in vdd vdd sg13_lv_pmos w=1u l=0.13u
+xmni in_n in vss vss sg13_lv_nmos w=0.5u l=0.13u
+xmn1 left in vss vss sg13_lv_nmos w=2u l=0.13u
+xmn2 right in_n vss vss sg13_lv_nmos w=2u l=0.13u
+xmp1 left right vdd_dig vdd_dig sg13_lv_pmos w=0.3u l=0.5u
+xmp2 right left vdd_dig vdd_dig sg13_lv_pmos w=0.3u l=0.5u
+xmpo out left vdd_dig vdd_dig sg13_lv_pmos w=1u l=0.13u
+xmno out left vss vss sg13_lv_nmos w=0.5u l=0.13u
+.ends aegle_shifter_up

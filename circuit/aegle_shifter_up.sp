@@ -1,13 +1,4 @@
-* AEGLE level shifters between the vdd_dig logic and the vdd analog domain
-
-* down: two inverters on vdd, 4 devices. A high input (up to 1.32 V) only turns the PMOS
-* harder off, and it stays under the 1.65 V gate rating.
-.subckt aegle_shifter_down vdd vss in out
-xmp1 mid in vdd vdd sg13_lv_pmos w=1u l=0.13u
-xmn1 mid in vss vss sg13_lv_nmos w=0.5u l=0.13u
-xmp2 out mid vdd vdd sg13_lv_pmos w=1u l=0.13u
-xmn2 out mid vss vss sg13_lv_nmos w=0.5u l=0.13u
-.ends aegle_shifter_down
+* AEGLE level shifter up, from the vdd domain into the vdd_dig logic
 
 * up: cross-coupled PMOS on vdd_dig, 8 devices. The pull-downs see only vdd on their gates
 * (0.81 V against 1.32 V at the widest split), so they are wide and the cross pair long and narrow.

@@ -28,7 +28,7 @@ CURVE_DRAW := $(PYTHON) tools/curves.py
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all setup test signoff layout layout-png tune tanks doubler varactor stability mismatch mismatch-bare yield crossings noise \
-	clean curves $(addprefix curve-,$(CURVES)) $(addprefix record-,$(RECORDS))
+	clean curves rtl-test $(addprefix curve-,$(CURVES)) $(addprefix record-,$(RECORDS))
 
 all: setup test signoff
 
@@ -37,6 +37,15 @@ setup:
 
 test:
 	$(PYTHON) -m unittest discover -s tests -t .
+
+# The calibration logic's Icarus benches outside signoff; fails on any failed check
+rtl-test:
+	mkdir -p build/rtl
+	SIGNOFF_DIR=build/rtl $(PYTHON) benches/fsm.py check > build/rtl/check.txt
+	SIGNOFF_DIR=build/rtl $(PYTHON) benches/fsm.py reset > build/rtl/reset.txt
+	cat build/rtl/check.txt build/rtl/reset.txt
+	grep -qx "failures = 0" build/rtl/check.txt
+	grep -qx "failures = 0" build/rtl/reset.txt
 
 # The core's GDS, built from its script and never committed
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz

@@ -254,3 +254,16 @@ against the bulk at fixed gate-source and drain-source voltages, and M1's series
 source voltage, u (c0 + c1 v + ... + c4 v^4). On the replay these read both currents within 0.3 dB, and terms
 in u squared did no better. Every line now agrees within 1 dB at the four corners, and the 4.8 GHz output and
 LO swing, which read 6 to 11% and 3 to 5% high, within 1.5% and 0.5% (doc/records.md).
+
+## Calibration logic
+
+**ngspice hung on the first d_cosim wrapper.** The wrapper first had one 36-bit output vector, and
+ngspice spun at full CPU from the first time step. The Icarus shim keeps each port's value in one 32-bit
+word and walks its changed bits with a mask from the port's top bit, so a wider port never finishes. The
+outputs are now split into dout[27:0] and dout_high[35:28], and aegle/cosim.py orders the nodes to match.
+
+**The calibration misses its 16 us budget.** With the settling estimates (164 ns for the vcb DAC to 0.5
+code, 60 ns for the vcd DAC to 1 code) the waits alone take about 15.5 us, and the compare, latch and
+apply cycles of 28 decisions add 5 us more, so the full calibration takes 19.5 to 19.9 us. The row stays
+in signoff/pending until the DAC's block bench gives its settling, which sets the waits.
+

@@ -786,6 +786,72 @@ creep, and at 250 ns the largest distance is var_p's 0.32 mV. The benches' 8 ps 
 0.22 mV short there and var_x 0.43 mV high throughout, so its drift figure (the largest node) stays within
 about 0.2 mV of the settled one, well inside the rows' 1 mV.
 
+## Calibration loop: logic
+
+rtl/aegle_cal_fsm.sv runs on clk (16 MHz, 62.5 ns a cycle). A rising edge of cal_start, through a
+two-flop synchroniser and an edge flop, powers the sense path (det_en) and starts four 7-bit binary
+searches in turn: vcb with lo_p held against lo_n live, vcb in the reverse order, then vcd with the
+lo2x reading at k+16 held against k-16 live, and vcd in the reverse order. Each pair's rounded mean is
+the code kept, so the comparator's offset and the hold's pedestal cancel. A decision waits for the DAC
+to settle with the hold tracking, drops sample, moves to the live input (the other balun net, or the
+other chord end), raises latch for one cycle and captures dec at the edge that ends it. The search
+registers take the captured decision one cycle later. At the end both codes are held, the sense path
+is powered down and cal_done rises.
+
+The waits are parameters in cycles. The time constants are estimates until the DAC's block bench.
+
+| Step | Cycles | Derivation |
+|---|---|---|
+| cal_start to the first state | 3 | synchroniser and edge flop |
+| Power-up of the sense path (POWER_WAIT) | 8 | estimate; it overlaps the first vcb settling |
+| vcb settling, a step of up to 2^i codes (STEP_WAIT, i = 0 to 7) | 2, 4, 6, 8, 10, 11, 13, 15 | 164 ns ln(2^(i+1)), to 0.5 code |
+| vcb compare: hold falls, det_b switches nets (DETECT_WAIT) | 1 | det_b settles in 30 ns |
+| vcd settling at each chord end (CHORD_WAIT) | 5 | 60 ns ln(96) to 1 code, plus 30 ns for det_x |
+| Latch, then the decision applied | 2 | |
+
+A vcb search from mid-scale takes at most 54 cycles of settling and 21 of compare, latch and apply
+(4.69 us), and a vcd search 7 x 12 cycles (5.25 us). The whole calibration is bounded by 321 cycles
+(20.06 us). In the testbench the full calibrations took 19.54 to 19.92 us from cal_start, which misses
+the plan's 16 us budget (the cal_time row, listed in signoff/pending). The settling waits alone come to
+about 15.5 us, so the budget can only be met once the DAC's measured settling is shorter than these
+estimates, or with fewer overhead cycles a decision. A short calibration with the highest bit at 0
+makes one decision a search and took 2.79 us, above the 2 us of drive that a whole-circuit run can
+afford.
+
+`make rtl-test` (benches/fsm.py, Icarus 13) and `signoff run signoff/aegle_cal.toml` at the commit that
+added this section gave these results, from RTL against the behavioural model:
+
+| Run | Calibrations | Failures | Longest calibration |
+|---|---|---|---|
+| full (product parameters) | 22 | 0 | 19.92 us |
+| short (presets 50 and 42, highest bit 2) | 3 | 0 | 7.49 us |
+| last (presets 50 and 42, highest bit 0) | 3 | 0 | 2.79 us |
+| reset test | 2935 checks | 0 | |
+| planted fault cal_same_order | 22 + 3 + 3 | 21 | caught |
+
+Yosys (`synth -top aegle_cal_fsm`, generic gates, no cell library) gives 714 cells.
+
+The testbench (tests/rtl/aegle_cal_fsm_tb.sv) wraps the logic in a model of the loop. The amplitude
+error against vcb is piecewise linear through the coarse scans of the trim search (typical, slow,
+slow_hot and fast), carried on to the rails by the end segments, with vcb at code/128 of vdd. The lo2x
+amplitude is a flat resonance with its peak at the tuning table's full-mode vcd (32.7% of vdd at
+typical), 0.3% down at 5% of vdd either side, and 10% wider above the peak than below, so the chord's
+midpoint is not exactly the peak. The DAC outputs settle with 164 ns and 60 ns, each detector follows
+with 30 ns, the hold tracks while sample is high, and the comparator adds a pedestal, an offset of one
+sign in both orders (0, +-1, +-1.5 and +-2% of amplitude) and seeded noise of 0.1% a decision. A
+calibration passes when code_b lies within 1 code of the model's zero of the amplitude error and code_d
+within 2 codes of the peak, cal_done rises only at the end and falls at cal_start, the sense path is
+powered down with both codes held afterwards, and each latch compares lo_p with lo_n at one code_b or
+two chord ends 32 codes apart. The cases cover the four scans with several offsets and seeds, a
+cal_start during a calibration, rst_n during one, and cal_en low, which aborts at once and makes the
+logic ignore cal_start. The reset test (tests/rtl/aegle_cal_reset_tb.sv) checks every output for x or z
+at every half cycle, in reset with the inputs toggling, through resets at random times and through a
+calibration, and checks the reset values.
+
+tests/test_cosim.py runs the same logic inside ngspice through d_cosim (aegle/cosim.py) with a 16 MHz
+pulse clock, and cal_done rises on the 45th clock edge after cal_start, as the schedule above gives for
+highest bits of 0 with dec held high.
+
 # Earlier records of the schematic
 
 

@@ -10,7 +10,7 @@ module aegle_cal_cosim #(
     parameter int TOP_BIT_B = 6,
     parameter int TOP_BIT_D = 6,
     parameter logic [39:0] STEP_WAIT = {5'd15, 5'd13, 5'd11, 5'd10, 5'd8, 5'd6, 5'd4, 5'd2},
-    parameter int CHORD_WAIT  = 5,
+    parameter logic [39:0] CHORD_WAIT = {5'd6, 5'd5, 5'd4, 5'd4, 5'd3, 5'd2, 5'd2, 5'd1},
     parameter int DETECT_WAIT = 1,
     parameter int POWER_WAIT  = 8
 ) (

@@ -14,15 +14,17 @@ module aegle_cal_fsm #(
     parameter int TOP_BIT_B = 6,
     parameter int TOP_BIT_D = 6,
 
-    // Waits in clk cycles (62.5 ns). The time constants are estimates until the DAC's own bench.
-    // vcb DAC, 164 ns into the balun's network: a step of up to 2^i codes settles to 0.5 code in
-    // 164 ns * ln(2^(i+1)), entry i of STEP_WAIT (5 bits each, i = 0 in the low bits).
-    // i:      0    1    2    3    4    5    6    7
-    // ns:   114  227  341  455  568  682  796  909
+    // Waits in clk cycles (62.5 ns), 5 bits for each step of up to 2^i codes (i = 0 in the low bits).
+    // The time constants are estimates until the DAC's own bench.
+    // vcb DAC, 164 ns into the balun's network, to 0.5 code: 164 ns * ln(2^(i+1))
+    //   i:      0    1    2    3    4    5    6    7
+    //   ns:   114  227  341  455  568  682  796  909
     parameter logic [39:0] STEP_WAIT = {5'd15, 5'd13, 5'd11, 5'd10, 5'd8, 5'd6, 5'd4, 5'd2},
-    // vcd DAC, 60 ns into the lo2x network: 32 codes plus a k step of up to 64 settle to 1 code
-    // in 60 ns * ln(96) = 274 ns, and det_x follows 30 ns behind, so 304 ns
-    parameter int CHORD_WAIT  = 5,
+    // vcd DAC, 60 ns into the lo2x network, to 1 code, and det_x 30 ns behind: 60 ns * ln(2^i) + 30 ns.
+    // A chord's second end is 32 codes away, the next first end 32 plus or minus the k step.
+    //   i:      0    1    2    3    4    5    6    7
+    //   ns:    30   72  113  155  196  238  280  321
+    parameter logic [39:0] CHORD_WAIT = {5'd6, 5'd5, 5'd4, 5'd4, 5'd3, 5'd2, 5'd2, 5'd1},
     // det_b after sel_p/sel_n switch: 30 ns
     parameter int DETECT_WAIT = 1,
     // detectors and comparator from det_en
@@ -132,15 +134,15 @@ module aegle_cal_fsm #(
         return (k < 7'(CHORD)) ? 7'd0 : k - 7'(CHORD);
     endfunction
 
-    // vcb wait for a move between two codes
-    function automatic logic [7:0] step_wait(input logic [6:0] from, input logic [6:0] to);
+    // Wait for a move between two codes, from a table of STEP_WAIT's form; none for no move
+    function automatic logic [7:0] step_wait(input logic [39:0] waits, input logic [6:0] from, input logic [6:0] to);
         logic [6:0] step;
         logic [2:0] index;
         step  = (from > to) ? from - to : to - from;
         index = 3'd0;
         for (int i = 1; i < 8; i++)
             if ({1'b0, step} > (8'd1 << (i - 1))) index = 3'(i);
-        return 8'(STEP_WAIT[5 * index +: 5]);
+        return (step == 0) ? 8'd0 : 8'(waits[5 * index +: 5]);
     endfunction
 
     function automatic logic [7:0] longest(input logic [7:0] a, input logic [7:0] b);
@@ -159,7 +161,11 @@ module aegle_cal_fsm #(
     assign sum       = {1'b0, first} + {1'b0, base_kept} + 8'd1;
     assign mean      = sum[7:1];
 
-    // Next state
+    // Next state. A step that starts a wait sets least, the shortest wait it needs without a code
+    // move: the power-up, det_b's settling after sel_p/sel_n switch, or one cycle of tracking.
+    logic       wait_start;
+    logic [7:0] least;
+
     always_comb begin
         state_next  = state;
         search_next = search;
@@ -169,6 +175,8 @@ module aegle_cal_fsm #(
         count_next  = (count == 0) ? 8'd0 : count - 8'd1;
         code_b_next = code_b;
         code_d_next = code_d;
+        wait_start  = 1'b0;
+        least       = 8'd1;
 
         if (!enabled) begin
             state_next = IDLE;
@@ -179,18 +187,16 @@ module aegle_cal_fsm #(
             bit_next    = 3'(TOP_BIT_B);
             base_next   = START_B;
             code_b_next = START_B + (7'd1 << TOP_BIT_B);
-            count_next  = longest(8'(POWER_WAIT), step_wait(code_b, code_b_next)) - 8'd1;
+            wait_start  = 1'b1;
+            least       = 8'(POWER_WAIT);
         end else begin
             case (state)
                 SETTLE:
                     if (count == 0) begin
                         state_next = COMPARE;
-                        if (on_d) begin
-                            code_d_next = second_order ? chord_high(trial) : chord_low(trial);
-                            count_next  = 8'(CHORD_WAIT) - 8'd1;
-                        end else begin
-                            count_next  = 8'(DETECT_WAIT) - 8'd1;
-                        end
+                        wait_start = 1'b1;
+                        if (on_d) code_d_next = second_order ? chord_high(trial) : chord_low(trial);
+                        else      least       = 8'(DETECT_WAIT);
                     end
 
                 COMPARE:
@@ -201,6 +207,7 @@ module aegle_cal_fsm #(
 
                 APPLY: begin
                     state_next = SETTLE;
+                    wait_start = 1'b1;
                     if (bit_index != 0) begin
                         // next bit of the same search
                         bit_next  = bit_index - 3'd1;
@@ -208,10 +215,9 @@ module aegle_cal_fsm #(
                         if (on_d) begin
                             code_d_next = second_order ? chord_low(base_kept + (7'd1 << bit_next))
                                                        : chord_high(base_kept + (7'd1 << bit_next));
-                            count_next  = 8'(CHORD_WAIT) - 8'd1;
                         end else begin
                             code_b_next = base_kept + (7'd1 << bit_next);
-                            count_next  = step_wait(code_b, code_b_next) - 8'd1;
+                            least       = 8'(DETECT_WAIT);
                         end
                     end else begin
                         case (search)
@@ -221,7 +227,7 @@ module aegle_cal_fsm #(
                                 bit_next    = 3'(TOP_BIT_B);
                                 base_next   = START_B;
                                 code_b_next = START_B + (7'd1 << TOP_BIT_B);
-                                count_next  = step_wait(code_b, code_b_next) - 8'd1;
+                                least       = 8'(DETECT_WAIT);
                             end
                             B_SECOND: begin
                                 // code_b moves to its mean as the vcd searches begin
@@ -230,7 +236,6 @@ module aegle_cal_fsm #(
                                 base_next   = START_D;
                                 code_b_next = mean;
                                 code_d_next = chord_high(START_D + (7'd1 << TOP_BIT_D));
-                                count_next  = longest(8'(CHORD_WAIT), step_wait(code_b, mean)) - 8'd1;
                             end
                             D_FIRST: begin
                                 search_next = D_SECOND;
@@ -238,10 +243,10 @@ module aegle_cal_fsm #(
                                 bit_next    = 3'(TOP_BIT_D);
                                 base_next   = START_D;
                                 code_d_next = chord_low(START_D + (7'd1 << TOP_BIT_D));
-                                count_next  = 8'(CHORD_WAIT) - 8'd1;
                             end
                             D_SECOND: begin
                                 state_next  = DONE;
+                                wait_start  = 1'b0;
                                 code_d_next = mean;
                             end
                         endcase
@@ -251,6 +256,11 @@ module aegle_cal_fsm #(
                 default: ;
             endcase
         end
+
+        // the longest of the two DACs' settling and the step's own need
+        if (wait_start)
+            count_next = longest(least, longest(step_wait(STEP_WAIT, code_b, code_b_next),
+                                                step_wait(CHORD_WAIT, code_d, code_d_next))) - 8'd1;
     end
 
     // Registers and registered controls

@@ -18,11 +18,12 @@ VDD_DIG = 1.2
 PRESET_B, PRESET_D = 50, 42
 
 # Rising clk edges from the first one after cal_start to cal_done, with TOP_BIT 0 and dec held high:
-# 3 through the synchroniser, then each search's settling wait and its compare, latch and apply cycles.
-#   vcb, first order:  max(POWER_WAIT 8, 10 for a 14-code step) + 1 + 1 + 1 = 13
-#   vcb, second order: 2 for no step + 3 = 5
-#   vcd, each order:   CHORD_WAIT 5 + CHORD_WAIT 5 + 1 + 1 = 12
-EDGES_TO_DONE = 3 + 13 + 5 + 12 + 12
+# 3 through the synchroniser, then each search's waits and its latch and apply cycles.
+#   vcb, first order:  max(POWER_WAIT 8, 10 for 64 to 50) + DETECT_WAIT 1 + 1 + 1 = 13
+#   vcb, second order: DETECT_WAIT 1 with no move + 1 + 1 + 1 = 4
+#   vcd, first order:  3 for 64 to 58, 4 for 58 to 26, + 1 + 1 = 9
+#   vcd, second order: 1 with no move, 4 for 26 to 58, + 1 + 1 = 7
+EDGES_TO_DONE = 3 + 13 + 4 + 9 + 7
 
 
 def code(columns, names, at):

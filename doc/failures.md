@@ -263,7 +263,9 @@ word and walks its changed bits with a mask from the port's top bit, so a wider 
 outputs are now split into dout[27:0] and dout_high[35:28], and aegle/cosim.py orders the nodes to match.
 
 **The calibration misses its 16 us budget.** With the settling estimates (164 ns for the vcb DAC to 0.5
-code, 60 ns for the vcd DAC to 1 code) the waits alone take about 15.5 us, and the compare, latch and
-apply cycles of 28 decisions add 5 us more, so the full calibration takes 19.5 to 19.9 us. The row stays
-in signoff/pending until the DAC's block bench gives its settling, which sets the waits.
+code, 60 ns for the vcd DAC to 1 code) and one wait for every chord move, the full calibration took 19.5
+to 19.9 us. The vcd moves now wait by their step as the vcb moves do, since a chord's second end is only
+32 codes away, and that brought it to 18.0 to 18.4 us. The waits alone still take about 14 us before the
+compare, latch and apply cycles of 28 decisions, so the row stays in signoff/pending until the DAC's
+block bench gives its settling, which sets the waits.
 

@@ -798,7 +798,10 @@ other chord end), raises latch for one cycle and captures dec at the edge that e
 registers take the captured decision one cycle later. At the end both codes are held, the sense path
 is powered down and cal_done rises.
 
-The waits are parameters in cycles. The time constants are estimates until the DAC's block bench.
+The waits are parameters in cycles. Each move of a DAC waits by the size of its step, from a table
+with one entry for each step of up to 2^i codes, and a step that moves no code waits only for what it
+needs besides (the power-up, det_b's settling after sel_p and sel_n switch, or one cycle of tracking).
+The time constants are estimates until the DAC's block bench.
 
 | Step | Cycles | Derivation |
 |---|---|---|
@@ -806,30 +809,31 @@ The waits are parameters in cycles. The time constants are estimates until the D
 | Power-up of the sense path (POWER_WAIT) | 8 | estimate; it overlaps the first vcb settling |
 | vcb settling, a step of up to 2^i codes (STEP_WAIT, i = 0 to 7) | 2, 4, 6, 8, 10, 11, 13, 15 | 164 ns ln(2^(i+1)), to 0.5 code |
 | vcb compare: hold falls, det_b switches nets (DETECT_WAIT) | 1 | det_b settles in 30 ns |
-| vcd settling at each chord end (CHORD_WAIT) | 5 | 60 ns ln(96) to 1 code, plus 30 ns for det_x |
+| vcd settling, a step of up to 2^i codes (CHORD_WAIT, i = 0 to 7) | 1, 2, 2, 3, 4, 4, 5, 6 | 60 ns ln(2^i) to 1 code, plus 30 ns for det_x |
 | Latch, then the decision applied | 2 | |
 
-A vcb search from mid-scale takes at most 54 cycles of settling and 21 of compare, latch and apply
-(4.69 us), and a vcd search 7 x 12 cycles (5.25 us). The whole calibration is bounded by 321 cycles
-(20.06 us). In the testbench the full calibrations took 19.54 to 19.92 us from cal_start, which misses
-the plan's 16 us budget (the cal_time row, listed in signoff/pending). The settling waits alone come to
-about 15.5 us, so the budget can only be met once the DAC's measured settling is shorter than these
-estimates, or with fewer overhead cycles a decision. A short calibration with the highest bit at 0
-makes one decision a search and took 2.79 us, above the 2 us of drive that a whole-circuit run can
-afford.
+A chord's second end is 32 codes from its first (4 cycles), and the next first end 32 codes plus or
+minus the k step. A vcb search from mid-scale takes at most 54 cycles of settling and 21 of compare,
+latch and apply (4.69 us), and a vcd search at most 78 cycles (4.88 us). The whole calibration is
+bounded by 309 cycles (19.31 us). In the testbench the full calibrations took 17.95 to 18.36 us from
+cal_start, which misses the plan's 16 us budget (the cal_time row, listed in signoff/pending). The
+settling waits alone come to about 14 us, so the budget can only be met once the DAC's measured
+settling is shorter than these estimates, or with fewer overhead cycles a decision. A short calibration
+with the highest bit at 0 makes one decision a search and took 2.23 us, above the 2 us of drive that a
+whole-circuit run can afford.
 
 `make rtl-test` (benches/fsm.py, Icarus 13) and `signoff run signoff/aegle_cal.toml` at the commit that
 added this section gave these results, from RTL against the behavioural model:
 
 | Run | Calibrations | Failures | Longest calibration |
 |---|---|---|---|
-| full (product parameters) | 22 | 0 | 19.92 us |
-| short (presets 50 and 42, highest bit 2) | 3 | 0 | 7.49 us |
-| last (presets 50 and 42, highest bit 0) | 3 | 0 | 2.79 us |
+| full (product parameters) | 22 | 0 | 18.36 us |
+| short (presets 50 and 42, highest bit 2) | 3 | 0 | 6.92 us |
+| last (presets 50 and 42, highest bit 0) | 3 | 0 | 2.23 us |
 | reset test | 2935 checks | 0 | |
 | planted fault cal_same_order | 22 + 3 + 3 | 21 | caught |
 
-Yosys (`synth -top aegle_cal_fsm`, generic gates, no cell library) gives 714 cells.
+Yosys (`synth -top aegle_cal_fsm`, generic gates, no cell library) gives 824 cells.
 
 The testbench (tests/rtl/aegle_cal_fsm_tb.sv) wraps the logic in a model of the loop. The amplitude
 error against vcb is piecewise linear through the coarse scans of the trim search (typical, slow,
@@ -849,7 +853,7 @@ at every half cycle, in reset with the inputs toggling, through resets at random
 calibration, and checks the reset values.
 
 tests/test_cosim.py runs the same logic inside ngspice through d_cosim (aegle/cosim.py) with a 16 MHz
-pulse clock, and cal_done rises on the 45th clock edge after cal_start, as the schedule above gives for
+pulse clock, and cal_done rises on the 36th clock edge after cal_start, as the schedule above gives for
 highest bits of 0 with dec held high.
 
 # Earlier records of the schematic

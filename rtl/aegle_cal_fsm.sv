@@ -298,8 +298,9 @@ module aegle_cal_fsm #(
             code_d    <= code_d_next;
             if (state == LATCH) decision <= dec;
 
-            // The hold falls and the detector switches at the same edge: det_b lags its input by
-            // 30 ns, so the few ps between the two flops move the held reading by nothing.
+            // The hold falls at the same edge as the detector switches (vcb) or code_d moves (vcd).
+            // det_b lags its input by 30 ns and det_x sees code_d through the DAC's 60 ns as well,
+            // so the few ps between the flops move the held reading by nothing.
             det_en   <= measuring;
             sample   <= state_next == SETTLE;
             latch    <= state_next == LATCH;

@@ -4,17 +4,29 @@ import subprocess
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-SOURCES = (ROOT / "rtl" / "aegle_cal_cosim.sv", ROOT / "rtl" / "aegle_cal_fsm.sv")
+SOURCES = tuple(ROOT / "rtl" / name for name in ("aegle_cal_cosim.sv", "aegle_cal_fsm.sv", "aegle_dac_select.sv"))
 TOP = "aegle_cal_cosim"
 
-# din and dout of aegle_cal_cosim, bit 0 first; buses as (name, width)
+# din and the output ports of aegle_cal_cosim, bit 0 first; buses as (name, width)
 INPUTS = ("clk", "rst_n", "cal_en", "cal_start", "dec")
-OUTPUTS = (("code_b", 7), ("code_d", 7), ("code_b_n", 7), ("code_d_n", 7), ("det_en", 1), ("sel_p", 1),
-           ("sel_n", 1), ("sel_x", 1), ("sample", 1), ("latch", 1), ("cal_done", 1), ("pin_en", 1))
+PORTS = (
+    (("select_b", 17), ("tap_b", 9), ("det_en", 1), ("sel_p", 1), ("sel_n", 1), ("sel_x", 1), ("sample", 1),
+     ("latch", 1)),
+    (("select_d", 17), ("tap_d", 9), ("cal_done", 1), ("pin_en", 1)),
+    (("code_b", 7), ("code_d", 7)),
+)
+OUTPUTS = tuple(signal for port in PORTS for signal in port)
 
-
-# first bit of the wrapper's second output port; the shim carries at most 32 bits a port
-SPLIT = 28
+# the aegle_logic subcircuit's outputs as circuit/aegle.sp wires them, against the ports' signals
+LOGIC_OUTPUTS = {
+    "select_b": [f"sb{i}" for i in range(17)], "tap_b": [f"tb{i}" for i in range(9)],
+    "select_d": [f"sd{i}" for i in range(17)], "tap_d": [f"td{i}" for i in range(9)],
+    "det_en": "det_en", "sel_p": "sel_p", "sel_n": "sel_n", "sel_x": "sel_x", "sample": "sample", "latch": "latch",
+    "cal_done": "cal_done", "pin_en": "pin_en",
+}
+LOGIC_PORTS = ("vss", "vdd_dig", "clk", "rst_n", "cal_en", "cal_start", "dec_dig",
+               *LOGIC_OUTPUTS["select_b"], *LOGIC_OUTPUTS["tap_b"], *LOGIC_OUTPUTS["select_d"], *LOGIC_OUTPUTS["tap_d"],
+               "det_en", "sel_p", "sel_n", "sel_x", "sample", "latch", "cal_done", "pin_en")
 
 
 class CosimError(RuntimeError):
@@ -36,10 +48,10 @@ def build(folder, parameters=None, name="aegle_cal.vvp"):
     return output
 
 
-def bits():
-    """dout's bits, bit 0 first, each as (signal, index in its bus or None)."""
+def bits(port=None):
+    """The output bits, bit 0 first within each port, each as (signal, index in its bus or None)."""
     names = []
-    for signal, width in OUTPUTS:
+    for signal, width in (PORTS[port] if port is not None else OUTPUTS):
         names += [(signal, i if width > 1 else None) for i in range(width)]
     return names
 
@@ -67,11 +79,14 @@ def lines(vvp, inputs, outputs, name="cal", delay=100e-12, edge=100e-12):
             raise CosimError(f"{signal} needs {width} nodes")
 
     # d_cosim's nodes follow the module's ports in their order, and within a port the Icarus
-    # shim takes the most significant bit first. The input is din[4] to din[0], the outputs
-    # dout[27] to dout[0] and then dout_high[35] to dout_high[28].
+    # shim takes the most significant bit first. The input is din[4] to din[0], and the outputs
+    # are dout_a, dout_b and dout_c, each from its top bit down.
+    def digital(signal, index):
+        return f"{name}_{signal}" + ("" if index is None else f"_{index}")
+
     digital_in = [f"{name}_{signal}" for signal in INPUTS]
-    digital_out = [f"{name}_{signal}" + ("" if index is None else f"_{index}") for signal, index in bits()]
-    cosim_out = digital_out[SPLIT - 1::-1] + digital_out[:SPLIT - 1:-1]
+    digital_out = [digital(signal, index) for signal, index in bits()]
+    cosim_out = [digital(signal, index) for port in range(len(PORTS)) for signal, index in reversed(bits(port))]
     text = [
         f"* calibration logic {name}: Icarus through d_cosim",
         f"a{name}_in [{' '.join(inputs[signal] for signal in INPUTS)}] [{' '.join(digital_in)}] {name}_in",
@@ -91,3 +106,10 @@ def lines(vvp, inputs, outputs, name="cal", delay=100e-12, edge=100e-12):
             f"t_rise={edge:g} t_fall={edge:g}",
         ]
     return text
+
+
+def subcircuit(vvp, delay=100e-12, edge=100e-12):
+    """The aegle_logic subcircuit of circuit/aegle.sp as the RTL in Icarus, with its bridges."""
+    inputs = {"clk": "clk", "rst_n": "rst_n", "cal_en": "cal_en", "cal_start": "cal_start", "dec": "dec_dig"}
+    return [f".subckt aegle_logic {' '.join(LOGIC_PORTS)}", *lines(vvp, inputs, LOGIC_OUTPUTS, delay=delay, edge=edge),
+            ".ends aegle_logic"]

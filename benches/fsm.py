@@ -16,8 +16,8 @@ RESET = ROOT / "tests" / "rtl" / "aegle_cal_reset_tb.sv"
 # (zero at 49.5, peak at 41.9). A short window must hold the answer plus the offset's shift.
 VARIANTS = {
     "full": {},
-    "short": {"PRESET_B": 50, "PRESET_D": 42, "TOP_BIT_B": 2, "TOP_BIT_D": 2},
-    "last": {"PRESET_B": 50, "PRESET_D": 42, "TOP_BIT_B": 0, "TOP_BIT_D": 0},
+    "short": {"PRESET_B": 48, "PRESET_D": 33, "TOP_BIT_B": 2, "TOP_BIT_D": 2},
+    "last": {"PRESET_B": 48, "PRESET_D": 33, "TOP_BIT_B": 0, "TOP_BIT_D": 0},
 }
 
 

@@ -1,7 +1,7 @@
-// aegle_cal_fsm for ngspice's d_cosim: one input vector, the outputs in two
+// aegle_cal_fsm and the DACs' select decoders for ngspice's d_cosim: one input vector, the outputs in three
 //
-// dout is {pin_en, cal_done, latch, sample, sel_x, sel_n, sel_p, det_en, ~code_d, ~code_b, code_d,
-// code_b}, split at bit 28 because the Icarus shim carries at most 32 bits a port.
+// The Icarus shim carries at most 32 bits a port, so the outputs go out in three ports: the vcb DAC's
+// selects with the sense controls, the vcd DAC's selects with cal_done and pin_en, and the codes.
 `timescale 1ns / 1ns
 
 module aegle_cal_cosim #(
@@ -9,14 +9,16 @@ module aegle_cal_cosim #(
     parameter int PRESET_D  = 64,
     parameter int TOP_BIT_B = 6,
     parameter int TOP_BIT_D = 6,
-    parameter logic [39:0] STEP_WAIT = {5'd15, 5'd13, 5'd11, 5'd10, 5'd8, 5'd6, 5'd4, 5'd2},
-    parameter logic [39:0] CHORD_WAIT = {5'd6, 5'd5, 5'd4, 5'd4, 5'd3, 5'd2, 5'd2, 5'd1},
+    parameter logic [39:0] STEP_WAIT = {5'd25, 5'd22, 5'd19, 5'd16, 5'd13, 5'd10, 5'd7, 5'd7},
+    parameter logic [39:0] CHORD_WAIT = {5'd6, 5'd6, 5'd5, 5'd4, 5'd3, 5'd3, 5'd2, 5'd1},
+    parameter int CHORD = 8,
     parameter int DETECT_WAIT = 1,
     parameter int POWER_WAIT  = 8
 ) (
     input  logic [4:0]  din,
-    output logic [27:0] dout,
-    output logic [35:28] dout_high
+    output logic [31:0] dout_a,
+    output logic [27:0] dout_b,
+    output logic [13:0] dout_c
 );
 
     logic [6:0] code_b, code_d;
@@ -28,6 +30,7 @@ module aegle_cal_cosim #(
         .TOP_BIT_D  (TOP_BIT_D),
         .STEP_WAIT  (STEP_WAIT),
         .CHORD_WAIT (CHORD_WAIT),
+        .CHORD      (CHORD),
         .DETECT_WAIT(DETECT_WAIT),
         .POWER_WAIT (POWER_WAIT)
     ) fsm (
@@ -38,19 +41,19 @@ module aegle_cal_cosim #(
         .dec      (din[4]),
         .code_b   (code_b),
         .code_d   (code_d),
-        .det_en   (dout_high[28]),
-        .sel_p    (dout_high[29]),
-        .sel_n    (dout_high[30]),
-        .sel_x    (dout_high[31]),
-        .sample   (dout_high[32]),
-        .latch    (dout_high[33]),
-        .cal_done (dout_high[34]),
-        .pin_en   (dout_high[35])
+        .det_en   (dout_a[26]),
+        .sel_p    (dout_a[27]),
+        .sel_n    (dout_a[28]),
+        .sel_x    (dout_a[29]),
+        .sample   (dout_a[30]),
+        .latch    (dout_a[31]),
+        .cal_done (dout_b[26]),
+        .pin_en   (dout_b[27])
     );
 
-    assign dout[6:0]   = code_b;
-    assign dout[13:7]  = code_d;
-    assign dout[20:14] = ~code_b;
-    assign dout[27:21] = ~code_d;
+    aegle_dac_select select_b (.code(code_b), .coarse(dout_a[16:0]), .fine(dout_a[25:17]));
+    aegle_dac_select select_d (.code(code_d), .coarse(dout_b[16:0]), .fine(dout_b[25:17]));
+
+    assign dout_c = {code_d, code_b};
 
 endmodule

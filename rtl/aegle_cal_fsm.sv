@@ -3,28 +3,34 @@
 // Each code comes from two 7-bit successive-approximation searches, one in each order of the
 // comparison (held reading against live one), and the code kept is their rounded mean, so the
 // comparator's offset and the hold's pedestal cancel. vcb seeks the sign change of lo_p against
-// lo_n; vcd seeks the k where the lo2x amplitudes at k+16 and k-16 agree, the midpoint of a chord
-// across the flat peak. Every DAC move is followed by a wait sized to the step.
+// lo_n; vcd seeks the k where the lo2x amplitudes at k+CHORD and k-CHORD agree, the midpoint of a
+// chord across the flat peak. Every DAC move is followed by a wait sized to the step.
 `timescale 1ns / 1ns
 
 module aegle_cal_fsm #(
-    // short calibrations in simulation: first trial code and highest bit resolved
+    // Short calibrations in simulation: the codes in reset and the first trial, and the highest bit
+    // resolved. The product keeps mid-scale and all seven bits.
     parameter int PRESET_B  = 64,
     parameter int PRESET_D  = 64,
     parameter int TOP_BIT_B = 6,
     parameter int TOP_BIT_D = 6,
 
-    // Waits in clk cycles (62.5 ns), 5 bits for each step of up to 2^i codes (i = 0 in the low bits).
-    // The time constants are estimates until the DAC's own bench.
-    // vcb DAC, 164 ns into the balun's network, to 0.5 code: 164 ns * ln(2^(i+1))
+    // Waits in clk cycles (62.5 ns), 5 bits for each step of up to 2^i codes (i = 0 in the low bits),
+    // from the dac bench at slow_hot, the slowest corner (doc/records.md).
+    // vcb DAC, 271 ns into the balun's network, to 0.5 code: 271 ns * ln(2^(i+1)). A 1- or 2-code
+    // step may cross a segment boundary, which is 2 LSB and takes 402 ns.
     //   i:      0    1    2    3    4    5    6    7
-    //   ns:   114  227  341  455  568  682  796  909
-    parameter logic [39:0] STEP_WAIT = {5'd15, 5'd13, 5'd11, 5'd10, 5'd8, 5'd6, 5'd4, 5'd2},
-    // vcd DAC, 60 ns into the lo2x network, to 1 code, and det_x 30 ns behind: 60 ns * ln(2^i) + 30 ns.
-    // A chord's second end is 32 codes away, the next first end 32 plus or minus the k step.
+    //   ns:   402  402  563  751  939 1127 1315 1503
+    parameter logic [39:0] STEP_WAIT = {5'd25, 5'd22, 5'd19, 5'd16, 5'd13, 5'd10, 5'd7, 5'd7},
+    // vcd DAC, 69 ns into the lo2x network, to 1 code, and det_x 30 ns behind: 69 ns * ln(2^i) + 30 ns.
     //   i:      0    1    2    3    4    5    6    7
-    //   ns:    30   72  113  155  196  238  280  321
-    parameter logic [39:0] CHORD_WAIT = {5'd6, 5'd5, 5'd4, 5'd4, 5'd3, 5'd2, 5'd2, 5'd1},
+    //   ns:    34   78  126  173  221  269  317  365
+    parameter logic [39:0] CHORD_WAIT = {5'd6, 5'd6, 5'd5, 5'd4, 5'd3, 5'd3, 5'd2, 5'd1},
+    // Half the chord in codes of vcd (6.25% of vdd). The varactor's C-V bends at its knee, so the
+    // output against vcd is steeper below its peak than above, and a wider chord's midpoint sits
+    // further above it (the lo2x tank 0.95% low at slow on the model, 0.62% with 8 codes), while a
+    // narrower one has half the difference a code to set against the comparator's offset.
+    parameter int CHORD = 16,
     // det_b after sel_p/sel_n switch: 30 ns
     parameter int DETECT_WAIT = 1,
     // detectors and comparator from det_en
@@ -46,8 +52,6 @@ module aegle_cal_fsm #(
     output logic       cal_done,
     output logic       pin_en
 );
-
-    localparam int CHORD = 16;
 
     // Window of each search: [START, START + 2^(TOP+1) - 1], first trial at the preset
     function automatic logic [6:0] window_start(input int preset, input int top_bit);
@@ -110,8 +114,8 @@ module aegle_cal_fsm #(
     logic [7:0] count, count_next;
     logic [6:0] code_b_next, code_d_next;
 
-    // Order of the comparison: lo_p (vcb) or k+16 (vcd) is held in the first search of each pair,
-    // lo_n or k-16 in the second.
+    // Order of the comparison: lo_p (vcb) or k+CHORD (vcd) is held in the first search of each pair,
+    // lo_n or k-CHORD in the second.
     function automatic logic reversed(input search_t which);
         return which == B_SECOND || which == D_SECOND;
     endfunction
@@ -277,8 +281,8 @@ module aegle_cal_fsm #(
             base      <= 7'd0;
             first     <= 7'd0;
             count     <= 8'd0;
-            code_b    <= 7'd64;
-            code_d    <= 7'd64;
+            code_b    <= 7'(PRESET_B);
+            code_d    <= 7'(PRESET_D);
             decision  <= 1'b0;
             det_en    <= 1'b0;
             sel_p     <= 1'b0;

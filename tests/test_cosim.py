@@ -18,12 +18,14 @@ VDD_DIG = 1.2
 PRESET_B, PRESET_D = 50, 42
 
 # Rising clk edges from the first one after cal_start to cal_done, with TOP_BIT 0 and dec held high:
-# 3 through the synchroniser, then each search's waits and its latch and apply cycles.
-#   vcb, first order:  max(POWER_WAIT 8, 10 for 64 to 50) + DETECT_WAIT 1 + 1 + 1 = 13
+# 3 through the synchroniser, then each search's waits and its latch and apply cycles. The codes sit
+# at their presets from reset, so the vcb trials need no move.
+#   vcb, first order:  POWER_WAIT 8 + DETECT_WAIT 1 + 1 + 1 = 11
 #   vcb, second order: DETECT_WAIT 1 with no move + 1 + 1 + 1 = 4
-#   vcd, first order:  3 for 64 to 58, 4 for 58 to 26, + 1 + 1 = 9
-#   vcd, second order: 1 with no move, 4 for 26 to 58, + 1 + 1 = 7
-EDGES_TO_DONE = 3 + 13 + 4 + 9 + 7
+#   vcd, first order:  3 for 42 to 50, 4 for 50 to 34, + 1 + 1 = 9
+#   vcd, second order: 1 with no move, 4 for 34 to 50, + 1 + 1 = 7
+EDGES_TO_DONE = 3 + 11 + 4 + 9 + 7
+CHORD = 8
 
 
 def code(columns, names, at):
@@ -40,8 +42,9 @@ class Cosim(unittest.TestCase):
         cls.folder = Path(tempfile.mkdtemp(prefix="aegle_cosim_"))
         vvp = cosim.build(cls.folder, {"PRESET_B": PRESET_B, "PRESET_D": PRESET_D, "TOP_BIT_B": 0, "TOP_BIT_D": 0})
         cls.outputs = {
+            "select_b": [f"sb{i}" for i in range(17)], "tap_b": [f"tb{i}" for i in range(9)],
+            "select_d": [f"sd{i}" for i in range(17)], "tap_d": [f"td{i}" for i in range(9)],
             "code_b": [f"cb{i}" for i in range(7)], "code_d": [f"cd{i}" for i in range(7)],
-            "code_b_n": [f"cbn{i}" for i in range(7)], "code_d_n": [f"cdn{i}" for i in range(7)],
             "det_en": "det_en", "sel_p": "sel_p", "sel_n": "sel_n", "sel_x": "sel_x", "sample": "sample",
             "latch": "latch", "cal_done": "cal_done", "pin_en": "pin_en",
         }
@@ -102,20 +105,26 @@ class Cosim(unittest.TestCase):
 
     def test_codes_move(self):
         mid = self.columns
-        self.assertEqual(code(mid, self.outputs["code_b"], START), 64)
-        self.assertEqual(code(mid, self.outputs["code_d"], START), 64)
-        before = START + 12 * PERIOD
-        self.assertEqual(code(mid, self.outputs["code_b"], before), PRESET_B)
+        self.assertEqual(code(mid, self.outputs["code_b"], START), PRESET_B)
+        self.assertEqual(code(mid, self.outputs["code_d"], START), PRESET_D)
         samples = np.arange(START, 4e-6, PERIOD / 4)
         visited = {code(mid, self.outputs["code_d"], at) for at in samples}
-        self.assertTrue({PRESET_D + 16, PRESET_D - 16} <= visited, visited)
+        self.assertTrue({PRESET_D + CHORD, PRESET_D - CHORD} <= visited, visited)
 
         # dec high keeps the bit in the first order and clears it in the second: the mean is the preset
         end = 3.9e-6
         self.assertEqual(code(mid, self.outputs["code_b"], end), PRESET_B)
         self.assertEqual(code(mid, self.outputs["code_d"], end), PRESET_D)
-        self.assertEqual(code(mid, self.outputs["code_b_n"], end), 127 - PRESET_B)
-        self.assertEqual(code(mid, self.outputs["code_d_n"], end), 127 - PRESET_D)
+
+    def test_selects(self):
+        # each DAC's one-hot selects: the two nodes of the code's segment, and its tap, counted down on odd segments
+        end = 3.9e-6
+        for bank, value in (("b", PRESET_B), ("d", PRESET_D)):
+            segment, step = divmod(value, 8)
+            coarse = [i for i, node in enumerate(self.outputs[f"select_{bank}"]) if self.columns[node](end) > VDD_DIG / 2]
+            fine = [i for i, node in enumerate(self.outputs[f"tap_{bank}"]) if self.columns[node](end) > VDD_DIG / 2]
+            self.assertEqual(coarse, [segment, segment + 1])
+            self.assertEqual(fine, [8 - step if segment % 2 else step])
 
     def test_controls(self):
         latches = 0
@@ -150,10 +159,12 @@ class Lines(unittest.TestCase):
         instance = next(line for line in text if line.startswith("au "))
         inputs, nodes = (group.split() for group in re.findall(r"\[([^]]*)\]", instance))
         self.assertEqual(inputs, ["u_dec", "u_cal_start", "u_cal_en", "u_rst_n", "u_clk"])
-        self.assertEqual(nodes[0], "u_code_d_n_6")
-        self.assertEqual(nodes[27], "u_code_b_0")
-        self.assertEqual(nodes[28], "u_pin_en")
-        self.assertEqual(nodes[35], "u_det_en")
+        self.assertEqual(nodes[0], "u_latch")
+        self.assertEqual(nodes[31], "u_select_b_0")
+        self.assertEqual(nodes[32], "u_pin_en")
+        self.assertEqual(nodes[59], "u_select_d_0")
+        self.assertEqual(nodes[60], "u_code_d_6")
+        self.assertEqual(nodes[73], "u_code_b_0")
 
 
 if __name__ == "__main__":

@@ -18,9 +18,13 @@ module aegle_cal_fsm_tb;
     localparam real LO_AMPLITUDE = 0.30;
     localparam real LO2X_AMPLITUDE = 0.25;
 
-    // settling of the model's DAC outputs and detectors, ns
-    localparam real TAU_B = 164.0;
-    localparam real TAU_D = 60.0;
+    // the DACs: 128 codes from 20 to 70% of vdd (circuit/aegle_dac.sp)
+    localparam real DAC_LOW = 0.2;
+    localparam real DAC_STEP = 0.5 / 128.0;
+
+    // settling of the model's DAC outputs (the dac bench at slow_hot) and detectors, ns
+    localparam real TAU_B = 271.0;
+    localparam real TAU_D = 69.0;
     localparam real TAU_DETECTOR = 30.0;
 
     localparam int TYPICAL = 0, SLOW = 1, SLOW_HOT = 2, FAST = 3;
@@ -77,7 +81,8 @@ module aegle_cal_fsm_tb;
     function automatic real zero_code(input int corner);
         for (int i = 0; i < 8; i++)
             if (scan(corner, i) > 0.0 && scan(corner, i + 1) <= 0.0)
-                return 128.0 * (0.1 * (i + 1) + 0.1 * scan(corner, i) / (scan(corner, i) - scan(corner, i + 1)));
+                return (0.1 * (i + 1) + 0.1 * scan(corner, i) / (scan(corner, i) - scan(corner, i + 1)) - DAC_LOW)
+                       / DAC_STEP;
         return -1.0;
     endfunction
 
@@ -100,8 +105,8 @@ module aegle_cal_fsm_tb;
     // DACs, detectors and hold, in 1 ns steps
     always #1 begin
         real target_b, target_x;
-        dac_b += (code_b / 128.0 - dac_b) / TAU_B;
-        dac_d += (code_d / 128.0 - dac_d) / TAU_D;
+        dac_b += (DAC_LOW + code_b * DAC_STEP - dac_b) / TAU_B;
+        dac_d += (DAC_LOW + code_d * DAC_STEP - dac_d) / TAU_D;
         target_b = !det_en ? 0.0
                  : sel_p ? LO_AMPLITUDE * (1.0 + amplitude_error(corner, dac_b) / 100.0)
                  : sel_n ? LO_AMPLITUDE : 0.0;
@@ -154,9 +159,9 @@ module aegle_cal_fsm_tb;
         if (sample || !det_en) fail("latch without a held reading");
         if (sel_x) begin
             if (sel_p || sel_n) fail("balun detector selected during a vcd decision");
-            if ((held_code - code_d) != 32 && (held_code - code_d) != -32 && code_d != 0 && code_d != 127
+            if ((held_code - code_d) != 2 * dut.CHORD && (held_code - code_d) != -2 * dut.CHORD && code_d != 0 && code_d != 127
                 && held_code != 0 && held_code != 127)
-                fail($sformatf("chord ends %0d and %0d are not 32 codes apart", held_code, code_d));
+                fail($sformatf("chord ends %0d and %0d are not %0d codes apart", held_code, code_d, 2 * dut.CHORD));
         end else begin
             if (held_p == sel_p || held_n == sel_n || !(sel_p || sel_n))
                 fail("vcb decision does not compare lo_p with lo_n");
@@ -196,11 +201,11 @@ module aegle_cal_fsm_tb;
         if (duration > worst_ns) worst_ns = duration;
         calibrations++;
         want_b = zero_code(corner);
-        want_d = 128.0 * peak_share(corner);
+        want_d = (peak_share(corner) - DAC_LOW) / DAC_STEP;
         $display("%-34s code_b %3d (zero %6.2f)  code_d %3d (peak %6.2f)  %7.3f us", name,
                  code_b, want_b, code_d, want_d, duration / 1000.0);
-        if ($abs(code_b - want_b) > 1.0) fail($sformatf("%s: code_b %0d, zero at %.2f", name, code_b, want_b));
-        if ($abs(code_d - want_d) > 2.0) fail($sformatf("%s: code_d %0d, peak at %.2f", name, code_d, want_d));
+        if ($abs(code_b - want_b) > 2.0) fail($sformatf("%s: code_b %0d, zero at %.2f", name, code_b, want_b));
+        if ($abs(code_d - want_d) > 4.0) fail($sformatf("%s: code_d %0d, peak at %.2f", name, code_d, want_d));
         #(PERIOD);
         expect_idle(name, 1);
     endtask
@@ -234,7 +239,7 @@ module aegle_cal_fsm_tb;
 
         // out of reset, the codes at mid-scale
         #100;
-        if (code_b !== 64 || code_d !== 64) fail("codes not at mid-scale in reset");
+        if (code_b !== PRESET_B || code_d !== PRESET_D) fail("codes not at their reset values (mid-scale in the product) in reset");
         expect_idle("reset", 0);
         rst_n = 1;
         #500;
@@ -273,7 +278,7 @@ module aegle_cal_fsm_tb;
             #6000.7 rst_n = 0;
             calibrating = 0;
             #1;
-            if (code_b !== 64 || code_d !== 64) fail("reset during calibration: codes not at mid-scale");
+            if (code_b !== PRESET_B || code_d !== PRESET_D) fail("reset during calibration: codes not at their reset values");
             expect_idle("reset during calibration", 0);
             #200 rst_n = 1;
             cal_start = 0;

@@ -254,3 +254,14 @@ against the bulk at fixed gate-source and drain-source voltages, and M1's series
 source voltage, u (c0 + c1 v + ... + c4 v^4). On the replay these read both currents within 0.3 dB, and terms
 in u squared did no better. Every line now agrees within 1 dB at the four corners, and the 4.8 GHz output and
 LO swing, which read 6 to 11% and 3 to 5% high, within 1.5% and 0.5% (doc/records.md).
+
+**The DAC's first string settled too slowly on vcb.** With 8 coarse segments and a fine string of 16 units,
+a 32-code step into the vcb input took 1557 ns at slow to come within 1 LSB. The fine string's own
+Thevenin resistance (four units in mid-string, 30 kohm) added to the coarse string's. Sixteen segments with
+a fine string of eight units use the same 54 devices and cut the fine string's share to 7.5 kohm, and the
+same step now takes 893 ns.
+
+**The pin switch leaked 295 nA at fast.** The NMOS of 12/0.5 um was chosen for its low threshold at slow,
+but the same low threshold leaks about 11 nA/um at ff and 85 C (1.5 nA/um at L of 0.13 um). The NMOS is now
+8 um wide with a 16 um PMOS, for 158 nA at fast and 1.15 kohm at slow. A 24 um PMOS made the switch worse at
+slow (2.34 kohm against 1.15 kohm in a scratch run), so the PMOS stays at 16 um.

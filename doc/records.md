@@ -1033,3 +1033,84 @@ about 0.05 dB. A larger L_R would buy amplitude for no power but costs rejection
 4.0 nH with C_M removed gave 7% more 4.8 GHz at slow_hot and 2.4 dB less rejection at slow, and 3.6 nH
 with C_M at 29 fF gave 3.4% and 1.1 dB (the table's vcd, decks run with ngspice as for the groups above).
 L_R therefore stays at 3.3 nH.
+
+## Calibration loop: DACs, switches and shifters
+
+Every figure here is from the schematic, at commit 334ae7b, from
+`signoff sim signoff/aegle.toml dac --corner X --samples 0` and the same for the switch and shifter benches,
+with X each of typical, slow, slow_hot and fast. Every row of the three benches is met at every corner.
+The drive path has 124 kit devices against its budget of 130 (two DACs of 54, two pin switches of 4 and
+one up shifter of 8). Each bench runs in about 10 s a corner or less.
+
+### DAC
+
+aegle_dac is a two-level rppd string. Sixteen coarse units of 3.75 kohm span 20 to 70% of vdd between
+a top and a bottom resistor, and a fine string of eight equal units is switched across the chosen segment.
+The fine string is turned end for end on every other segment, so each coarse node needs one switch only.
+The logic decodes the code into one-hot selects (17 coarse lines s0 to s16 and 9 fine lines t0 to t8, in
+place of c0 to c6 and their complements), since a switch tree would cost far more devices. Every switch is a
+boosted NMOS (gate at vdd_dig levels, L of 0.5 um for the lowest threshold), which is why the range stops at
+70%: above about 0.57 V at slow such a switch would need a PMOS beside it. The step is vdd/256 instead of
+vdd/128, and the range still covers vcb 25 to 60% and vcd 25 to 50% with 5% of vdd to spare.
+
+The order of the codes does not depend on any resistor value. Loading a segment with the fine string only
+lowers that segment's resistance. The last code of segment k lies below that segment's top node, and that
+node lies lower with segment k loaded than with segment k+1 loaded, which is where the next code sits.
+The cost is a larger step across each boundary, about 2 LSB (vdd/128), because the loaded segment keeps
+8/9 of its span and the coarse switches' drop takes a little more at the top of the range.
+
+| Corner | Range | LSB | Least step | Largest step | INL | String current | Off | Output switch |
+|---|---|---|---|---|---|---|---|---|
+| typical | 20.02 to 70.06% | 3.55 mV | 0.84 LSB | 2.14 LSB | 1.10 LSB | 7.54 uA | 0.09 nA | 0.43 kohm |
+| slow | 20.05 to 69.99% | 3.19 mV | 0.80 LSB | 2.34 LSB | 1.35 LSB | 6.21 uA | 0.004 nA | 0.64 kohm |
+| slow_hot | 20.13 to 69.96% | 3.18 mV | 0.80 LSB | 2.36 LSB | 1.33 LSB | 6.11 uA | 0.08 nA | 0.74 kohm |
+| fast | 20.08 to 70.07% | 3.90 mV | 0.84 LSB | 2.10 LSB | 1.06 LSB | 9.10 uA | 3.97 nA | 0.38 kohm |
+
+Settling is read at the varactor nodes behind the real tuning network (var_n for vcb, var_x for vcd), with
+lo_p at vss and lo_n and lo2x at vdd. The 32-code step goes from code 56 to 88 and must come within 1 LSB,
+and the 1-code steps (67 to 68 inside a segment, 71 to 72 across a boundary) within 0.5 LSB. All steps are
+upward. The times below count from the end of the select lines' 1 ns edge.
+
+| Corner | 32 codes, vcb | 32 codes, vcd | 1 code, vcb | 1 code, vcd | Boundary, vcb | Boundary, vcd |
+|---|---|---|---|---|---|---|
+| typical | 786 ns | 216 ns | 140 ns | 34 ns | 328 ns | 102 ns |
+| slow | 893 ns | 226 ns | 155 ns | 34 ns | 372 ns | 106 ns |
+| slow_hot | 937 ns | 240 ns | 160 ns | 36 ns | 401 ns | 115 ns |
+| fast | 680 ns | 198 ns | 121 ns | 31 ns | 288 ns | 94 ns |
+
+In 62.5 ns cycles the worst case is 15 cycles for a 32-code step on vcb and 7 for a 1-code step across a
+boundary. The string's own output resistance (about 30 kohm in mid-range, fixed by the 10 uA limit at fast)
+sets most of this. The boundary step is slower than a step inside a segment because it is twice as large.
+
+### Table-mode pin switch
+
+aegle_switch is a transmission gate (NMOS 8/0.5 um, PMOS 16/0.13 um) whose complement is made by an
+inverter on vdd_dig, so on the NMOS gate sits at vdd_dig and the PMOS gate at 0. The worst point is near
+76% of vdd at slow, where both halves are weak. Off, the PMOS gate at vdd_dig is at or above any pin.
+
+| Corner | On, 0 to vdd | On, 20 to 70% | Off leakage | vdd_dig current, on and off |
+|---|---|---|---|---|
+| typical | 0.41 kohm | 0.41 kohm | 4.0 nA | 0.03, 0.04 nA |
+| slow | 1.15 kohm | 1.13 kohm | 0.04 nA | under 0.01 nA |
+| slow_hot | 0.85 kohm | 0.85 kohm | 10.7 nA | 0.03, 0.02 nA |
+| fast | 0.32 kohm | 0.32 kohm | 157.7 nA | 2.5, 0.8 nA |
+
+The leakage at fast comes from the NMOS, whose 0.5 um length has the lowest threshold. It loads the DAC
+like a conductance of about 0.2 uS, which changes its step by under 1% and keeps its order.
+
+### Level shifters
+
+aegle_shifter_down is two inverters on vdd, and aegle_shifter_up a cross-coupled PMOS pair on vdd_dig with
+wide pull-downs driven from vdd. Both were run into 10 fF at the corner's own supplies and at two splits,
+vdd 0.81 V against vdd_dig 1.32 V (wide) and vdd 0.99 V against vdd_dig 1.08 V (narrow). The delay is the
+slower edge, and the static current is that of both shifters with the input held high or low.
+
+| Corner | Up: corner, wide, narrow | Down: corner, wide, narrow | Static: corner, wide, narrow |
+|---|---|---|---|
+| typical | 0.55, 0.53, 0.63 ns | 0.18, 0.24, 0.14 ns | 0.21, 0.23, 0.21 nA |
+| slow | 0.83, 0.63, 0.71 ns | 0.37, 0.37, 0.18 ns | 0.007, 0.013, 0.012 nA |
+| slow_hot | 0.87, 0.66, 0.79 ns | 0.30, 0.31, 0.17 ns | 0.21, 0.25, 0.23 nA |
+| fast | 0.42, 0.46, 0.55 ns | 0.11, 0.17, 0.11 ns | 13.9, 13.1, 12.4 nA |
+
+The up shifter's falling output is its slower edge, because the long, narrow cross pair must pull its
+node up. The static figures are leakage only.

@@ -45,10 +45,17 @@ bt7 t7 0 v = v(en) * ((1 - v(edge)) * tap_on(7, floor(v(code_from) + 0.5)) + v(e
 bt8 t8 0 v = v(en) * ((1 - v(edge)) * tap_on(8, floor(v(code_from) + 0.5)) + v(edge) * tap_on(8, floor(v(code_to) + 0.5)))
 
 * both DACs into the tuning network, the tanks held at their DC levels
-xdac_b vdd_b 0 vdd_dig en s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 s16 t0 t1 t2 t3 t4 t5 t6 t7 t8 vcb aegle_dac
+xdac_b vdd_b 0 vdd_dig en s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 s16 t0 t1 t2 t3 t4 t5 t6 t7 t8 out_b aegle_dac
+vsense_b out_b vcb 0
 xdac_d vdd_d 0 vdd_dig en s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 s16 t0 t1 t2 t3 t4 t5 t6 t7 t8 vcd aegle_dac
 xtuning 0 vcb vcd 0 vdd vdd aegle_tuning
 iload vcb 0 0
+
+* table mode: 1 mS from vcb to a forced pin voltage, switched in only with the strings off, and
+* the DAC's leak read in vsense_b
+vtable table 0 0
+vforce force 0 0
+bforce vcb 0 i = v(table) * 1e-3 * (v(vcb) - v(force))
 
 .control
 * transfer
@@ -79,10 +86,12 @@ echo on_vcd_ua = $&on_d_ua
 echo vcb_vcd_spread_mv = $&spread_mv
 set lsb_v = $&lsb
 let to_32 = out[88]
+let from_32 = out[56]
 let to_mid = out[68]
 let to_boundary = out[72]
 let vdd_dig_level = v(vdd_dig)[0]
 set to_32_v = $&to_32
+set from_32_v = $&from_32
 set to_mid_v = $&to_mid
 set to_boundary_v = $&to_boundary
 set vdd_dig_v = $&vdd_dig_level
@@ -90,7 +99,7 @@ set vdd_dig_v = $&vdd_dig_level
 * output switch, 1 uA drawn from the output at every code
 alter iload dc = 1u
 dc vcode_from 0 127 1
-let switch_ohms = (v(xdac_b.bus) - v(vcb)) / 1e-6
+let switch_ohms = (v(xdac_b.bus) - v(out_b)) / 1e-6
 let switch_kohm = 1e-3 * vecmax(switch_ohms)
 echo switch_kohm = $&switch_kohm
 alter iload dc = 0
@@ -100,6 +109,22 @@ alter ven dc = 0
 op
 let off_na = 1e9 * abs(i(vvdd_b))
 echo off_na = $&off_na
+
+* output switch off, the pin at 0 and then at vdd
+alter vtable dc = 1
+op
+let leak = abs(i(vsense_b))
+set leak_low_v = $&leak
+let supply = v(vdd)
+set supply_v = $&supply
+alter vforce dc = $supply_v
+op
+let table_leak_na = 1e9 * abs(i(vsense_b))
+if $leak_low_v > 1e-9 * table_leak_na
+  let table_leak_na = 1e9 * $leak_low_v
+end
+echo table_leak_na = $&table_leak_na
+alter vtable dc = 0
 alter ven dc = $vdd_dig_v
 
 * 32-code step into the middle of the range, settled within 1 LSB
@@ -113,6 +138,18 @@ let settle_32_vcb_ns = 1e9 * (cross_vcb - 201e-9)
 let settle_32_vcd_ns = 1e9 * (cross_vcd - 201e-9)
 echo settle_32_vcb_ns = $&settle_32_vcb_ns
 echo settle_32_vcd_ns = $&settle_32_vcd_ns
+
+* the same step downward
+alter vcode_from dc = 88
+alter vcode_to dc = 56
+tran 1n 4.2u
+let target = $from_32_v + $lsb_v
+meas tran cross_vcb when v(xtuning.var_n) = $&target cross=last
+meas tran cross_vcd when v(xtuning.var_x) = $&target cross=last
+let settle_vcb_ns = 1e9 * (cross_vcb - 201e-9)
+let settle_vcd_ns = 1e9 * (cross_vcd - 201e-9)
+echo settle_32_down_vcb_ns = $&settle_vcb_ns
+echo settle_32_down_vcd_ns = $&settle_vcd_ns
 
 * 1-code steps, settled within 0.5 LSB: inside a segment, and across a boundary, where the whole fine
 * string moves

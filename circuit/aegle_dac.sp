@@ -79,6 +79,7 @@ xmt7 f7 t7 bus vss sg13_lv_nmos w=4u l=0.5u
 xmt8 fb t8 bus vss sg13_lv_nmos w=4u l=0.5u
 
 * output switch
-* A boosted NMOS: 1.4 kohm at 0.57 V at slow, and off for any pin voltage with en low.
-xmout bus en out vss sg13_lv_nmos w=12u l=0.5u
+* A boosted NMOS: 1.2 kohm at 0.57 V at slow_hot, and off for any pin voltage with en low. It is no
+* wider, to keep its leak into the table-mode pin low at fast.
+xmout bus en out vss sg13_lv_nmos w=8u l=0.5u
 .ends aegle_dac

@@ -58,20 +58,24 @@ vforce force 0 0
 bforce vcb 0 i = v(table) * 1e-3 * (v(vcb) - v(force))
 
 .control
-* transfer
+* transfer of both DACs
 dc vcode_from 0 127 1
 let out = v(vcb)
+let out_d = v(vcd)
 let supply = v(vdd)[0]
 let lsb = (out[127] - out[0]) / 127
+let lsb_d = (out_d[127] - out_d[0]) / 127
 let steps = (out[1,127] - out[0,126]) / lsb
+let steps_d = (out_d[1,127] - out_d[0,126]) / lsb_d
 let code = vector(128)
 let inl = (out - out[0] - code * lsb) / lsb
-let least_step_lsb = vecmin(steps)
-let largest_step_lsb = vecmax(steps)
-let inl_lsb = vecmax(abs(inl))
-let low_pct = 100 * out[0] / supply
-let high_pct = 100 * out[127] / supply
-let lsb_mv = 1e3 * lsb
+let inl_d = (out_d - out_d[0] - code * lsb_d) / lsb_d
+let least_step_lsb = min(vecmin(steps), vecmin(steps_d))
+let largest_step_lsb = max(vecmax(steps), vecmax(steps_d))
+let inl_lsb = max(vecmax(abs(inl)), vecmax(abs(inl_d)))
+let low_pct = 100 * max(out[0], out_d[0]) / supply
+let high_pct = 100 * min(out[127], out_d[127]) / supply
+let lsb_mv = 1e3 * max(lsb, lsb_d)
 let on_ua = 1e6 * vecmax(abs(i(vvdd_b)))
 let on_d_ua = 1e6 * vecmax(abs(i(vvdd_d)))
 let spread_mv = 1e3 * vecmax(abs(v(vcd) - v(vcb)))
@@ -87,11 +91,19 @@ echo vcb_vcd_spread_mv = $&spread_mv
 set lsb_v = $&lsb
 let to_32 = out[88]
 let from_32 = out[56]
+let to_32_d = out_d[88]
+let from_32_d = out_d[56]
+let to_mid_d = out_d[68]
+let to_boundary_d = out_d[72]
 let to_mid = out[68]
 let to_boundary = out[72]
 let vdd_dig_level = v(vdd_dig)[0]
 set to_32_v = $&to_32
 set from_32_v = $&from_32
+set to_32_d_v = $&to_32_d
+set from_32_d_v = $&from_32_d
+set to_mid_d_v = $&to_mid_d
+set to_boundary_d_v = $&to_boundary_d
 set to_mid_v = $&to_mid
 set to_boundary_v = $&to_boundary
 set vdd_dig_v = $&vdd_dig_level
@@ -133,6 +145,7 @@ alter vcode_to dc = 88
 tran 1n 4.2u
 let target = $to_32_v - $lsb_v
 meas tran cross_vcb when v(xtuning.var_n) = $&target cross=last
+let target = $to_32_d_v - $lsb_v
 meas tran cross_vcd when v(xtuning.var_x) = $&target cross=last
 let settle_32_vcb_ns = 1e9 * (cross_vcb - 201e-9)
 let settle_32_vcd_ns = 1e9 * (cross_vcd - 201e-9)
@@ -145,6 +158,7 @@ alter vcode_to dc = 56
 tran 1n 4.2u
 let target = $from_32_v + $lsb_v
 meas tran cross_vcb when v(xtuning.var_n) = $&target cross=last
+let target = $from_32_d_v + $lsb_v
 meas tran cross_vcd when v(xtuning.var_x) = $&target cross=last
 let settle_vcb_ns = 1e9 * (cross_vcb - 201e-9)
 let settle_vcd_ns = 1e9 * (cross_vcd - 201e-9)
@@ -158,6 +172,7 @@ alter vcode_to dc = 68
 tran 1n 1.5u
 let target = $to_mid_v - 0.5 * $lsb_v
 meas tran cross_vcb when v(xtuning.var_n) = $&target cross=last
+let target = $to_mid_d_v - 0.5 * $lsb_v
 meas tran cross_vcd when v(xtuning.var_x) = $&target cross=last
 let settle_vcb_ns = 1e9 * (cross_vcb - 201e-9)
 let settle_vcd_ns = 1e9 * (cross_vcd - 201e-9)
@@ -169,6 +184,7 @@ alter vcode_to dc = 72
 tran 1n 1.5u
 let target = $to_boundary_v - 0.5 * $lsb_v
 meas tran cross_vcb when v(xtuning.var_n) = $&target cross=last
+let target = $to_boundary_d_v - 0.5 * $lsb_v
 meas tran cross_vcd when v(xtuning.var_x) = $&target cross=last
 let settle_vcb_ns = 1e9 * (cross_vcb - 201e-9)
 let settle_vcd_ns = 1e9 * (cross_vcd - 201e-9)

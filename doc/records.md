@@ -1036,7 +1036,7 @@ L_R therefore stays at 3.3 nH.
 
 ## Calibration loop: DACs, switches and shifters
 
-Every figure here is from the schematic, at commit 334ae7b, from
+Every figure here is from the schematic, at commit 59536bb, from
 `signoff sim signoff/aegle.toml dac --corner X --samples 0` and the same for the switch and shifter benches,
 with X each of typical, slow, slow_hot and fast. Every row of the three benches is met at every corner.
 The drive path has 124 kit devices against its budget of 130 (two DACs of 54, two pin switches of 4 and
@@ -1059,27 +1059,34 @@ node lies lower with segment k loaded than with segment k+1 loaded, which is whe
 The cost is a larger step across each boundary, about 2 LSB (vdd/128), because the loaded segment keeps
 8/9 of its span and the coarse switches' drop takes a little more at the top of the range.
 
-| Corner | Range | LSB | Least step | Largest step | INL | String current | Off | Output switch |
-|---|---|---|---|---|---|---|---|---|
-| typical | 20.02 to 70.06% | 3.55 mV | 0.84 LSB | 2.14 LSB | 1.10 LSB | 7.54 uA | 0.09 nA | 0.43 kohm |
-| slow | 20.05 to 69.99% | 3.19 mV | 0.80 LSB | 2.34 LSB | 1.35 LSB | 6.21 uA | 0.004 nA | 0.64 kohm |
-| slow_hot | 20.13 to 69.96% | 3.18 mV | 0.80 LSB | 2.36 LSB | 1.33 LSB | 6.11 uA | 0.08 nA | 0.74 kohm |
-| fast | 20.08 to 70.07% | 3.90 mV | 0.84 LSB | 2.10 LSB | 1.06 LSB | 9.10 uA | 3.97 nA | 0.38 kohm |
+| Corner | Range | LSB | Least step | Largest step | INL | String current | Off | Output switch | Leak, table mode |
+|---|---|---|---|---|---|---|---|---|---|
+| typical | 20.02 to 70.06% | 3.55 mV | 0.84 LSB | 2.14 LSB | 1.10 LSB | 7.54 uA | 0.09 nA | 0.68 kohm | 1.2 nA |
+| slow | 20.05 to 69.99% | 3.19 mV | 0.80 LSB | 2.34 LSB | 1.35 LSB | 6.21 uA | 0.004 nA | 1.06 kohm | 0.01 nA |
+| slow_hot | 20.13 to 69.96% | 3.18 mV | 0.80 LSB | 2.36 LSB | 1.33 LSB | 6.11 uA | 0.08 nA | 1.19 kohm | 3.6 nA |
+| fast | 20.07 to 70.07% | 3.90 mV | 0.84 LSB | 2.10 LSB | 1.06 LSB | 9.10 uA | 3.96 nA | 0.59 kohm | 51.2 nA |
+
+The step and INL figures are the worse of the two DACs in the bench, and the current is one string's.
+The leak in table mode is the current from a DAC with en low into a pin held at 0 or at vdd. Ten mismatch
+samples at slow (`signoff sim signoff/aegle.toml dac --corner slow --samples 10`, same commit) keep the
+least step between 0.77 and 0.80 LSB and the INL at 1.27 to 1.43 LSB, and the two DACs' outputs differ by
+at most 2.3 mV.
 
 Settling is read at the varactor nodes behind the real tuning network (var_n for vcb, var_x for vcd), with
-lo_p at vss and lo_n and lo2x at vdd. The 32-code step goes from code 56 to 88 and must come within 1 LSB,
-and the 1-code steps (67 to 68 inside a segment, 71 to 72 across a boundary) within 0.5 LSB. All steps are
-upward. The times below count from the end of the select lines' 1 ns edge.
+lo_p at vss and lo_n and lo2x at vdd. The 32-code step goes from code 56 to 88 and back and must come within 1 LSB,
+and the 1-code steps (67 to 68 inside a segment, 71 to 72 across a boundary) within 0.5 LSB. The times
+below count from the end of the select lines' 1 ns edge. The downward 32-code step is a little faster at
+every corner (856 ns on vcb at slow, 905 ns at slow_hot).
 
 | Corner | 32 codes, vcb | 32 codes, vcd | 1 code, vcb | 1 code, vcd | Boundary, vcb | Boundary, vcd |
 |---|---|---|---|---|---|---|
-| typical | 786 ns | 216 ns | 140 ns | 34 ns | 328 ns | 102 ns |
-| slow | 893 ns | 226 ns | 155 ns | 34 ns | 372 ns | 106 ns |
-| slow_hot | 937 ns | 240 ns | 160 ns | 36 ns | 401 ns | 115 ns |
-| fast | 680 ns | 198 ns | 121 ns | 31 ns | 288 ns | 94 ns |
+| typical | 786 ns | 214 ns | 139 ns | 34 ns | 328 ns | 101 ns |
+| slow | 894 ns | 224 ns | 155 ns | 33 ns | 372 ns | 105 ns |
+| slow_hot | 939 ns | 238 ns | 160 ns | 36 ns | 402 ns | 114 ns |
+| fast | 680 ns | 196 ns | 121 ns | 31 ns | 288 ns | 94 ns |
 
-In 62.5 ns cycles the worst case is 15 cycles for a 32-code step on vcb and 7 for a 1-code step across a
-boundary. The string's own output resistance (about 30 kohm in mid-range, fixed by the 10 uA limit at fast)
+In 62.5 ns cycles the worst case is 16 cycles for a 32-code step on vcb (939 ns at slow_hot) and 7 for a
+1-code step across a boundary. The string's own output resistance (about 30 kohm in mid-range, fixed by the 10 uA limit at fast)
 sets most of this. The boundary step is slower than a step inside a segment because it is twice as large.
 
 ### Table-mode pin switch

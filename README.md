@@ -218,6 +218,9 @@ They agree with the whole circuit from power-up (the lo bench) within 0.1 dB and
 | core | benches/core.py (signoff/aegle_core.toml) | the extracted core at the table's pins from the operating point: rejection, output and drift |
 | doubler | benches/doubler.sp | the pair's DC, 4.8 GHz and 9.6 GHz currents over 100 to 300 mV a gate |
 | model | benches/model.py | the harmonic model fitted from block runs, its predicted rejection and each line's error against the whole circuit at the same corner, and the fitted series and tank values |
+| dac | benches/dac.sp | both calibration DACs over all 128 codes into the tuning network: least and largest step and INL in LSB, range, string current with en high and low, the output switch's resistance and its leak into a table-mode pin, and settling at the varactor nodes after 32-code and 1-code steps |
+| switch | benches/switch.sp | the table-mode pin switch over 0 to vdd: on-resistance, off leakage with the far side at 0 or vdd, and its gate drive's vdd_dig current |
+| shifter | benches/shifter.sp | both level shifters into 10 fF at the corner's supplies and at vdd 0.81 V against vdd_dig 1.32 V and 0.99 V against 1.08 V: the slower edge's delay and the static current |
 
 The source is a 0.2 V peak sine through 50 ohm, DC-coupled. Each LO output carries 50 fF (a mixer's switch
 gates), lo2x carries 150 fF in series with 40 ohm (the divider's pump port), the tuning pins are driven

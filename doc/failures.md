@@ -265,3 +265,8 @@ same step now takes 893 ns.
 but the same low threshold leaks about 11 nA/um at ff and 85 C (1.5 nA/um at L of 0.13 um). The NMOS is now
 8 um wide with a 16 um PMOS, for 158 nA at fast and 1.15 kohm at slow. A 24 um PMOS made the switch worse at
 slow (2.34 kohm against 1.15 kohm in a scratch run), so the PMOS stays at 16 um.
+
+**The dac bench lost its vcd crossing under mismatch.** Both settling targets came from the vcb DAC's own DC
+transfer, so in 2 of 10 mismatch samples at slow the vcd DAC settled more than 1 LSB away from it and the
+measure found no crossing. Each DAC is now held to its own transfer, and the step and INL figures are the
+worse of the two DACs.

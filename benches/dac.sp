@@ -139,27 +139,28 @@ echo table_leak_na = $&table_leak_na
 alter vtable dc = 0
 alter ven dc = $vdd_dig_v
 
-* 32-code step into the middle of the range, settled within 1 LSB
+* 32-code step into the middle of the range and back, each settled within 1 LSB
 alter vcode_from dc = 56
 alter vcode_to dc = 88
 tran 1n 4.2u
-let target = $to_32_v - $lsb_v
-meas tran cross_vcb when v(xtuning.var_n) = $&target cross=last
-let target = $to_32_d_v - $lsb_v
-meas tran cross_vcd when v(xtuning.var_x) = $&target cross=last
-let settle_32_vcb_ns = 1e9 * (cross_vcb - 201e-9)
-let settle_32_vcd_ns = 1e9 * (cross_vcd - 201e-9)
-echo settle_32_vcb_ns = $&settle_32_vcb_ns
-echo settle_32_vcd_ns = $&settle_32_vcd_ns
+let error_b = abs(v(xtuning.var_n) - $to_32_v)
+let error_d = abs(v(xtuning.var_x) - $to_32_d_v)
+let tolerance = $lsb_v
+meas tran cross_vcb when error_b = $&tolerance cross=last
+meas tran cross_vcd when error_d = $&tolerance cross=last
+let settle_vcb_ns = 1e9 * (cross_vcb - 201e-9)
+let settle_vcd_ns = 1e9 * (cross_vcd - 201e-9)
+echo settle_32_vcb_ns = $&settle_vcb_ns
+echo settle_32_vcd_ns = $&settle_vcd_ns
 
-* the same step downward
 alter vcode_from dc = 88
 alter vcode_to dc = 56
 tran 1n 4.2u
-let target = $from_32_v + $lsb_v
-meas tran cross_vcb when v(xtuning.var_n) = $&target cross=last
-let target = $from_32_d_v + $lsb_v
-meas tran cross_vcd when v(xtuning.var_x) = $&target cross=last
+let error_b = abs(v(xtuning.var_n) - $from_32_v)
+let error_d = abs(v(xtuning.var_x) - $from_32_d_v)
+let tolerance = $lsb_v
+meas tran cross_vcb when error_b = $&tolerance cross=last
+meas tran cross_vcd when error_d = $&tolerance cross=last
 let settle_vcb_ns = 1e9 * (cross_vcb - 201e-9)
 let settle_vcd_ns = 1e9 * (cross_vcd - 201e-9)
 echo settle_32_down_vcb_ns = $&settle_vcb_ns
@@ -170,10 +171,11 @@ echo settle_32_down_vcd_ns = $&settle_vcd_ns
 alter vcode_from dc = 67
 alter vcode_to dc = 68
 tran 1n 1.5u
-let target = $to_mid_v - 0.5 * $lsb_v
-meas tran cross_vcb when v(xtuning.var_n) = $&target cross=last
-let target = $to_mid_d_v - 0.5 * $lsb_v
-meas tran cross_vcd when v(xtuning.var_x) = $&target cross=last
+let error_b = abs(v(xtuning.var_n) - $to_mid_v)
+let error_d = abs(v(xtuning.var_x) - $to_mid_d_v)
+let tolerance = 0.5 * $lsb_v
+meas tran cross_vcb when error_b = $&tolerance cross=last
+meas tran cross_vcd when error_d = $&tolerance cross=last
 let settle_vcb_ns = 1e9 * (cross_vcb - 201e-9)
 let settle_vcd_ns = 1e9 * (cross_vcd - 201e-9)
 echo settle_1_mid_vcb_ns = $&settle_vcb_ns
@@ -182,10 +184,11 @@ echo settle_1_mid_vcd_ns = $&settle_vcd_ns
 alter vcode_from dc = 71
 alter vcode_to dc = 72
 tran 1n 1.5u
-let target = $to_boundary_v - 0.5 * $lsb_v
-meas tran cross_vcb when v(xtuning.var_n) = $&target cross=last
-let target = $to_boundary_d_v - 0.5 * $lsb_v
-meas tran cross_vcd when v(xtuning.var_x) = $&target cross=last
+let error_b = abs(v(xtuning.var_n) - $to_boundary_v)
+let error_d = abs(v(xtuning.var_x) - $to_boundary_d_v)
+let tolerance = 0.5 * $lsb_v
+meas tran cross_vcb when error_b = $&tolerance cross=last
+meas tran cross_vcd when error_d = $&tolerance cross=last
 let settle_vcb_ns = 1e9 * (cross_vcb - 201e-9)
 let settle_vcd_ns = 1e9 * (cross_vcd - 201e-9)
 echo settle_1_boundary_vcb_ns = $&settle_vcb_ns

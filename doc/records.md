@@ -1085,6 +1085,11 @@ every corner (856 ns on vcb at slow, 905 ns at slow_hot).
 | slow_hot | 939 ns | 238 ns | 160 ns | 36 ns | 402 ns | 114 ns |
 | fast | 680 ns | 196 ns | 121 ns | 31 ns | 288 ns | 94 ns |
 
+At commit 96ea60a the bench reads settling as the last time the distance to the final value falls through the
+tolerance, whichever way the step goes, and gives the same figures at slow, slow_hot, fast and typical. The
+fault dac_taps_crossed (fine taps 3 and 4 crossed) gives a least step of -0.88 LSB at typical there, so
+dac_monotonic fails on it.
+
 In 62.5 ns cycles the worst case is 16 cycles for a 32-code step on vcb (939 ns at slow_hot) and 7 for a
 1-code step across a boundary. The string's own output resistance (about 30 kohm in mid-range, fixed by the 10 uA limit at fast)
 sets most of this. The boundary step is slower than a step inside a segment because it is twice as large.

@@ -33,8 +33,9 @@ xmfoot foot en vss vss sg13_lv_nmos w=2u l=0.13u   $ a few hundred ohm at 0 V, s
 
 * coarse switches
 * Gates at vdd_dig levels. L of 0.5 um has the lowest threshold, so they pass the top of the range
-* at slow. They carry the fine string's current, and their drop shortens the fine span by up to
-* about 10% at the top of the range, which only widens the step across a segment boundary.
+* at slow. They carry the fine string's current, and their drop shortens the fine span and widens
+* the step across a segment boundary. The upper nodes get wider switches, where the gate drive is
+* least, which holds that step near 2 LSB (vdd/128) at every corner.
 xms0 n0 s0 fa vss sg13_lv_nmos w=6u l=0.5u
 xms1 n1 s1 fb vss sg13_lv_nmos w=6u l=0.5u
 xms2 n2 s2 fa vss sg13_lv_nmos w=6u l=0.5u
@@ -43,15 +44,15 @@ xms4 n4 s4 fa vss sg13_lv_nmos w=6u l=0.5u
 xms5 n5 s5 fb vss sg13_lv_nmos w=6u l=0.5u
 xms6 n6 s6 fa vss sg13_lv_nmos w=6u l=0.5u
 xms7 n7 s7 fb vss sg13_lv_nmos w=6u l=0.5u
-xms8 n8 s8 fa vss sg13_lv_nmos w=6u l=0.5u
-xms9 n9 s9 fb vss sg13_lv_nmos w=6u l=0.5u
-xms10 n10 s10 fa vss sg13_lv_nmos w=6u l=0.5u
-xms11 n11 s11 fb vss sg13_lv_nmos w=6u l=0.5u
-xms12 n12 s12 fa vss sg13_lv_nmos w=6u l=0.5u
-xms13 n13 s13 fb vss sg13_lv_nmos w=6u l=0.5u
-xms14 n14 s14 fa vss sg13_lv_nmos w=6u l=0.5u
-xms15 n15 s15 fb vss sg13_lv_nmos w=6u l=0.5u
-xms16 n16 s16 fa vss sg13_lv_nmos w=6u l=0.5u
+xms8 n8 s8 fa vss sg13_lv_nmos w=12u l=0.5u     $ from 45% of vdd
+xms9 n9 s9 fb vss sg13_lv_nmos w=12u l=0.5u
+xms10 n10 s10 fa vss sg13_lv_nmos w=12u l=0.5u
+xms11 n11 s11 fb vss sg13_lv_nmos w=12u l=0.5u
+xms12 n12 s12 fa vss sg13_lv_nmos w=20u l=0.5u   $ from 57% of vdd
+xms13 n13 s13 fb vss sg13_lv_nmos w=20u l=0.5u
+xms14 n14 s14 fa vss sg13_lv_nmos w=20u l=0.5u
+xms15 n15 s15 fb vss sg13_lv_nmos w=20u l=0.5u
+xms16 n16 s16 fa vss sg13_lv_nmos w=20u l=0.5u
 
 * fine string
 * Its unit equals the coarse one, so the loaded segment keeps 8/9 of its span and the step across

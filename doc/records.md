@@ -1036,11 +1036,12 @@ L_R therefore stays at 3.3 nH.
 
 ## Calibration loop: DACs, switches and shifters
 
-Every figure here is from the schematic, at commit 59536bb, from
+Every figure here is from the schematic, at commit 20a8fe5, from
 `signoff sim signoff/aegle.toml dac --corner X --samples 0` and the same for the switch and shifter benches,
-with X each of typical, slow, slow_hot and fast. Every row of the three benches is met at every corner.
-The drive path has 124 kit devices against its budget of 130 (two DACs of 54, two pin switches of 4 and
-one up shifter of 8). Each bench runs in about 10 s a corner or less.
+with X each of typical, slow, slow_hot and fast. Every row of the three benches is met at every corner,
+and the switch and shifter benches give the same figures as at commit 334ae7b. The drive path has 124 kit
+devices against its budget of 130 (two DACs of 54, two pin switches of 4 and one up shifter of 8). Each
+bench runs in about 10 s a corner or less.
 
 ### DAC
 
@@ -1057,40 +1058,41 @@ The order of the codes does not depend on any resistor value. Loading a segment 
 lowers that segment's resistance. The last code of segment k lies below that segment's top node, and that
 node lies lower with segment k loaded than with segment k+1 loaded, which is where the next code sits.
 The cost is a larger step across each boundary, about 2 LSB (vdd/128), because the loaded segment keeps
-8/9 of its span and the coarse switches' drop takes a little more at the top of the range.
+8/9 of its span and the coarse switches' drop takes a little more. That drop grows where the switches'
+gate drive is least, so the coarse switches are 6 um wide below 45% of vdd, 12 um up to 57% and 20 um above.
+With 6 um throughout the largest step was 2.36 LSB and the INL 1.35 LSB at slow_hot.
 
 | Corner | Range | LSB | Least step | Largest step | INL | String current | Off | Output switch | Leak, table mode |
 |---|---|---|---|---|---|---|---|---|---|
-| typical | 20.02 to 70.06% | 3.55 mV | 0.84 LSB | 2.14 LSB | 1.10 LSB | 7.54 uA | 0.09 nA | 0.68 kohm | 1.2 nA |
-| slow | 20.05 to 69.99% | 3.19 mV | 0.80 LSB | 2.34 LSB | 1.35 LSB | 6.21 uA | 0.004 nA | 1.06 kohm | 0.01 nA |
-| slow_hot | 20.13 to 69.96% | 3.18 mV | 0.80 LSB | 2.36 LSB | 1.33 LSB | 6.11 uA | 0.08 nA | 1.19 kohm | 3.6 nA |
-| fast | 20.07 to 70.07% | 3.90 mV | 0.84 LSB | 2.10 LSB | 1.06 LSB | 9.10 uA | 3.96 nA | 0.59 kohm | 51.2 nA |
+| typical | 20.02 to 70.12% | 3.55 mV | 0.87 LSB | 1.96 LSB | 0.85 LSB | 7.54 uA | 0.13 nA | 0.68 kohm | 1.3 nA |
+| slow | 20.05 to 70.09% | 3.19 mV | 0.86 LSB | 1.97 LSB | 0.89 LSB | 6.21 uA | 0.007 nA | 1.08 kohm | 0.01 nA |
+| slow_hot | 20.13 to 70.05% | 3.18 mV | 0.86 LSB | 2.05 LSB | 0.90 LSB | 6.11 uA | 0.10 nA | 1.21 kohm | 3.8 nA |
+| fast | 20.08 to 70.12% | 3.90 mV | 0.87 LSB | 1.99 LSB | 0.87 LSB | 9.11 uA | 4.29 nA | 0.59 kohm | 52.8 nA |
 
 The step and INL figures are the worse of the two DACs in the bench, and the current is one string's.
 The leak in table mode is the current from a DAC with en low into a pin held at 0 or at vdd. Ten mismatch
 samples at slow (`signoff sim signoff/aegle.toml dac --corner slow --samples 10`, same commit) keep the
-least step between 0.77 and 0.80 LSB and the INL at 1.27 to 1.43 LSB, and the two DACs' outputs differ by
-at most 2.3 mV.
+least step between 0.83 and 0.85 LSB, the largest at 1.95 to 2.00 LSB and the INL at 0.88 to 1.02 LSB,
+and the two DACs' outputs differ by at most 2.3 mV.
 
 Settling is read at the varactor nodes behind the real tuning network (var_n for vcb, var_x for vcd), with
 lo_p at vss and lo_n and lo2x at vdd. The 32-code step goes from code 56 to 88 and back and must come within 1 LSB,
 and the 1-code steps (67 to 68 inside a segment, 71 to 72 across a boundary) within 0.5 LSB. The times
 below count from the end of the select lines' 1 ns edge. The downward 32-code step is a little faster at
-every corner (856 ns on vcb at slow, 905 ns at slow_hot).
+every corner (859 ns on vcb at slow, 906 ns at slow_hot).
 
 | Corner | 32 codes, vcb | 32 codes, vcd | 1 code, vcb | 1 code, vcd | Boundary, vcb | Boundary, vcd |
 |---|---|---|---|---|---|---|
-| typical | 786 ns | 214 ns | 139 ns | 34 ns | 328 ns | 101 ns |
-| slow | 894 ns | 224 ns | 155 ns | 33 ns | 372 ns | 105 ns |
-| slow_hot | 939 ns | 238 ns | 160 ns | 36 ns | 402 ns | 114 ns |
-| fast | 680 ns | 196 ns | 121 ns | 31 ns | 288 ns | 94 ns |
+| typical | 785 ns | 217 ns | 141 ns | 32 ns | 336 ns | 116 ns |
+| slow | 893 ns | 229 ns | 157 ns | 31 ns | 377 ns | 121 ns |
+| slow_hot | 934 ns | 241 ns | 164 ns | 34 ns | 401 ns | 129 ns |
+| fast | 677 ns | 196 ns | 123 ns | 30 ns | 295 ns | 107 ns |
 
-At commit 96ea60a the bench reads settling as the last time the distance to the final value falls through the
-tolerance, whichever way the step goes, and gives the same figures at slow, slow_hot, fast and typical. The
-fault dac_taps_crossed (fine taps 3 and 4 crossed) gives a least step of -0.88 LSB at typical there, so
-dac_monotonic fails on it.
+The bench reads settling as the last time the distance to the final value falls through the tolerance,
+whichever way the step goes. The fault dac_taps_crossed (fine taps 3 and 4 crossed) gives a least step of
+-0.88 LSB at typical, so dac_monotonic fails on it.
 
-In 62.5 ns cycles the worst case is 16 cycles for a 32-code step on vcb (939 ns at slow_hot) and 7 for a
+In 62.5 ns cycles the worst case is 15 cycles for a 32-code step on vcb (934 ns at slow_hot) and 7 for a
 1-code step across a boundary. The string's own output resistance (about 30 kohm in mid-range, fixed by the 10 uA limit at fast)
 sets most of this. The boundary step is slower than a step inside a segment because it is twice as large.
 

@@ -270,3 +270,9 @@ slow (2.34 kohm against 1.15 kohm in a scratch run), so the PMOS stays at 16 um.
 transfer, so in 2 of 10 mismatch samples at slow the vcd DAC settled more than 1 LSB away from it and the
 measure found no crossing. Each DAC is now held to its own transfer, and the step and INL figures are the
 worse of the two DACs.
+
+**The DAC's step across the upper segment boundaries reached 2.36 LSB.** The coarse switches carry the fine
+string's 0.8 uA, and a 6 um boosted NMOS near 0.57 V at slow drops about 2.5 mV of the segment's 25 mV at
+each end, so the fine codes covered less of the segment and the boundary step took up the rest (INL
+1.35 LSB at slow_hot). The switches are now 12 um from 45% of vdd and 20 um from 57%, for a largest step of
+2.05 LSB and an INL of 0.90 LSB at slow_hot, with the same device count.

@@ -1100,7 +1100,7 @@ sets most of this. The boundary step is slower than a step inside a segment beca
 
 aegle_switch is a transmission gate (NMOS 8/0.5 um, PMOS 16/0.13 um) whose complement is made by an
 inverter on vdd_dig, so on the NMOS gate sits at vdd_dig and the PMOS gate at 0. The worst point is near
-76% of vdd at slow, where both halves are weak. Off, the PMOS gate at vdd_dig is at or above any pin.
+72% of vdd at slow, where both halves are weak. Off, the PMOS gate at vdd_dig is at or above any pin.
 
 | Corner | On, 0 to vdd | On, 20 to 70% | Off leakage | vdd_dig current, on and off |
 |---|---|---|---|---|

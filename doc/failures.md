@@ -269,3 +269,24 @@ to 19.9 us. The vcd moves now wait by their step as the vcb moves do, since a ch
 compare, latch and apply cycles of 28 decisions, so the row stays in signoff/pending until the DAC's
 block bench gives its settling, which sets the waits.
 
+**The DAC's first string settled too slowly on vcb.** With 8 coarse segments and a fine string of 16 units,
+a 32-code step into the vcb input took 1557 ns at slow to come within 1 LSB. The fine string's own
+Thevenin resistance (four units in mid-string, 30 kohm) added to the coarse string's. Sixteen segments with
+a fine string of eight units use the same 54 devices and cut the fine string's share to 7.5 kohm, and the
+same step now takes 893 ns.
+
+**The pin switch leaked 295 nA at fast.** The NMOS of 12/0.5 um was chosen for its low threshold at slow,
+but the same low threshold leaks about 11 nA/um at ff and 85 C (1.5 nA/um at L of 0.13 um). The NMOS is now
+8 um wide with a 16 um PMOS, for 158 nA at fast and 1.15 kohm at slow. A 24 um PMOS made the switch worse at
+slow (2.34 kohm against 1.15 kohm in a scratch run), so the PMOS stays at 16 um.
+
+**The dac bench lost its vcd crossing under mismatch.** Both settling targets came from the vcb DAC's own DC
+transfer, so in 2 of 10 mismatch samples at slow the vcd DAC settled more than 1 LSB away from it and the
+measure found no crossing. Each DAC is now held to its own transfer, and the step and INL figures are the
+worse of the two DACs.
+
+**The DAC's step across the upper segment boundaries reached 2.36 LSB.** The coarse switches carry the fine
+string's 0.8 uA, and a 6 um boosted NMOS near 0.57 V at slow drops about 2.5 mV of the segment's 25 mV at
+each end, so the fine codes covered less of the segment and the boundary step took up the rest (INL
+1.35 LSB at slow_hot). The switches are now 12 um from 45% of vdd and 20 um from 57%, for a largest step of
+2.05 LSB and an INL of 0.90 LSB at slow_hot, with the same device count.

@@ -1,7 +1,7 @@
 * AEGLE envelope detectors of the calibration loop, 14 kit devices (MOS and rppd)
 
 * Each detector is a long PMOS in square law behind a small coupling capacitor. A square law reads the
-* mean square, so the second harmonic's phase drops out and only its power (0.3% of the reading at 7.5%)
+* mean square, so the second harmonic's phase drops out and only its power (0.3% of amplitude at 7.5%)
 * is added. det_b is shared in time between lo_p and lo_n, so its gain and offset are common to both.
 .subckt aegle_detector vdd vss lo_p lo_n lo2x sel_p sel_n en det_b det_x
 

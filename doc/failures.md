@@ -254,3 +254,42 @@ against the bulk at fixed gate-source and drain-source voltages, and M1's series
 source voltage, u (c0 + c1 v + ... + c4 v^4). On the replay these read both currents within 0.3 dB, and terms
 in u squared did no better. Every line now agrees within 1 dB at the four corners, and the 4.8 GHz output and
 LO swing, which read 6 to 11% and 3 to 5% high, within 1.5% and 0.5% (doc/records.md).
+
+## Calibration loop: detector and comparator
+
+**The detector's output filter settled with the sum of its poles.** The first filter put 200 fF behind
+20 kohm after an 88 kohm load with 54 fF, so at low frequency the load saw both capacitors and det_b
+settled with about 22 ns. The second stage now has a small capacitor (15 fF) behind a large resistor
+(104 kohm), which keeps the 2.4 GHz ripple at det_b to about 0.25 mV peak to peak at typical. It still
+settles in about 39 ns at typical and 44 ns at slow to 0.1% of the reading, beyond the 30 ns aimed for.
+
+**The rppd feeds loaded the detector's gate.** A 100 um rppd carries about 4.8 fF at each end (an AC run
+of the kit's model), so the first taps, at 190 um, took a third of the signal that the coupling
+capacitor passed, and a 10% amplitude change moved det_b by only 2.9 mV. The taps are now 100 um and the
+coupling capacitors 7.9 fF, which gives 13 mV for 10% at typical with 4.6 fF on each net.
+
+**The comparator's held side and live side were kicked unequally.** In the first, NMOS-input latch, with only the hold capacitor (200 fF)
+on the held input and the live input driven through the select switch, the latch's kickback left about
+25 mV of offset favouring the held side in the searches. The same capacitor on the live input cut it to
+about 4.9 mV, now favouring the live side, which is still well above the 0.5 mV decision the bench
+asks for. The two searches in opposite orders cancel it (mean -0.0003 mV at typical), but a single
+decision on 0.5 mV is wrong in one order. The PMOS-input latch without a clocked tail and without a
+dummy on the hold switch leaves +0.25 to +0.75 mV, and still misses the 0.5 mV decision at fast.
+
+**The first StrongARM had NMOS inputs and did not resolve at slow.** The readings sit at 0.33 V at
+slow, so an NMOS pair is deep in weak inversion there. The latch now has a PMOS pair (the readings
+are 0.45 to 0.48 V below vdd at every corner) and long cross pairs for their lower thresholds. With
+short cross devices the outputs stayed near 0.4 V for the whole 10 ns window at slow, since both
+cross inverters were in weak inversion at 0.81 V and -20 C. The bench's latch now stays high for 30 ns.
+
+**The select switch for det_b had too little gate drive.** Its gate comes from an inverter on vdd, so
+at slow it sees 0.48 V over a 0.33 V reading, and a 2/0.13 um NMOS measured 236 kohm there. A 4/1 um
+device has the lower threshold of a long channel and measured 5 to 10 kohm at every corner.
+
+**The path mismatch measure took its slope from other detectors.** Under mismatch the offsets of the
+separate detectors that read the 5% steps were larger than the steps' difference, and one sample read
+-12.4%. The slope now comes from one detector whose input steps by 10% at 60 ns.
+
+**det_b's gate moves with the switch's own rectification.** The gate takes its DC through the selected
+switch, which carries about 250 mV of RF at 2.4 GHz, so its DC sits about 3.7 mV below the tap and differs
+with the switch's threshold. In one sample the two paths differed by 0.5 mV at the gate, about 2% of amplitude.

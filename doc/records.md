@@ -1033,3 +1033,83 @@ about 0.05 dB. A larger L_R would buy amplitude for no power but costs rejection
 4.0 nH with C_M removed gave 7% more 4.8 GHz at slow_hot and 2.4 dB less rejection at slow, and 3.6 nH
 with C_M at 29 fF gave 3.4% and 1.1 dB (the table's vcd, decks run with ngspice as for the groups above).
 L_R therefore stays at 3.3 nH.
+
+## Calibration loop: detector and comparator
+
+The figures below are from the schematics at commit 4a5a89e, from
+`signoff sim signoff/aegle.toml detector --corner typical,slow,slow_hot,fast --samples 0 -j 2` and
+`signoff sim signoff/aegle.toml comparator --corner X --samples 0` at each corner.
+
+### Detectors
+
+Each detector (circuit/aegle_detector.sp, 14 devices) is a 1/0.5 um PMOS in square law, fed through a
+7.9 fF coupling capacitor and biased from a diode-connected replica, with an 88 kohm load and two RC
+poles (60 fF, then 104 kohm with 15 fF) to filter the 2.4 and 4.8 GHz ripple. We chose a square law over a
+peak-to-peak reading because it reads the mean square. In the lo runs the peak-to-peak reading of lo_p and
+lo_n is 0.1 to 2.2% above the fundamental and differs between the two nets by up to 1.0%, because the
+second harmonic's phase and the third harmonic enter it. A square law adds only the harmonics' power,
+which is under 0.4% here and nearly the same on both nets. det_b is shared by lo_p and lo_n through two NMOS
+switches behind the coupling capacitors. Their gates take sel_p and sel_n at vdd_dig directly, and each tap has its
+own 51 kohm feed from the bias. det_x is the same circuit on lo2x with a 6 fF coupling capacitor.
+
+The bench (benches/detector.sp) drives the detectors with sines carrying the second and third
+harmonics (and for lo2x the 2.4, 7.2 and 9.6 GHz lines) typed in from `signoff sim signoff/aegle.toml lo
+--corner X --samples 0` at typical, slow and fast in both modes. slow_hot uses slow's waveforms. Each
+reading is turned into an amplitude through three pure sines 5% apart (3% for lo2x) read in the same
+run, and compared with the fundamental.
+
+| Figure | typical | slow | slow_hot | fast | Row |
+|---|---|---|---|---|---|
+| det_b against the sine fit, worst net and mode | 0.18% | 0.42% | 0.31% | 0.13% | at most 0.5% |
+| lo_p error less lo_n error, worst mode | 0.25% | 0.45% | 0.46% | 0.12% | at most 0.5% |
+| det_x against the sine fit, worst mode | 0.02% | 0.05% | 0.05% | 0.04% | at most 0.5% |
+| Load on lo_p or lo_n, switch on | 4.60 fF | 4.71 fF | 4.67 fF | 4.41 fF | at most 5 fF |
+| Load on lo_p or lo_n, switch off | 3.26 fF | 3.36 fF | 3.36 fF | 3.14 fF | at most 5 fF |
+| Load on lo2x, detectors on (en low) | 3.77 (3.29) fF | 3.94 (3.43) fF | 3.92 (3.44) fF | 3.58 (3.14) fF | at most 4 fF |
+| det_b reading of lo_p, full mode | 434 mV | 328 mV | 335 mV | 539 mV | |
+| det_b change over 10% of amplitude, full and low power | 13.1, 11.0 mV | 15.3, 12.9 mV | 11.4, 9.6 mV | 9.3, 7.9 mV | |
+| det_x change over 6% of amplitude, full and low power | 4.10, 0.84 mV | 4.23, 0.85 mV | 3.04, 0.61 mV | 3.47, 0.81 mV | |
+| Ripple on det_b, peak to peak | 0.24 mV | 0.15 mV | 0.13 mV | 0.34 mV | |
+| Settling to 0.1% of the reading after the switch | 39.0 ns | 44.4 ns | 42.7 ns | 32.7 ns | at most 30 ns, missed |
+| The same with the comparator's 200 fF behind 5 kohm | 68.2 ns | 66.5 ns | 67.3 ns | 72.7 ns | at most 30 ns, missed |
+| Current of one block, en high | 12.6 uA | 7.9 uA | 8.6 uA | 18.4 uA | |
+| Current, en low | 0.05 nA | 0.97 nA | 0.06 nA | 3.5 nA | at most 50 nA |
+
+The loads on lo_p and lo_n agree to within 1e-11 fF in these nominal runs, and the switch changes
+them by 1.27 to 1.35 fF. det_x's load falls by about 0.5 fF when the detectors are powered down, so lo2x
+is about 0.08% higher in frequency after a calibration than during it.
+
+Settling misses at every corner. The load's 88 kohm with the 60 fF pole and the second pole make a slow
+tail of about 7.6 ns, and the switch-over kicks det_b by about 9 mV. Loaded with the comparator's input it
+takes 66 to 73 ns, since det_b's source resistance is about 190 kohm. The loop's logic must allow for
+this until the detector gets a lower output resistance.
+
+The path mismatch row (`samples = 30`, three sigma, at most 0.5%) was not run through signoff. A scratch
+run of the bench's path-mismatch measure alone, on the sample headers that signoff writes (seeds 1 to 30,
+typical), gave a mean of 0.05% and a sigma of 1.52%, so 4.55% at three sigma. The coupling
+capacitors set a floor under any switch. The kit's cap_cmim has a sigma of 1% over the root of its area
+in um2 (0.43% at 7.9 fF), and about 0.7 of it reaches the path's gain, since the tap's own capacitance takes
+the rest. The two paths then differ by about 0.43% sigma, 1.3% at three sigma, which a 5 fF load can't
+better. Switches of 1.5 um cut the sigma to 0.52% in the same scratch run but load each net with 5.36 fF.
+
+### Comparator
+
+The comparator (circuit/aegle_comparator.sp, 28 devices) selects det_b or det_x with NMOS switches,
+holds on 200 fF, and decides in a StrongARM latch with a PMOS input pair, followed by a NOR latch that
+keeps dec. A 200 fF capacitor on the live input makes the latch's kick alike on both inputs. The tail is
+not clocked, so the pair draws its current through the resets while latch is low (about 2.4 uA at
+slow). The bench holds one level and steps det_b after the hold. Its searches plant 5 mV on the live
+side, which acts as a comparator offset.
+
+| Figure | typical | slow | slow_hot | fast | Row |
+|---|---|---|---|---|---|
+| dec, held 0.5 mV above live (1 is right) | 1 | 1 | 1 | 0 | at least 0.9, missed at fast |
+| dec, held 0.5 mV below live (0 is right) | 0 | 0 | 0 | 0 | at most 0.1 |
+| Search with the held side searched | 5.25 mV | 4.25 mV | 5.25 mV | 5.75 mV | |
+| Search with the live side searched | -5.25 mV | -4.75 mV | -5.25 mV | -5.75 mV | |
+| Mean of the two | 0 mV | -0.25 mV | 0 mV | 0 mV | within 0.5 mV |
+| Current, en low | 0.18 nA | 0.01 nA | 0.27 nA | 13.3 nA | at most 50 nA |
+
+The searches' spread gives the comparator's own offset as the spread's half less the 5 mV planted,
+which is +0.25, -0.5, +0.25 and +0.75 mV. At fast the offset exceeds the 0.5 mV of the decision row, which
+is why that row misses. The mean of the two searches cancels it at every corner, to the searches' 0.5 mV step.

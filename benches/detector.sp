@@ -106,8 +106,8 @@ xmatch vdd 0 ref_b2_full match_n quiet_n match_p match_s on b_match x_match aegl
 bslope slope_in 0 v = (time < 70n ? 0.95 : 1.05) * a_b_full * 1m * cos(2 * pi * 2.4g * time)
 xslope vdd 0 slope_in quiet_n quiet_n on off on b_slope x_slope aegle_detector
 
-* loads, from a small-signal current at 2.4 GHz (lo_p, lo_n) and 4.8 GHz (lo2x), each input on its own source
-* to read lo2x at 4.8 GHz, and the current when off from a supply of its own
+* loads, from the small-signal current into each input on a source of its own (2.4 GHz for lo_p and
+* lo_n, 4.8 GHz for lo2x); the powered-down copy has a supply of its own for its current
 vac_p_p ac_p_p 0 dc 0 ac 1
 vac_n_p ac_n_p 0 dc {vdd} ac 1
 vac_x_p ac_x_p 0 dc {vdd} ac 1

@@ -1084,13 +1084,14 @@ tail of about 7.6 ns, and the switch-over kicks det_b by about 9 mV. Loaded with
 takes 66 to 73 ns, since det_b's source resistance is about 190 kohm. The loop's logic must allow for
 this until the detector gets a lower output resistance.
 
-The path mismatch row (`samples = 30`, three sigma, at most 0.5%) was not run through signoff. A scratch
-run of the bench's path-mismatch measure alone, on the sample headers that signoff writes (seeds 1 to 30,
-typical), gave a mean of 0.05% and a sigma of 1.52%, so 4.55% at three sigma. The coupling
-capacitors set a floor under any switch. The kit's cap_cmim has a sigma of 1% over the root of its area
-in um2 (0.43% at 7.9 fF), and about 0.7 of it reaches the path's gain, since the tap's own capacitance takes
-the rest. The two paths then differ by about 0.43% sigma, 1.3% at three sigma, which a 5 fF load can't
-better. Switches of 1.5 um cut the sigma to 0.52% in the same scratch run but load each net with 5.36 fF.
+The path mismatch row (`samples = 30`, three sigma, at most 0.5%) misses. `signoff sim
+signoff/aegle.toml detector --corner typical -j 2` at commit b9797a1 gave 4.03% at three sigma, with
+samples from -3.90 to +4.03%. The coupling capacitors set a floor under any switch. The kit's cap_cmim
+has a sigma of 1% over the root of its area in um2 (0.43% at 7.9 fF), and about 0.7 of it reaches the
+path's gain, since the tap's own capacitance takes the rest. The two paths then differ by about 0.43%
+sigma, 1.3% at three sigma, which a 5 fF load can't better. The rest comes from the switches. The gate
+takes its DC through the selected switch, which rectifies part of its RF, so a switch's threshold moves
+the gate's DC and with it the reading. Switches of 1.5 um cut the sigma from 1.52 to 0.52% in a scratch run of the same measure on signoff's sample headers (seeds 1 to 30), but load each net with 5.36 fF.
 
 ### Comparator
 

@@ -28,7 +28,7 @@ CURVE_DRAW := $(PYTHON) tools/curves.py
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all setup test signoff layout layout-png tune tanks doubler varactor stability mismatch mismatch-bare yield crossings noise \
-	clean curves rtl-test $(addprefix curve-,$(CURVES)) $(addprefix record-,$(RECORDS))
+	clean curves rtl-test calibrate $(addprefix curve-,$(CURVES)) $(addprefix record-,$(RECORDS))
 
 all: setup test signoff
 
@@ -155,3 +155,7 @@ curve-tuning:
 
 clean:
 	rm -rf build
+
+# A full calibration from reset at typical in ngspice: the product's logic, about 26 us of drive.
+calibrate:
+	signoff sim $(CONFIG) cal --corner typical --at full=1 --samples 0 --out build/calibrate

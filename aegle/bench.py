@@ -62,6 +62,13 @@ GEAR2_ERROR = 2 / 9
 PACE_SLACK = 1.25
 PACE_ONSET_S = 1e-9
 
+# the top level's pins, as the benches name their nets
+PORTS = ("vdd", "0", "vdd_dig", "rf_in", "lp", "vcb", "vcd", "clk", "rst_n", "cal_en", "cal_start", "cal_done", "lo_p",
+         "lo_n", "lo2x")
+# The table-mode benches hold the logic's outputs as they stand with cal_en low, because a co-simulated
+# VVP runs only once in an ngspice process and XSPICE devices lower trtol for the whole run.
+HELD_LOGIC = ROOT / "circuit" / "aegle_logic_held.sp"
+
 SAVED = ("v(lo_p)", "v(lo_n)", "v(lo2x)", "i(vvdd)", "v(xdut.vgb)", "v(xdut.vgd)")
 
 # nodes that recover slowly after the drive starts, with their place under the top level
@@ -182,9 +189,11 @@ def circuit(env: Environment, vcb: float | str, vcd: float | str, power_up: bool
     source = f"sin(0 {env.source_peak_v:.6g} {env.lo_hz:g} {delay:g})" if drive else "0"
     if ac:
         source = "dc 0 ac 1"
-    dut = flat_top(sigma) if flat else f"xdut vdd 0 rf_in lp vcb vcd lo_p lo_n lo2x aegle lsigma={sigma}"
+    dut = flat_top(sigma) if flat else f"xdut {' '.join(PORTS)} aegle lsigma={sigma}"
     text = f"""
 vvdd vdd 0 {supply}
+vvdd_dig vdd_dig 0 {{vdd_dig}}
+{table_mode()}
 vrf source 0 {source}
 rsource source rf_in {source_ohm:g}
 vcb_pin vcb_source 0 {{{vcb}*vdd}}
@@ -207,6 +216,16 @@ rdivider divider 0 {DIVIDER_OHM}
     if window is not None:
         text += pacers(env, delay, window, lead)
     return text
+
+
+def table_mode() -> str:
+    """The loop's pins in table mode: cal_en low, reset released, no clock and no calibration."""
+    return """* table mode
+vclk clk 0 0
+vrst_n rst_n 0 {vdd_dig}
+vcal_en cal_en 0 0
+vcal_start cal_start 0 0
+"""
 
 
 def drive_start(delay: float) -> str:
@@ -289,9 +308,12 @@ def integration(header: Path) -> float:
         raise BenchError(f"{header.name} sets reltol={options['reltol']!r}, not a number") from None
 
 
-def deck(env: Environment, title: str, body: str, control: str, trtol: float = TRTOL) -> str:
+def deck(env: Environment, title: str, body: str, control: str, trtol: float = TRTOL, logic: str | None = None) -> str:
+    """A deck of the whole circuit; logic is the logic's own view, else its held outputs."""
+    logic = logic if logic is not None else f'.include "{HELD_LOGIC}"'
     return "\n".join([f"* {title}", f'.include "{env.header}"', f'.include "{env.netlist}"',
-                      f'.include "{ROOT / "circuit" / "aegle.sp"}"', f".option trtol={trtol:g}", body, ".control", control, ".endc", ".end", ""])
+                      f'.include "{ROOT / "circuit" / "aegle.sp"}"', logic, f".option trtol={trtol:g}", body, ".control",
+                      control, ".endc", ".end", ""])
 
 
 def power_up(env: Environment, name: str, vcb: float, vcd: float) -> Figures:

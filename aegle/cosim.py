@@ -24,6 +24,7 @@ LOGIC_OUTPUTS = {
     "det_en": "det_en", "sel_p": "sel_p", "sel_n": "sel_n", "sel_x": "sel_x", "sample": "sample", "latch": "latch",
     "cal_done": "cal_done", "pin_en": "pin_en",
 }
+CODES = ("code_b", "code_d")
 LOGIC_PORTS = ("vss", "vdd_dig", "clk", "rst_n", "cal_en", "cal_start", "dec_dig",
                *LOGIC_OUTPUTS["select_b"], *LOGIC_OUTPUTS["tap_b"], *LOGIC_OUTPUTS["select_d"], *LOGIC_OUTPUTS["tap_d"],
                "det_en", "sel_p", "sel_n", "sel_x", "sample", "latch", "cal_done", "pin_en")
@@ -111,5 +112,12 @@ def lines(vvp, inputs, outputs, name="cal", delay=100e-12, edge=100e-12):
 def subcircuit(vvp, delay=100e-12, edge=100e-12):
     """The aegle_logic subcircuit of circuit/aegle.sp as the RTL in Icarus, with its bridges."""
     inputs = {"clk": "clk", "rst_n": "rst_n", "cal_en": "cal_en", "cal_start": "cal_start", "dec": "dec_dig"}
-    return [f".subckt aegle_logic {' '.join(LOGIC_PORTS)}", *lines(vvp, inputs, LOGIC_OUTPUTS, delay=delay, edge=edge),
+    # the codes also come out on nodes of the subcircuit's own, for the benches to read
+    outputs = {**LOGIC_OUTPUTS, **{name: [f"{name}{i}" for i in range(7)] for name in CODES}}
+    return [f".subckt aegle_logic {' '.join(LOGIC_PORTS)}", *lines(vvp, inputs, outputs, delay=delay, edge=edge),
             ".ends aegle_logic"]
+
+
+def code(raw, bus, prefix="xdut.xlogic.", at=-1, vdd_dig=1.0):
+    """A code from its bus's nodes in a raw file, at a time index."""
+    return sum(int(raw[f"v({prefix}{bus}{i})"][at] > vdd_dig / 2) << i for i in range(7))

@@ -10,7 +10,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from aegle import bench, trim
 
 # the blocks around the core, as schematics
-AROUND = ("aegle_inductor", "aegle_bias", "aegle_tuning", "aegle_wires")
+AROUND = ("aegle_inductor", "aegle_bias", "aegle_tuning", "aegle_wires", "aegle_dac", "aegle_switch", "aegle_shifter_up",
+          "aegle_shifter_down", "aegle_detector", "aegle_comparator")
 
 
 def main():

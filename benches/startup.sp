@@ -1,5 +1,6 @@
 * AEGLE bias start-up and mode return
 .include ../circuit/aegle.sp
+.include ../circuit/aegle_logic_held.sp
 
 * ramps: fast 10 ns, slow 10 us (90% at 9 us)
 .param ramp_fast=10n ramp_slow=10u
@@ -18,27 +19,34 @@ rlp_fast lp_fast_drive lp_fast 1k
 vlp_slow lp_slow_drive 0 0
 rlp_slow lp_slow_drive lp_slow 1k
 
+* table mode
+vvdd_dig vdd_dig 0 {vdd_dig}
+vclk clk 0 0
+vrst_n rst_n 0 {vdd_dig}
+vcal_en cal_en 0 0
+vcal_start cal_start 0 0
+
 * whole circuits, drive off through 50 ohm, tuning pins mid-range through 10 kohm
 vcb_pin vcb_source 0 {0.45*vdd}
 vcd_pin vcd_source 0 {0.45*vdd}
 rsource rf_in 0 50
 rcb_forced vcb_source vcb_forced 10k
 rcd_forced vcd_source vcd_forced 10k
-xforced supply_forced 0 rf_in lp_forced vcb_forced vcd_forced lo_p_forced lo_n_forced lo2x_forced aegle
+xforced supply_forced 0 vdd_dig rf_in lp_forced vcb_forced vcd_forced clk rst_n cal_en cal_start cal_done_forced lo_p_forced lo_n_forced lo2x_forced aegle
 clo_p_forced lo_p_forced 0 50f
 clo_n_forced lo_n_forced 0 50f
 cdiv_forced lo2x_forced div_forced 150f
 rdiv_forced div_forced 0 40
 rcb_fast vcb_source vcb_fast 10k
 rcd_fast vcd_source vcd_fast 10k
-xfast supply_fast 0 rf_in lp_fast vcb_fast vcd_fast lo_p_fast lo_n_fast lo2x_fast aegle
+xfast supply_fast 0 vdd_dig rf_in lp_fast vcb_fast vcd_fast clk rst_n cal_en cal_start cal_done_fast lo_p_fast lo_n_fast lo2x_fast aegle
 clo_p_fast lo_p_fast 0 50f
 clo_n_fast lo_n_fast 0 50f
 cdiv_fast lo2x_fast div_fast 150f
 rdiv_fast div_fast 0 40
 rcb_slow vcb_source vcb_slow 10k
 rcd_slow vcd_source vcd_slow 10k
-xslow supply_slow 0 rf_in lp_slow vcb_slow vcd_slow lo_p_slow lo_n_slow lo2x_slow aegle
+xslow supply_slow 0 vdd_dig rf_in lp_slow vcb_slow vcd_slow clk rst_n cal_en cal_start cal_done_slow lo_p_slow lo_n_slow lo2x_slow aegle
 clo_p_slow lo_p_slow 0 50f
 clo_n_slow lo_n_slow 0 50f
 cdiv_slow lo2x_slow div_slow 150f

@@ -1,5 +1,6 @@
 * AEGLE tank resonances over the tuning pins
 .include ../circuit/aegle.sp
+.include ../circuit/aegle_logic_held.sp
 
 .param share=0.5
 vvdd vdd 0 {vdd}
@@ -11,7 +12,12 @@ rcd vcd_source vcd 10k
 vlp_pin lp_source 0 0
 rlp lp_source lp 1k
 
-xdut vdd 0 rf_in lp vcb vcd lo_p lo_n lo2x aegle
+vvdd_dig vdd_dig 0 {vdd_dig}
+vclk clk 0 0
+vrst_n rst_n 0 {vdd_dig}
+vcal_en cal_en 0 0
+vcal_start cal_start 0 0
+xdut vdd 0 vdd_dig rf_in lp vcb vcd clk rst_n cal_en cal_start cal_done lo_p lo_n lo2x aegle
 
 clo_p lo_p 0 50f
 clo_n lo_n 0 50f

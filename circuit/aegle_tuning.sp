@@ -78,7 +78,7 @@ xvp25 vss var_p vss vss sg13_lv_nmos w=9.86u l=0.13u ng=1
 * A tap: 0.16 pF into a bank of 0.23 to 0.8 pF, so the varactors see 25 to 40% of the lo2x swing and
 * their capacitance under drive stays within about 1 fF of the small-signal value. The bank is five
 * units of five fingers, since its mismatch only moves the lo2x tank, which vcd trims.
-xccx lo2x var_x cap_cmim w=10.59u l=10.59u
+xccx lo2x var_x cap_cmim w=10.36u l=10.36u   $ 7 fF under 0.168 pF, which takes off the detector tap's 3.5 fF on lo2x
 xvx1 vss var_x vss vss sg13_lv_nmos w=26u l=0.5u ng=5
 xvx2 vss var_x vss vss sg13_lv_nmos w=26u l=0.5u ng=5
 xvx3 vss var_x vss vss sg13_lv_nmos w=26u l=0.5u ng=5

@@ -322,3 +322,96 @@ or run that covers it.
        voltage section gives where M1's 1.62 to 1.65 V peak falls against its current (at 7% of its peak
        current, on the schematic core at fast).
      - gate_oxide and drain_source rows; README, Device voltages.
+
+Review of the calibration loop's plan
+-------------------------------------
+
+The plan of the calibration loop was reviewed before its transistors, against the coarse scans and the
+mismatch records of the drawn circuit. Rows 1 to 5 are that review's findings, with what was built; rows
+6 to 9 were found while building the first cut. Figures from the whole circuit are schematic loop blocks
+with the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 38 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - A follower into a capacitor reads the positive peak, not the fundamental. lo_p and lo_n carry 5.9 to
+       8.8% of second harmonic with different phases, so a 7-bit search on peak readings stopped at
+       -4.85% of amplitude error at typical and ran to 99% of vcb at fast.
+     - critical
+     - Each detector is a long PMOS in square law, which reads the mean square, so the harmonic's phase
+       drops out. det_b reads within 0.13 to 0.42% of the sine fit on both nets in both modes, and its lo_p
+       and lo_n errors differ by at most 0.46%; det_x within 0.05%.
+     - detector_balun_fit, detector_balun_match and detector_doubler_fit at four corners (benches/detector.sp); cal_amplitude.
+   * - 2
+     - Two detectors, one on each net, would have 5.5 to 7.8 mV of offset between them, 2.2 to 3.1% of
+       amplitude, ahead of any swap in the comparator.
+     - high
+     - One detector is shared in time between lo_p and lo_n through equal taps and matched switches, and
+       every comparison runs in both orders through a hold, so the comparator's offset and the hold's
+       pedestal cancel in the mean of two searches (0 to -0.25 mV for 5 mV planted). The path's own
+       mismatch is still 4.03% at three sigma (row 8).
+     - comparator_search_mean at four corners (benches/comparator.sp); detector_path_mismatch; `tools/loop_yield.py` with the
+       path's mismatch drawn.
+   * - 3
+     - A hill climb on vcd cannot resolve its steps near the flat peak, and an offset stops it at once or
+       drives it to a rail.
+     - high
+     - The logic seeks the code where the outputs 16 codes either side are equal, in both orders, averaged.
+       The DAC's step is vdd/256, so the chord is 6.25% of vdd either side (row 7).
+     - cal_tank and cal_output at typical; aegle_cal's cal_bench row, whose model has a 1% offset.
+   * - 4
+     - A 10 uA string has at least 22.5 kohm of output resistance, so a 32-code step needs several
+       hundred ns and a full calibration about 11.6 us; a full calibration in ngspice would take an hour or
+       more a corner.
+     - high
+     - The waits come from the dac bench at slow_hot (271 ns into the balun's network), and the full
+       calibration takes 25.6 us in the logic's testbench, past the 16 us budget (row 9). CI runs a short
+       calibration at typical, the last decision of each search from preset codes; `make calibrate` runs
+       the full one.
+     - cal rows at typical; aegle_cal's cal_time row (pending).
+   * - 5
+     - One calibration at power-up does not cover the band: with the table's setting the amplitude error
+       spans 7.3 to 8.0% over 2.402 to 2.480 GHz.
+     - medium
+     - The radio raises cal_start after every channel change. On the model at slow the loop calibrated at
+       each of 2.402, 2.441 and 2.480 GHz keeps the amplitude error within 0.5% of zero, nominal.
+     - `tools/loop_yield.py` (doc/records.md); the calibrated rows at the band's edges on transistors are
+       pending.
+   * - 6
+     - Amplitude balance, not the least phase error, sets vcb, and the two zeros lie apart: on the model
+       at slow the loop moves the phase error from +0.26 to +1.14 deg at 2.402 GHz, and with 0.5% inductor
+       matching the phase yield falls from 82.9 to 72.5% there and from 77.6 to 72.2% at 2.441 GHz.
+     - medium
+     - The loop cannot measure phase, and the joint yield favours amplitude balance everywhere: with the
+       table's setting the amplitude row alone passes 67% of the dies at 2.402 GHz and none at 2.441 and
+       2.480 GHz, against 99 to 100% with the loop. The rule stands; the phase spread is the inductors'.
+     - `tools/loop_yield.py` at 0.1, 0.2 and 0.5% (doc/records.md).
+   * - 7
+     - The varactor's C-V bends at its knee, so the lo2x output is steeper below its peak than above it,
+       and a chord's midpoint lies above the peak by more as the chord widens: on the model at slow,
+       12.5% of vdd either side put the lo2x tank 1.9% low at 2.402 GHz.
+     - medium
+     - 16 codes of the vdd/256 DAC, 6.25% of vdd, which the model puts at -0.95% there (3.1% of vdd gives
+       -0.62% but half the difference a code against the comparator's offset).
+     - cal_tank at typical; doc/failures.md.
+   * - 8
+     - The shared detector path's residual mismatch was budgeted at 0.5% at three sigma, but within 5 fF
+       of load each 7.9 fF tap has 0.43% sigma, and the switches' rectified DC adds to it: 4.03% at three
+       sigma over 30 samples at typical.
+     - high
+     - Not met. The budget needs taps that load each net by more than 5 fF, or a trim of the path; the
+       model's yield with the measured 4.03% is in doc/records.md.
+     - detector_path_mismatch (pending).
+   * - 9
+     - The full calibration takes 25.6 us against 16 us, because the vcb DAC's 30 kohm into about 6 pF
+       settles with 271 ns.
+     - medium
+     - Not met. A buffer on each string is the fix; the short calibration in CI is not affected.
+     - aegle_cal's cal_time (pending).

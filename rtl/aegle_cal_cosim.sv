@@ -9,11 +9,12 @@ module aegle_cal_cosim #(
     parameter int PRESET_D  = 64,
     parameter int TOP_BIT_B = 6,
     parameter int TOP_BIT_D = 6,
-    parameter logic [39:0] STEP_WAIT = {5'd25, 5'd22, 5'd19, 5'd16, 5'd13, 5'd10, 5'd7, 5'd7},
+    parameter logic [39:0] STEP_WAIT = {5'd25, 5'd22, 5'd19, 5'd16, 5'd13, 5'd10, 5'd7, 5'd3},
+    parameter int BOUNDARY_WAIT = 7,
     parameter logic [39:0] CHORD_WAIT = {5'd6, 5'd6, 5'd5, 5'd4, 5'd3, 5'd3, 5'd2, 5'd1},
-    parameter int CHORD = 8,
-    parameter int DETECT_WAIT = 1,
-    parameter int POWER_WAIT  = 8
+    parameter int CHORD = 16,
+    parameter int DETECT_WAIT = 2,
+    parameter int POWER_WAIT  = 3
 ) (
     input  logic [4:0]  din,
     output logic [31:0] dout_a,
@@ -29,6 +30,7 @@ module aegle_cal_cosim #(
         .TOP_BIT_B  (TOP_BIT_B),
         .TOP_BIT_D  (TOP_BIT_D),
         .STEP_WAIT  (STEP_WAIT),
+        .BOUNDARY_WAIT(BOUNDARY_WAIT),
         .CHORD_WAIT (CHORD_WAIT),
         .CHORD      (CHORD),
         .DETECT_WAIT(DETECT_WAIT),

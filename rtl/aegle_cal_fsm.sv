@@ -17,11 +17,12 @@ module aegle_cal_fsm #(
 
     // Waits in clk cycles (62.5 ns), 5 bits for each step of up to 2^i codes (i = 0 in the low bits),
     // from the dac bench at slow_hot, the slowest corner (doc/records.md).
-    // vcb DAC, 271 ns into the balun's network, to 0.5 code: 271 ns * ln(2^(i+1)). A 1- or 2-code
-    // step may cross a segment boundary, which is 2 LSB and takes 402 ns.
+    // vcb DAC, 271 ns into the balun's network, to 0.5 code: 271 ns * ln(2^(i+1)).
     //   i:      0    1    2    3    4    5    6    7
-    //   ns:   402  402  563  751  939 1127 1315 1503
-    parameter logic [39:0] STEP_WAIT = {5'd25, 5'd22, 5'd19, 5'd16, 5'd13, 5'd10, 5'd7, 5'd7},
+    //   ns:   164  376  563  751  939 1127 1315 1503
+    parameter logic [39:0] STEP_WAIT = {5'd25, 5'd22, 5'd19, 5'd16, 5'd13, 5'd10, 5'd7, 5'd3},
+    // A 1-code step inside a segment takes 164 ns; one across a boundary is 2 LSB and takes 402 ns.
+    parameter int BOUNDARY_WAIT = 7,
     // vcd DAC, 69 ns into the lo2x network, to 1 code, and det_x 30 ns behind: 69 ns * ln(2^i) + 30 ns.
     //   i:      0    1    2    3    4    5    6    7
     //   ns:    34   78  126  173  221  269  317  365
@@ -31,10 +32,11 @@ module aegle_cal_fsm #(
     // further above it (the lo2x tank 0.95% low at slow on the model, 0.62% with 8 codes), while a
     // narrower one has half the difference a code to set against the comparator's offset.
     parameter int CHORD = 16,
-    // det_b after sel_p/sel_n switch: 30 ns
-    parameter int DETECT_WAIT = 1,
-    // detectors and comparator from det_en
-    parameter int POWER_WAIT  = 8
+    // det_b after sel_p/sel_n switch, into the comparator's live input: 73 ns at fast (detector bench)
+    parameter int DETECT_WAIT = 2,
+    // detectors and comparator from det_en; the hold tracks det_b in about 40 ns, and the drive's own
+    // start in a short calibration is covered by the first step's wait
+    parameter int POWER_WAIT  = 3
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -147,6 +149,14 @@ module aegle_cal_fsm #(
         for (int i = 1; i < 8; i++)
             if ({1'b0, step} > (8'd1 << (i - 1))) index = 3'(i);
         return (step == 0) ? 8'd0 : 8'(waits[5 * index +: 5]);
+    endfunction
+
+    // The vcb DAC's 1-code step across a segment boundary is twice as large and waits longer.
+    function automatic logic [7:0] balun_wait(input logic [6:0] from, input logic [6:0] to);
+        logic [7:0] wait_cycles;
+        wait_cycles = step_wait(STEP_WAIT, from, to);
+        if (from[6:3] != to[6:3] && wait_cycles < 8'(BOUNDARY_WAIT)) wait_cycles = 8'(BOUNDARY_WAIT);
+        return wait_cycles;
     endfunction
 
     function automatic logic [7:0] longest(input logic [7:0] a, input logic [7:0] b);
@@ -263,7 +273,7 @@ module aegle_cal_fsm #(
 
         // the longest of the two DACs' settling and the step's own need
         if (wait_start)
-            count_next = longest(least, longest(step_wait(STEP_WAIT, code_b, code_b_next),
+            count_next = longest(least, longest(balun_wait(code_b, code_b_next),
                                                 step_wait(CHORD_WAIT, code_d, code_d_next))) - 8'd1;
     end
 

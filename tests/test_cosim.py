@@ -19,13 +19,13 @@ PRESET_B, PRESET_D = 50, 42
 
 # Rising clk edges from the first one after cal_start to cal_done, with TOP_BIT 0 and dec held high:
 # 3 through the synchroniser, then each search's waits and its latch and apply cycles. The codes sit
-# at their presets from reset, so the vcb trials need no move.
-#   vcb, first order:  POWER_WAIT 8 + DETECT_WAIT 1 + 1 + 1 = 11
-#   vcb, second order: DETECT_WAIT 1 with no move + 1 + 1 + 1 = 4
-#   vcd, first order:  3 for 42 to 50, 4 for 50 to 34, + 1 + 1 = 9
-#   vcd, second order: 1 with no move, 4 for 34 to 50, + 1 + 1 = 7
-EDGES_TO_DONE = 3 + 11 + 4 + 9 + 7
-CHORD = 8
+# at their presets from reset, so no vcb trial moves the DAC.
+#   vcb, first order:  POWER_WAIT 3 + DETECT_WAIT 2 + 1 + 1 = 7
+#   vcb, second order: DETECT_WAIT 2 with no move + DETECT_WAIT 2 + 1 + 1 = 6
+#   vcd, first order:  4 for 42 to 58, 5 for 58 to 26, + 1 + 1 = 11
+#   vcd, second order: 1 with no move, 5 for 26 to 58, + 1 + 1 = 8
+EDGES_TO_DONE = 3 + 7 + 6 + 11 + 8
+CHORD = 16
 
 
 def code(columns, names, at):

@@ -5,6 +5,13 @@ AEGLE is a differential LO generator for a 2.4 GHz low-power radio on IHP SG13G2
 push-push doubler returns 4.8 GHz (lo2x) to the divider's feedback input. It runs from one supply of 0.81 to
 0.99 V, and a static pin (lp) selects full or low-power bias.
 
+The IP has two modes. In table mode (cal_en low) the radio drives the tuning pins vcb and vcd from a table
+of one setting a corner, circuit/tuning.csv, and every row of the specification is judged in that mode. In
+calibrated mode (cal_en high) an amplitude-detect loop on the die sets both tuning voltages for the die and
+the channel in use and then holds them. The radio raises cal_start after power-up and after every channel
+change, and cal_done rises once both codes are held. The loop runs on the radio's digital supply vdd_dig and
+its 16 MHz reference clock.
+
 The balun is a single common-source NMOS with an LC tank at its drain and another at its source. The same
 channel current flows through both tanks, so the two outputs match as well as the passives do. The source
 tank is tuned slightly below the drain tank, and its phase cancels the imbalance that the device's own
@@ -20,6 +27,16 @@ beta-multiplier bias with its own start-up sets the RF devices near threshold th
                      │      lo_p (source tank, L_S to vss) ──[0.6 pF]─ M2 ─┘
                vgb ──┘                                   varactors on lo_p, lo_n, lo2x
  lp ─> aegle_bias (beta multiplier, start-up, mode) ─> vgb, vgd
+```
+
+In calibrated mode the pins are disconnected and two DACs drive the tuning network instead:
+
+```
+ lo_p ─[7.9 fF]─[sw_p]─┐                                          ┌─> aegle_dac (vcb) ─┐
+ lo_n ─[7.9 fF]─[sw_n]─┴─> det_b ─┬─[S/H]─┐                        │                    ├─> tuning network
+ lo2x ─[6 fF]─────────────> det_x ─┴───────┴─> comparator ─> shifter ─> aegle_cal_fsm ─> aegle_dac (vcd) ─┘
+                                                (vdd)                   (vdd_dig, clk)
+ table mode: vcb, vcd ─[pin switches, on with cal_en low]─> tuning network
 ```
 
 ## Results
@@ -93,6 +110,12 @@ least margin.
 | vcb | analog input | balun tank tuning, 0 V to vdd |
 | vcd | analog input | doubler tank tuning, 0 V to vdd |
 | lp | static input | 0 V selects full bias, vdd selects low-power bias |
+| vdd_dig | supply | 1.08 to 1.32 V, the radio's digital supply, for the calibration logic |
+| clk | input | 16 MHz reference clock, vdd_dig levels |
+| rst_n | input | asynchronous reset, low active: both codes to mid-scale, loop idle |
+| cal_en | static input | high: calibrated mode, the DACs drive the tuning network and vcb and vcd are disconnected; low: table mode, and the loop's analog parts draw nothing |
+| cal_start | input | a rising edge starts a calibration; one during a calibration restarts it |
+| cal_done | output | high once both codes are held, low from cal_start until then; vdd_dig levels |
 
 ## Design
 
@@ -107,7 +130,14 @@ Each block is one hand-written SPICE file under circuit/, with the reason for ea
 | aegle_bias.sp | beta multiplier, start-up, the lp switch and the replicas behind vgb and vgd |
 | aegle_inductor.sp | lumped inductor, L with series R for a Q of 10 at its own frequency, with a mismatch draw |
 | aegle_wires.sp | estimated wire loads of the routes outside the drawn core, with the basis of each |
-| aegle.sp | the top level, wiring only, and the four inductors (L_G 15 nH, L_D 4.5 nH, L_S 4.7 nH, L_R 3.3 nH) |
+| aegle_detector.sp | the loop's two square-law detectors: det_b, shared by lo_p and lo_n through equal 7.9 fF taps and matched switches, and det_x on lo2x (14 devices) |
+| aegle_comparator.sp | input select, a 200 fF hold, a StrongARM latch with a PMOS pair and a NOR latch for dec (28 devices) |
+| aegle_dac.sp | 7-bit DAC: a two-level rppd string of 16 coarse segments and an 8-unit fine string, one-hot selects from the logic, 20 to 70% of vdd in steps of vdd/256, monotonic by construction (54 devices, two instances) |
+| aegle_switch.sp | table-mode pin switch, a transmission gate of at most 1.2 kohm at slow (4 devices) |
+| aegle_shifter_up.sp, aegle_shifter_down.sp | level shifters between vdd and vdd_dig |
+| aegle_logic_held.sp | the logic's outputs as they stand with cal_en low, for the table-mode benches |
+| aegle.sp | the top level, wiring only, the four inductors (L_G 15 nH, L_D 4.5 nH, L_S 4.7 nH, L_R 3.3 nH) and the loop |
+| ../rtl/aegle_cal_fsm.sv | the calibration state machine, and aegle_dac_select.sv the DACs' select decoder; aegle_cal_cosim.sv wraps both for ngspice's d_cosim |
 | tuning.csv | vcb and vcd for each corner and mode, written by `make tune` (tools/tuning_table.py) from the trim search on the extracted core |
 
 The L-match (15 nH and a 0.28 pF shunt) steps the 0.2 V drive up to about 0.54 V at M1's gate,
@@ -133,6 +163,39 @@ reference current across an offset resistor rides on each replica's Vgs, and the
 toward 85 C, where the kit's mobility has fallen. In low-power mode vgb's offset is larger (a
 further 16 kohm of rppd), which keeps more of that rise. doc/records.md gives the runs behind these
 choices.
+
+## Calibrated mode
+
+The loop reads amplitudes only. For vcb it seeks the code where the fundamentals of lo_p and lo_n read
+equal on one shared detector, and for vcd the code k where the 4.8 GHz amplitudes at k-16 and k+16 read
+equal, the midpoint of a chord across the flat top of the lo2x output. Each code comes from two
+successive-approximation searches in opposite orders of the comparison (lo_p held against lo_n live, then
+the reverse), and the code kept is their rounded mean, so the comparator's offset and the hold's pedestal
+cancel. Every DAC move waits for the DAC to settle, with waits in 62.5 ns cycles sized by the step from the
+dac bench at slow_hot. Then both codes are held, the detectors and comparator are powered down, and
+cal_done rises.
+
+| Part | Design |
+|---|---|
+| det_b, det_x | a long PMOS in square law behind a 7.9 fF (6 fF on lo2x) tap, so the second harmonic's phase drops out and only its power reaches the reading; det_b's two taps and switches are equal, and each net carries 3.3 fF with its switch off and 4.6 fF with it on |
+| comparator | det_b or det_x into a 200 fF hold and a PMOS-input StrongARM latch; the two searches' mean cancels its offset of at most 0.75 mV |
+| DACs | 7-bit two-level rppd strings at most 10 uA each, only with cal_en high, each through a boosted NMOS output switch onto the tuning network's input |
+| pin switches | transmission gates from the vcb and vcd pins, on with cal_en low |
+| logic | rtl/aegle_cal_fsm.sv, on clk and vdd_dig, 811 generic gates after Yosys; the full calibration takes 25.6 us at 16 MHz in its testbench |
+
+The rule was chosen on the model before the transistors. At slow and across the band, amplitude balance
+within one code leaves the amplitude error within 0.5% of zero where the table's fixed setting, made at
+2.4 GHz, sits at -3.7% at 2.402 GHz and -7 to -8% at 2.441 and 2.480 GHz, and it moves the phase error by
+at most about one degree (doc/records.md, "Calibration loop: the rule on the model").
+
+In simulation the logic runs inside ngspice as a d_cosim instance (Icarus), bridged to the comparator and
+the DACs' select lines through XSPICE bridges with 100 ps delays and edges. ngspice runs a co-simulated
+VVP only once a process and lowers trtol for the whole circuit when XSPICE devices are present, so only
+the cal bench runs the RTL (with `set xtrtol` to keep the benches' step control), and the table-mode
+benches hold the logic's outputs as they stand with cal_en low (circuit/aegle_logic_held.sp). A full
+calibration at transistor level would take hours of CPU, so CI runs a short one at typical: from preset
+codes, each of the four searches makes its last decision, then the codes are held and the figures are read
+over a window after cal_done. `make calibrate` runs the full calibration from reset.
 
 ## Layout
 
@@ -221,6 +284,10 @@ They agree with the whole circuit from power-up (the lo bench) within 0.1 dB and
 | dac | benches/dac.sp | both calibration DACs over all 128 codes into the tuning network: least and largest step and INL in LSB, range, string current with en high and low, the output switch's resistance and its leak into a table-mode pin, and settling at the varactor nodes after 32-code and 1-code steps |
 | switch | benches/switch.sp | the table-mode pin switch over 0 to vdd: on-resistance, off leakage with the far side at 0 or vdd, and its gate drive's vdd_dig current |
 | shifter | benches/shifter.sp | both level shifters into 10 fF at the corner's supplies and at vdd 0.81 V against vdd_dig 1.32 V and 0.99 V against 1.08 V: the slower edge's delay and the static current |
+| detector | benches/detector.sp | both detectors on sines with the second and third harmonics of the lo runs, both modes: the reading against the sine fit after the detector's own transfer, lo_p against lo_n, the loads on lo_p, lo_n and lo2x with the switches on and off, settling after the switch-over alone and into the comparator, current with en low, and the shared path's mismatch over 30 samples |
+| comparator | benches/comparator.sp | decisions on 0.5 mV in both orders at the detectors' levels, two binary searches in opposite orders about a planted 5 mV offset and their mean, current with en low |
+| cal | benches/cal.py | the whole circuit in calibrated mode at typical, the logic in Icarus through d_cosim: from power-up and reset, a short calibration from preset codes, then over a window after cal_done the amplitude and phase imbalance, 4.8 GHz amplitude, rejection, power, the codes held, the lo2x tank at those codes (small-signal), cal_start to cal_done, drift and the drive simulated |
+| fsm, fsm_reset | benches/fsm.py (signoff/aegle_cal.toml) | the logic's self-checking testbench around a model of the detectors and comparator, with the full calibration's time, and the reset test in Icarus; the Yosys cell count |
 
 The source is a 0.2 V peak sine through 50 ohm, DC-coupled. Each LO output carries 50 fF (a mixer's switch
 gates), lo2x carries 150 fF in series with 40 ohm (the divider's pump port), the tuning pins are driven
@@ -394,6 +461,8 @@ lines say that it is a deliberate test bug.
 | quiet_dead_bias | signoff/aegle.toml | the same patch, seen from quiet's 1 ns ramp | quiet_bias |
 | pair_gate_on_other_bus | signoff/aegle_core.toml | one letter of the doubler pair's pattern wrong in layout/aegle_core.py, so an M2 device sits on the gate_n bus | lvs |
 | lo2x_inductor_copied | signoff/aegle.toml | the lo2x inductor's line copied from L_D's with its values unedited (4.5 nH), which moves the model's fitted lo2x inductance from 3.41 to 4.57 nH at typical | doubler_tank_top (4.23 GHz at slow) |
+| dac_taps_crossed | signoff/aegle.toml | two fine taps of the DAC crossed, so one code lies below its neighbour | dac_monotonic |
+| cal_same_order | signoff/aegle_cal.toml | the second vcb search run in the same order as the first, so the comparator's offset no longer cancels | cal_bench |
 
 ## Model
 
@@ -414,8 +483,8 @@ own swing, so a model of the transistors alone put the 9.6 GHz line 15 dB low, a
 figures are in doc/records.md, and doc/datasheet.md gives the datasheet with its curves (doc/curves/, drawn by
 tools/curves.py and tools/yield.py).
 
-The design has no logic. lp is a static pin and vcb and vcd are analog, so there is no logic testbench, no
-reset test in Icarus and no OpenROAD flow.
+The calibration loop's rule was chosen on the model before its transistors: tools/loop_yield.py runs the yield
+sweep with the loop calibrated at 2.402, 2.441 and 2.480 GHz beside the table's setting (doc/records.md).
 
 ## Commands
 
@@ -424,7 +493,7 @@ Two commands do all the set-up and the work on a fresh machine, from the project
 | Command | What it does |
 |---|---|
 | `make setup layout signoff` | installs NumPy and Matplotlib, draws the core's GDS, runs `signoff run` whole on every configuration in signoff/, and prints signoff/pending |
-| `make setup test` | installs NumPy and Matplotlib and runs the project's tests (measurement code, stability measures, trim search helpers, inductor model, harmonic model, noise and curve readers) |
+| `make setup test` | installs NumPy and Matplotlib and runs the project's tests (measurement code, stability measures, trim search helpers, inductor model, harmonic model, noise and curve readers, and the logic inside ngspice through d_cosim) |
 
 CI runs both through `.ci/run`. `make layout-png` redraws doc/aegle_core.png from the GDS. Longer records are make targets and are not in CI, and doc/records.md holds
 their last results:
@@ -438,6 +507,9 @@ their last results:
 | `make mismatch` | lo with 30 mismatch samples at slow_hot in each mode and at slow in low-power mode, and 200 at slow, then tools/sample_stats.py on each run's spec/values.csv (several CPU-hours) |
 | `make mismatch-bare` | the first 50 slow samples of `make mismatch` again with the inductors matched |
 | `make yield` | the model bench at slow and slow_hot in both modes, then tools/yield.py: 1000 samples at 0.1, 0.2 and 0.5% inductor matching about the whole circuit's figures, the share of each source in the phase and amplitude sigma, the matching for 99.9%, and the sweep beside the mismatch records at 0.1%; draws doc/curves/yield.png |
+| `make rtl-test` | the logic's testbench and reset test in Icarus, outside signoff, into build/rtl |
+| `make calibrate` | the cal bench with the product's logic, a full calibration from reset at typical (about 26 us of drive, several hours of CPU) |
+| `python3 tools/loop_yield.py` | the loop's rule against the table's on the model across the band (its command line is in doc/records.md) |
 | `make noise` | the doubler's added phase noise from .noise at every corner and mode, with the check that rppd makes thermal noise |
 | `make curves` | the datasheet's records (tanks, doubler, spectrum, drive level, band) into build/curves and their plots into doc/curves; `make curve-NAME` redoes one |
 | `make crossings` | startup, tanks and doubler at the crossings of records/crossings.toml, which includes signoff/aegle.toml and adds ss at 0.81 V and -20 C with bcs passives, ff at 0.81 V and 85 C with bcs and with wcs passives, and ff at 0.99 V and -20 C |
@@ -449,12 +521,15 @@ sample of the 4.8 GHz amplitude, the phase error and the amplitude error, since 
 what puts each sample's value into spec/values.csv.
 
 The project needs `signoff`, the machine's sign-off command (with ngspice 45 and the IHP SG13G2 PDK under
-$PDK_ROOT). Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
+$PDK_ROOT), and Icarus Verilog and Yosys for the logic. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 failed stands on the pending list.
 
 ## Pending
 
-signoff/pending lists every row and part that is not met yet, with its reason. At present it is empty: every
-row of the specification is met at the four corners on the extracted core, and the CI run above is within
-its 30-minute aim. The stretch row on rejection (35 dB) is printed as missed at slow and slow_hot and gates
-nothing.
+signoff/pending lists every row and part that is not met or not built yet, with its reason. Table mode
+meets every row of the specification. In calibrated mode the loop calibrates the whole circuit at typical
+in CI; what stands open is the loop's corners and band on transistors, its full calibration time (25.6 us
+against 16 us, set by the vcb DAC's settling), the short calibration's drive and CPU against the plan's 2 us
+and 15 minutes, the detector's settling and its shared path's mismatch (4.03% at three sigma against 0.5%),
+the comparator's single decision at fast, the OpenROAD flow and the loop's layout, and `make calibrate`,
+which has not been run. The stretch row on rejection (35 dB) is printed as missed and gates nothing.

@@ -260,14 +260,24 @@ LO swing, which read 6 to 11% and 3 to 5% high, within 1.5% and 0.5% (doc/record
 **ngspice hung on the first d_cosim wrapper.** The wrapper first had one 36-bit output vector, and
 ngspice spun at full CPU from the first time step. The Icarus shim keeps each port's value in one 32-bit
 word and walks its changed bits with a mask from the port's top bit, so a wider port never finishes. The
-outputs are now split into dout[27:0] and dout_high[35:28], and aegle/cosim.py orders the nodes to match.
+outputs now go out in ports of at most 32 bits (three, with the DACs' one-hot selects), and aegle/cosim.py
+orders the nodes to match.
 
-**The calibration misses its 16 us budget.** With the settling estimates (164 ns for the vcb DAC to 0.5
-code, 60 ns for the vcd DAC to 1 code) and one wait for every chord move, the full calibration took 19.5
-to 19.9 us. The vcd moves now wait by their step as the vcb moves do, since a chord's second end is only
-32 codes away, and that brought it to 18.0 to 18.4 us. The waits alone still take about 14 us before the
-compare, latch and apply cycles of 28 decisions, so the row stays in signoff/pending until the DAC's
-block bench gives its settling, which sets the waits.
+**The calibration misses its 16 us budget.** The first waits came from settling estimates (164 ns for the
+vcb DAC to 0.5 code, 60 ns for the vcd DAC to 1 code) and gave 18.0 to 18.4 us. The dac bench then measured
+271 ns into the balun's tuning network at slow_hot (a 32-code step in 939 ns, a 1-code step across a segment
+boundary in 402 ns), and with waits set from it the full calibration takes 25.6 us in the testbench. About
+20 us of that is the vcb DAC's settling, set by the string's 30 kohm of output resistance, which the 10 uA
+limit fixes, into about 6 pF. The row stays in signoff/pending; a buffer on the string is the fix.
+
+**The chord of 16 codes of the plan sat above the lo2x peak.** The vcd output against the code follows the
+varactor's C-V, which bends at its knee, so the hill is steeper below its peak than above, and the code
+where the two ends of a chord are equal lies above the peak by more as the chord widens. On the model at
+slow (tools/loop_yield.py), a chord of 12.5% of vdd either side put the tank 1.9% low at 2.402 GHz, 6.25%
+put it 0.95% low and 3.1% put it 0.62% low. The DAC's step of vdd/256 makes 16 codes 6.25% of vdd, and a
+narrower chord has less difference a code against the comparator's offset, so the chord stays at 16 codes.
+
+## Calibration loop: DACs, switches and shifters
 
 **The DAC's first string settled too slowly on vcb.** With 8 coarse segments and a fine string of 16 units,
 a 32-code step into the vcb input took 1557 ns at slow to come within 1 LSB. The fine string's own
@@ -328,3 +338,31 @@ separate detectors that read the 5% steps were larger than the steps' difference
 **det_b's gate moves with the switch's own rectification.** The gate takes its DC through the selected
 switch, which carries about 250 mV of RF at 2.4 GHz, so its DC sits about 3.7 mV below the tap and differs
 with the switch's threshold. In one sample the two paths differed by 0.5 mV at the gate, about 2% of amplitude.
+
+## Calibration loop: whole circuit
+
+**XSPICE lowered trtol for the whole run.** With any XSPICE device in the circuit ngspice sets trtol to 1,
+and the step pacers' runs took 4.5 times as long (116 against 25.6 s for 100 ns of drive in a scratch run).
+`set xtrtol=50` in the deck's control block keeps the benches' trtol, and the cal bench sets it.
+
+**A co-simulated VVP runs once in an ngspice process.** A deck that ran op, then ac, noise and tran with a
+d_cosim instance printed "This VVP simulation has already run and can not be reused", and the later
+analyses had no logic. The table-mode benches run several analyses, alterparam loops or trim searches in
+one process, so they hold the logic's outputs as they stand with cal_en low (circuit/aegle_logic_held.sp),
+and only the cal bench runs the RTL.
+
+**The loop's parts doubled the cost of every whole-circuit run.** The detectors, comparator, DACs,
+switches and shifters add 166 kit devices to about 130, and each costs about 13.6 us of CPU a time point.
+A lo run went from 77 to 167 s at typical and a trim search from 274 to 729 s. The blocks were held to a
+device budget (42 and 124 devices), and what is left is the honest cost of simulating them.
+
+**The first cal run read the drift against an RF sample.** Its slow nodes carry the drive once it is on,
+so the bench's reference value, one sample 100 ns before the window, read 246 mV away. The reference is
+now the node's mean over one LO period 100 ns before the window.
+
+**The detector's tap pulled the lo2x tank down to the varactors' knee.** With det_x's 3.5 fF on lo2x the
+trim search at slow found the vcd of peak output at 38.3% of vdd instead of 40.1%, just above the
+varactors' C-V knee, and there the lo2x branch gained 2.13 fF under drive against the 1.5 fF of
+lo2x_varactor_drive. The tap into the varactor bank is now 0.161 pF instead of 0.168 pF, which takes about
+3.5 fF off lo2x at slow's vcd, so the tank and its vcd are back where they were.
+

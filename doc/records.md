@@ -786,6 +786,84 @@ creep, and at 250 ns the largest distance is var_p's 0.32 mV. The benches' 8 ps 
 0.22 mV short there and var_x 0.43 mV high throughout, so its drift figure (the largest node) stays within
 about 0.2 mV of the settled one, well inside the rows' 1 mV.
 
+## Calibration loop: the rule on the model
+
+tools/loop_yield.py runs the model's yield sweep with the loop's rule beside the table's, at slow in full
+mode. It takes the model bench's fits at 2.402, 2.441 and 2.480 GHz (`signoff sim signoff/aegle.toml model
+--corner slow --at lo_ghz=2.402,2.441,2.48 --at lp=0 --samples 0 -j 2 --out build/band`, extracted core, commit 3d18575, which has none of the loop's blocks or loads)
+and draws 1000 samples a point at 0.1, 0.2 and 0.5% inductor matching, each centred on the whole circuit's
+figures at that LO, with the transistor and capacitor spread of `make mismatch-bare` at slow (phase 0.47
+deg, amplitude 0.24%, rejection 0.15 dB, 4.8 GHz 6.0 mV, one sigma). The table's rule keeps the pins of
+circuit/tuning.csv, made at 2.4 GHz. The loop's rule, calibrated at each LO, moves the balun tanks' varactor
+capacitance until the amplitude error as the detector reads it is zero (the detector path's mismatch and a
+comparator offset drawn for each sample, seeded noise a decision), ends each of the two searches on the
+code below its own threshold and takes their rounded mean, and sets vcd at the chord's midpoint on the
+model's 4.8 GHz output against the vcd code, through the lo2x branch's C-V of `make varactor`. One vcb code
+is vdd/256, 2.83 fF on each balun tank on the model (from the circuit's amplitude slope of -0.075 %/mV at
+slow), and the chord is 16 codes either side. The samples keep the vcd code of the nominal calibration at
+each LO, since a draw of L_R moves the lo2x hill by under one code. The command was `python3
+tools/loop_yield.py build/band/spec/model/*/model.json --spread phase=0.47,amplitude=0.24,rejection=0.15,out=6.0
+--amplitude-slope -0.075 --vcd 0.4007 --tank 0.066 --chord 16 --samples 1000 --jobs 2`, with `--detector 4.03
+--offset 0.6` for the second table.
+
+Nominal, with no mismatch (the loop's lo2x tank from its vcd through the same C-V, against twice the LO):
+
+| LO | Rule | Phase error | Amplitude error | 4.8 GHz | vcd | lo2x tank |
+|---|---|---|---|---|---|---|
+| 2.402 GHz | table | +0.26 deg | -3.73% | 212.3 mV | 40.07% | |
+| 2.402 GHz | loop | +1.14 deg | +0.04% | 205.5 mV | 42.27% | -0.95% |
+| 2.441 GHz | table | +1.31 deg | -7.01% | 200.8 mV | 40.07% | |
+| 2.441 GHz | loop | +1.81 deg | +0.36% | 191.7 mV | 36.41% | -0.01% |
+| 2.480 GHz | table | +2.98 deg | -8.08% | 176.3 mV | 40.07% | |
+| 2.480 GHz | loop | +2.01 deg | +0.46% | 177.1 mV | 30.55% | -0.09% |
+
+Yield, 1000 samples a point, seed 1, with the detector path at 0.5% at three sigma (the plan's budget) and a
+comparator offset of 2% of amplitude one sigma:
+
+| LO | Inductor matching | Phase, table | Phase, loop | Amplitude, table | Amplitude, loop | All four, table | All four, loop |
+|---|---|---|---|---|---|---|---|
+| 2.402 GHz | 0.1% | 100.0% | 100.0% | 67.2% | 100.0% | 67.2% | 100.0% |
+| 2.402 GHz | 0.2% | 99.8% | 98.0% | 59.9% | 100.0% | 59.9% | 98.0% |
+| 2.402 GHz | 0.5% | 82.9% | 72.5% | 51.8% | 100.0% | 44.6% | 72.5% |
+| 2.441 GHz | 0.1% | 100.0% | 100.0% | 0.0% | 100.0% | 0.0% | 100.0% |
+| 2.441 GHz | 0.2% | 98.7% | 96.4% | 0.0% | 100.0% | 0.0% | 96.4% |
+| 2.441 GHz | 0.5% | 77.6% | 72.2% | 0.3% | 100.0% | 0.0% | 72.2% |
+| 2.480 GHz | 0.1% | 99.1% | 99.5% | 0.0% | 100.0% | 0.0% | 99.5% |
+| 2.480 GHz | 0.2% | 90.5% | 94.6% | 0.0% | 100.0% | 0.0% | 94.6% |
+| 2.480 GHz | 0.5% | 68.7% | 69.5% | 0.0% | 99.2% | 0.0% | 69.0% |
+
+With the detector path's mismatch as the detector bench measured it (4.03% at three sigma over 30 samples
+at typical) and the comparator's offset of the comparator bench (about 0.6% of amplitude one sigma, from
+0.75 mV against det_b's 1.2 mV a percent), the loop's amplitude yield falls to 97.2 to 100%, and the phase
+yield a little further:
+
+| LO | Inductor matching | Phase, table | Phase, loop | Amplitude, table | Amplitude, loop | All four, table | All four, loop |
+|---|---|---|---|---|---|---|---|
+| 2.402 GHz | 0.1% | 100.0% | 99.9% | 67.2% | 99.8% | 67.2% | 99.7% |
+| 2.402 GHz | 0.2% | 99.8% | 96.9% | 59.9% | 99.4% | 59.9% | 96.4% |
+| 2.402 GHz | 0.5% | 82.9% | 73.2% | 51.8% | 99.9% | 44.6% | 73.1% |
+| 2.441 GHz | 0.1% | 100.0% | 99.8% | 0.0% | 99.5% | 0.0% | 99.3% |
+| 2.441 GHz | 0.2% | 98.7% | 95.0% | 0.0% | 99.9% | 0.0% | 94.9% |
+| 2.441 GHz | 0.5% | 77.6% | 71.3% | 0.3% | 100.0% | 0.0% | 71.3% |
+| 2.480 GHz | 0.1% | 99.1% | 99.4% | 0.0% | 98.5% | 0.0% | 97.9% |
+| 2.480 GHz | 0.2% | 90.5% | 93.5% | 0.0% | 97.7% | 0.0% | 91.2% |
+| 2.480 GHz | 0.5% | 68.7% | 69.2% | 0.0% | 97.2% | 0.0% | 67.1% |
+
+Amplitude balance wins the joint yield at every LO and matching, because the table's one setting leaves the
+amplitude error at -3.7% at 2.402 GHz and -7 to -8% across the rest of the band. It loses phase yield at
+2.402 and 2.441 GHz at 0.2 and 0.5% matching (98.0 against 99.8% and 72.5 against 82.9% at 2.402 GHz). The
+loop moves vcb to where the amplitudes balance, which at slow lies where the phase error is about 0.9 deg
+higher, and it turns each sample's amplitude spread into phase spread along the tuning (0.85 to 1.00 deg
+one sigma at 0.1%). At 2.480 GHz the loop gains phase yield, since there the table's setting sits further
+from the phase zero than the balance point does. The phase spread is the inductors' in either rule, so the
+loop keeps amplitude balance as its rule (doc/design_review.rst, fourth table, row 6).
+
+The chord's width was chosen on the same model. With 16 codes of vdd/128 either side (12.5% of vdd) the
+midpoint sat 4.5% of vdd above the lo2x peak at 2.402 GHz and the tank 1.9% low; with 16 codes of the
+vdd/256 DAC (6.25%) the tank is 0.95% low there, and with 8 codes (3.1%) 0.62% low, but 8 codes give half
+the difference a code against the comparator's offset, so the chord is 16 codes of the vdd/256 DAC. The
+yield table is the same within 0.1% for 8 and 16 codes.
+
 ## Calibration loop: logic
 
 rtl/aegle_cal_fsm.sv runs on clk (16 MHz, 62.5 ns a cycle). A rising edge of cal_start, through a
@@ -796,65 +874,264 @@ the code kept, so the comparator's offset and the hold's pedestal cancel. A deci
 to settle with the hold tracking, drops sample, moves to the live input (the other balun net, or the
 other chord end), raises latch for one cycle and captures dec at the edge that ends it. The search
 registers take the captured decision one cycle later. At the end both codes are held, the sense path
-is powered down and cal_done rises.
+is powered down and cal_done rises. rtl/aegle_dac_select.sv turns each code into the DAC's one-hot
+selects (two coarse nodes and one fine tap).
 
-The waits are parameters in cycles. Each move of a DAC waits by the size of its step, from a table
-with one entry for each step of up to 2^i codes, and a step that moves no code waits only for what it
-needs besides (the power-up, det_b's settling after sel_p and sel_n switch, or one cycle of tracking).
-The time constants are estimates until the DAC's block bench.
+The waits are parameters in cycles. Each move of a DAC waits by the size of its step, from a table with
+one entry for each step of up to 2^i codes; the times are the dac bench's at slow_hot, the slowest corner
+(section "Calibration loop: DACs, switches and shifters").
 
 | Step | Cycles | Derivation |
 |---|---|---|
 | cal_start to the first state | 3 | synchroniser and edge flop |
-| Power-up of the sense path (POWER_WAIT) | 8 | estimate; it overlaps the first vcb settling |
-| vcb settling, a step of up to 2^i codes (STEP_WAIT, i = 0 to 7) | 2, 4, 6, 8, 10, 11, 13, 15 | 164 ns ln(2^(i+1)), to 0.5 code |
-| vcb compare: hold falls, det_b switches nets (DETECT_WAIT) | 1 | det_b settles in 30 ns |
-| vcd settling, a step of up to 2^i codes (CHORD_WAIT, i = 0 to 7) | 1, 2, 2, 3, 4, 4, 5, 6 | 60 ns ln(2^i) to 1 code, plus 30 ns for det_x |
+| Power-up of the sense path (POWER_WAIT) | 3 | the hold tracks det_b in about 40 ns |
+| vcb settling, a step of up to 2^i codes (STEP_WAIT, i = 0 to 7) | 3, 7, 10, 13, 16, 19, 22, 25 | 271 ns ln(2^(i+1)), to 0.5 code |
+| vcb, a 1-code step across a segment boundary (BOUNDARY_WAIT) | 7 | 402 ns, the boundary step being 2 LSB |
+| vcb compare: hold falls, det_b switches nets (DETECT_WAIT) | 2 | det_b into the comparator's live input settles in up to 73 ns |
+| vcd settling, a step of up to 2^i codes (CHORD_WAIT, i = 0 to 7) | 1, 2, 3, 3, 4, 5, 6, 6 | 69 ns ln(2^i) to 1 code, plus 30 ns for det_x |
 | Latch, then the decision applied | 2 | |
 
-A chord's second end is 32 codes from its first (4 cycles), and the next first end 32 codes plus or
-minus the k step. A vcb search from mid-scale takes at most 54 cycles of settling and 21 of compare,
-latch and apply (4.69 us), and a vcd search at most 78 cycles (4.88 us). The whole calibration is
-bounded by 309 cycles (19.31 us). In the testbench the full calibrations took 17.95 to 18.36 us from
-cal_start, which misses the plan's 16 us budget (the cal_time row, listed in signoff/pending). The
-settling waits alone come to about 14 us, so the budget can only be met once the DAC's measured
-settling is shorter than these estimates, or with fewer overhead cycles a decision. A short calibration
-with the highest bit at 0 makes one decision a search and took 2.23 us, above the 2 us of drive that a
-whole-circuit run can afford.
+In the testbench the full calibrations take up to 25.61 us from cal_start, which misses the plan's 16 us
+budget (aegle_cal's cal_time row, listed in signoff/pending). The vcb settling alone is about 20 us of
+it, so the budget needs a faster DAC output, a buffer on each string for instance. A short calibration
+with the highest bit at 0 makes one decision a search; with the codes at their presets from reset it
+takes 35 cycles.
 
-`make rtl-test` (benches/fsm.py, Icarus 13) and `signoff run signoff/aegle_cal.toml` at the commit that
-added this section gave these results, from RTL against the behavioural model:
+`make rtl-test` (benches/fsm.py, Icarus 13) at the commit that added this table gave these results, from
+RTL against the behavioural model:
 
 | Run | Calibrations | Failures | Longest calibration |
 |---|---|---|---|
-| full (product parameters) | 22 | 0 | 18.36 us |
-| short (presets 50 and 42, highest bit 2) | 3 | 0 | 6.92 us |
-| last (presets 50 and 42, highest bit 0) | 3 | 0 | 2.23 us |
+| full (product parameters) | 22 | 0 | 25.61 us |
+| short (presets 48 and 33, highest bit 2) | 3 | 0 | 8.67 us |
+| last (presets 48 and 33, highest bit 0) | 3 | 0 | 2.17 us |
 | reset test | 2935 checks | 0 | |
-| planted fault cal_same_order | 22 + 3 + 3 | 21 | caught |
+| planted fault cal_same_order (applied to a copy) | 22 + 3 + 3 | 20 | caught |
 
-Yosys (`synth -top aegle_cal_fsm`, generic gates, no cell library) gives 824 cells.
+Yosys (`synth -top aegle_cal_fsm`, generic gates, no cell library) gives 811 cells.
 
 The testbench (tests/rtl/aegle_cal_fsm_tb.sv) wraps the logic in a model of the loop. The amplitude
 error against vcb is piecewise linear through the coarse scans of the trim search (typical, slow,
-slow_hot and fast), carried on to the rails by the end segments, with vcb at code/128 of vdd. The lo2x
-amplitude is a flat resonance with its peak at the tuning table's full-mode vcd (32.7% of vdd at
-typical), 0.3% down at 5% of vdd either side, and 10% wider above the peak than below, so the chord's
-midpoint is not exactly the peak. The DAC outputs settle with 164 ns and 60 ns, each detector follows
-with 30 ns, the hold tracks while sample is high, and the comparator adds a pedestal, an offset of one
-sign in both orders (0, +-1, +-1.5 and +-2% of amplitude) and seeded noise of 0.1% a decision. A
-calibration passes when code_b lies within 1 code of the model's zero of the amplitude error and code_d
-within 2 codes of the peak, cal_done rises only at the end and falls at cal_start, the sense path is
-powered down with both codes held afterwards, and each latch compares lo_p with lo_n at one code_b or
-two chord ends 32 codes apart. The cases cover the four scans with several offsets and seeds, a
-cal_start during a calibration, rst_n during one, and cal_en low, which aborts at once and makes the
-logic ignore cal_start. The reset test (tests/rtl/aegle_cal_reset_tb.sv) checks every output for x or z
-at every half cycle, in reset with the inputs toggling, through resets at random times and through a
-calibration, and checks the reset values.
+slow_hot and fast), carried on to the rails by the end segments, with the DACs' 128 codes from 20 to 70%
+of vdd. The lo2x amplitude is a flat resonance with its peak at the tuning table's full-mode vcd (32.7%
+of vdd at typical), 0.3% down at 5% of vdd either side, and 10% wider above the peak than below, so the
+chord's midpoint is not exactly the peak. The DAC outputs settle with 271 ns and 69 ns, each detector
+follows with 30 ns, the hold tracks while sample is high, and the comparator adds a pedestal, an offset
+of one sign in both orders (0, +-1, +-1.5 and +-2% of amplitude) and seeded noise of 0.1% a decision. A
+calibration passes when code_b lies within 2 codes (0.8% of vdd) of the model's zero of the amplitude
+error and code_d within 4 codes (1.6% of vdd) of the peak, cal_done rises only at the end and falls at
+cal_start, the sense path is powered down with both codes held afterwards, and each latch compares lo_p
+with lo_n at one code_b or two chord ends 32 codes apart. The cases cover the four scans with several
+offsets and seeds, a cal_start during a calibration, rst_n during one, and cal_en low, which aborts at
+once and makes the logic ignore cal_start. The reset test (tests/rtl/aegle_cal_reset_tb.sv) checks every
+output for x or z at every half cycle, in reset with the inputs toggling, through resets at random times
+and through a calibration, and checks the reset values.
 
 tests/test_cosim.py runs the same logic inside ngspice through d_cosim (aegle/cosim.py) with a 16 MHz
-pulse clock, and cal_done rises on the 36th clock edge after cal_start, as the schedule above gives for
-highest bits of 0 with dec held high.
+pulse clock, and cal_done rises on the 35th clock edge after cal_start, as the schedule gives for highest
+bits of 0 with dec held high.
+
+## Calibration loop: DACs, switches and shifters
+
+Every figure here is from the schematic, at commit 20a8fe5, from
+`signoff sim signoff/aegle.toml dac --corner X --samples 0` and the same for the switch and shifter benches,
+with X each of typical, slow, slow_hot and fast. Every row of the three benches is met at every corner,
+and the switch and shifter benches give the same figures as at commit 334ae7b. The drive path has 124 kit
+devices against its budget of 130 (two DACs of 54, two pin switches of 4 and one up shifter of 8). Each
+bench runs in about 10 s a corner or less.
+
+### DAC
+
+aegle_dac is a two-level rppd string. Sixteen coarse units of 3.75 kohm span 20 to 70% of vdd between
+a top and a bottom resistor, and a fine string of eight equal units is switched across the chosen segment.
+The fine string is turned end for end on every other segment, so each coarse node needs one switch only.
+The logic decodes the code into one-hot selects (17 coarse lines s0 to s16 and 9 fine lines t0 to t8, in
+place of c0 to c6 and their complements), since a switch tree would cost far more devices. Every switch is a
+boosted NMOS (gate at vdd_dig levels, L of 0.5 um for the lowest threshold), which is why the range stops at
+70%: above about 0.57 V at slow such a switch would need a PMOS beside it. The step is vdd/256 instead of
+vdd/128, and the range still covers vcb 25 to 60% and vcd 25 to 50% with 5% of vdd to spare.
+
+The order of the codes does not depend on any resistor value. Loading a segment with the fine string only
+lowers that segment's resistance. The last code of segment k lies below that segment's top node, and that
+node lies lower with segment k loaded than with segment k+1 loaded, which is where the next code sits.
+The cost is a larger step across each boundary, about 2 LSB (vdd/128), because the loaded segment keeps
+8/9 of its span and the coarse switches' drop takes a little more. That drop grows where the switches'
+gate drive is least, so the coarse switches are 6 um wide below 45% of vdd, 12 um up to 57% and 20 um above.
+With 6 um throughout the largest step was 2.36 LSB and the INL 1.35 LSB at slow_hot.
+
+| Corner | Range | LSB | Least step | Largest step | INL | String current | Off | Output switch | Leak, table mode |
+|---|---|---|---|---|---|---|---|---|---|
+| typical | 20.02 to 70.12% | 3.55 mV | 0.87 LSB | 1.96 LSB | 0.85 LSB | 7.54 uA | 0.13 nA | 0.68 kohm | 1.3 nA |
+| slow | 20.05 to 70.09% | 3.19 mV | 0.86 LSB | 1.97 LSB | 0.89 LSB | 6.21 uA | 0.007 nA | 1.08 kohm | 0.01 nA |
+| slow_hot | 20.13 to 70.05% | 3.18 mV | 0.86 LSB | 2.05 LSB | 0.90 LSB | 6.11 uA | 0.10 nA | 1.21 kohm | 3.8 nA |
+| fast | 20.08 to 70.12% | 3.90 mV | 0.87 LSB | 1.99 LSB | 0.87 LSB | 9.11 uA | 4.29 nA | 0.59 kohm | 52.8 nA |
+
+The step and INL figures are the worse of the two DACs in the bench, and the current is one string's.
+The leak in table mode is the current from a DAC with en low into a pin held at 0 or at vdd. Ten mismatch
+samples at slow (`signoff sim signoff/aegle.toml dac --corner slow --samples 10`, same commit) keep the
+least step between 0.83 and 0.85 LSB, the largest at 1.95 to 2.00 LSB and the INL at 0.88 to 1.02 LSB,
+and the two DACs' outputs differ by at most 2.3 mV.
+
+Settling is read at the varactor nodes behind the real tuning network (var_n for vcb, var_x for vcd), with
+lo_p at vss and lo_n and lo2x at vdd. The 32-code step goes from code 56 to 88 and back and must come within 1 LSB,
+and the 1-code steps (67 to 68 inside a segment, 71 to 72 across a boundary) within 0.5 LSB. The times
+below count from the end of the select lines' 1 ns edge. The downward 32-code step is a little faster at
+every corner (859 ns on vcb at slow, 906 ns at slow_hot).
+
+| Corner | 32 codes, vcb | 32 codes, vcd | 1 code, vcb | 1 code, vcd | Boundary, vcb | Boundary, vcd |
+|---|---|---|---|---|---|---|
+| typical | 785 ns | 217 ns | 141 ns | 32 ns | 336 ns | 116 ns |
+| slow | 893 ns | 229 ns | 157 ns | 31 ns | 377 ns | 121 ns |
+| slow_hot | 934 ns | 241 ns | 164 ns | 34 ns | 401 ns | 129 ns |
+| fast | 677 ns | 196 ns | 123 ns | 30 ns | 295 ns | 107 ns |
+
+The bench reads settling as the last time the distance to the final value falls through the tolerance,
+whichever way the step goes. The fault dac_taps_crossed (fine taps 3 and 4 crossed) gives a least step of
+-0.88 LSB at typical, so dac_monotonic fails on it.
+
+In 62.5 ns cycles the worst case is 15 cycles for a 32-code step on vcb (934 ns at slow_hot) and 7 for a
+1-code step across a boundary. The string's own output resistance (about 30 kohm in mid-range, fixed by the 10 uA limit at fast)
+sets most of this. The boundary step is slower than a step inside a segment because it is twice as large.
+
+### Table-mode pin switch
+
+aegle_switch is a transmission gate (NMOS 8/0.5 um, PMOS 16/0.13 um) whose complement is made by an
+inverter on vdd_dig, so on the NMOS gate sits at vdd_dig and the PMOS gate at 0. The worst point is near
+72% of vdd at slow, where both halves are weak. Off, the PMOS gate at vdd_dig is at or above any pin.
+
+| Corner | On, 0 to vdd | On, 20 to 70% | Off leakage | vdd_dig current, on and off |
+|---|---|---|---|---|
+| typical | 0.41 kohm | 0.41 kohm | 4.0 nA | 0.03, 0.04 nA |
+| slow | 1.15 kohm | 1.13 kohm | 0.04 nA | under 0.01 nA |
+| slow_hot | 0.85 kohm | 0.85 kohm | 10.7 nA | 0.03, 0.02 nA |
+| fast | 0.32 kohm | 0.32 kohm | 157.7 nA | 2.5, 0.8 nA |
+
+The leakage at fast comes from the NMOS, whose 0.5 um length has the lowest threshold. It loads the DAC
+like a conductance of about 0.2 uS, which changes its step by under 1% and keeps its order.
+
+### Level shifters
+
+aegle_shifter_down is two inverters on vdd, and aegle_shifter_up a cross-coupled PMOS pair on vdd_dig with
+wide pull-downs driven from vdd. Both were run into 10 fF at the corner's own supplies and at two splits,
+vdd 0.81 V against vdd_dig 1.32 V (wide) and vdd 0.99 V against vdd_dig 1.08 V (narrow). The delay is the
+slower edge, and the static current is that of both shifters with the input held high or low.
+
+| Corner | Up: corner, wide, narrow | Down: corner, wide, narrow | Static: corner, wide, narrow |
+|---|---|---|---|
+| typical | 0.55, 0.53, 0.63 ns | 0.18, 0.24, 0.14 ns | 0.21, 0.23, 0.21 nA |
+| slow | 0.83, 0.63, 0.71 ns | 0.37, 0.37, 0.18 ns | 0.007, 0.013, 0.012 nA |
+| slow_hot | 0.87, 0.66, 0.79 ns | 0.30, 0.31, 0.17 ns | 0.21, 0.25, 0.23 nA |
+| fast | 0.42, 0.46, 0.55 ns | 0.11, 0.17, 0.11 ns | 13.9, 13.1, 12.4 nA |
+
+The up shifter's falling output is its slower edge, because the long, narrow cross pair must pull its
+node up. The static figures are leakage only.
+## Calibration loop: detector and comparator
+
+The figures below are from the schematics at commit 4a5a89e, from
+`signoff sim signoff/aegle.toml detector --corner typical,slow,slow_hot,fast --samples 0 -j 2` and
+`signoff sim signoff/aegle.toml comparator --corner X --samples 0` at each corner.
+
+### Detectors
+
+Each detector (circuit/aegle_detector.sp, 14 devices) is a 1/0.5 um PMOS in square law, fed through a
+7.9 fF coupling capacitor and biased from a diode-connected replica, with an 88 kohm load and two RC
+poles (60 fF, then 104 kohm with 15 fF) to filter the 2.4 and 4.8 GHz ripple. We chose a square law over a
+peak-to-peak reading because it reads the mean square. In the lo runs the peak-to-peak reading of lo_p and
+lo_n is 0.1 to 2.2% above the fundamental and differs between the two nets by up to 1.0%, because the
+second harmonic's phase and the third harmonic enter it. A square law adds only the harmonics' power,
+which is under 0.4% here and nearly the same on both nets. det_b is shared by lo_p and lo_n through two NMOS
+switches behind the coupling capacitors. Their gates take sel_p and sel_n at vdd_dig directly, and each tap has its
+own 51 kohm feed from the bias. det_x is the same circuit on lo2x with a 6 fF coupling capacitor.
+
+The bench (benches/detector.sp) drives the detectors with sines carrying the second and third
+harmonics (and for lo2x the 2.4, 7.2 and 9.6 GHz lines) typed in from `signoff sim signoff/aegle.toml lo
+--corner X --samples 0` at typical, slow and fast in both modes. slow_hot uses slow's waveforms. Each
+reading is turned into an amplitude through three pure sines 5% apart (3% for lo2x) read in the same
+run, and compared with the fundamental.
+
+| Figure | typical | slow | slow_hot | fast | Row |
+|---|---|---|---|---|---|
+| det_b against the sine fit, worst net and mode | 0.18% | 0.42% | 0.31% | 0.13% | at most 0.5% |
+| lo_p error less lo_n error, worst mode | 0.25% | 0.45% | 0.46% | 0.12% | at most 0.5% |
+| det_x against the sine fit, worst mode | 0.02% | 0.05% | 0.05% | 0.04% | at most 0.5% |
+| Load on lo_p or lo_n, switch on | 4.60 fF | 4.71 fF | 4.67 fF | 4.41 fF | at most 5 fF |
+| Load on lo_p or lo_n, switch off | 3.26 fF | 3.36 fF | 3.36 fF | 3.14 fF | at most 5 fF |
+| Load on lo2x, detectors on (en low) | 3.77 (3.29) fF | 3.94 (3.43) fF | 3.92 (3.44) fF | 3.58 (3.14) fF | at most 4 fF |
+| det_b reading of lo_p, full mode | 434 mV | 328 mV | 335 mV | 539 mV | |
+| det_b change over 10% of amplitude, full and low power | 13.1, 11.0 mV | 15.3, 12.9 mV | 11.4, 9.6 mV | 9.3, 7.9 mV | |
+| det_x change over 6% of amplitude, full and low power | 4.10, 0.84 mV | 4.23, 0.85 mV | 3.04, 0.61 mV | 3.47, 0.81 mV | |
+| Ripple on det_b, peak to peak | 0.24 mV | 0.15 mV | 0.13 mV | 0.34 mV | |
+| Settling to 0.1% of the reading after the switch | 39.0 ns | 44.4 ns | 42.7 ns | 32.7 ns | at most 30 ns, missed |
+| The same with the comparator's 200 fF behind 5 kohm | 68.2 ns | 66.5 ns | 67.3 ns | 72.7 ns | at most 30 ns, missed |
+| Current of one block, en high | 12.6 uA | 7.9 uA | 8.6 uA | 18.4 uA | |
+| Current, en low | 0.05 nA | 0.97 nA | 0.06 nA | 3.5 nA | at most 50 nA |
+
+The loads on lo_p and lo_n agree to within 1e-11 fF in these nominal runs, and the switch changes
+them by 1.27 to 1.35 fF. det_x's load falls by about 0.5 fF when the detectors are powered down, so lo2x
+is about 0.08% higher in frequency after a calibration than during it.
+
+Settling misses at every corner. The load's 88 kohm with the 60 fF pole and the second pole make a slow
+tail of about 7.6 ns, and the switch-over kicks det_b by about 9 mV. Loaded with the comparator's input it
+takes 66 to 73 ns, since det_b's source resistance is about 190 kohm. The loop's logic must allow for
+this until the detector gets a lower output resistance.
+
+The path mismatch row (`samples = 30`, three sigma, at most 0.5%) misses. `signoff sim
+signoff/aegle.toml detector --corner typical -j 2` at commit b9797a1 gave 4.03% at three sigma, with
+samples from -3.90 to +4.03%. The coupling capacitors set a floor under any switch. The kit's cap_cmim
+has a sigma of 1% over the root of its area in um2 (0.43% at 7.9 fF), and about 0.7 of it reaches the
+path's gain, since the tap's own capacitance takes the rest. The two paths then differ by about 0.43%
+sigma, 1.3% at three sigma, which a 5 fF load can't better. The rest comes from the switches. The gate
+takes its DC through the selected switch, which rectifies part of its RF, so a switch's threshold moves
+the gate's DC and with it the reading. Switches of 1.5 um cut the sigma from 1.52 to 0.52% in a scratch run of the same measure on signoff's sample headers (seeds 1 to 30), but load each net with 5.36 fF.
+
+### Comparator
+
+The comparator (circuit/aegle_comparator.sp, 28 devices) selects det_b or det_x with NMOS switches,
+holds on 200 fF, and decides in a StrongARM latch with a PMOS input pair, followed by a NOR latch that
+keeps dec. A 200 fF capacitor on the live input makes the latch's kick alike on both inputs. The tail is
+not clocked, so the pair draws its current through the resets while latch is low (about 2.4 uA at
+slow). The bench holds one level and steps det_b after the hold. Its searches plant 5 mV on the live
+side, which acts as a comparator offset.
+
+| Figure | typical | slow | slow_hot | fast | Row |
+|---|---|---|---|---|---|
+| dec, held 0.5 mV above live (1 is right) | 1 | 1 | 1 | 0 | at least 0.9, missed at fast |
+| dec, held 0.5 mV below live (0 is right) | 0 | 0 | 0 | 0 | at most 0.1 |
+| Search with the held side searched | 5.25 mV | 4.25 mV | 5.25 mV | 5.75 mV | |
+| Search with the live side searched | -5.25 mV | -4.75 mV | -5.25 mV | -5.75 mV | |
+| Mean of the two | 0 mV | -0.25 mV | 0 mV | 0 mV | within 0.5 mV |
+| Current, en low | 0.18 nA | 0.01 nA | 0.27 nA | 13.3 nA | at most 50 nA |
+
+The searches' spread gives the comparator's own offset as the spread's half less the 5 mV planted,
+which is +0.25, -0.5, +0.25 and +0.75 mV. At fast the offset exceeds the 0.5 mV of the decision row, which
+is why that row misses. The mean of the two searches cancels it at every corner, to the searches' 0.5 mV step.
+
+## Calibration loop: whole circuit
+
+The cal bench (benches/cal.py) runs the whole circuit in calibrated mode: every analog part of the loop on
+transistors with the extracted core, and the logic (rtl/aegle_cal_cosim.sv) in Icarus inside ngspice
+through d_cosim. The supply ramps, reset is released at 1 us with the clock running, the drive starts at
+6 us, and cal_start rises 17 ns later. With the highest bits at 0 each of the four searches makes only its
+last decision, from preset codes, so the short calibration picks between each preset and the code below
+it. The figures are read over 24 periods that start 300 ns after cal_done at the latest, and the lo2x tank
+comes from a small-signal run at the DAC outputs' voltages.
+
+The presets come from scans of the table-mode circuit at typical (scratch runs of trim.Search.evaluate on
+the netlist of `signoff sim signoff/aegle.toml tune --corner slow,typical --at lp=0`, with the tap of the
+lo2x varactors at 0.161 pF), each read 15 ns after the drive as the trim search's scans are, with vcb at
+38.04% of vdd, where the amplitudes balance:
+
+| vcd code | 14 | 18 | 22 | 26 | 30 | 34 | 38 | 42 | 46 | 50 | 54 |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| vcd, % of vdd | 25.47 | 27.03 | 28.59 | 30.16 | 31.72 | 33.28 | 34.84 | 36.41 | 37.97 | 39.53 | 41.09 |
+| 4.8 GHz, mV | 250.47 | 251.68 | 252.62 | 253.23 | 253.50 | 253.46 | 253.21 | 252.83 | 252.41 | 252.00 | 251.62 |
+| Amplitude error, % | -0.011 | -0.025 | -0.039 | -0.053 | -0.067 | -0.079 | -0.089 | -0.098 | -0.104 | -0.109 | -0.114 |
+
+The output peaks near code 32, and the outputs 16 codes either side are equal near code 35, 1.2% of vdd
+above the peak, as the model's C-V asymmetry predicts. The difference of the chord's ends changes by about
+0.35 mV a code there, so the presets are 46 for vcb and 35 for vcd.
+
+CAL_RESULTS
 
 # Earlier records of the schematic
 
@@ -1103,178 +1380,3 @@ about 0.05 dB. A larger L_R would buy amplitude for no power but costs rejection
 4.0 nH with C_M removed gave 7% more 4.8 GHz at slow_hot and 2.4 dB less rejection at slow, and 3.6 nH
 with C_M at 29 fF gave 3.4% and 1.1 dB (the table's vcd, decks run with ngspice as for the groups above).
 L_R therefore stays at 3.3 nH.
-
-## Calibration loop: DACs, switches and shifters
-
-Every figure here is from the schematic, at commit 20a8fe5, from
-`signoff sim signoff/aegle.toml dac --corner X --samples 0` and the same for the switch and shifter benches,
-with X each of typical, slow, slow_hot and fast. Every row of the three benches is met at every corner,
-and the switch and shifter benches give the same figures as at commit 334ae7b. The drive path has 124 kit
-devices against its budget of 130 (two DACs of 54, two pin switches of 4 and one up shifter of 8). Each
-bench runs in about 10 s a corner or less.
-
-### DAC
-
-aegle_dac is a two-level rppd string. Sixteen coarse units of 3.75 kohm span 20 to 70% of vdd between
-a top and a bottom resistor, and a fine string of eight equal units is switched across the chosen segment.
-The fine string is turned end for end on every other segment, so each coarse node needs one switch only.
-The logic decodes the code into one-hot selects (17 coarse lines s0 to s16 and 9 fine lines t0 to t8, in
-place of c0 to c6 and their complements), since a switch tree would cost far more devices. Every switch is a
-boosted NMOS (gate at vdd_dig levels, L of 0.5 um for the lowest threshold), which is why the range stops at
-70%: above about 0.57 V at slow such a switch would need a PMOS beside it. The step is vdd/256 instead of
-vdd/128, and the range still covers vcb 25 to 60% and vcd 25 to 50% with 5% of vdd to spare.
-
-The order of the codes does not depend on any resistor value. Loading a segment with the fine string only
-lowers that segment's resistance. The last code of segment k lies below that segment's top node, and that
-node lies lower with segment k loaded than with segment k+1 loaded, which is where the next code sits.
-The cost is a larger step across each boundary, about 2 LSB (vdd/128), because the loaded segment keeps
-8/9 of its span and the coarse switches' drop takes a little more. That drop grows where the switches'
-gate drive is least, so the coarse switches are 6 um wide below 45% of vdd, 12 um up to 57% and 20 um above.
-With 6 um throughout the largest step was 2.36 LSB and the INL 1.35 LSB at slow_hot.
-
-| Corner | Range | LSB | Least step | Largest step | INL | String current | Off | Output switch | Leak, table mode |
-|---|---|---|---|---|---|---|---|---|---|
-| typical | 20.02 to 70.12% | 3.55 mV | 0.87 LSB | 1.96 LSB | 0.85 LSB | 7.54 uA | 0.13 nA | 0.68 kohm | 1.3 nA |
-| slow | 20.05 to 70.09% | 3.19 mV | 0.86 LSB | 1.97 LSB | 0.89 LSB | 6.21 uA | 0.007 nA | 1.08 kohm | 0.01 nA |
-| slow_hot | 20.13 to 70.05% | 3.18 mV | 0.86 LSB | 2.05 LSB | 0.90 LSB | 6.11 uA | 0.10 nA | 1.21 kohm | 3.8 nA |
-| fast | 20.08 to 70.12% | 3.90 mV | 0.87 LSB | 1.99 LSB | 0.87 LSB | 9.11 uA | 4.29 nA | 0.59 kohm | 52.8 nA |
-
-The step and INL figures are the worse of the two DACs in the bench, and the current is one string's.
-The leak in table mode is the current from a DAC with en low into a pin held at 0 or at vdd. Ten mismatch
-samples at slow (`signoff sim signoff/aegle.toml dac --corner slow --samples 10`, same commit) keep the
-least step between 0.83 and 0.85 LSB, the largest at 1.95 to 2.00 LSB and the INL at 0.88 to 1.02 LSB,
-and the two DACs' outputs differ by at most 2.3 mV.
-
-Settling is read at the varactor nodes behind the real tuning network (var_n for vcb, var_x for vcd), with
-lo_p at vss and lo_n and lo2x at vdd. The 32-code step goes from code 56 to 88 and back and must come within 1 LSB,
-and the 1-code steps (67 to 68 inside a segment, 71 to 72 across a boundary) within 0.5 LSB. The times
-below count from the end of the select lines' 1 ns edge. The downward 32-code step is a little faster at
-every corner (859 ns on vcb at slow, 906 ns at slow_hot).
-
-| Corner | 32 codes, vcb | 32 codes, vcd | 1 code, vcb | 1 code, vcd | Boundary, vcb | Boundary, vcd |
-|---|---|---|---|---|---|---|
-| typical | 785 ns | 217 ns | 141 ns | 32 ns | 336 ns | 116 ns |
-| slow | 893 ns | 229 ns | 157 ns | 31 ns | 377 ns | 121 ns |
-| slow_hot | 934 ns | 241 ns | 164 ns | 34 ns | 401 ns | 129 ns |
-| fast | 677 ns | 196 ns | 123 ns | 30 ns | 295 ns | 107 ns |
-
-The bench reads settling as the last time the distance to the final value falls through the tolerance,
-whichever way the step goes. The fault dac_taps_crossed (fine taps 3 and 4 crossed) gives a least step of
--0.88 LSB at typical, so dac_monotonic fails on it.
-
-In 62.5 ns cycles the worst case is 15 cycles for a 32-code step on vcb (934 ns at slow_hot) and 7 for a
-1-code step across a boundary. The string's own output resistance (about 30 kohm in mid-range, fixed by the 10 uA limit at fast)
-sets most of this. The boundary step is slower than a step inside a segment because it is twice as large.
-
-### Table-mode pin switch
-
-aegle_switch is a transmission gate (NMOS 8/0.5 um, PMOS 16/0.13 um) whose complement is made by an
-inverter on vdd_dig, so on the NMOS gate sits at vdd_dig and the PMOS gate at 0. The worst point is near
-72% of vdd at slow, where both halves are weak. Off, the PMOS gate at vdd_dig is at or above any pin.
-
-| Corner | On, 0 to vdd | On, 20 to 70% | Off leakage | vdd_dig current, on and off |
-|---|---|---|---|---|
-| typical | 0.41 kohm | 0.41 kohm | 4.0 nA | 0.03, 0.04 nA |
-| slow | 1.15 kohm | 1.13 kohm | 0.04 nA | under 0.01 nA |
-| slow_hot | 0.85 kohm | 0.85 kohm | 10.7 nA | 0.03, 0.02 nA |
-| fast | 0.32 kohm | 0.32 kohm | 157.7 nA | 2.5, 0.8 nA |
-
-The leakage at fast comes from the NMOS, whose 0.5 um length has the lowest threshold. It loads the DAC
-like a conductance of about 0.2 uS, which changes its step by under 1% and keeps its order.
-
-### Level shifters
-
-aegle_shifter_down is two inverters on vdd, and aegle_shifter_up a cross-coupled PMOS pair on vdd_dig with
-wide pull-downs driven from vdd. Both were run into 10 fF at the corner's own supplies and at two splits,
-vdd 0.81 V against vdd_dig 1.32 V (wide) and vdd 0.99 V against vdd_dig 1.08 V (narrow). The delay is the
-slower edge, and the static current is that of both shifters with the input held high or low.
-
-| Corner | Up: corner, wide, narrow | Down: corner, wide, narrow | Static: corner, wide, narrow |
-|---|---|---|---|
-| typical | 0.55, 0.53, 0.63 ns | 0.18, 0.24, 0.14 ns | 0.21, 0.23, 0.21 nA |
-| slow | 0.83, 0.63, 0.71 ns | 0.37, 0.37, 0.18 ns | 0.007, 0.013, 0.012 nA |
-| slow_hot | 0.87, 0.66, 0.79 ns | 0.30, 0.31, 0.17 ns | 0.21, 0.25, 0.23 nA |
-| fast | 0.42, 0.46, 0.55 ns | 0.11, 0.17, 0.11 ns | 13.9, 13.1, 12.4 nA |
-
-The up shifter's falling output is its slower edge, because the long, narrow cross pair must pull its
-node up. The static figures are leakage only.
-## Calibration loop: detector and comparator
-
-The figures below are from the schematics at commit 4a5a89e, from
-`signoff sim signoff/aegle.toml detector --corner typical,slow,slow_hot,fast --samples 0 -j 2` and
-`signoff sim signoff/aegle.toml comparator --corner X --samples 0` at each corner.
-
-### Detectors
-
-Each detector (circuit/aegle_detector.sp, 14 devices) is a 1/0.5 um PMOS in square law, fed through a
-7.9 fF coupling capacitor and biased from a diode-connected replica, with an 88 kohm load and two RC
-poles (60 fF, then 104 kohm with 15 fF) to filter the 2.4 and 4.8 GHz ripple. We chose a square law over a
-peak-to-peak reading because it reads the mean square. In the lo runs the peak-to-peak reading of lo_p and
-lo_n is 0.1 to 2.2% above the fundamental and differs between the two nets by up to 1.0%, because the
-second harmonic's phase and the third harmonic enter it. A square law adds only the harmonics' power,
-which is under 0.4% here and nearly the same on both nets. det_b is shared by lo_p and lo_n through two NMOS
-switches behind the coupling capacitors. Their gates take sel_p and sel_n at vdd_dig directly, and each tap has its
-own 51 kohm feed from the bias. det_x is the same circuit on lo2x with a 6 fF coupling capacitor.
-
-The bench (benches/detector.sp) drives the detectors with sines carrying the second and third
-harmonics (and for lo2x the 2.4, 7.2 and 9.6 GHz lines) typed in from `signoff sim signoff/aegle.toml lo
---corner X --samples 0` at typical, slow and fast in both modes. slow_hot uses slow's waveforms. Each
-reading is turned into an amplitude through three pure sines 5% apart (3% for lo2x) read in the same
-run, and compared with the fundamental.
-
-| Figure | typical | slow | slow_hot | fast | Row |
-|---|---|---|---|---|---|
-| det_b against the sine fit, worst net and mode | 0.18% | 0.42% | 0.31% | 0.13% | at most 0.5% |
-| lo_p error less lo_n error, worst mode | 0.25% | 0.45% | 0.46% | 0.12% | at most 0.5% |
-| det_x against the sine fit, worst mode | 0.02% | 0.05% | 0.05% | 0.04% | at most 0.5% |
-| Load on lo_p or lo_n, switch on | 4.60 fF | 4.71 fF | 4.67 fF | 4.41 fF | at most 5 fF |
-| Load on lo_p or lo_n, switch off | 3.26 fF | 3.36 fF | 3.36 fF | 3.14 fF | at most 5 fF |
-| Load on lo2x, detectors on (en low) | 3.77 (3.29) fF | 3.94 (3.43) fF | 3.92 (3.44) fF | 3.58 (3.14) fF | at most 4 fF |
-| det_b reading of lo_p, full mode | 434 mV | 328 mV | 335 mV | 539 mV | |
-| det_b change over 10% of amplitude, full and low power | 13.1, 11.0 mV | 15.3, 12.9 mV | 11.4, 9.6 mV | 9.3, 7.9 mV | |
-| det_x change over 6% of amplitude, full and low power | 4.10, 0.84 mV | 4.23, 0.85 mV | 3.04, 0.61 mV | 3.47, 0.81 mV | |
-| Ripple on det_b, peak to peak | 0.24 mV | 0.15 mV | 0.13 mV | 0.34 mV | |
-| Settling to 0.1% of the reading after the switch | 39.0 ns | 44.4 ns | 42.7 ns | 32.7 ns | at most 30 ns, missed |
-| The same with the comparator's 200 fF behind 5 kohm | 68.2 ns | 66.5 ns | 67.3 ns | 72.7 ns | at most 30 ns, missed |
-| Current of one block, en high | 12.6 uA | 7.9 uA | 8.6 uA | 18.4 uA | |
-| Current, en low | 0.05 nA | 0.97 nA | 0.06 nA | 3.5 nA | at most 50 nA |
-
-The loads on lo_p and lo_n agree to within 1e-11 fF in these nominal runs, and the switch changes
-them by 1.27 to 1.35 fF. det_x's load falls by about 0.5 fF when the detectors are powered down, so lo2x
-is about 0.08% higher in frequency after a calibration than during it.
-
-Settling misses at every corner. The load's 88 kohm with the 60 fF pole and the second pole make a slow
-tail of about 7.6 ns, and the switch-over kicks det_b by about 9 mV. Loaded with the comparator's input it
-takes 66 to 73 ns, since det_b's source resistance is about 190 kohm. The loop's logic must allow for
-this until the detector gets a lower output resistance.
-
-The path mismatch row (`samples = 30`, three sigma, at most 0.5%) misses. `signoff sim
-signoff/aegle.toml detector --corner typical -j 2` at commit b9797a1 gave 4.03% at three sigma, with
-samples from -3.90 to +4.03%. The coupling capacitors set a floor under any switch. The kit's cap_cmim
-has a sigma of 1% over the root of its area in um2 (0.43% at 7.9 fF), and about 0.7 of it reaches the
-path's gain, since the tap's own capacitance takes the rest. The two paths then differ by about 0.43%
-sigma, 1.3% at three sigma, which a 5 fF load can't better. The rest comes from the switches. The gate
-takes its DC through the selected switch, which rectifies part of its RF, so a switch's threshold moves
-the gate's DC and with it the reading. Switches of 1.5 um cut the sigma from 1.52 to 0.52% in a scratch run of the same measure on signoff's sample headers (seeds 1 to 30), but load each net with 5.36 fF.
-
-### Comparator
-
-The comparator (circuit/aegle_comparator.sp, 28 devices) selects det_b or det_x with NMOS switches,
-holds on 200 fF, and decides in a StrongARM latch with a PMOS input pair, followed by a NOR latch that
-keeps dec. A 200 fF capacitor on the live input makes the latch's kick alike on both inputs. The tail is
-not clocked, so the pair draws its current through the resets while latch is low (about 2.4 uA at
-slow). The bench holds one level and steps det_b after the hold. Its searches plant 5 mV on the live
-side, which acts as a comparator offset.
-
-| Figure | typical | slow | slow_hot | fast | Row |
-|---|---|---|---|---|---|
-| dec, held 0.5 mV above live (1 is right) | 1 | 1 | 1 | 0 | at least 0.9, missed at fast |
-| dec, held 0.5 mV below live (0 is right) | 0 | 0 | 0 | 0 | at most 0.1 |
-| Search with the held side searched | 5.25 mV | 4.25 mV | 5.25 mV | 5.75 mV | |
-| Search with the live side searched | -5.25 mV | -4.75 mV | -5.25 mV | -5.75 mV | |
-| Mean of the two | 0 mV | -0.25 mV | 0 mV | 0 mV | within 0.5 mV |
-| Current, en low | 0.18 nA | 0.01 nA | 0.27 nA | 13.3 nA | at most 50 nA |
-
-The searches' spread gives the comparator's own offset as the spread's half less the 5 mV planted,
-which is +0.25, -0.5, +0.25 and +0.75 mV. At fast the offset exceeds the 0.5 mV of the decision row, which
-is why that row misses. The mean of the two searches cancels it at every corner, to the searches' 0.5 mV step.

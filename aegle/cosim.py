@@ -65,12 +65,15 @@ def node_name(nodes, signal, index):
 
 
 def lines(vvp, inputs, outputs, name="cal", delay=100e-12, edge=100e-12):
-    """ngspice lines for the logic between analog nodes at vdd_dig levels.
+    """ngspice lines for the logic between analog nodes at vdd_dig levels; vvp as the deck will open it.
 
     inputs maps each of INPUTS to a node; outputs maps a signal of OUTPUTS to a node, or a bus to a
     list of nodes, bit 0 first. An output that is not given stays on a digital node of its own.
     delay is the bridges' and the logic's delay, edge the rise and fall time of the outputs.
     """
+    # ngspice lowercases the netlist, quoted strings too, so the path must read the same in lower case
+    if str(vvp) != str(vvp).lower():
+        raise CosimError(f"{vvp}: ngspice would lowercase this path; give it relative to the deck's folder")
     missing = [signal for signal in INPUTS if signal not in inputs]
     if missing:
         raise CosimError(f"inputs without a node: {', '.join(missing)}")
@@ -94,7 +97,7 @@ def lines(vvp, inputs, outputs, name="cal", delay=100e-12, edge=100e-12):
         f".model {name}_in adc_bridge in_low={{vdd_dig/2}} in_high={{vdd_dig/2}} "
         f"rise_delay={delay:g} fall_delay={delay:g}",
         f"a{name} [{' '.join(reversed(digital_in))}] [{' '.join(cosim_out)}] {name}_logic",
-        f".model {name}_logic d_cosim simulation=\"ivlng\" sim_args=[\"{Path(vvp).resolve()}\"] delay={delay:g}",
+        f".model {name}_logic d_cosim simulation=\"ivlng\" sim_args=[\"{vvp}\"] delay={delay:g}",
     ]
     driven = [(digital, node_name(outputs, signal, index))
               for digital, (signal, index) in zip(digital_out, bits())]
@@ -121,3 +124,10 @@ def subcircuit(vvp, delay=100e-12, edge=100e-12):
 def code(raw, bus, prefix="xdut.xlogic.", at=-1, vdd_dig=1.0):
     """A code from its bus's nodes in a raw file, at a time index."""
     return sum(int(raw[f"v({prefix}{bus}{i})"][at] > vdd_dig / 2) << i for i in range(7))
+
+
+def failed(log_text):
+    """The lines of an ngspice log that say the co-simulation did not run."""
+    signs = ("mismatched XSPICE/co-simulator", "Unable to open input file", "has already run and can not be reused")
+    return [line for line in log_text.splitlines() if any(sign in line for sign in signs)]
+

@@ -58,8 +58,11 @@ def main():
     control = "\n".join([f"set xtrtol={bench.TRTOL}", f"save {' '.join(saved)}", bench.tran(stop),
                          f"write cal.raw {' '.join(saved)}"])
     path = env.folder / "cal.sp"
-    path.write_text(bench.deck(env, "AEGLE calibrates itself", body, control, logic=logic(vvp)))
-    bench.run_ngspice(path, env.folder / "cal.log")
+    # ngspice runs in the deck's folder and lowercases the netlist, so the logic is named from there
+    path.write_text(bench.deck(env, "AEGLE calibrates itself", body, control, logic=logic(vvp.name)))
+    text = bench.run_ngspice(path, env.folder / "cal.log")
+    if cosim.failed(text):
+        raise bench.BenchError(f"the logic did not run in ngspice: {cosim.failed(text)[0]}")
 
     raw = read_raw(env.folder / "cal.raw")
     time = raw["time"]
@@ -123,7 +126,7 @@ def calibrated(env: bench.Environment, window: float) -> str:
     return "\n".join(lines)
 
 
-def logic(vvp: Path) -> str:
+def logic(vvp: str) -> str:
     return "\n".join(cosim.subcircuit(vvp))
 
 

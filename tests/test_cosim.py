@@ -62,7 +62,7 @@ class Cosim(unittest.TestCase):
             "vdec dec 0 {vdd_dig}",
         ]
         deck += [f"c{node} {node} 0 5f" for node in nodes]
-        deck += cosim.lines(vvp, {signal: signal for signal in cosim.INPUTS}, cls.outputs)
+        deck += cosim.lines(vvp.name, {signal: signal for signal in cosim.INPUTS}, cls.outputs)
         deck += [
             ".control",
             "tran 0.1n 4u",
@@ -75,7 +75,7 @@ class Cosim(unittest.TestCase):
         run = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=cls.folder, capture_output=True, text=True,
                              timeout=300)
         cls.log = run.stdout + run.stderr
-        if run.returncode != 0 or not data.exists():
+        if run.returncode != 0 or not data.exists() or cosim.failed(cls.log):
             raise AssertionError(f"ngspice failed:\n{cls.log[-2000:]}")
         table = np.loadtxt(data)
         time = table[:, 0]
@@ -143,6 +143,10 @@ class Cosim(unittest.TestCase):
 
 
 class Lines(unittest.TestCase):
+
+    def test_path_in_lower_case(self):
+        with self.assertRaises(cosim.CosimError):
+            cosim.lines("/tmp/Run/x.vvp", {signal: signal for signal in cosim.INPUTS}, {})
 
     def test_missing_input(self):
         with self.assertRaises(cosim.CosimError):

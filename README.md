@@ -41,63 +41,91 @@ In calibrated mode the pins are disconnected and two DACs drive the tuning netwo
 
 ## Results
 
-These are the figures of the CI runs of commits 4c72854, c08108b and 000796e, which gave the same figures in
-every row (`.ci/run` in a fresh clone with an empty HOME: `make setup test`, `make layout`, then `signoff run`
-on each configuration; 15.2, 16.1 and 15.5 minutes on 8 cores against the 30-minute aim, exit 0). Both signoff/aegle.toml and
-signoff/aegle_core.toml ended SIGNOFF PASS. Each figure is the worst over the corners
-that its row names: typical (tt, 0.9 V, 27 C), slow (ss, 0.81 V, -20 C), slow_hot (ss, 0.81 V, 85 C) and
-fast (ff, 0.99 V, 85 C), with passives at wcs for the slow corners and bcs for fast. Every figure comes from
-the extracted core, with the bias, the tuning network, the inductors and the routes outside the core as
-schematics; signoff's own lines call these runs "on the schematic" because those blocks are not drawn.
+Table mode: the figures of the CI run of commit a88860f (`.ci/run` in a fresh clone with an empty HOME:
+`make setup test`, `make layout`, then `signoff run` on each configuration; 66.5 minutes on 8 cores, against
+the 30-minute aim). Its table-mode circuit and benches are those of the commits after it, which changed only
+the cal bench, the core configuration's vdd_dig and signoff/pending; that run's cal bench failed because
+ngspice lowercased the path of the logic's VVP, and its core bench because the core configuration gave no
+vdd_dig, both fixed since. Each figure is the worst over the corners that its row names: typical (tt, 0.9 V,
+27 C), slow (ss, 0.81 V, -20 C), slow_hot (ss, 0.81 V, 85 C) and fast (ff, 0.99 V, 85 C), with passives at
+wcs for the slow corners and bcs for fast. Every figure comes from the extracted core, with the bias, the
+tuning network, the calibration loop's blocks, the inductors and the routes outside the core as schematics;
+signoff's own lines call these runs "on the schematic" because those blocks are not drawn. The loop's blocks
+are in every whole-circuit run, in table mode with cal_en low.
 
 | Row | Figure | Limit | Worst | Corner |
 |---|---|---|---|---|
-| phase_imbalance | Phase imbalance after tuning, full mode | at most 5 deg | 0.30 deg | fast |
-| amplitude_imbalance | Amplitude imbalance after tuning, full mode | at most 4% | 3.51% | slow |
-| phase_imbalance_mismatch | Phase error, mean -/+ 3 sigma, 30 mismatch samples | within +-5 deg | -2.36 to +2.64 deg | slow |
-| rejection | 4.8 GHz over 2.4, 7.2 and 9.6 GHz | at least 25 dB | 32.5 dB (9.6 GHz) | slow |
-| amplitude_full | 4.8 GHz amplitude, full mode | at least 150 mV | 195.0 mV | slow_hot |
-| amplitude_low | 4.8 GHz amplitude, low-power mode | at least 60 mV | 76.7 mV | slow_hot |
-| power_full | Supply power, full mode | at most 1000 uW | 860.5 uW | typical |
-| power_low | Supply power, low-power mode | at most 500 uW | 442.5 uW | typical |
-| vcb_optimum | vcb of least phase imbalance, share of vdd | 10 to 90% | 30.2 to 45.8% | all four |
-| vcd_tank | lo2x tank from 4.8 GHz at the vcd of peak output, where its impedance is real | at most 1% | 0.57% | typical |
-| function_typical | Whole circuit from power-up, 4.8 GHz amplitude | at least 150 mV | 250.7 mV | typical |
+| phase_imbalance | Phase imbalance after tuning, full mode | at most 5 deg | 0.47 deg | fast |
+| amplitude_imbalance | Amplitude imbalance after tuning, full mode | at most 4% | 3.91% | slow |
+| phase_imbalance_mismatch | Phase error, mean -/+ 3 sigma, 30 mismatch samples | within +-5 deg | -2.36 to +2.66 deg | slow |
+| rejection | 4.8 GHz over 2.4, 7.2 and 9.6 GHz | at least 25 dB | 33.2 dB | slow |
+| amplitude_full | 4.8 GHz amplitude, full mode | at least 150 mV | 194.8 mV | slow_hot |
+| amplitude_low | 4.8 GHz amplitude, low-power mode | at least 60 mV | 76.3 mV | slow_hot |
+| power_full | Supply power, full mode | at most 1000 uW | 860.9 uW | typical |
+| power_low | Supply power, low-power mode | at most 500 uW | 445.0 uW | typical |
+| vcb_optimum | vcb of least phase imbalance, share of vdd | 10 to 90% | 29.3 to 45.2% | all four |
+| vcd_tank | lo2x tank from 4.8 GHz at the vcd of peak output, where its impedance is real | at most 1% | 0.54% | typical |
+| function_typical | Whole circuit from power-up, 4.8 GHz amplitude | at least 150 mV | 250.6 mV | typical |
 | startup | Replica currents against a forced start | 0.95 to 1.05 | 1.000 | all four |
 | startup_time | Bias settling after the 10 us ramp | at most 5 us | 1.69 us | slow |
 | stability | Output swing 20 to 25 ns after a kick, no drive | at most 1 mV | 4.0e-3 mV | fast |
-| model_agreement | Model against transistors, rejection | at most 3 dB | 0.50 dB (model 33.0, circuit 32.5 dB) | slow |
-| phase_imbalance_stretch | Stretch: phase imbalance at typical | at most 2 deg | 0.012 deg | typical |
-| rejection_stretch | Stretch: harmonic rejection | at least 35 dB | 32.5 dB, missed (34.8 dB at slow_hot) | slow |
+| model_agreement | Model against transistors, rejection | at most 3 dB | 0.54 dB | slow |
+| phase_imbalance_stretch | Stretch: phase imbalance at typical | at most 2 deg | 0.12 deg | typical |
+| rejection_stretch | Stretch: harmonic rejection | at least 35 dB | 33.2 dB, missed | slow |
 
-The project's own rows in the same run:
+The project's own rows in the same run, table mode:
 
 | Row | Figure | Limit | Worst | Corner |
 |---|---|---|---|---|
-| lo_steady, lo_steady_low | Slow nodes' drift over the lo window | at most 1 mV | 0.30 mV | slow |
-| tune_steady | Slow nodes' drift over the settled trim runs | at most 1 mV | 0.29 mV | slow |
+| lo_steady, lo_steady_low | Slow nodes' drift over the lo window | at most 1 mV | 0.33 mV | slow, slow_hot low |
+| tune_steady | Slow nodes' drift over the settled trim runs | at most 1 mV | 0.32 mV | slow |
 | gate_oxide, gate_oxide_low | Peak gate-source or gate-drain voltage of M1 and the pair | at most 1.65 V | 1.43 V | fast, low power |
-| drain_source, drain_source_low | Peak drain-source voltage of M1 and the pair | at most 2.0 V | 1.65 V | fast |
-| table_phase | Table's phase error from the optimum's, full mode | at most 0.5 deg | 0.009 deg | fast |
-| table_amplitude | 4.8 GHz lost at the table's vcd, full mode | at most 0.5% | 0.000% | slow |
-| table_phase_low, table_amplitude_low | The same in low-power mode | 0.5 deg, 0.5% | 0.000 deg, 0.000% | slow_hot |
-| lo2x_varactor_drive, lo2x_varactor_drive_low | lo2x varactor branch under the settled swing less its small-signal capacitance | at most 1.5 fF | 1.10 fF, 0.02 fF | typical, slow_hot low |
-| stability_low | As stability, low-power mode | at most 1 mV | 2.6e-3 mV | fast |
-| ring_decay, ring_decay_low | Least decay of the ring after the kick | at least 3.3 dB/ns | 6.56, 6.39 dB/ns | slow, typical low |
-| quiet_bias | Replica and supply currents after quiet's 1 ns ramp, against a forced start | 0.98 to 1.02 | 1.000 | all four |
-| admittance, admittance_low | Least real part of the admittance into rf_in, the gate and the outputs, 0.1 to 20 GHz | above 0 | 6.55 uS (rf_in, open, 20 GHz) | fast |
-| doubler_tank_top, doubler_tank_bottom | lo2x tank's resonance with vcd at 0 V and at vdd | at least and at most 4.8 GHz | 4.977 GHz, 4.753 GHz | slow_hot, fast |
-| core_rejection, core_steady (signoff/aegle_core.toml) | The core alone at the table's pins: rejection, drift | at least 25 dB, at most 1 mV | 32.5 dB, 0.30 mV | slow |
+| drain_source, drain_source_low | Peak drain-source voltage of M1 and the pair | at most 2.0 V | 1.64 V | fast |
+| table_phase, table_amplitude | Table's phase error from the optimum's, 4.8 GHz lost at the table's vcd | 0.5 deg, 0.5% | 0.16 deg, 0.008% | fast |
+| table_phase_low, table_amplitude_low | The same in low-power mode | 0.5 deg, 0.5% | 0.05 deg, 0.000% | slow_hot |
+| lo2x_varactor_drive, lo2x_varactor_drive_low | lo2x varactor branch under drive less small-signal | at most 1.5 fF | 0.94 fF, 0.02 fF | typical, slow_hot low |
+| stability_low, ring_decay, ring_decay_low | Swing after the kick, low power; the ring's least decay | 1 mV; at least 3.3 dB/ns | 2.6e-3 mV; 6.59, 6.41 dB/ns | fast; slow, typical low |
+| quiet_bias | Replica and supply currents after quiet's 1 ns ramp, against a forced start | 0.98 to 1.02 | 0.952 (supply), missed and pending | fast |
+| admittance, admittance_low | Least real part of the admittance into the ports, 0.1 to 20 GHz | above 0 | 6.55 uS | fast |
+| doubler_tank_top, doubler_tank_bottom | lo2x tank with vcd at 0 V and at vdd | at least and at most 4.8 GHz | 4.967, 4.764 GHz | slow_hot, fast |
+| dac_monotonic, dac_largest_step, dac_inl | DAC's least and largest step, INL | 0.5 to 2.5 LSB, 2 LSB | 0.86, 2.05, 0.90 LSB | slow_hot |
+| dac_current, dac_table_leak | String current; leak into a table-mode pin | 10 uA, 200 nA | 9.11 uA, 52.8 nA | fast |
+| dac_settle_32_vcb, dac_settle_boundary_vcb | vcb DAC settling, 32 codes and a boundary step | 1000 ns, 500 ns | 934, 401 ns | slow_hot |
+| switch_on, switch_off_leak | Pin switch on-resistance and off leak | 2 kohm, 200 nA | 1.15 kohm, 158 nA | slow, fast |
+| shifter delays and static current | Both shifters at the corner's and the widest supply splits | 5 ns, 50 nA | 0.87 ns, 13.9 nA | slow_hot, fast |
+| detector_balun_fit, detector_balun_match, detector_doubler_fit | Detector against the sine fit; lo_p's error less lo_n's | at most 0.5% | 0.42, 0.46, 0.05% | slow, slow_hot |
+| detector_load_on, detector_load_off, detector_load_doubler | Load on each balun net with its switch on and off; on lo2x | 5, 5, 4 fF | 4.71, 3.36, 3.94 fF | slow |
+| detector_settle, detector_settle_loaded | det_b after the switch-over, alone and into the comparator | at most 30 ns | 44.4, 72.7 ns, missed and pending | slow, fast |
+| detector_path_mismatch | Shared detector path, 30 samples | at most 0.5% at 3 sigma | 4.03%, missed and pending | typical |
+| comparator_held_larger, comparator_search_mean | A decision on 0.5 mV; two searches' mean about a 5 mV offset | correct; within 0.5 mV | wrong in one order at fast (pending); -0.25 mV | fast, slow |
+| core_rejection, core_steady (signoff/aegle_core.toml) | The core alone at the table's pins | 25 dB, 1 mV | not run in this run (no vdd_dig); 32.5 dB, 0.30 mV before the loop | slow |
 
-The planted faults startup_gate_on_vss, quiet_dead_bias, lo2x_inductor_copied and pair_gate_on_other_bus
-were each caught. The model bench's rejection error was 0.09, 0.50, 0.18 and 0.16 dB at typical, slow,
-slow_hot and fast, on the line that binds in the circuit (7.2 GHz at typical, 9.6 GHz at slow and slow_hot,
-2.4 GHz at fast). The tune bench read the lo2x tank under drive 0.15 to 0.50% from 4.8 GHz at the same
-corners. On one thread a lo run took 65 to 73 s of CPU (the plan's budget is 90 s), a trim search 242 to
-352 s (budget 10 minutes), a quiet run 38 to 40 s and a ports run 2 to 3 s (budget 2 minutes), and a model
-bench run 93 to 102 s; the spec group took 747 s and the faults 81 s of the run. The low-power amplitude at
-slow_hot (28% above its limit), power_low at typical (11.5%) and doubler_tank_bottom at fast (1.0%) have the
-least margin.
+Calibrated mode at typical: the cal bench at commit d8df5dd (`signoff sim signoff/aegle.toml cal --corner
+typical --samples 0`, outside the fresh-clone run, same circuit), with every analog part of the loop on
+transistors, the extracted core and the logic in Icarus. From presets 46 and 35 the short calibration held
+code_b 45 and code_d 34.
+
+| Row | Figure | Limit | Result |
+|---|---|---|---|
+| cal_amplitude | Amplitude imbalance after cal_done | at most 1% | 0.12% |
+| cal_phase | Phase imbalance after cal_done | at most 5 deg | 0.51 deg |
+| cal_output | 4.8 GHz amplitude after cal_done | at least 150 mV | 254.0 mV |
+| cal_tank | lo2x tank from 4.8 GHz at the held codes (zero phase) | at most 1% | 0.64% |
+| cal_short_time | cal_start to cal_done, short calibration | at most 16 us | 2.14 us |
+| cal_steady | Slow nodes' drift over the window | at most 1 mV | 0.42 mV |
+| cal_drive | Drive simulated | at most 2 us | 2.63 us, missed and pending (23 minutes of CPU against 15) |
+| cal_time (signoff/aegle_cal.toml) | Full calibration in the logic's testbench | at most 16 us | 25.6 us, missed and pending |
+| cal_bench, cal_reset (signoff/aegle_cal.toml) | Failures of the logic's testbench and reset test | 0 | 0, 0 |
+
+Supply power after calibration is 880.3 uW (860.9 uW in table mode at typical; the two DAC strings draw
+7.5 uA each in the dac bench, and the rest is the loop's logic-side drive and detector bias settling).
+
+The planted faults lo2x_inductor_copied, startup_gate_on_vss, dac_taps_crossed, cal_same_order and
+pair_gate_on_other_bus were each caught; quiet_dead_bias could not be judged, since its row fails at fast
+without it. With the loop's 166 devices in every whole-circuit run, a lo run took 177 to 226 s of CPU (the
+plan's budget is 90 s), a trim search 707 to 1217 s (budget 10 minutes), a quiet run 98 to 126 s, and the
+spec group of signoff/aegle.toml 3774 s of the run. The run took 66.5 minutes, 36.5 minutes over the 30-minute
+aim: the cal bench (about 31 minutes of CPU) started only after the other benches, 36 minutes in.
 
 ## Ports
 

@@ -13,6 +13,10 @@ the run that made it. The corners are typical (tt, 0.9 V, 27 C), slow (ss, 0.81 
 The source is 2.4 GHz at -10 dBm available from 50 ohm, each LO output carries 50 fF, and lo2x carries
 150 fF in series with 40 ohm (the divider's pump port).
 
+The tables and curves below predate the calibration loop's blocks, whose loads (3.3 fF on each LO net and
+on lo2x with the loop off) moved the table-mode figures by little: the README's results table gives the CI
+run with them, and its calibrated-mode rows. The loop itself is described in the README, "Calibrated mode".
+
 The design has no logic. lp is a static pin, and vcb and vcd are analog, so there is no logic testbench,
 reset test or digital flow.
 

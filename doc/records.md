@@ -1131,7 +1131,13 @@ The output peaks near code 32, and the outputs 16 codes either side are equal ne
 above the peak, as the model's C-V asymmetry predicts. The difference of the chord's ends changes by about
 0.35 mV a code there, so the presets are 46 for vcb and 35 for vcd.
 
-CAL_RESULTS
+The cal bench at commit d8df5dd (`signoff sim signoff/aegle.toml cal --corner typical --samples 0`, extracted
+core, the loop's blocks as schematics) held code_b 45 (vcb_t at 37.70% of vdd) and code_d 34 (33.48%), with
+cal_done 2.14 us after cal_start. Over the window: amplitude error -0.12%, phase error -0.51 deg, 4.8 GHz
+253.95 mV, rejection 35.5 dB, the lo2x tank 0.64% below 4.8 GHz at the held codes, supply power 880.3 uW and
+drift 0.42 mV (var_x). The run simulated 2.63 us of drive and took 1395 s of CPU, against the plan's 2 us and
+15 minutes. An earlier run at commit a88860f failed in the fresh clone because ngspice lowercased the
+absolute path of the logic's VVP, so the logic never ran; the deck now names it from its own folder.
 
 # Earlier records of the schematic
 

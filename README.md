@@ -98,7 +98,7 @@ The project's own rows in the same run, table mode:
 | detector_settle, detector_settle_loaded | det_b after the switch-over, alone and into the comparator | at most 30 ns | 44.4, 72.7 ns, missed and pending | slow, fast |
 | detector_path_mismatch | Shared detector path, 30 samples | at most 0.5% at 3 sigma | 4.03%, missed and pending | typical |
 | comparator_held_larger, comparator_search_mean | A decision on 0.5 mV; two searches' mean about a 5 mV offset | correct; within 0.5 mV | wrong in one order at fast (pending); -0.25 mV | fast, slow |
-| core_rejection, core_steady (signoff/aegle_core.toml) | The core alone at the table's pins | 25 dB, 1 mV | not run in this run (no vdd_dig); 32.5 dB, 0.30 mV before the loop | slow |
+| core_rejection, core_steady (signoff/aegle_core.toml) | The core alone at the table's pins; `signoff run signoff/aegle_core.toml` at commit d8df5dd, SIGNOFF PASS, since that run had no vdd_dig | 25 dB, 1 mV | 33.2 dB, 0.33 mV | slow |
 
 Calibrated mode at typical: the cal bench at commit d8df5dd (`signoff sim signoff/aegle.toml cal --corner
 typical --samples 0`, outside the fresh-clone run, same circuit), with every analog part of the loop on
@@ -118,7 +118,7 @@ code_b 45 and code_d 34.
 | cal_bench, cal_reset (signoff/aegle_cal.toml) | Failures of the logic's testbench and reset test | 0 | 0, 0 |
 
 Supply power after calibration is 880.3 uW (860.9 uW in table mode at typical; the two DAC strings draw
-7.5 uA each in the dac bench, and the rest is the loop's logic-side drive and detector bias settling).
+7.5 uA each in the dac bench; the rest of the 19 uW was not traced).
 
 The planted faults lo2x_inductor_copied, startup_gate_on_vss, dac_taps_crossed, cal_same_order and
 pair_gate_on_other_bus were each caught; quiet_dead_bias could not be judged, since its row fails at fast

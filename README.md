@@ -41,6 +41,12 @@ In calibrated mode the pins are disconnected and two DACs drive the tuning netwo
 
 ## Results
 
+`.ci/run` of commit d8df5dd in a fresh clone with an empty HOME ended green in 57.9 minutes on 8 cores
+(27.9 minutes over the 30-minute aim): signoff/aegle.toml and signoff/aegle_cal.toml SIGNOFF OPEN with only
+pending items failing, signoff/aegle_core.toml SIGNOFF PASS, exit 0. Its figures equal those below in every
+row that both runs measured, and its cal bench gave the calibrated-mode figures below (code_b 45, code_d 34,
+lo2x tank 0.64%, drive 2.63 us). The commits after it change only this README and doc/records.md.
+
 Table mode: the figures of the CI run of commit a88860f (`.ci/run` in a fresh clone with an empty HOME:
 `make setup test`, `make layout`, then `signoff run` on each configuration; 66.5 minutes on 8 cores, against
 the 30-minute aim). Its table-mode circuit and benches are those of the commits after it, which changed only

@@ -169,7 +169,7 @@ def tuning_point(corner: str, mode: str, table: Path = TUNING_TABLE) -> tuple[fl
 
 def circuit(env: Environment, vcb: float | str, vcd: float | str, power_up: bool = True, drive: bool = True,
             window: float | None = None, lead: float = PACE_LEAD_S, flat: bool = False, ac: bool = False,
-            source_ohm: float = SOURCE_OHM, ramp_s: float = RAMP_S) -> str:
+            source_ohm: float = SOURCE_OHM, ramp_s: float = RAMP_S, pins: str | None = None) -> str:
     """The top level between a 50-ohm source and its real loads.
 
     vcb and vcd are shares of vdd, as numbers or parameter names. From power-up
@@ -180,7 +180,7 @@ def circuit(env: Environment, vcb: float | str, vcd: float | str, power_up: bool
     flat top level places the aegle cell's own instances here, so that a
     small-signal run can reach its inner nets, and ac gives the source a unit
     AC magnitude. The stability runs, which hold the drive at 0 V, set the
-    source's impedance and the ramp's length.
+    source's impedance and the ramp's length. pins drives the loop's pins, table mode unless given.
     """
     sigma = env.inductor_sigma if env.seed else 0
     lp = "{vdd}" if env.low_power else "0"
@@ -193,7 +193,7 @@ def circuit(env: Environment, vcb: float | str, vcd: float | str, power_up: bool
     text = f"""
 vvdd vdd 0 {supply}
 vvdd_dig vdd_dig 0 {{vdd_dig}}
-{table_mode()}
+{table_mode() if pins is None else pins}
 vrf source 0 {source}
 rsource source rf_in {source_ohm:g}
 vcb_pin vcb_source 0 {{{vcb}*vdd}}

@@ -112,18 +112,16 @@ def main():
 
 def calibrated(env: bench.Environment, window: float) -> str:
     """The top level in calibrated mode: cal_en high, a real clock, reset, then cal_start."""
-    body = bench.circuit(env, 0.5, 0.5, window=window)
     period = 1 / CLOCK_HZ
-    lines = [line for line in body.splitlines() if not line.startswith(("vclk ", "vrst_n ", "vcal_en ", "vcal_start "))]
-    lines += [
+    pins = "\n".join([
         "* calibrated mode",
         f"vclk clk 0 pulse(0 {{vdd_dig}} {period / 2:g} {CLOCK_EDGE_S:g} {CLOCK_EDGE_S:g} "
         f"{period / 2 - CLOCK_EDGE_S:g} {period:g})",
         f"vrst_n rst_n 0 pwl(0 0 {RESET_RELEASE_S:g} 0 {RESET_RELEASE_S + CLOCK_EDGE_S:g} {{vdd_dig}})",
         "vcal_en cal_en 0 {vdd_dig}",
         f"vcal_start cal_start 0 pwl(0 0 {CAL_START_S:g} 0 {CAL_START_S + CLOCK_EDGE_S:g} {{vdd_dig}})",
-    ]
-    return "\n".join(lines)
+    ])
+    return bench.circuit(env, 0.5, 0.5, window=window, pins=pins)
 
 
 def logic(vvp: str) -> str:

@@ -292,11 +292,11 @@ def main():
     arguments = parser.parse_args()
 
     data = sweep.specification()
-    bands = []
+    bands, places = [], set()
     for path in arguments.fitted:
         fitted, corner, mode, circuit = sweep.fitted_model(path)
         bands.append(Band(fitted.network.lo_hz, fitted, circuit, sweep.figures(fitted.predict()), path))
-    places = {(sweep.fitted_model(band.source)[1], sweep.fitted_model(band.source)[2]) for band in bands}
+        places.add((corner, mode))
     if len(places) != 1:
         raise sweep.YieldError("the fits are at more than one corner or mode")
     corner, mode = places.pop()

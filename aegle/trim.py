@@ -2,7 +2,6 @@
 
 from __future__ import annotations
 
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 from typing import Callable
@@ -11,9 +10,6 @@ import numpy as np
 
 from . import bench, measure
 from .raw import read_raw
-
-LIMITS = bench.ROOT / "signoff" / "aegle.limits.toml"
-AMPLITUDE_FIGURE = "lo.amplitude_imbalance_pct"
 
 # scans
 COARSE = tuple(np.round(np.arange(0.1, 0.901, 0.1), 3))
@@ -24,16 +20,12 @@ LOCAL_STEPS = (-2, -1, 0, 1, 2)
 MAX_ROUNDS = 3
 # A fit made again after a settled run moves at most this many steps past its old span.
 RECENTRE_STEPS = 4
-# The balun's search refines at most this many candidates, and a candidate whose settled fit
-# missed the amplitude row is not taken again within this distance of it.
+# The balun's search refines at most this many candidates.
 MAX_REFINES = 4
-MISSED_SPAN = 0.03
-# Zero crossings and minima whose phase imbalances lie closer than this are taken as equal,
-# and amplitude balance decides.
+# Zero crossings and minima whose phase imbalances lie closer than this are taken as equal, and the
+# one nearest the middle of the pin's range wins, since it leaves the most range for drift.
 PHASE_TIE_DEG = 0.2
-# The search keeps this far inside the amplitude row, so that the lo bench's own run at the
-# tabled vcb can't read past it.
-AMPLITUDE_MARGIN_PCT = 0.5
+MIDDLE = 0.5
 BIAS_TOLERANCE_V = 2e-3
 TANK_SPAN = 0.1
 
@@ -46,26 +38,6 @@ SCAN_SETTLE_S = 15e-9
 SCAN_LEAD_S = 2e-9
 SCAN_PERIODS = 4
 PERIODS = 8
-
-
-def amplitude_limit(low_power: bool, path: Path = LIMITS) -> float | None:
-    """The specification's bound on amplitude imbalance in %, for the mode, from the locked limits.
-
-    The specification sets it in full mode only, so low-power mode has none of its own.
-    """
-    try:
-        with open(path, "rb") as handle:
-            rows = tomllib.load(handle).get("spec", [])
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise bench.BenchError(f"cannot read the limits: {error}") from None
-    found = [row for row in rows if isinstance(row, dict) and row.get("figure") == AMPLITUDE_FIGURE
-             and bool(row.get("at", {}).get("lp", 0)) == low_power]
-    if not found and low_power:
-        return None
-    if len(found) != 1 or not isinstance(found[0].get("max"), (int, float)) or found[0]["max"] <= 0:
-        raise bench.BenchError(f"{path.name} has no single row on {AMPLITUDE_FIGURE} with a positive max "
-                               f"in {'low-power' if low_power else 'full'} mode")
-    return float(found[0]["max"])
 
 
 @dataclass(frozen=True)
@@ -85,8 +57,7 @@ Evaluate = Callable[[list[tuple[float, float]], bool], list[Point]]
 
 @dataclass(frozen=True)
 class Candidate:
-    """A place in the coarse scan where the phase imbalance is least: a zero crossing, a minimum, or
-    an edge of the vcb range whose amplitude imbalance meets the row."""
+    """A place in the coarse scan where the phase imbalance is least: a zero crossing or a minimum."""
 
     kind: str
     vcb: float
@@ -114,52 +85,24 @@ def candidates(scan: list[Point]) -> list[Candidate]:
     return found
 
 
-def edges(scan: list[Point], bound: float) -> list[Candidate]:
-    """Where the amplitude error crosses +bound or -bound between neighbouring scans."""
-    points = sorted(scan, key=lambda point: point.vcb)
-    found = []
-    for left, right in zip(points, points[1:]):
-        for target in (bound, -bound):
-            a, b = left.amplitude_error_pct - target, right.amplitude_error_pct - target
-            if a * b < 0:
-                weight = a / (a - b)
-                phase = left.phase_error_deg + weight * (right.phase_error_deg - left.phase_error_deg)
-                found.append(Candidate("edge", left.vcb + weight * (right.vcb - left.vcb), abs(phase), target))
-    return found
+def ranked(scan: list[Point]) -> list[Candidate]:
+    """Zeros and minima of the phase error, least phase imbalance first.
 
-
-def ranked(scan: list[Point], limit: float | None, row: float | None = None) -> list[Candidate]:
-    """Candidates that meet the amplitude bound, best first; with no bound, all of them.
-
-    Where no zero or minimum meets the bound, the edges of the range that meets
-    it join in, since the least phase imbalance there lies on such an edge.
-    Those within PHASE_TIE_DEG of the least phase imbalance come first, in order
-    of amplitude balance, and the rest follow in order of phase imbalance.
-    Otherwise the edges follow the zeros and minima, in order of phase
-    imbalance, for a search whose settled runs find that none of those meets it.
+    Those within PHASE_TIE_DEG of the least come first, nearest the middle of
+    the pin's range first, and the rest follow in order of phase imbalance.
+    The amplitude error takes no part.
     """
     found = candidates(scan)
-    later = []
-    if limit is not None:
-        if any(abs(candidate.amplitude_pct) <= limit for candidate in found):
-            later = sorted(edges(scan, limit), key=lambda candidate: candidate.phase_deg)
-        else:
-            found += edges(scan, limit)
     if not found:
         raise bench.BenchError("the phase error has no zero crossing and no interior minimum over the vcb scan: "
                                + describe(scan))
-    eligible = [candidate for candidate in found if limit is None or abs(candidate.amplitude_pct) <= limit]
-    if not eligible:
-        listed = ", ".join(f"{candidate.kind} at {candidate.vcb:.3f} with {candidate.amplitude_pct:+.2f}%" for candidate in found)
-        within = f"the amplitude row of {limit:g}%" if row is None else f"the amplitude row of {row:g}% less {row - limit:g}%"
-        raise bench.BenchError(f"no vcb of least phase imbalance meets {within}: {listed}")
-    best = min(candidate.phase_deg for candidate in eligible)
+    best = min(candidate.phase_deg for candidate in found)
 
     def order(candidate):
         tied = candidate.phase_deg <= best + PHASE_TIE_DEG
-        return (not tied, abs(candidate.amplitude_pct) if tied else candidate.phase_deg)
+        return (not tied, abs(candidate.vcb - MIDDLE) if tied else candidate.phase_deg)
 
-    return sorted(eligible, key=order) + later
+    return sorted(found, key=order)
 
 
 def describe(points: list[Point]) -> str:
@@ -366,11 +309,7 @@ class Balun:
 
     def phase_offset(self, vcb: float) -> float | None:
         """How far the phase error at a vcb setting lies from that at the optimum, in either
-        direction, where the setting lies within the fit.
-
-        It is a distance rather than a loss, because where the optimum sits on the edge of the
-        amplitude row a setting past that edge has less phase imbalance and more amplitude imbalance.
-        """
+        direction, where the setting lies within the fit."""
         value = self.phase.at(vcb)
         return None if value is None else abs(value - self.phase_error_deg)
 
@@ -400,75 +339,33 @@ def local(center: float, step: float) -> list[float]:
     return [round(center + index * step, 6) for index in LOCAL_STEPS]
 
 
-def constrained(phase: Fit, amplitude: Fit, bound: float) -> float | None:
-    """Least |phase| over the fit's span where |amplitude| meets the bound: at a zero, the phase's
-    vertex or an edge of the range that meets it. None where no part of the span meets it."""
-    low, high = phase.span
-    places = [low, high]
-    places += real_roots(phase.model)
-    turn = vertex(phase.model)
-    if turn is not None:
-        places.append(turn)
-    for target in (bound, -bound):
-        places += real_roots(amplitude.model - target)
-    feasible = [place for place in places
-                if low - 1e-9 <= place <= high + 1e-9 and abs(amplitude.model(place)) <= bound + 1e-9]
-    if not feasible:
-        return None
-    return min(feasible, key=lambda place: (round(abs(float(phase.model(place))), 9), abs(float(amplitude.model(place)))))
+def balun(evaluate: Evaluate, vcd: float) -> Balun:
+    """Least phase imbalance over vcb: the zero of the phase error, or its minimum where it has none.
 
-
-def balun(evaluate: Evaluate, vcd: float, limit: float | None) -> Balun:
-    """Least phase imbalance over vcb whose amplitude imbalance meets the row, where there is one.
-
-    A coarse scan finds the zero crossings and minima, and the best of those
-    that meet the amplitude row, less AMPLITUDE_MARGIN_PCT, is refined. Where
-    none does, the edges of the range that meets it are refined instead. Each
-    settled run tells how far the scans read the phase and amplitude errors off
-    (their levels), and where a settled fit misses the row or its optimum leaves
-    the fit's span, the coarse scan is ranked again with those levels added,
-    without the places that have missed.
+    A coarse scan finds the zero crossings and minima, and the best is refined
+    by a local fit and one settled run. Each settled run tells how far the scans
+    read the phase error off (its level), and where the optimum leaves the fit's
+    span, the coarse scan is ranked again with that level added.
     """
     scan = evaluate([(share, vcd) for share in COARSE], False)
-    bound = None if limit is None else limit - AMPLITUDE_MARGIN_PCT
     phase_figure = lambda point: point.phase_error_deg
     amplitude_figure = lambda point: point.amplitude_error_pct
     out_figure = lambda point: point.out_mv
-    levels = (0.0, 0.0)
-    missed: list[tuple[str, float]] = []
+    level = 0.0
     notes = []
     for _ in range(MAX_REFINES):
-        corrected = [Point(point.vcb, point.vcd, point.phase_error_deg + levels[0],
-                           point.amplitude_error_pct + levels[1], point.out_mv) for point in scan]
-        queue = [candidate for candidate in ranked(corrected, bound, limit)
-                 if not any(candidate.kind == kind and abs(candidate.vcb - place) <= MISSED_SPAN for kind, place in missed)]
-        if not queue:
-            break
-        candidate = queue[0]
-        if candidate.kind == "edge":
-            seek = lambda point, target=candidate.amplitude_pct: point.amplitude_error_pct - target
-            offset = levels[1]
-        else:
-            seek, offset = phase_figure, levels[0]
+        corrected = [Point(point.vcb, point.vcd, point.phase_error_deg + level, point.amplitude_error_pct, point.out_mv)
+                     for point in scan]
+        candidate = ranked(corrected)[0]
         try:
-            run, (_, phase, amplitude, out) = settled_fit(evaluate, "vcb", vcd, seek, (phase_figure, amplitude_figure, out_figure),
-                                                          "least", candidate.vcb, VCB_STEP, offset, rounds=1)
+            run, (_, phase, amplitude, out) = settled_fit(evaluate, "vcb", vcd, phase_figure, (phase_figure, amplitude_figure, out_figure),
+                                                          "least", candidate.vcb, VCB_STEP, level, rounds=1)
         except OutsideSpan as error:
-            levels = (error.levels[1], error.levels[2])
+            level = error.levels[1]
             notes.append(f"{candidate.kind} near vcb {candidate.vcb:.4f} settles outside its fit")
             continue
-        levels = (phase.level, amplitude.level)
-        if bound is None:
-            return Balun(phase, amplitude, run, out)
-        optimum = constrained(phase, amplitude, bound)
-        if optimum is not None:
-            return Balun(Fit(optimum, phase.model, phase.span, phase.level),
-                         Fit(optimum, amplitude.model, amplitude.span, amplitude.level), run,
-                         Fit(optimum, out.model, out.span, out.level))
-        missed.append((candidate.kind, run.vcb))
-        notes.append(f"{candidate.kind} near vcb {run.vcb:.4f} settles at {run.amplitude_error_pct:+.2f}%")
-    raise bench.BenchError(f"no vcb of least phase imbalance meets the amplitude row of {limit:g}% "
-                           f"(less {AMPLITUDE_MARGIN_PCT:g}%) once settled, after {len(notes)} settled fits: "
+        return Balun(phase, amplitude, run, out)
+    raise bench.BenchError(f"no vcb of least phase imbalance settled inside its fit after {len(notes)} settled fits: "
                            + "; ".join(notes))
 
 

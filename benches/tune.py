@@ -12,11 +12,9 @@ from aegle import bench, trim, varactor
 def main():
     env = bench.Environment.from_signoff()
     table_vcb, table_vcd = bench.tuning_point(env.corner, env.mode)
-    # The specification's amplitude row is in full mode, and low-power mode is held to the same balance.
-    limit = trim.amplitude_limit(False)
 
     search = trim.Search(env)
-    balun = trim.balun(search.evaluate, table_vcd, limit)
+    balun = trim.balun(search.evaluate, table_vcd)
     doubler = trim.doubler(search.evaluate, balun.vcb, balun)
     # The row takes the tank's small-signal resonance at the vcd of peak output; the same tank under
     # drive comes from the doubler's settled run beside it.
@@ -50,6 +48,7 @@ def main():
         "vcb_optimum_pct": 100 * balun.vcb,
         "vcd_optimum_pct": 100 * doubler.vcd,
         "phase_error_deg": balun.phase_error_deg,
+        "amplitude_error_pct": balun.amplitude_error_pct,
         "amplitude_imbalance_pct": abs(balun.amplitude_error_pct),
         "phase_slope_deg_per_v": balun.phase.slope / env.vdd,
         "amplitude_slope_pct_per_mv": balun.amplitude.slope / (1e3 * env.vdd),

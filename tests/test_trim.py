@@ -1,16 +1,11 @@
-import tempfile
 import unittest
-from pathlib import Path
 
 import numpy as np
 
 from aegle.bench import BenchError
 from aegle.trim import (
-    COARSE, Fit, Point, amplitude_limit, balun, candidates, doubler, least_magnitude, parabola_peak, quadratic, ranked,
-    real_roots,
+    COARSE, Fit, Point, balun, candidates, doubler, least_magnitude, parabola_peak, quadratic, ranked, real_roots,
 )
-
-LIMIT = 4.0
 
 
 def point(vcb=0.5, vcd=0.5, phase=0.0, amplitude=0.0, out=100.0):
@@ -52,41 +47,36 @@ def two_zeros(vcb):
 
 
 class TwoZeros(unittest.TestCase):
-    def test_good_zero_first(self):
+    def test_the_zero_nearer_the_middle(self):
         circuit = Circuit(two_zeros, lambda vcb: -25 * (vcb - 0.45))
-        found = balun(circuit.evaluate, 0.4, LIMIT)
+        found = balun(circuit.evaluate, 0.4)
         self.assertAlmostEqual(found.vcb, 0.45, delta=5e-4)
         self.assertLess(abs(found.phase_error_deg), 0.01)
         self.assertLess(abs(found.amplitude_error_pct), 0.1)
 
-    def test_good_zero_second(self):
-        circuit = Circuit(two_zeros, lambda vcb: 25 * (vcb - 0.67))
-        found = balun(circuit.evaluate, 0.4, LIMIT)
-        self.assertAlmostEqual(found.vcb, 0.67, delta=5e-4)
-        self.assertLess(abs(found.amplitude_error_pct), 0.1)
+    def test_amplitude_takes_no_part(self):
+        # The zero at 0.45 has 5.5% of amplitude error and the one at 0.67 none, and 0.45 is still taken.
+        for amplitude in (lambda vcb: 25 * (vcb - 0.67), lambda vcb: -25 * (vcb - 0.67), lambda vcb: 9.0):
+            circuit = Circuit(two_zeros, amplitude)
+            found = balun(circuit.evaluate, 0.4)
+            self.assertAlmostEqual(found.vcb, 0.45, delta=5e-4)
+            self.assertAlmostEqual(found.amplitude_error_pct, amplitude(0.45), delta=0.05)
 
-    def test_with_no_row_amplitude_balance_decides(self):
-        circuit = Circuit(two_zeros, lambda vcb: -25 * (vcb - 0.45) - 4.5)
-        self.assertAlmostEqual(balun(circuit.evaluate, 0.4, None).vcb, 0.45, delta=5e-4)
-
-    def test_both_good_goes_to_amplitude_balance(self):
-        circuit = Circuit(two_zeros, lambda vcb: 3 - 10 * (vcb - 0.45))
-        self.assertAlmostEqual(balun(circuit.evaluate, 0.4, LIMIT).vcb, 0.67, delta=5e-4)
+    def test_either_order(self):
+        mirrored = lambda vcb: two_zeros(1.12 - vcb)
+        found = balun(Circuit(mirrored, lambda vcb: 0.0).evaluate, 0.4)
+        self.assertAlmostEqual(found.vcb, 0.45, delta=5e-4)
+        shifted = lambda vcb: two_zeros(vcb + 0.12)
+        found = balun(Circuit(shifted, lambda vcb: 0.0).evaluate, 0.4)
+        self.assertAlmostEqual(found.vcb, 0.55, delta=5e-4)
 
     def test_slopes_at_the_zero(self):
         circuit = Circuit(two_zeros, lambda vcb: -25 * (vcb - 0.45))
-        found = balun(circuit.evaluate, 0.4, LIMIT)
+        found = balun(circuit.evaluate, 0.4)
         exact = 600 * (0.45 - 0.67) * (1.1 - 0.45)
         self.assertAlmostEqual(found.phase.slope, exact, delta=0.02 * abs(exact))
         self.assertAlmostEqual(found.amplitude.slope, -25, delta=0.5)
         self.assertEqual(circuit.settled, 1)
-
-    def test_a_settled_miss_falls_to_the_next(self):
-        # The scans put the first zero's amplitude error inside the row, and settled runs put it outside.
-        circuit = Circuit(two_zeros, lambda vcb: -4.5 if vcb < 0.56 else 0.5,
-                          scan_amplitude=lambda vcb: -3.0 if vcb < 0.56 else 3.5)
-        self.assertAlmostEqual(balun(circuit.evaluate, 0.4, LIMIT).vcb, 0.67, delta=5e-4)
-        self.assertEqual(circuit.settled, 2)
 
 
 class SettledLevel(unittest.TestCase):
@@ -95,7 +85,7 @@ class SettledLevel(unittest.TestCase):
 
     def test_fit_is_made_again_around_the_settled_zero(self):
         circuit = Circuit(lambda vcb: -15 * (vcb - 0.45), lambda vcb: -2 * (vcb - 0.45), phase_offset=0.5)
-        found = balun(circuit.evaluate, 0.4, LIMIT)
+        found = balun(circuit.evaluate, 0.4)
         self.assertAlmostEqual(found.vcb, 0.45, delta=1e-3)
         self.assertLess(abs(found.phase_error_deg), 0.02)
         self.assertEqual(circuit.settled, 2)
@@ -111,101 +101,58 @@ class SettledLevel(unittest.TestCase):
 
         circuit = Drifting(lambda vcb: -15 * (vcb - 0.45), lambda vcb: -2 * (vcb - 0.45), phase_offset=0.0)
         with self.assertRaisesRegex(BenchError, "after 4 settled fits"):
-            balun(circuit.evaluate, 0.4, LIMIT)
+            balun(circuit.evaluate, 0.4)
         self.assertEqual(circuit.settled, 4)
 
 
 class Minimum(unittest.TestCase):
     def test_smooth_minimum_without_a_zero(self):
         circuit = Circuit(lambda vcb: 1.5 + 40 * (vcb - 0.52) ** 2, lambda vcb: 10 * (vcb - 0.5))
-        found = balun(circuit.evaluate, 0.4, LIMIT)
+        found = balun(circuit.evaluate, 0.4)
         self.assertAlmostEqual(found.vcb, 0.52, delta=1e-3)
         self.assertAlmostEqual(found.phase_error_deg, 1.5, delta=0.01)
         self.assertAlmostEqual(found.phase.slope, 0, delta=0.1)
 
     def test_a_larger_shift_costs_little(self):
         circuit = Circuit(lambda vcb: 1.5 + 40 * (vcb - 0.52) ** 2, lambda vcb: 10 * (vcb - 0.5), shift=0.003)
-        self.assertAlmostEqual(balun(circuit.evaluate, 0.4, LIMIT).vcb, 0.52, delta=3.5e-3)
+        self.assertAlmostEqual(balun(circuit.evaluate, 0.4).vcb, 0.52, delta=3.5e-3)
 
     def test_negative_minimum(self):
         circuit = Circuit(lambda vcb: -2 - 30 * (vcb - 0.38) ** 2, lambda vcb: 1.0)
-        self.assertAlmostEqual(balun(circuit.evaluate, 0.4, LIMIT).vcb, 0.38, delta=1e-3)
+        self.assertAlmostEqual(balun(circuit.evaluate, 0.4).vcb, 0.38, delta=1e-3)
 
     def test_zero_beats_a_shallower_minimum(self):
         # |phase| has a minimum of 1 deg near 0.25 and a zero near 0.7
         phase = lambda vcb: 1 + 80 * (vcb - 0.25) ** 2 - 40 * max(vcb - 0.45, 0) ** 1.5 * 10
         scan = [point(vcb=share, phase=phase(share)) for share in COARSE]
-        kinds = [candidate.kind for candidate in ranked(scan, LIMIT)]
+        kinds = [candidate.kind for candidate in ranked(scan)]
         self.assertEqual(kinds[0], "zero")
         self.assertIn("minimum", kinds)
 
 
-class EdgeOfTheRow(unittest.TestCase):
-    """Both zeros miss the row less its margin, so the least phase lies where the amplitude meets it."""
+class AnUnbalancedOptimum(unittest.TestCase):
+    """The least phase imbalance is taken whatever the amplitude error there."""
 
-    def test_better_edge_on_the_right(self):
-        circuit = Circuit(two_zeros, lambda vcb: -40 * (vcb - 0.56))
-        found = balun(circuit.evaluate, 0.4, LIMIT)
-        self.assertAlmostEqual(found.vcb, 0.6475, delta=1e-3)
-        self.assertAlmostEqual(found.amplitude_error_pct, -3.5, delta=0.02)
-        self.assertAlmostEqual(found.phase_error_deg, two_zeros(0.6475), delta=0.05)
-
-    def test_better_edge_on_the_left(self):
-        circuit = Circuit(lambda vcb: two_zeros(1.12 - vcb), lambda vcb: 40 * (vcb - 0.56))
-        found = balun(circuit.evaluate, 0.4, LIMIT)
-        self.assertAlmostEqual(found.vcb, 0.4725, delta=1e-3)
-        self.assertAlmostEqual(found.amplitude_error_pct, -3.5, delta=0.02)
-
-    def test_settled_zero_past_the_margin_moves_to_the_edge(self):
-        # The scans read the zero's amplitude error 0.6% low, so it looks eligible until it settles.
-        amplitude = lambda vcb: 3.8 + 30 * (vcb - 0.45)
-        circuit = Circuit(two_zeros, amplitude, scan_amplitude=lambda vcb: amplitude(vcb) - 0.6)
-        found = balun(circuit.evaluate, 0.4, LIMIT)
-        self.assertAlmostEqual(found.vcb, 0.44, delta=1e-3)
-        self.assertLessEqual(abs(found.amplitude_error_pct), LIMIT - 0.5 + 1e-6)
-
-
-    def test_settled_zero_far_past_the_row_falls_to_the_edge(self):
-        # Settled runs put the zero at 0.45 with -5% amplitude error, and the scans read the amplitude
-        # 2% high there, so the zero looks eligible; the fit's span doesn't reach the row's edge at 0.4875.
-        amplitude = lambda vcb: -5 + 40 * (vcb - 0.45)
+    def test_zero_far_past_the_row(self):
+        amplitude = lambda vcb: -7 + 40 * (vcb - 0.45)
         circuit = Circuit(lambda vcb: -15 * (vcb - 0.45), amplitude, scan_amplitude=lambda vcb: amplitude(vcb) + 2)
-        found = balun(circuit.evaluate, 0.4, LIMIT)
-        self.assertAlmostEqual(found.vcb, 0.4875, delta=1e-3)
-        self.assertAlmostEqual(found.amplitude_error_pct, -3.5, delta=0.02)
-        self.assertAlmostEqual(found.phase_error_deg, -15 * 0.0375, delta=0.02)
-        # the zero's settled run sets the levels, so the edge's fit needs one settled run more
-        self.assertEqual(circuit.settled, 2)
-
-    def test_zero_that_settles_outside_its_fit_and_the_row(self):
-        # The scans read the phase 0.5 deg high and the amplitude 2% high, so their zero lies at 0.484
-        # with -1.6%, while the settled zero lies at 0.45 with -5%. The first settled run gives both
-        # levels, and the ranking made again with them goes straight to the row's edge.
-        amplitude = lambda vcb: -5 + 40 * (vcb - 0.45)
-        circuit = Circuit(lambda vcb: -15 * (vcb - 0.45), amplitude, phase_offset=0.5,
-                          scan_amplitude=lambda vcb: amplitude(vcb) + 2)
-        found = balun(circuit.evaluate, 0.4, LIMIT)
-        self.assertAlmostEqual(found.vcb, 0.4875, delta=1e-3)
-        self.assertAlmostEqual(found.amplitude_error_pct, -3.5, delta=0.02)
-        self.assertEqual(circuit.settled, 2)
-
-class NoPointMeetsTheRow(unittest.TestCase):
-    def test_two_zeros_both_unbalanced(self):
-        circuit = Circuit(two_zeros, lambda vcb: 6 + vcb)
-        with self.assertRaisesRegex(BenchError, "amplitude row of 4%"):
-            balun(circuit.evaluate, 0.4, LIMIT)
-        self.assertEqual(circuit.settled, 0)
+        found = balun(circuit.evaluate, 0.4)
+        self.assertAlmostEqual(found.vcb, 0.45, delta=1e-3)
+        self.assertAlmostEqual(found.amplitude_error_pct, -7, delta=0.05)
+        self.assertEqual(circuit.settled, 1)
 
     def test_minimum_unbalanced_in_either_sign(self):
         for amplitude in (-4.5, 4.5):
             circuit = Circuit(lambda vcb: 1.5 + 40 * (vcb - 0.52) ** 2, lambda vcb, a=amplitude: a)
-            with self.subTest(amplitude=amplitude), self.assertRaisesRegex(BenchError, "amplitude row"):
-                balun(circuit.evaluate, 0.4, LIMIT)
+            with self.subTest(amplitude=amplitude):
+                found = balun(circuit.evaluate, 0.4)
+                self.assertAlmostEqual(found.vcb, 0.52, delta=1e-3)
+                self.assertAlmostEqual(found.amplitude_error_pct, amplitude, delta=1e-6)
 
     def test_monotonic_phase_fails(self):
         circuit = Circuit(lambda vcb: 5 - 3 * vcb, lambda vcb: 0.0)
         with self.assertRaisesRegex(BenchError, "no zero crossing and no interior minimum"):
-            balun(circuit.evaluate, 0.4, LIMIT)
+            balun(circuit.evaluate, 0.4)
 
 
 class Candidates(unittest.TestCase):
@@ -216,13 +163,23 @@ class Candidates(unittest.TestCase):
             found = candidates(order)
             zeros = [(round(candidate.vcb, 6), round(candidate.amplitude_pct, 6)) for candidate in found if candidate.kind == "zero"]
             self.assertEqual(zeros, [(0.35, 0.0), (0.55, -9.0)])
-            self.assertEqual(ranked(order, LIMIT)[0].vcb, 0.35)
+            self.assertAlmostEqual(ranked(order)[0].vcb, 0.55)
 
-    def test_tie_goes_to_amplitude_balance(self):
+    def test_tie_goes_to_the_middle(self):
+        # zeros at 0.25 and 0.55, the nearer one to the middle with the worse amplitude error
         scan = [point(vcb=share, phase=phase, amplitude=amplitude) for share, phase, amplitude in
-                ((0.2, 1.0, -3.5), (0.3, -1.0, -3.0), (0.5, -0.5, 0.5), (0.6, 0.5, 1.0))]
-        self.assertAlmostEqual(ranked(scan, LIMIT)[0].vcb, 0.55)
-        self.assertAlmostEqual(ranked(list(reversed(scan)), LIMIT)[0].vcb, 0.55)
+                ((0.2, 1.0, 0.0), (0.3, -1.0, 0.0), (0.5, -0.5, -9.0), (0.6, 0.5, -9.0))]
+        self.assertAlmostEqual(ranked(scan)[0].vcb, 0.55)
+        self.assertAlmostEqual(ranked(list(reversed(scan)))[0].vcb, 0.55)
+        # zeros at 0.35 and 0.75
+        scan = [point(vcb=share, phase=phase) for share, phase in ((0.3, 1.0), (0.4, -1.0), (0.7, -0.5), (0.8, 0.5))]
+        self.assertAlmostEqual(ranked(scan)[0].vcb, 0.35)
+        self.assertAlmostEqual(ranked(list(reversed(scan)))[0].vcb, 0.35)
+
+    def test_a_clear_least_beats_the_middle(self):
+        scan = [point(vcb=share, phase=phase) for share, phase in
+                ((0.1, 2.0), (0.2, 0.5), (0.3, 1.0), (0.5, 2.5), (0.6, 2.0), (0.7, 3.0))]
+        self.assertAlmostEqual(ranked(scan)[0].vcb, 0.2)
 
 
 class Fits(unittest.TestCase):
@@ -291,7 +248,7 @@ class Doubler(unittest.TestCase):
         out = lambda vcd: 240 - 285 * (vcd - 0.41) ** 2
         across = lambda vcb: 60 * (vcb - 0.45)
         circuit = Circuit(lambda vcb: -15 * (vcb - 0.45), lambda vcb: -2 * (vcb - 0.45), phase_offset=0.2, across=across)
-        found = balun(circuit.evaluate, 0.4, LIMIT)
+        found = balun(circuit.evaluate, 0.4)
         self.assertEqual(circuit.settled, 1)
         self.assertGreater(abs(found.settled.vcb - found.vcb), 0.003)
         result = doubler(circuit.evaluate, found.vcb, found)
@@ -304,7 +261,7 @@ class Doubler(unittest.TestCase):
 
     def test_a_balun_run_outside_the_span_takes_a_run_of_its_own(self):
         circuit = Circuit(lambda vcb: -15 * (vcb - 0.45), lambda vcb: -2 * (vcb - 0.45))
-        found = balun(circuit.evaluate, 0.25, LIMIT)
+        found = balun(circuit.evaluate, 0.25)
         result = doubler(circuit.evaluate, found.vcb, found)
         self.assertEqual(circuit.settled, 2)
         self.assertTrue(result.settled.settled)
@@ -315,27 +272,3 @@ class Doubler(unittest.TestCase):
         scan = [point(vcd=x, out=200 - 1000 * (x - 0.37) ** 2) for x in (0.3, 0.5, 0.7)]
         self.assertAlmostEqual(parabola_peak(scan), 0.37, places=6)
         self.assertAlmostEqual(parabola_peak(list(reversed(scan))), 0.37, places=6)
-
-
-class Limits(unittest.TestCase):
-    def test_the_locked_rows(self):
-        self.assertEqual(amplitude_limit(False), 4.0)
-        self.assertIsNone(amplitude_limit(True))
-
-    def test_rows_by_mode(self):
-        with tempfile.TemporaryDirectory() as folder:
-            path = Path(folder) / "limits.toml"
-            path.write_text('[[spec]]\nname = "a"\nfigure = "lo.amplitude_imbalance_pct"\nmax = 4\n'
-                            '[[spec]]\nname = "b"\nfigure = "lo.amplitude_imbalance_pct"\nmax = 6\nat = {lp = 1}\n')
-            self.assertEqual((amplitude_limit(False, path), amplitude_limit(True, path)), (4.0, 6.0))
-
-    def test_missing_or_garbled_limits_fail(self):
-        with tempfile.TemporaryDirectory() as folder:
-            path = Path(folder) / "limits.toml"
-            for text in ('[[spec]]\nname = "a"\nfigure = "lo.phase_imbalance_deg"\nmax = 5\n', '[[spec]\nname = ',
-                         '[[spec]]\nname = "a"\nfigure = "lo.amplitude_imbalance_pct"\nmin = 1\n'):
-                path.write_text(text)
-                with self.subTest(text=text), self.assertRaises(BenchError):
-                    amplitude_limit(False, path)
-            with self.assertRaises(BenchError):
-                amplitude_limit(False, Path(folder) / "absent.toml")

@@ -8,6 +8,8 @@ space := $(empty) $(empty)
 list = $(subst $(space),$(comma),$(strip $(1)))
 
 # records outside CI
+# the corners of the specification's ranges that CI leaves out (records/corners.toml)
+EXTRA_CORNERS := ss_099_cold ss_099_hot tt_081_cold tt_081_hot tt_099_cold tt_099_hot ff_081_cold ff_081_hot ff_099_cold
 CROSSINGS := slow_bcs fast_low_bcs fast_low_wcs fast_cold
 CROSSING_BENCHES := startup tanks doubler
 SOURCE_OHMS := 10 200 1000 1e12
@@ -21,13 +23,13 @@ CURVES := tanks tuning doubler spectrum drive band
 RECORDS := tanks doubler spectrum drive band
 DRIVES := -16 -14 -12 -10 -8 -6 -4
 BAND_GHZ := 2.402 2.441 2.48
-TUNE_RUNS ?= build/signoff/aegle.sim.tune/spec/tune
+TUNE_RUNS ?= build/tune/spec/tune
 TUNE_COMMIT ?= 807c860
 CURVE_DRAW := $(PYTHON) tools/curves.py
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup test signoff layout layout-png tune tanks doubler varactor stability mismatch mismatch-bare yield crossings noise \
+.PHONY: all setup test signoff layout layout-png tune corners tanks doubler varactor stability mismatch mismatch-bare yield crossings noise \
 	clean curves rtl-test calibrate $(addprefix curve-,$(CURVES)) $(addprefix record-,$(RECORDS))
 
 all: setup test signoff
@@ -60,12 +62,16 @@ signoff:
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
-# Trim search at every corner and mode, in parallel; rewrites circuit/tuning.csv.
-# Missed table_* rows are expected here, since the table is what this target renews.
+# Trim search at the four CI corners and the nine others, in both modes, in parallel; rewrites
+# circuit/tuning.csv. Missed table_* rows are expected here, since the table is what this target renews.
 tune:
-	-signoff sim $(CONFIG) tune --corner $(call list,$(CORNERS)) --at lp=0,1
-	$(PYTHON) tools/tuning_table.py build/signoff/aegle.sim.tune/spec/tune/* > build/tuning.csv
+	-signoff sim records/corners.toml tune --corner $(call list,$(CORNERS) $(EXTRA_CORNERS)) --at lp=0,1 --samples 0 --out build/tune
+	$(PYTHON) tools/tuning_table.py build/tune/spec/tune/* > build/tuning.csv
 	mv build/tuning.csv circuit/tuning.csv
+
+# The lo bench at the nine corners that CI leaves out, both modes, at the table's pins
+corners:
+	-signoff sim records/corners.toml lo --corner $(call list,$(EXTRA_CORNERS)) --at lp=0,1 --samples 0 -j $(JOBS) --out build/corners
 
 # Records outside CI: tank resonances over the pins, and the doubler pair over gate swing.
 tanks doubler:

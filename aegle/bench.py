@@ -151,14 +151,17 @@ def low_power(setting: str) -> bool:
     return value == 1
 
 
-def tuning_point(corner: str, mode: str, table: Path = TUNING_TABLE) -> tuple[float, float]:
-    """vcb and vcd of the tuning table, as shares of vdd."""
+def tuning_point(corner: str, mode: str, table: Path = TUNING_TABLE, missing_ok: bool = False) -> tuple[float, float] | None:
+    """vcb and vcd of the tuning table, as shares of vdd; None for a corner and mode that the table
+    lacks, where missing_ok allows it."""
     try:
         with open(table, newline="") as handle:
             rows = [row for row in csv.DictReader(line for line in handle if not line.startswith("#"))]
     except OSError as error:
         raise BenchError(f"cannot read the tuning table: {error}") from None
     found = [row for row in rows if row.get("corner") == corner and row.get("mode") == mode]
+    if not found and missing_ok:
+        return None
     if len(found) != 1:
         raise BenchError(f"{table.name} has {len(found)} rows for corner {corner}, mode {mode}")
     try:

@@ -81,8 +81,23 @@ def candidates(scan: list[Point]) -> list[Candidate]:
         signs = {np.sign(each.phase_error_deg) for each in (before, point, after)}
         magnitude = abs(point.phase_error_deg)
         if len(signs) == 1 and 0 not in signs and magnitude <= abs(before.phase_error_deg) and magnitude <= abs(after.phase_error_deg):
-            found.append(Candidate("minimum", point.vcb, magnitude, point.amplitude_error_pct))
+            # a flat minimum lies where the parabola through the three scans turns
+            place, least = turn(before, point, after)
+            found.append(Candidate("minimum", place, least,
+                                   float(np.interp(place, [before.vcb, point.vcb, after.vcb],
+                                                   [each.amplitude_error_pct for each in (before, point, after)]))))
     return found
+
+
+def turn(before: Point, point: Point, after: Point) -> tuple[float, float]:
+    """Where the parabola through three scans' phase imbalances turns, kept between the outer two, and its value there."""
+    xs = [each.vcb for each in (before, point, after)]
+    ys = [abs(each.phase_error_deg) for each in (before, point, after)]
+    model = np.polynomial.Polynomial.fit(xs, ys, 2).convert()
+    place = vertex(model) if len(model.coef) == 3 and model.coef[2] > 0 else None
+    if place is None or not xs[0] <= place <= xs[2]:
+        return point.vcb, ys[1]
+    return float(place), float(model(place))
 
 
 def ranked(scan: list[Point]) -> list[Candidate]:
@@ -212,7 +227,15 @@ def local_fit(evaluate: Evaluate, axis: str, fixed: float, figure, seek: str, ce
         if estimate is not None and abs(estimate - center) <= step:
             return inside, model, span, estimate
         if estimate is None:
-            estimate = min(span, key=lambda place: score(model(place)))
+            # Past the better edge, a flat least magnitude may lie further than one span away, so the
+            # fit follows its parabola's own optimum there, up to RECENTRE_STEPS steps past the span.
+            edge = min(span, key=lambda place: score(model(place)))
+            estimate = edge
+            if seek == "least":
+                reach = RECENTRE_STEPS * step
+                toward = min(max(unbounded_optimum(model, seek, span), span[0] - reach), span[1] + reach)
+                if (toward - center) * (edge - center) > 0 and abs(toward - center) > abs(edge - center):
+                    estimate = toward
         center = round(estimate, 6)
     raise bench.BenchError(f"the {axis} fit found no optimum near its middle within {MAX_ROUNDS} rounds, last near {center:.3f}")
 

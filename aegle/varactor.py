@@ -35,6 +35,7 @@ def branch(env: bench.Environment, vcd: float, drive_v: float, name: str = "vara
     stop = SETTLE_S + PERIODS / frequency
     body = f"""
 .option method=trap
+vvdd vdd 0 {{vdd}}
 vcb_pin vcb 0 {{0.5*vdd}}
 vcd_pin vcd_source 0 {{{vcd:.6f}*vdd}}
 rcd vcd_source vcd {bench.PIN_OHM:g}
@@ -42,7 +43,7 @@ vlo_p lo_p 0 0
 vlo_n lo_n 0 {{vdd}}
 vdrive lo2x_source 0 dc {{vdd}} ac 1 sin({{vdd}} {drive_v:.6g} {frequency:g})
 vsense lo2x_source lo2x 0
-xtuning 0 vcb vcd lo_p lo_n lo2x aegle_tuning
+xtuning vdd 0 vcb vcd lo_p lo_n lo2x aegle_tuning
 """
     control = (f"ac lin 1 {frequency:g} {frequency:g}\nwrite {name}_small.raw i(vsense)\n"
                f"tran {STEP_S:g} {stop:g} 0 {STEP_S:g}\nwrite {name}_driven.raw v(lo2x) i(vsense)")

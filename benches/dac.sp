@@ -48,7 +48,7 @@ bt8 t8 0 v = v(en) * ((1 - v(edge)) * tap_on(8, floor(v(code_from) + 0.5)) + v(e
 xdac_b vdd_b 0 vdd_dig en s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 s16 t0 t1 t2 t3 t4 t5 t6 t7 t8 out_b aegle_dac
 vsense_b out_b vcb 0
 xdac_d vdd_d 0 vdd_dig en s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14 s15 s16 t0 t1 t2 t3 t4 t5 t6 t7 t8 vcd aegle_dac
-xtuning 0 vcb vcd 0 vdd vdd aegle_tuning
+xtuning vdd 0 vcb vcd 0 vdd vdd aegle_tuning
 iload vcb 0 0
 
 * table mode: 1 mS from vcb to a forced pin voltage, switched in only with the strings off, and

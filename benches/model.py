@@ -292,7 +292,7 @@ vcb_pin vcb_source 0 {vcb * vdd:.6f}
 rcb vcb_source vcb {bench.PIN_OHM:g}
 vcd_pin vcd_source 0 {vcd * vdd:.6f}
 rcd vcd_source vcd {bench.PIN_OHM:g}
-xtuning 0 vcb vcd lo_p lo_n lo2x aegle_tuning
+xtuning vdd 0 vcb vcd lo_p lo_n lo2x aegle_tuning
 """ + "\n".join(f"vdrive_{node} {node} 0 sin({dc[node]:.6f} {CHARGE_SWING_V:g} {order * lo_hz:g})"
                 for node, order in CHARGE_NODES.items()) + "\n"
         stop = CHARGE_SETTLE_S + 1 / lo_hz

@@ -8,10 +8,15 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from aegle import bench, trim, varactor
 
+UNTABLED_VCD = 0.35
+
 
 def main():
     env = bench.Environment.from_signoff()
-    table_vcb, table_vcd = bench.tuning_point(env.corner, env.mode)
+    # make tune searches corners that the table may not hold yet, and there the balun is scanned at a vcd
+    # in the middle of the table's
+    table = bench.tuning_point(env.corner, env.mode, missing_ok=True)
+    table_vcb, table_vcd = table if table is not None else (None, UNTABLED_VCD)
 
     search = trim.Search(env)
     balun = trim.balun(search.evaluate, table_vcd)
@@ -25,14 +30,21 @@ def main():
     branch = varactor.branch(env, doubler.vcd, doubler.settled.out_mv / 1e3)
 
     # What the table's values cost comes from the fits where its values lie inside them, else from settled runs there.
-    phase_offset = balun.phase_offset(table_vcb)
-    if phase_offset is None:
-        (point,) = search.evaluate([(table_vcb, table_vcd)], True)
-        phase_offset = abs(point.phase_error_deg - balun.phase_error_deg)
-    amplitude_loss = doubler.amplitude_loss(table_vcd)
-    if amplitude_loss is None:
-        (point,) = search.evaluate([(balun.vcb, table_vcd)], True)
-        amplitude_loss = 100 * (1 - point.out_mv / doubler.out_mv)
+    table_figures = {}
+    if table is not None:
+        phase_offset = balun.phase_offset(table_vcb)
+        if phase_offset is None:
+            (point,) = search.evaluate([(table_vcb, table_vcd)], True)
+            phase_offset = abs(point.phase_error_deg - balun.phase_error_deg)
+        amplitude_loss = doubler.amplitude_loss(table_vcd)
+        if amplitude_loss is None:
+            (point,) = search.evaluate([(balun.vcb, table_vcd)], True)
+            amplitude_loss = 100 * (1 - point.out_mv / doubler.out_mv)
+        table_figures = {
+            "table_phase_offset_deg": phase_offset,
+            "table_amplitude_loss_pct": amplitude_loss,
+            "table_distance_mv": 1e3 * env.vdd * max(abs(balun.vcb - table_vcb), abs(doubler.vcd - table_vcd)),
+        }
 
     # every run of the search, for the records
     lines = ["vcb_share,vcd_share,settled,phase_error_deg,amplitude_error_pct,out_mv"]
@@ -63,9 +75,7 @@ def main():
         "lo2x_branch_driven_ff": 1e15 * branch.driven_f,
         "lo2x_branch_shift_ff": 1e15 * branch.shift_f,
         "lo2x_branch_shift_magnitude_ff": 1e15 * abs(branch.shift_f),
-        "table_phase_offset_deg": phase_offset,
-        "table_amplitude_loss_pct": amplitude_loss,
-        "table_distance_mv": 1e3 * env.vdd * max(abs(balun.vcb - table_vcb), abs(doubler.vcd - table_vcd)),
+        **table_figures,
         "scan_phase_offset_deg": balun.phase.level,
         "scan_out_offset_pct": 100 * doubler.out.level / doubler.out_mv,
         "drift_mv": max(drift.values()),

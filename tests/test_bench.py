@@ -44,6 +44,12 @@ class TuningTable(unittest.TestCase):
         with self.assertRaises(BenchError):
             tuning_point("slow", "full", self.table)
 
+    def test_missing_corner_allowed(self):
+        self.assertIsNone(tuning_point("slow", "full", self.table, missing_ok=True))
+        self.assertEqual(tuning_point("typical", "low", self.table, missing_ok=True), (0.41, 0.36))
+        with self.assertRaises(BenchError):
+            tuning_point("typical", "full", self.table.with_name("absent.csv"), missing_ok=True)
+
     def test_missing_table_fails(self):
         with self.assertRaises(BenchError):
             tuning_point("typical", "full", self.table.with_name("absent.csv"))

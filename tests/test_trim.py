@@ -4,7 +4,8 @@ import numpy as np
 
 from aegle.bench import BenchError
 from aegle.trim import (
-    COARSE, Fit, Point, balun, candidates, doubler, least_magnitude, parabola_peak, quadratic, ranked, real_roots,
+    COARSE, Fit, Point, balun, candidates, doubler, least_magnitude, local_fit, parabola_peak, quadratic, ranked,
+    real_roots,
 )
 
 
@@ -179,10 +180,29 @@ class Candidates(unittest.TestCase):
     def test_a_clear_least_beats_the_middle(self):
         scan = [point(vcb=share, phase=phase) for share, phase in
                 ((0.1, 2.0), (0.2, 0.5), (0.3, 1.0), (0.5, 2.5), (0.6, 2.0), (0.7, 3.0))]
-        self.assertAlmostEqual(ranked(scan)[0].vcb, 0.2)
+        # the minimum at 0.2 sits where the parabola through the three scans turns
+        self.assertAlmostEqual(ranked(scan)[0].vcb, 0.225)
+
+    def test_a_flat_minimum_sits_between_the_scans(self):
+        scan = [point(vcb=share, phase=3.6 + 5 * (share - 0.47) ** 2, amplitude=-10 * share) for share in COARSE]
+        (found,) = candidates(scan)
+        self.assertEqual(found.kind, "minimum")
+        self.assertAlmostEqual(found.vcb, 0.47, places=6)
+        self.assertAlmostEqual(found.phase_deg, 3.6, places=6)
+        self.assertAlmostEqual(found.amplitude_pct, -4.7, places=6)
 
 
 class Fits(unittest.TestCase):
+    def test_a_minimum_far_past_the_span_is_followed(self):
+        # The least magnitude lies 0.07 from the first centre, past the span and its edge's next
+        # span; one move along the parabola, at most four steps, reaches it.
+        circuit = Circuit(lambda vcb: 3.6 + 40 * (vcb - 0.47) ** 2, lambda vcb: 0.0, shift=0.0, phase_offset=0.0)
+        _, _, span, estimate = local_fit(circuit.evaluate, "vcb", 0.4, lambda each: each.phase_error_deg, "least", 0.40, 0.01)
+        self.assertAlmostEqual(estimate, 0.47, delta=1e-6)
+        self.assertLessEqual(span[0], 0.47)
+        self.assertGreaterEqual(span[1], 0.47)
+        self.assertLessEqual(circuit.scans, 15)
+
     def test_quadratic_is_least_squares(self):
         xs = np.array([0.1, 0.2, 0.3, 0.4, 0.5])
         model = quadratic(xs, 3 - 2 * xs + 5 * xs ** 2 + np.array([0.01, -0.02, 0.0, 0.02, -0.01]))

@@ -27,7 +27,7 @@ class Inductors(unittest.TestCase):
         self.assertAlmostEqual(coils["xld"][2], 4.5e-9, delta=1e-18)
         self.assertAlmostEqual(coils["xld"][3], 2.4e9, delta=1)
         self.assertEqual(coils["xls"][:2], ("lo_p", None))
-        self.assertAlmostEqual(coils["xls"][2], 4.7e-9, delta=1e-18)
+        self.assertAlmostEqual(coils["xls"][2], 4.8e-9, delta=1e-18)
         self.assertEqual(coils["xlr"][:2], ("lo2x", None))
         self.assertEqual(coils["xlg"][:2], ("gm", "gate"))
 

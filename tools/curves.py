@@ -302,7 +302,8 @@ def draw_tuning(folder: Path, png: Path, revision: str, table: Path):
     scans, kinds = {}, set()
     for path in paths:
         corner, values = run_point(path.parent.name)
-        if values.get("lp", 0) == 0:
+        # the CI corners only; make tune also searches the others of the specification's ranges
+        if values.get("lp", 0) == 0 and corner in COLORS:
             scans[corner] = tune_scan(path)
             kinds.add(netlist_kind(path.parent))
     if not scans:

@@ -5,7 +5,9 @@ import csv
 import sys
 from pathlib import Path
 
-CORNERS = ("typical", "slow", "slow_hot", "fast")
+# the CI corners, then the others of the specification's ranges (records/corners.toml)
+CORNERS = ("typical", "slow", "slow_hot", "fast", "ss_099_cold", "ss_099_hot", "tt_081_cold", "tt_081_hot", "tt_099_cold",
+           "tt_099_hot", "ff_081_cold", "ff_081_hot", "ff_099_cold")
 MODES = ("full", "low")
 
 

@@ -24,7 +24,7 @@ RECORDS := tanks doubler spectrum drive band
 DRIVES := -16 -14 -12 -10 -8 -6 -4
 BAND_GHZ := 2.402 2.441 2.48
 TUNE_RUNS ?= build/tune/spec/tune
-TUNE_COMMIT ?= 807c860
+TUNE_COMMIT ?= c8e53cc
 CURVE_DRAW := $(PYTHON) tools/curves.py
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

@@ -27,17 +27,11 @@ away from the plan, the row says so.
      - A fixed C_S/C_D offset over-corrects at one corner (two phase minima off centre, 5 to 19%
        amplitude imbalance) and under-corrects at another.
      - high
-     - No fixed offset nulls the phase and amplitude errors together at every corner. In the trim
-       search's coarse scans of the CI run of commit bba77ef, the phase error where the fundamentals'
-       amplitudes balance is +0.4 deg at slow, -0.8 deg at typical, -0.9 deg at slow_hot and -1.6 deg at
-       fast, about 5 fF of offset apart at 2.7 fF a degree (row 9). The offset lies in L_S (4.7 nH against
-       4.5 nH) and a source varactor bank 1.4% under the drain's, and vcb sets the phase at each corner,
-       which leaves an amplitude imbalance of up to the row less its margin (3.5%). It over-corrects
-       where the tanks straddle 2.4 GHz, so the phase crosses zero twice (second table, finding 1), and
-       the trim search holds to the amplitude row; the tune bench reports the amplitude imbalance at its
-       vcb.
-     - phase_imbalance and amplitude_imbalance at four corners; tune.amplitude_imbalance_pct; the project
-       rows table_phase and table_amplitude.
+     - No fixed offset nulls both errors at every corner, since M1's feedthrough falls with supply and heat
+       and the varactors mix in the second harmonic. A 0.9 pF varactor tap, an offset tracker on lo_n and
+       L_S of 4.8 nH hold the amplitude error at the least phase within 4% (doc/failures.md).
+     - phase_imbalance and amplitude_imbalance at four corners; tune_amplitude; make tune and make
+       corners at thirteen corners (doc/records.md).
    * - 3
      - At 0.1 V a gate the doubler pair's 4.8 GHz current is about half its DC current, so no width
        reaches 60 mV in low-power mode.
@@ -146,15 +140,12 @@ the test or run that covers it. The figures in the fix column were rerun on the 
        the amplitude error is -7 to -11%. One search step moves the phase 0.23 deg near the first zero,
        more than the 0.2 deg tie window, so the search can table the second.
      - high
-     - The search drops every zero and minimum whose amplitude error misses the specification's row less
-       0.5%, and where none is left it takes the edge of the range that meets the row. Each settled run's
-       levels re-rank the coarse scan, so a candidate that only the scans put inside the row gives way to
-       the next. The balun was retuned (L_S 4.7 nH against 4.5 nH for L_D, source varactor 1.4% under the
-       drain's, no MIM offset), and the flank is kept: the coarse scans still cross zero twice, but on the
-       first flank the row is met at every corner with the phase at its zero or within 0.26 deg of it
-       (make tune at commit 483f508, extracted core, doc/records.md).
-     - tests/test_trim.py (two zeros in both orders, edges of the row, settled levels); vcb_optimum,
-       phase_imbalance and amplitude_imbalance at four corners.
+     - The search first dropped candidates that missed the amplitude row, which hid the amplitude at the
+       least phase (first table, row 2). It now takes the least phase imbalance alone, ties going to the
+       zero nearest mid-range. At 0.99 V and 85 C (ss and tt) the phase error still crosses zero twice,
+       and in the coarse scans both zeros meet the amplitude row.
+     - tests/test_trim.py (two zeros in both orders, flat minima, settled levels); vcb_optimum,
+       tune_amplitude, phase_imbalance and amplitude_imbalance at four corners.
    * - 2
      - The balun tanks tune over 2.33 to 2.80 GHz while the corners need 2.38 to 2.42 GHz, so at the
        optimum the pin moves the phase about 50 deg/V and the amplitude about 0.07 %/mV.
@@ -278,8 +269,7 @@ or run that covers it.
        the same corner and mode, and takes only its spread from the model's inductor draws and the
        transistor records. The datasheet states the amplitude and phase yields at slow and slow_hot in both
        modes from the model and from the records side by side. No fixed offset meets the phase and
-       amplitude zeros at every corner (first table, row 2, corrected), so the table still sits on the edge
-       of the amplitude row; the per-die fix is the calibration loop.
+       amplitude zeros at every corner (first table, row 2); the per-die fix is the calibration loop.
      - `make mismatch` and `make yield` (doc/records.md, doc/datasheet.md); tests/test_yield.py.
    * - 3
      - quiet ran gear at a 40 ps step, whose numerical damping is like a Q of 17 at 2.4 GHz, so a slowly

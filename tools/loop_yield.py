@@ -24,8 +24,9 @@ DAC_STEP = 0.5 / 128
 # the chord's half width, in codes of the vcd DAC
 CHORD_CODES = 16
 NEWTON_STEPS = 4
-# the source bank's capacitance change per volt against the drain bank's (units 1.4% narrower)
-SOURCE_SHARE = 0.986
+# the source bank's capacitance change per volt against the drain bank's (units 0.4% narrower, and the
+# 0.9 pF tap scaled with them)
+SOURCE_SHARE = 0.996
 
 
 # The lo2x varactor branch's small-signal capacitance against vcd (share of vdd), full mode, from `make varactor`

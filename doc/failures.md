@@ -52,10 +52,44 @@ about 50 deg/V.
 
 **Least phase and amplitude balance did not coincide.** With equal tank inductors and an offset that leaves
 a shallow dip, the dip sat where lo_p was 6 to 8% below lo_n (typical and slow), beyond the 4% row. The
-Cgs and Cgd currents that the offset cancels in phase also change the two tank currents' magnitudes. L_S is
-now 4.7 nH against 4.5 nH for L_D, which raises the source tank's impedance by 4.5%, and the offset that
-remains is set by the source varactor, 1.4% smaller than the drain's. The tank MIM units are equal on both
-sides, so the drawn array holds no offset capacitor.
+Cgs and Cgd currents that the offset cancels in phase also change the two tank currents' magnitudes. L_S
+went to 4.7 nH against 4.5 nH for L_D, which raised the source tank's impedance by 4.5%, with the rest of
+the offset in a source varactor 1.4% smaller than the drain's. The tank MIM units are equal on both sides,
+so the drawn array holds no offset capacitor. The note below on the amplitude at the least phase gives the
+offset as it is now.
+
+**The amplitude at the least phase moved with the corner.** With the trim search held to the amplitude
+row, six of the eight table entries sat on its edge, and once the search took the least phase imbalance
+alone, slow's lay at vcb 53.1% with -7.18% of amplitude error (`signoff sim signoff/aegle.toml tune
+--corner slow` at commit 73a9d1b). Scratch decks outside signoff, with sense sources on M1's terminals,
+the varactor taps, the doubler's coupling and the inductors, found two causes. First, the varactors' C-V
+slope mixes each tank's second harmonic into its fundamental, and lo_p and lo_n carry that harmonic in
+opposite phase to their fundamentals, so the mixing loads one tank and relieves the other: at slow and
+vcb 45% the source bank's loss was 0.107 mS against the drain bank's 0.042 mS, and the difference moves
+with the varactors' threshold, so with process and temperature. A 4.8 GHz trap on each net (a diagnostic
+only) moved the amplitude error at the least phase of the four CI corners from -8.0 to -1.4% to +2.2 to
++4.5%. Second, M1's feedthrough falls as its current rises with its drain voltage and with heat, so the
+depth of the phase error's dip moved by about 1.6 deg from 0.81 to 0.99 V and by about 1 deg from -20 to
+85 C; at ss, 0.99 V and -20 C with L_D alone returned to 0.81 V, 1.1 deg of the 1.6 came back.
+
+Four attempts were made, each scanned over vcb at the CI corners and the corners of the ranges:
+- Less offset alone (L_S 4.66 nH, or a source bank 2.8% under the drain's) under-corrected every corner,
+  but the amplitude error at the least phase still spread from -6.2 to -0.1%, and slow's phase of 2.8 to
+  3.7 deg left too little of the mismatch row.
+- A 1 pF tap in front of a 1.4 times larger bank gave the varactors 50 to 70% of the swing and narrowed
+  that spread to -3.3 to +1.2% over thirteen corners, but the dip's depth then spread by 4.1 deg
+  (+2.9 deg at ff, 0.81 V, -20 C, and -1.2 deg at ss, 0.99 V, 85 C), so no offset kept slow within the
+  mismatch row and the hot corners at 0.99 V free of two zeros 6% apart. A 0.8 pF tap could not bring
+  the tanks to 2.4 GHz at fast.
+- More balun bias (vgb 30 and 60 mV higher) narrowed the depth's spread to 2.4 and 2.0 deg, but 30 mV
+  took the supply power at typical to about 990 uW.
+- The fix: a 0.9 pF tap into a 1.6 times larger bank (45 to 65% of the swing), an offset tracker on lo_n
+  (a MOS capacitor held at 0.55 of vdd, whose capacitance rises with the supply and with heat where the
+  feedthrough falls), and the offset restored by L_S of 4.8 nH and a source bank 0.4% under the drain's.
+  The tracker halved the depth's spread between slow and ss at 0.99 V and 85 C, and the larger L_S lifts
+  lo_p by 6.7%, which centres the amplitude error. The scratch decks first fed the tracker from ideal
+  resistors; the rppd divider's ends add about 20 fF to its node, which cost 8 deg of offset until L_S and
+  the bank took it up.
 
 **The varactor controls take about 100 ns to settle.** The drive's swing moves each varactor's mean charge by
 about 25 fC when it starts, and that charge must come through the pin's 10 kohm. With a 20 kohm and 1 pF pin
@@ -147,7 +181,10 @@ schematic).
 and slow_hot, and at the second zero the amplitude error is -7 to -11%. The old rule took the least phase
 imbalance and broke ties within 0.2 deg by amplitude, but one search step moves the phase 0.23 deg near the
 first zero, so either zero could win. The search now drops every zero crossing and minimum whose amplitude
-error misses the specification's amplitude row, and stops with an error if none is left.
+error misses the specification's amplitude row, and stops with an error if none is left. That rule in turn
+hid the amplitude imbalance at the least phase (the note on the amplitude at the least phase, above); the
+search now takes the least phase imbalance alone, and zeros within 0.2 deg go to the one nearest the
+middle of the pin.
 
 **A settled run moved the optimum out of its fit.** The scans read the phase error 0.3 to 0.4 deg off a
 settled run, and with the flatter pins (about 17 deg/V) that puts the scans' zero 0.02 to 0.03 of vdd from
@@ -159,8 +196,19 @@ up to three times.
 **At slow the phase zero lies beyond the amplitude row once settled.** The refitted zero at slow settled at
 vcb 0.4846 with -4.97% amplitude error, while the scans had put it inside the row, and the search stopped
 because the edges of the amplitude row were tried only when no scanned candidate met it. After the last
-candidate misses, the edges are now tried as well. With the pins flatter, a degree of phase costs about 5% of
-amplitude balance, so where the two don't meet, the table sits on the row's edge less its 0.5% margin.
+candidate misses, the edges were tried as well, and where the two didn't meet, the table sat on the row's
+edge less a 0.5% margin. The search no longer looks at the amplitude.
+
+**A flat minimum lay beyond three rounds of the local fit.** In low-power mode at slow the phase error has
+no zero, and its minimum is flat over vcb 40 to 50% (3.69 deg at both in the coarse scan, 3.61 deg at 46%
+in the fits). The candidate sat on the scan's point at 40%, and each round moved the fit only to its span's
+edge, so the search stopped after three rounds near 46% (make tune at the commit after 73a9d1b, not
+committed). A minimum is now placed where the parabola through its three scans turns, and a fit whose least
+magnitude lies past its span follows its parabola up to four steps.
+
+**make tune stopped at corners that the table did not hold.** The tune bench reads the table's vcd before
+it scans vcb, so at the nine corners new to the table it stopped at once. There it now scans vcb at 35% of
+vdd for vcd, the middle of the table's vcd, and prints no table figures.
 
 **A parabola fitted to a straight line gave a root 0.003 off.** A least-squares parabola through points on
 a line keeps a square term of about 1e-13, and numpy's companion-matrix roots then put the root that matters
@@ -170,7 +218,7 @@ in the form that keeps the small root exact.
 **The table's phase loss went negative.** Where the optimum sits on the edge of the amplitude row, a table
 entry past that edge has less phase imbalance than the optimum, and the low-power entry at slow read
 -0.82 deg, which signoff refused as a loss that can't be negative. The rows table_phase and table_phase_low
-now judge the distance of the table's phase error from the optimum's, in either direction.
+judge the distance of the table's phase error from the optimum's, in either direction.
 
 **The vcd peak followed numerical noise.** The 4.8 GHz output is flat to 0.04% over 0.013 of vdd at its
 peak, and a parabola through three points moved the tabled vcd between commits with the same circuit. A
@@ -366,3 +414,8 @@ varactors' C-V knee, and there the lo2x branch gained 2.13 fF under drive agains
 lo2x_varactor_drive. The tap into the varactor bank is now 0.161 pF instead of 0.168 pF, which takes about
 3.5 fF off lo2x at slow's vcd, so the tank and its vcd are back where they were.
 
+
+**The supply ramp stopped on a floating node.** With the offset tracker in, the tune bench at typical in
+low-power mode stopped in the 20 ns supply ramp with "timestep too small" at the detector's bias node,
+which the loop's blocks leave with no DC path while the sense path is off. The [spice] options now put
+1 Tohm from every node to ground (rshunt, 1 pA a volt), and the run went through.

@@ -160,7 +160,7 @@ Each block is one hand-written SPICE file under circuit/, with the reason for ea
 | aegle_balun.sp | M1 (20/0.13 um), its L-match shunt and DC block, and the four equal MIM units of C_D and of C_S |
 | aegle_doubler.sp | the pair (4 instances of 8.75/0.13 um a side), its coupling and bias resistors |
 | aegle_core.sp | balun and doubler together, the block that will be drawn |
-| aegle_tuning.sp | NMOS varactors with source and drain on vss (25 units a balun tank in three lengths, and five 26/0.5 um units on a 0.16 pF tap from lo2x), coupling caps, pin filters |
+| aegle_tuning.sp | NMOS varactors with source and drain on vss (25 units a balun tank in three lengths on a 0.9 pF tap, and five 26/0.5 um units on a 0.16 pF tap from lo2x), the offset tracker on lo_n, pin filters |
 | aegle_bias.sp | beta multiplier, start-up, the lp switch and the replicas behind vgb and vgd |
 | aegle_inductor.sp | lumped inductor, L with series R for a Q of 10 at its own frequency, with a mismatch draw |
 | aegle_wires.sp | estimated wire loads of the routes outside the drawn core, with the basis of each |
@@ -170,16 +170,26 @@ Each block is one hand-written SPICE file under circuit/, with the reason for ea
 | aegle_switch.sp | table-mode pin switch, a transmission gate of at most 1.2 kohm at slow (4 devices) |
 | aegle_shifter_up.sp, aegle_shifter_down.sp | level shifters between vdd and vdd_dig |
 | aegle_logic_held.sp | the logic's outputs as they stand with cal_en low, for the table-mode benches |
-| aegle.sp | the top level, wiring only, the four inductors (L_G 15 nH, L_D 4.5 nH, L_S 4.7 nH, L_R 3.3 nH) and the loop |
+| aegle.sp | the top level, wiring only, the four inductors (L_G 15 nH, L_D 4.5 nH, L_S 4.8 nH, L_R 3.3 nH) and the loop |
 | ../rtl/aegle_cal_fsm.sv | the calibration state machine, and aegle_dac_select.sv the DACs' select decoder; aegle_cal_cosim.sv wraps both for ngspice's d_cosim |
 | tuning.csv | vcb and vcd for each corner and mode, written by `make tune` (tools/tuning_table.py) from the trim search on the extracted core |
 
 The L-match (15 nH and a 0.28 pF shunt) steps the 0.2 V drive up to about 0.54 V at M1's gate,
 and since M1 works as a source follower into its source tank, the LO outputs swing about 0.3 V. That swing
 is what lets the doubler convert efficiently: at 0.28 V a gate its 4.8 GHz current is 0.88 to 0.99 of its
-DC current at typical (the doubler bench). The source tank's 4.7 nH against the drain tank's 4.5 nH and a
-source varactor bank 1.4% smaller than the drain's set the offset that cancels M1's feedthrough, so the
-drawn tank array holds equal units on both nets.
+DC current at typical (the doubler bench). The source tank's 4.8 nH against the drain tank's 4.5 nH and a
+source varactor bank 0.4% smaller than the drain's set the offset that cancels M1's feedthrough, so the
+drawn tank array holds equal units on both nets. The larger L_S also gives lo_p 6.7% more swing for the
+same current, which centres the amplitude error at the least phase over the corners.
+
+Two things move the balance with the corner, and the tuning network holds both in check. The varactors'
+C-V slope mixes each balun tank's second harmonic into its fundamental, and since lo_p and lo_n carry that
+harmonic in opposite phase to their fundamentals, the mixing loads one tank and relieves the other by an
+amount that follows the varactors' threshold. Each balun bank therefore sits behind a 0.9 pF tap and sees
+only 45 to 65% of the swing. And M1's feedthrough falls as its current rises with its drain voltage (the
+supply) and with heat, so a fixed offset over-corrects at 0.99 V and 85 C. The offset tracker, a 5/0.2 um
+MOS capacitor on lo_n through 0.29 pF with its gate held at 0.55 of vdd, gains capacitance with the supply
+and with heat and takes part of the offset back there. doc/failures.md gives the runs behind both.
 
 The lo2x tank has no fixed MIM of its own. Its tuning is a 0.16 pF tap into a bank of 0.23 to 0.8 pF, so
 the varactors see only 25 to 40% of the 4.8 GHz swing and their capacitance under drive stays within about
@@ -358,23 +368,23 @@ longer steps than its pacer allows. The drift figures depend on the settling's s
 
 The coarse scans (vcb and then vcd at 10 to 90% of vdd) and the local fits are short runs, measured over four
 periods from 15 ns after the drive starts with the window's pacer from 2 ns before, and only place the
-optimum. Over vcb the phase error can cross zero twice or have a minimum that does not cross zero. Every such
-place whose amplitude error meets the specification's amplitude row (read from signoff/aegle.limits.toml) less
-a margin of 0.5% is a candidate, the least phase imbalance wins, and amplitude balance breaks ties within 0.2
-deg. Where no zero or minimum meets the row, the edges of the range of vcb that meets it are the candidates,
-since the least phase imbalance within the row lies on such an edge. The winner gets a least-squares parabola
-over five scans 0.01 of vdd apart, and vcd a parabola over five scans 0.025 apart around the top of its scan.
-One settled run at the balun fit's optimum then sets that fit's level. It ran at the table's vcd, and where
-that lies within the doubler fit's span the same run sets the doubler fit's level too, with a parabola of the
-4.8 GHz line over the balun fit's scans to carry it to the optimum's vcb. Otherwise the doubler's fit gets a
-settled run of its own at its optimum. Over a fit's span the scans agree with settled runs in shape but read
-the phase error up to 0.45 deg and the 4.8 GHz line up to 0.6% off, so each settled run's levels are kept:
-where a candidate's settled fit misses the row, or its optimum leaves the fit's span, the coarse scan is
-ranked again with those levels added, and the edges of the row follow the zeros and minima. The balun's search
-refines at most four candidates and the doubler's fit is made at most three times; then the search stops with
-an error. The tune bench prints both levels (scan_phase_offset_deg, scan_out_offset_pct), and runs.csv in its
-run folder lists every run. The specification sets the amplitude row in full mode only, and low-power mode is
-held to the same row.
+optimum. vcb is set for the least phase imbalance alone: a zero of the phase error, or its least magnitude
+where it keeps its sign. The candidates are the zero crossings of the coarse scan and its minima, each
+minimum placed where the parabola through its three scans turns. The least phase imbalance wins, and within
+0.2 deg the candidate nearest the middle of the pin wins, since it leaves the most range for drift; the
+amplitude error takes no part. The row tune_amplitude then holds the amplitude imbalance there to the
+specification's 4% in full mode. The winner gets a least-squares parabola over five scans 0.01 of vdd apart,
+moved until its optimum lies within a step of the middle, and vcd a parabola over five scans 0.025 apart
+around the top of its scan. One settled run at the balun fit's optimum then sets that fit's level. It ran at
+the table's vcd (35% of vdd at a corner the table does not hold yet), and where that lies within the doubler
+fit's span the same run sets the doubler fit's level too, with a parabola of the 4.8 GHz line over the balun
+fit's scans to carry it to the optimum's vcb. Otherwise the doubler's fit gets a settled run of its own at
+its optimum. Over a fit's span the scans agree with settled runs in shape but read the phase error up to
+0.5 deg and the 4.8 GHz line up to 0.6% off, so where the settled run moves the optimum out of the fit's
+span, the coarse scan is ranked again with that level added. The balun's search refines at most four
+candidates and the doubler's fit is made at most three times; then the search stops with an error. The
+tune bench prints both levels (scan_phase_offset_deg, scan_out_offset_pct), and runs.csv in its run folder
+lists every run.
 
 What the table costs is read off the fits (the settled runs where its value lies outside a fit): how far the
 phase error at the table's vcb lies from the optimum's, in either direction, and the 4.8 GHz amplitude lost
@@ -534,7 +544,8 @@ their last results:
 
 | Command | What it does |
 |---|---|
-| `make tune` | renews circuit/tuning.csv from the trim search at every corner and mode (each search takes 4 to 9 minutes of CPU, and the eight run at once) |
+| `make tune` | renews circuit/tuning.csv from the trim search at the four CI corners and the nine others of the specification's ranges (records/corners.toml), in both modes; each search takes 8 to 14 minutes of CPU, and the 26 share signoff's default of cores |
+| `make corners` | the lo bench at the table's pins at those nine corners in both modes |
 | `make tanks`, `make doubler` | the tank and doubler records at the four corners |
 | `make varactor` | the lo2x varactor branch alone over vcd at the four corners in both modes, small-signal and under drive |
 | `make stability` | quiet at slow and fast in both modes with the idle source at 10 ohm, 200 ohm, 1 kohm and open (1 Tohm) |
@@ -549,7 +560,8 @@ their last results:
 | `make crossings` | startup, tanks and doubler at the crossings of records/crossings.toml, which includes signoff/aegle.toml and adds ss at 0.81 V and -20 C with bcs passives, ff at 0.81 V and 85 C with bcs and with wcs passives, and ff at 0.99 V and -20 C |
 | `make curves` | the datasheet's curves in doc/curves, drawn by tools/curves.py: the tank and doubler records, the lo2x spectrum at typical, lo at -16 to -4 dBm of drive in both modes and across the band at typical and slow_hot, each run into its own folder under build/curves, and the trim search's runs.csv (from `make tune`, or `TUNE_RUNS=` another tree's); `make curve-drive` and the like redo one |
 
-These targets run two simulations at a time (`JOBS=2`). The mismatch runs take a fixed seed (`SEED=1`), and
+Most of these targets run two simulations at a time (`JOBS=2`); `make tune`, `make tanks`, `make doubler` and
+`make calibrate` take signoff's default of cores. The mismatch runs take a fixed seed (`SEED=1`), and
 `HOT_SAMPLES`, `LOW_SAMPLES` and `SLOW_SAMPLES` set their counts. records/mismatch.toml adds stretch rows that list every
 sample of the 4.8 GHz amplitude, the phase error and the amplitude error, since a row without a statistic is
 what puts each sample's value into spec/values.csv.

@@ -4,11 +4,137 @@ These records come from make targets and runs that CI does not make, copied from
 Each table names its run and says whether the core was extracted. The first part holds the records of
 the circuit as drawn, whose core every run of signoff/aegle.toml simulates from its extraction (with the
 bias, tuning network, inductors and outside wiring as schematics). The second part keeps the earlier
-records of the schematic, which the design notes in doc/failures.md refer to.
+records of the schematic, which the design notes in doc/failures.md refer to. Each section names the commit
+it ran at; those before commit c8e53cc ran on the balun before its 0.9 pF varactor taps, the offset tracker
+on lo_n and L_S of 4.8 nH.
 
 # The drawn circuit
 
-## Trim search
+## Trim search at thirteen corners
+
+`make tune` at commit c8e53cc, extracted core (`signoff sim records/corners.toml tune --corner` with the
+four CI corners and the nine others of the specification's ranges, `--at lp=0,1 --samples 0`), which wrote
+circuit/tuning.csv. The nine are ss, tt and ff at 0.81 and 0.99 V and -20 and 85 C that CI leaves out
+(records/corners.toml, passives at wcs for ss and bcs for ff). vcb is set for the least phase imbalance
+alone and vcd for the peak of the 4.8 GHz output. Shares are of vdd. The tank is the lo2x tank's
+small-signal resonance against 4.8 GHz at the vcd of peak output, where its impedance is real; the branch is
+the lo2x varactor branch alone there, small-signal, and what the settled run's swing adds to it. Drift is
+the largest distance of a slow node from its operating point over the settled runs. The CPU time is on one
+thread, with all 26 searches sharing eight cores.
+
+| Corner | Mode | vcb | vcd | Phase error | Amplitude error | 4.8 GHz | Tank | Branch, shift | Drift | CPU | Runs (settled) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| typical | full | 38.13% | 32.40% | +0.93 deg | -0.93% | 266.3 mV | -0.41% | 120.4 fF, -1.12 fF | 0.21 mV | 541 s | 29 (1) |
+| typical | low | 38.46% | 31.55% | +3.01 deg | -2.17% | 114.0 mV | -0.15% | 119.0 fF, -0.21 fF | 0.12 mV | 525 s | 29 (1) |
+| slow | full | 35.86% | 39.69% | +1.74 deg | -1.75% | 218.7 mV | +0.22% | 114.2 fF, +0.79 fF | 0.28 mV | 606 s | 34 (1) |
+| slow | low | 45.93% | 40.07% | +3.82 deg | -5.12% | 94.5 mV | +0.07% | 115.3 fF, +0.06 fF | 0.18 mV | 599 s | 34 (1) |
+| slow_hot | full | 25.45% | 30.28% | +0.77 deg | +0.05% | 205.6 mV | +0.07% | 115.2 fF, +0.19 fF | 0.17 mV | 533 s | 29 (1) |
+| slow_hot | low | 30.75% | 30.48% | +3.18 deg | -2.70% | 77.0 mV | +0.04% | 115.6 fF, +0.03 fF | 0.16 mV | 514 s | 29 (1) |
+| fast | full | 43.13% | 33.86% | +0.66 deg | +2.50% | 310.5 mV | -0.02% | 120.0 fF, -0.07 fF | 0.20 mV | 581 s | 34 (1) |
+| fast | low | 39.68% | 33.39% | +2.75 deg | +1.58% | 136.0 mV | +0.06% | 119.9 fF, +0.02 fF | 0.12 mV | 656 s | 39 (1) |
+| ss_099_cold | full | 27.97% | 32.77% | +0.77 deg | -0.75% | 267.4 mV | +0.19% | 115.3 fF, +0.75 fF | 0.39 mV | 598 s | 34 (1) |
+| ss_099_cold | low | 36.41% | 32.99% | +2.91 deg | -4.37% | 125.3 mV | +0.10% | 116.1 fF, +0.02 fF | 0.18 mV | 586 s | 34 (1) |
+| ss_099_hot | full | 27.34% | 25.15% | +0.00 deg | -1.98% | 249.8 mV | +0.06% | 116.2 fF, +0.11 fF | 0.24 mV | 592 s | 34 (1) |
+| ss_099_hot | low | 23.45% | 25.48% | +1.99 deg | -1.58% | 106.2 mV | -0.02% | 117.0 fF, -0.03 fF | 0.16 mV | 502 s | 29 (1) |
+| tt_081_cold | full | 46.06% | 38.71% | +2.05 deg | -2.11% | 236.8 mV | -0.38% | 119.6 fF, -1.23 fF | 0.20 mV | 588 s | 34 (1) |
+| tt_081_cold | low | 46.17% | 38.06% | +3.98 deg | -3.20% | 103.6 mV | -0.15% | 118.4 fF, -0.25 fF | 0.12 mV | 570 s | 34 (1) |
+| tt_081_hot | full | 37.48% | 30.15% | +1.25 deg | -0.03% | 229.9 mV | -0.22% | 118.7 fF, -0.63 fF | 0.18 mV | 518 s | 29 (1) |
+| tt_081_hot | low | 37.60% | 29.67% | +3.35 deg | -1.56% | 89.3 mV | -0.08% | 118.1 fF, -0.08 fF | 0.11 mV | 568 s | 34 (1) |
+| tt_099_cold | full | 37.67% | 32.70% | +1.03 deg | -1.72% | 290.1 mV | -0.55% | 121.7 fF, -1.66 fF | 0.23 mV | 510 s | 29 (1) |
+| tt_099_cold | low | 37.93% | 32.10% | +2.97 deg | -2.71% | 136.2 mV | -0.32% | 120.5 fF, -0.42 fF | 0.15 mV | 494 s | 29 (1) |
+| tt_099_hot | full | 29.72% | 25.86% | +0.00 deg | +0.62% | 284.9 mV | -0.36% | 120.5 fF, -0.91 fF | 0.22 mV | 815 s | 45 (2) |
+| tt_099_hot | low | 30.85% | 24.74% | +2.09 deg | -1.04% | 121.7 mV | -0.04% | 118.9 fF, -0.16 fF | 0.12 mV | 485 s | 29 (1) |
+| ff_081_cold | full | 50.61% | 42.84% | +3.02 deg | +1.23% | 254.9 mV | -0.11% | 119.6 fF, -0.17 fF | 0.18 mV | 612 s | 39 (1) |
+| ff_081_cold | low | 48.96% | 41.62% | +5.06 deg | +0.09% | 111.7 mV | +0.02% | 119.0 fF, -0.01 fF | 0.12 mV | 615 s | 39 (1) |
+| ff_081_hot | full | 51.10% | 38.05% | +1.99 deg | +2.20% | 253.5 mV | -0.03% | 119.1 fF, -0.08 fF | 0.17 mV | 619 s | 39 (1) |
+| ff_081_hot | low | 46.70% | 37.63% | +4.07 deg | +1.11% | 101.9 mV | +0.05% | 119.0 fF, +0.02 fF | 0.10 mV | 610 s | 39 (1) |
+| ff_099_cold | full | 42.24% | 37.54% | +1.95 deg | +1.66% | 309.1 mV | -0.12% | 120.6 fF, -0.14 fF | 0.21 mV | 608 s | 39 (1) |
+| ff_099_cold | low | 40.82% | 36.69% | +4.00 deg | +0.61% | 145.0 mV | -0.02% | 120.3 fF, -0.01 fF | 0.14 mV | 613 s | 39 (1) |
+
+In full mode the amplitude error at the least phase imbalance lies within -2.11% (tt_081_cold) and +2.50%
+(fast), inside the specification's 4% at all thirteen corners (tune_amplitude), and the phase imbalance
+there is at most 3.02 deg (ff_081_cold). Low-power mode, which the specification's imbalance rows leave
+out, reaches -5.12% at slow and -4.37% at ss_099_cold, with up to 5.06 deg at ff_081_cold. vcb spans
+23.4 to 51.1% and vcd 24.7 to 42.8%. vcd_tank, tune_steady, table_phase and table_amplitude are met at
+every entry. lo2x_varactor_drive misses at tt_099_cold in full mode, 1.66 fF against 1.5 fF (listed in
+signoff/pending). signoff judged every row of this run over both modes, so its lines for
+tune_amplitude and the _low rows mix the modes; the figures above are read per mode from each search.
+
+The coarse scans (15 ns after the drive, the first nine rows of each search's runs.csv), full mode, phase
+error and amplitude error for vcb of 10 to 90% of vdd:
+
+| Corner | 10% | 20% | 30% | 40% | 50% | 60% | 70% | 80% | 90% |
+|---|---|---|---|---|---|---|---|---|---|
+| typical | +3.52 | +2.32 | +1.19 | +0.83 | +1.78 | +2.72 | +3.11 | +3.29 | +3.40 deg |
+| amplitude error | +6.70 | +5.35 | +1.90 | -1.50 | -2.83 | -2.74 | -2.64 | -2.60 | -2.59% |
+| slow | +2.87 | +2.42 | +1.80 | +1.73 | +1.98 | +3.10 | +4.21 | +4.66 | +4.82 deg |
+| amplitude error | +3.14 | +2.56 | +0.21 | -3.06 | -5.05 | -5.06 | -4.09 | -3.60 | -3.42% |
+| slow_hot | +1.33 | +0.87 | +0.84 | +1.28 | +2.22 | +3.24 | +3.84 | +4.12 | +4.26 deg |
+| amplitude error | +3.27 | +1.45 | -1.36 | -3.65 | -4.47 | -4.13 | -3.71 | -3.49 | -3.38% |
+| fast | +3.78 | +2.64 | +1.35 | +0.69 | +0.72 | +0.84 | +0.93 | +1.00 | +1.05 deg |
+| amplitude error | +6.98 | +6.31 | +4.73 | +2.80 | +1.62 | +1.04 | +0.69 | +0.47 | +0.31% |
+| ss_099_cold | +1.91 | +1.12 | +0.77 | +1.13 | +2.45 | +3.69 | +4.07 | +4.20 | +4.27 deg |
+| amplitude error | +3.70 | +2.25 | -1.63 | -4.54 | -4.76 | -3.67 | -3.26 | -3.13 | -3.06% |
+| ss_099_hot | +0.10 | -0.30 | +0.11 | +1.18 | +2.47 | +3.15 | +3.43 | +3.56 | +3.64 deg |
+| amplitude error | +3.56 | +0.65 | -2.74 | -4.34 | -4.03 | -3.56 | -3.36 | -3.27 | -3.21% |
+| tt_081_cold | +5.01 | +4.24 | +3.03 | +2.11 | +2.00 | +3.12 | +3.91 | +4.21 | +4.34 deg |
+| amplitude error | +6.17 | +5.62 | +3.22 | -0.43 | -2.94 | -3.31 | -2.97 | -2.82 | -2.76% |
+| tt_081_hot | +3.18 | +2.22 | +1.42 | +1.21 | +1.86 | +2.61 | +3.04 | +3.26 | +3.39 deg |
+| amplitude error | +6.22 | +4.75 | +2.03 | -0.69 | -2.13 | -2.41 | -2.42 | -2.42 | -2.43% |
+| tt_099_cold | +4.01 | +2.67 | +1.30 | +0.92 | +2.27 | +3.15 | +3.44 | +3.56 | +3.63 deg |
+| amplitude error | +6.72 | +5.45 | +1.29 | -2.43 | -3.12 | -2.75 | -2.63 | -2.59 | -2.57% |
+| tt_099_hot | +1.80 | +0.55 | -0.06 | +0.55 | +1.56 | +2.07 | +2.31 | +2.45 | +2.54 deg |
+| amplitude error | +6.88 | +4.32 | +0.48 | -2.00 | -2.47 | -2.49 | -2.50 | -2.52 | -2.52% |
+| ff_081_cold | +6.38 | +5.91 | +4.90 | +3.64 | +2.93 | +3.17 | +3.40 | +3.52 | +3.59 deg |
+| amplitude error | +6.08 | +5.98 | +4.91 | +2.97 | +1.18 | +0.21 | -0.18 | -0.38 | -0.52% |
+| ff_081_hot | +4.87 | +4.13 | +3.17 | +2.29 | +2.00 | +2.06 | +2.15 | +2.22 | +2.28 deg |
+| amplitude error | +6.16 | +5.81 | +4.85 | +3.50 | +2.17 | +1.38 | +0.93 | +0.65 | +0.46% |
+| ff_099_cold | +5.59 | +4.66 | +3.12 | +1.91 | +2.10 | +2.36 | +2.49 | +2.56 | +2.61 deg |
+| amplitude error | +6.48 | +6.24 | +4.31 | +1.96 | +0.57 | +0.09 | -0.15 | -0.30 | -0.40% |
+
+At eleven corners the phase error keeps its sign and has one minimum, and vcb sits at it (zero phase
+slope in the search's figures). At ss_099_hot and tt_099_hot it crosses zero twice: at ss near 13 and 27%
+of vdd, 0.3 deg deep between them, and at tt near 28 and 34%, where it dips only 0.06 deg below zero in
+the local fits. At ss the search tabled the zero nearer the middle of the pin. At tt the settled run at
+the second zero read +0.07 deg, which moved that zero out of its fit, and the search refined the first.
+In the coarse scans both zeros of each corner meet the amplitude row.
+
+## Whole circuit at the corners outside CI
+
+`make corners` at commit 661805d (`signoff sim records/corners.toml lo --corner` with the nine corners
+above, `--at lp=0,1 --samples 0 -j 8`), the lo bench at the table's pins, extracted core. Errors are lo_p
+against lo_n; the LO swing is the smaller of the two outputs; the CPU time is on one thread, eight runs at
+once.
+
+| Corner | Mode | Phase error | Amplitude error | 4.8 GHz | LO swing | Rejection | Power | Drift | Gate oxide | CPU |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ss_099_cold | full | +0.76 deg | -0.74% | 267.4 mV | 288.4 mV | 31.6 dB | 924.8 uW | 0.39 mV | 1.23 V | 142 s |
+| ss_099_cold | low | +2.90 deg | -4.38% | 125.3 mV | 262.1 mV | 35.1 dB | 543.9 uW | 0.18 mV | 1.23 V | 134 s |
+| ss_099_hot | full | -0.02 deg | -1.98% | 249.8 mV | 300.4 mV | 33.6 dB | 1030.9 uW | 0.24 mV | 1.25 V | 138 s |
+| ss_099_hot | low | +1.99 deg | -1.58% | 106.2 mV | 270.8 mV | 38.0 dB | 508.6 uW | 0.16 mV | 1.27 V | 130 s |
+| tt_081_cold | full | +2.04 deg | -2.11% | 236.8 mV | 292.4 mV | 35.5 dB | 703.6 uW | 0.20 mV | 1.14 V | 145 s |
+| tt_081_cold | low | +3.97 deg | -3.20% | 103.6 mV | 267.5 mV | 35.5 dB | 387.3 uW | 0.12 mV | 1.15 V | 131 s |
+| tt_081_hot | full | +1.25 deg | -0.03% | 229.9 mV | 304.4 mV | 37.9 dB | 771.0 uW | 0.18 mV | 1.17 V | 134 s |
+| tt_081_hot | low | +3.35 deg | -1.55% | 89.3 mV | 275.4 mV | 37.3 dB | 388.3 uW | 0.11 mV | 1.19 V | 128 s |
+| tt_099_cold | full | +1.02 deg | -1.72% | 290.1 mV | 309.1 mV | 35.6 dB | 1025.8 uW | 0.23 mV | 1.33 V | 152 s |
+| tt_099_cold | low | +2.96 deg | -2.71% | 136.2 mV | 281.7 mV | 35.8 dB | 556.1 uW | 0.15 mV | 1.34 V | 151 s |
+| tt_099_hot | full | -0.01 deg | +0.62% | 284.9 mV | 324.3 mV | 37.4 dB | 1138.1 uW | 0.21 mV | 1.36 V | 159 s |
+| tt_099_hot | low | +2.08 deg | -1.03% | 121.7 mV | 292.3 mV | 37.5 dB | 564.2 uW | 0.12 mV | 1.38 V | 147 s |
+| ff_081_cold | full | +3.02 deg | +1.23% | 254.8 mV | 294.6 mV | 36.5 dB | 728.1 uW | 0.18 mV | 1.18 V | 139 s |
+| ff_081_cold | low | +5.06 deg | +0.09% | 111.7 mV | 269.3 mV | 36.8 dB | 380.5 uW | 0.12 mV | 1.20 V | 146 s |
+| ff_081_hot | full | +1.99 deg | +2.21% | 253.5 mV | 307.7 mV | 38.0 dB | 840.1 uW | 0.17 mV | 1.20 V | 139 s |
+| ff_081_hot | low | +4.07 deg | +1.12% | 101.9 mV | 279.5 mV | 37.1 dB | 406.4 uW | 0.10 mV | 1.23 V | 147 s |
+| ff_099_cold | full | +1.95 deg | +1.66% | 309.1 mV | 310.2 mV | 36.2 dB | 1060.3 uW | 0.21 mV | 1.37 V | 126 s |
+| ff_099_cold | low | +4.00 deg | +0.62% | 145.0 mV | 282.7 mV | 36.6 dB | 548.4 uW | 0.14 mV | 1.38 V | 126 s |
+
+In full mode every row that the specification sets at every corner holds at all nine: phase imbalance at
+most 3.02 deg, amplitude imbalance at most 2.21%, rejection at least 31.6 dB (9.6 GHz at ss_099_cold),
+4.8 GHz at least 229.9 mV in full mode and 89.3 mV in low power, gate voltages at most 1.38 V and
+drain-source at most 1.62 V. The power rows are set at typical only; at 0.99 V the supply power reaches
+1138.1 uW in full mode and 564.2 uW in low power (tt_099_hot). As in the searches, signoff's own lines for
+this run judge each mode's rows over both modes.
+
+## Trim search before the 0.9 pF tap
 
 `make tune` at commit 807c860, extracted core (`signoff sim signoff/aegle.toml tune --corner
 typical,slow,slow_hot,fast --at lp=0,1`), which wrote circuit/tuning.csv. Shares are of vdd. The slopes are
@@ -873,8 +999,8 @@ lo2x reading at k+16 held against k-16 live, and vcd in the reverse order. Each 
 the code kept, so the comparator's offset and the hold's pedestal cancel. A decision waits for the DAC
 to settle with the hold tracking, drops sample, moves to the live input (the other balun net, or the
 other chord end), raises latch for one cycle and captures dec at the edge that ends it. The search
-registers take the captured decision one cycle later. At the end both codes are held, the sense path
-is powered down and cal_done rises. rtl/aegle_dac_select.sv turns each code into the DAC's one-hot
+registers take the captured decision one cycle later. At the end the final code_d is loaded at the edge
+at which cal_done rises, with no wait for the vcd DAC, and the sense path is powered down there. rtl/aegle_dac_select.sv turns each code into the DAC's one-hot
 selects (two coarse nodes and one fine tap).
 
 The waits are parameters in cycles. Each move of a DAC waits by the size of its step, from a table with

@@ -4,7 +4,8 @@
 // comparison (held reading against live one), and the code kept is their rounded mean, so the
 // comparator's offset and the hold's pedestal cancel. vcb seeks the sign change of lo_p against
 // lo_n; vcd seeks the k where the lo2x amplitudes at k+CHORD and k-CHORD agree, the midpoint of a
-// chord across the flat peak. Every DAC move is followed by a wait sized to the step.
+// chord across the flat peak. Every DAC move inside the searches is followed by a wait sized to the
+// step; the final vcd code is loaded at the edge at which cal_done rises, with no wait.
 `timescale 1ns / 1ns
 
 module aegle_cal_fsm #(

@@ -5,12 +5,15 @@ AEGLE is a differential LO generator for a 2.4 GHz low-power radio on IHP SG13G2
 push-push doubler returns 4.8 GHz (lo2x) to the divider's feedback input. It runs from one supply of 0.81 to
 0.99 V, and a static pin (lp) selects full or low-power bias.
 
-The IP has two modes. In table mode (cal_en low) the radio drives the tuning pins vcb and vcd from a table
-of one setting a corner, circuit/tuning.csv, and every row of the specification is judged in that mode. In
-calibrated mode (cal_en high) an amplitude-detect loop on the die sets both tuning voltages for the die and
-the channel in use and then holds them. The radio raises cal_start after power-up and after every channel
-change, and cal_done rises once both codes are held. The loop runs on the radio's digital supply vdd_dig and
-its 16 MHz reference clock.
+The IP has two modes. In table mode (cal_en low) the radio drives the tuning pins vcb and vcd from a table,
+circuit/tuning.csv, with one setting for each corner of process, supply and temperature, and every row of
+the specification is judged in that mode. Each row holds at its own supply and temperature: the radio
+applies the row of the die's present process, supply and temperature and changes it when they move. In
+calibrated mode (cal_en high) an amplitude-detect loop on the die sets both tuning voltages and then holds
+them; so far it has been shown on transistors only in a short calibration at typical, from preset codes
+with the sense path already running (see "Calibrated mode"). The radio raises cal_start after power-up and
+after every channel change, and cal_done rises as the final vcd code is loaded. The loop runs on the
+radio's digital supply vdd_dig and its 16 MHz reference clock.
 
 The balun is a single common-source NMOS with an LC tank at its drain and another at its source. The same
 channel current flows through both tanks, so the two outputs match as well as the passives do. The source
@@ -149,7 +152,7 @@ aim: the cal bench (about 31 minutes of CPU) started only after the other benche
 | rst_n | input | asynchronous reset, low active: both codes to mid-scale, loop idle |
 | cal_en | static input | high: calibrated mode, the DACs drive the tuning network and vcb and vcd are disconnected; low: table mode, and the loop's analog parts draw nothing |
 | cal_start | input | a rising edge starts a calibration; one during a calibration restarts it |
-| cal_done | output | high once both codes are held, low from cal_start until then; vdd_dig levels |
+| cal_done | output | rises at the clock edge that loads the final vcd code, before the vcd DAC has settled to it; low from cal_start until then; vdd_dig levels |
 
 ## Design
 
@@ -215,9 +218,19 @@ equal on one shared detector, and for vcd the code k where the 4.8 GHz amplitude
 equal, the midpoint of a chord across the flat top of the lo2x output. Each code comes from two
 successive-approximation searches in opposite orders of the comparison (lo_p held against lo_n live, then
 the reverse), and the code kept is their rounded mean, so the comparator's offset and the hold's pedestal
-cancel. Every DAC move waits for the DAC to settle, with waits in 62.5 ns cycles sized by the step from the
-dac bench at slow_hot. Then both codes are held, the detectors and comparator are powered down, and
-cal_done rises.
+cancel. Each DAC move inside the searches waits for the DAC to settle, with waits in 62.5 ns cycles sized by
+the step from the dac bench at slow_hot. The last move has no wait: the final code_d (the mean of the two
+vcd searches) is loaded at the same clock edge at which cal_done rises, so cal_done comes before the vcd DAC
+has settled to it. The detectors and comparator are powered down at that edge too.
+
+A calibration started with the sense path off fails. That is the first one after power-up, and any one
+after the detectors have powered down at the end of a calibration. det_en, sample and sel_p rise at the
+same edge, and the first comparison is latched five cycles later, while det_b is still settling from its
+off level through its output resistance of about 190 kohm (detector_settle_loaded in signoff/pending), so it reads
+lo_p as the larger whatever the balance. The first vcb search then ends in the upper half of the codes, and
+the kept mean lies off the balance. No bench runs such a calibration: the cal bench starts its short
+calibration with the drive already on and each search's window at its last decision, and the calibrated
+figures below come from that short calibration from presets 46 and 35 at typical and hold for it alone.
 
 | Part | Design |
 |---|---|

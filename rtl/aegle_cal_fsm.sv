@@ -17,7 +17,8 @@ module aegle_cal_fsm #(
     parameter int TOP_BIT_D = 6,
 
     // Waits in clk cycles (62.5 ns), 5 bits for each step of up to 2^i codes (i = 0 in the low bits),
-    // from the dac bench at slow_hot, the slowest corner (doc/records.md).
+    // from the dac bench at slow_hot, the slowest corner (doc/records.md), as it stood before the
+    // balun's 0.9 pF varactor taps; behind them a 32-code vcb step settles in 680 ns, not 939 ns.
     // vcb DAC, 271 ns into the balun's network, to 0.5 code: 271 ns * ln(2^(i+1)).
     //   i:      0    1    2    3    4    5    6    7
     //   ns:   164  376  563  751  939 1127 1315 1503

@@ -44,62 +44,67 @@ In calibrated mode the pins are disconnected and two DACs drive the tuning netwo
 
 ## Results
 
-`.ci/run` of commit d8df5dd in a fresh clone with an empty HOME ended green in 57.9 minutes on 8 cores
-(27.9 minutes over the 30-minute aim): signoff/aegle.toml and signoff/aegle_cal.toml SIGNOFF OPEN with only
-pending items failing, signoff/aegle_core.toml SIGNOFF PASS, exit 0. Its figures equal those below in every
-row that both runs measured, and its cal bench gave the calibrated-mode figures below (code_b 45, code_d 34,
-lo2x tank 0.64%, drive 2.63 us). The commits after it change only this README and doc/records.md.
+`.ci/run` of commit 661805d in a fresh clone with an empty HOME (`make setup test`, `make layout`, then
+`signoff run` on each configuration) ended green in 50.5 minutes on 8 cores, with 233 minutes of CPU
+(20.5 minutes over the 30-minute aim and 53 minutes over the 180 CPU-minute budget; on 2 cores it would
+take at least 117 minutes of the 120 at which CI stops). signoff/aegle.toml and signoff/aegle_cal.toml
+ended SIGNOFF OPEN with only pending items failing, signoff/aegle_core.toml SIGNOFF PASS, exit 0. The
+commits after it change documents, comments and the text of signoff/pending only.
 
-Table mode: the figures of the CI run of commit a88860f (`.ci/run` in a fresh clone with an empty HOME:
-`make setup test`, `make layout`, then `signoff run` on each configuration; 66.5 minutes on 8 cores, against
-the 30-minute aim). Its table-mode circuit and benches are those of the commits after it, which changed only
-the cal bench, the core configuration's vdd_dig and signoff/pending; that run's cal bench failed because
-ngspice lowercased the path of the logic's VVP, and its core bench because the core configuration gave no
-vdd_dig, both fixed since. Each figure is the worst over the corners that its row names: typical (tt, 0.9 V,
-27 C), slow (ss, 0.81 V, -20 C), slow_hot (ss, 0.81 V, 85 C) and fast (ff, 0.99 V, 85 C), with passives at
-wcs for the slow corners and bcs for fast. Every figure comes from the extracted core, with the bias, the
-tuning network, the calibration loop's blocks, the inductors and the routes outside the core as schematics;
-signoff's own lines call these runs "on the schematic" because those blocks are not drawn. The loop's blocks
-are in every whole-circuit run, in table mode with cal_en low.
+Table mode. Each figure is the worst over the corners that its row names: typical (tt, 0.9 V, 27 C), slow
+(ss, 0.81 V, -20 C), slow_hot (ss, 0.81 V, 85 C) and fast (ff, 0.99 V, 85 C), with passives at wcs for the
+slow corners and bcs for fast. Every figure comes from the extracted core, with the bias, the tuning
+network, the calibration loop's blocks, the inductors and the routes outside the core as schematics;
+signoff's own lines call these runs "on the schematic" because those blocks are not drawn. The loop's
+blocks are in every whole-circuit run, in table mode with cal_en low. The nine other corners of the
+specification's ranges are run outside CI (doc/records.md, "Trim search at thirteen corners" and "Whole
+circuit at the corners outside CI"): in full mode every row that the specification sets at every corner
+holds there too.
 
 | Row | Figure | Limit | Worst | Corner |
 |---|---|---|---|---|
-| phase_imbalance | Phase imbalance after tuning, full mode | at most 5 deg | 0.47 deg | fast |
-| amplitude_imbalance | Amplitude imbalance after tuning, full mode | at most 4% | 3.91% | slow |
-| phase_imbalance_mismatch | Phase error, mean -/+ 3 sigma, 30 mismatch samples | within +-5 deg | -2.36 to +2.66 deg | slow |
-| rejection | 4.8 GHz over 2.4, 7.2 and 9.6 GHz | at least 25 dB | 33.2 dB | slow |
-| amplitude_full | 4.8 GHz amplitude, full mode | at least 150 mV | 194.8 mV | slow_hot |
-| amplitude_low | 4.8 GHz amplitude, low-power mode | at least 60 mV | 76.3 mV | slow_hot |
-| power_full | Supply power, full mode | at most 1000 uW | 860.9 uW | typical |
-| power_low | Supply power, low-power mode | at most 500 uW | 445.0 uW | typical |
-| vcb_optimum | vcb of least phase imbalance, share of vdd | 10 to 90% | 29.3 to 45.2% | all four |
-| vcd_tank | lo2x tank from 4.8 GHz at the vcd of peak output, where its impedance is real | at most 1% | 0.54% | typical |
-| function_typical | Whole circuit from power-up, 4.8 GHz amplitude | at least 150 mV | 250.6 mV | typical |
+| phase_imbalance | Phase imbalance after tuning, full mode | at most 5 deg | 1.73 deg | slow |
+| amplitude_imbalance | Amplitude imbalance after tuning, full mode | at most 4% | 2.50% | fast |
+| phase_imbalance_mismatch | Phase error, mean -/+ 3 sigma, 30 mismatch samples | within +-5 deg | -0.90 to +4.55 deg | slow |
+| rejection | 4.8 GHz over 2.4, 7.2 and 9.6 GHz | at least 25 dB | 32.6 dB | slow |
+| amplitude_full | 4.8 GHz amplitude, full mode | at least 150 mV | 205.6 mV | slow_hot |
+| amplitude_low | 4.8 GHz amplitude, low-power mode | at least 60 mV | 77.0 mV | slow_hot |
+| power_full | Supply power, full mode | at most 1000 uW | 902.2 uW | typical |
+| power_low | Supply power, low-power mode | at most 500 uW | 468.5 uW | typical |
+| vcb_optimum | vcb of least phase imbalance, share of vdd | 10 to 90% | 25.5 to 43.1% | all four |
+| vcd_tank | lo2x tank from 4.8 GHz at the vcd of peak output, where its impedance is real | at most 1% | 0.41% | typical |
+| function_typical | Whole circuit from power-up, 4.8 GHz amplitude | at least 150 mV | 266.3 mV | typical |
 | startup | Replica currents against a forced start | 0.95 to 1.05 | 1.000 | all four |
-| startup_time | Bias settling after the 10 us ramp | at most 5 us | 1.69 us | slow |
+| startup_time | Bias settling after the 10 us ramp | at most 5 us | 1.71 us | slow |
 | stability | Output swing 20 to 25 ns after a kick, no drive | at most 1 mV | 4.0e-3 mV | fast |
-| model_agreement | Model against transistors, rejection | at most 3 dB | 0.54 dB | slow |
-| phase_imbalance_stretch | Stretch: phase imbalance at typical | at most 2 deg | 0.12 deg | typical |
-| rejection_stretch | Stretch: harmonic rejection | at least 35 dB | 33.2 dB, missed | slow |
+| model_agreement | Model against transistors, rejection | at most 3 dB | 0.86 dB | fast |
+| phase_imbalance_stretch | Stretch: phase imbalance at typical | at most 2 deg | 0.92 deg | typical |
+| rejection_stretch | Stretch: harmonic rejection | at least 35 dB | 32.6 dB, missed | slow |
+
+The phase imbalance at slow is the least that vcb reaches there, since the phase error's dip does not
+reach zero, and the mismatch samples at slow spread about a mean of 1.83 deg with a sigma of 0.91 deg. Low-power mode has no imbalance
+row; there the phase error at the least phase imbalance is 2.75 to 3.82 deg and the amplitude error reaches
+-5.13% at slow, beyond the 4% that the specification sets in full mode.
 
 The project's own rows in the same run, table mode:
 
 | Row | Figure | Limit | Worst | Corner |
 |---|---|---|---|---|
-| lo_steady, lo_steady_low | Slow nodes' drift over the lo window | at most 1 mV | 0.33 mV | slow, slow_hot low |
-| tune_steady | Slow nodes' drift over the settled trim runs | at most 1 mV | 0.32 mV | slow |
-| gate_oxide, gate_oxide_low | Peak gate-source or gate-drain voltage of M1 and the pair | at most 1.65 V | 1.43 V | fast, low power |
-| drain_source, drain_source_low | Peak drain-source voltage of M1 and the pair | at most 2.0 V | 1.64 V | fast |
-| table_phase, table_amplitude | Table's phase error from the optimum's, 4.8 GHz lost at the table's vcd | 0.5 deg, 0.5% | 0.16 deg, 0.008% | fast |
-| table_phase_low, table_amplitude_low | The same in low-power mode | 0.5 deg, 0.5% | 0.05 deg, 0.000% | slow_hot |
-| lo2x_varactor_drive, lo2x_varactor_drive_low | lo2x varactor branch under drive less small-signal | at most 1.5 fF | 0.94 fF, 0.02 fF | typical, slow_hot low |
-| stability_low, ring_decay, ring_decay_low | Swing after the kick, low power; the ring's least decay | 1 mV; at least 3.3 dB/ns | 2.6e-3 mV; 6.59, 6.41 dB/ns | fast; slow, typical low |
+| lo_steady, lo_steady_low | Slow nodes' drift over the lo window | at most 1 mV | 0.27 mV, 0.18 mV | slow, slow low |
+| tune_steady | Slow nodes' drift over the settled trim runs | at most 1 mV | 0.28 mV | slow |
+| tune_amplitude | Amplitude imbalance at the trim search's vcb of least phase imbalance, full mode | at most 4% | 2.50% | fast |
+| gate_oxide, gate_oxide_low | Peak gate-source or gate-drain voltage of M1 and the pair | at most 1.65 V | 1.42 V | fast, low power |
+| drain_source, drain_source_low | Peak drain-source voltage of M1 and the pair | at most 2.0 V | 1.63 V | fast |
+| table_phase, table_amplitude | Table's phase error from the optimum's, 4.8 GHz lost at the table's vcd | 0.5 deg, 0.5% | 2.7e-8 deg, 7.8e-7% | typical, slow |
+| table_phase_low, table_amplitude_low | The same in low-power mode | 0.5 deg, 0.5% | 3.6e-10 deg, 2.3e-9% | slow_hot |
+| lo2x_varactor_drive, lo2x_varactor_drive_low | lo2x varactor branch under drive less small-signal | at most 1.5 fF | 1.12 fF, 0.03 fF | typical, slow_hot low |
+| stability_low, ring_decay, ring_decay_low | Swing after the kick, low power; the ring's least decay | 1 mV; at least 3.3 dB/ns | 2.7e-3 mV; 6.45, 6.17 dB/ns | fast; typical, slow low |
 | quiet_bias | Replica and supply currents after quiet's 1 ns ramp, against a forced start | 0.98 to 1.02 | 0.952 (supply), missed and pending | fast |
 | admittance, admittance_low | Least real part of the admittance into the ports, 0.1 to 20 GHz | above 0 | 6.55 uS | fast |
-| doubler_tank_top, doubler_tank_bottom | lo2x tank with vcd at 0 V and at vdd | at least and at most 4.8 GHz | 4.967, 4.764 GHz | slow_hot, fast |
+| doubler_tank_top, doubler_tank_bottom | lo2x tank with vcd at 0 V and at vdd | at least and at most 4.8 GHz | 4.966, 4.764 GHz | slow_hot, fast |
 | dac_monotonic, dac_largest_step, dac_inl | DAC's least and largest step, INL | 0.5 to 2.5 LSB, 2 LSB | 0.86, 2.05, 0.90 LSB | slow_hot |
 | dac_current, dac_table_leak | String current; leak into a table-mode pin | 10 uA, 200 nA | 9.11 uA, 52.8 nA | fast |
-| dac_settle_32_vcb, dac_settle_boundary_vcb | vcb DAC settling, 32 codes and a boundary step | 1000 ns, 500 ns | 934, 401 ns | slow_hot |
+| dac_settle_32_vcb, dac_settle_boundary_vcb | vcb DAC settling, 32 codes and a boundary step | 1000 ns, 500 ns | 680, 300 ns | slow_hot |
 | switch_on, switch_off_leak | Pin switch on-resistance and off leak | 2 kohm, 200 nA | 1.15 kohm, 158 nA | slow, fast |
 | shifter delays and static current | Both shifters at the corner's and the widest supply splits | 5 ns, 50 nA | 0.87 ns, 13.9 nA | slow_hot, fast |
 | detector_balun_fit, detector_balun_match, detector_doubler_fit | Detector against the sine fit; lo_p's error less lo_n's | at most 0.5% | 0.42, 0.46, 0.05% | slow, slow_hot |
@@ -107,34 +112,34 @@ The project's own rows in the same run, table mode:
 | detector_settle, detector_settle_loaded | det_b after the switch-over, alone and into the comparator | at most 30 ns | 44.4, 72.7 ns, missed and pending | slow, fast |
 | detector_path_mismatch | Shared detector path, 30 samples | at most 0.5% at 3 sigma | 4.03%, missed and pending | typical |
 | comparator_held_larger, comparator_search_mean | A decision on 0.5 mV; two searches' mean about a 5 mV offset | correct; within 0.5 mV | wrong in one order at fast (pending); -0.25 mV | fast, slow |
-| core_rejection, core_steady (signoff/aegle_core.toml) | The core alone at the table's pins; `signoff run signoff/aegle_core.toml` at commit d8df5dd, SIGNOFF PASS, since that run had no vdd_dig | 25 dB, 1 mV | 33.2 dB, 0.33 mV | slow |
+| core_rejection, core_steady (signoff/aegle_core.toml) | The core alone at the table's pins | 25 dB, 1 mV | 32.6 dB, 0.30 mV | slow |
 
-Calibrated mode at typical: the cal bench at commit d8df5dd (`signoff sim signoff/aegle.toml cal --corner
-typical --samples 0`, outside the fresh-clone run, same circuit), with every analog part of the loop on
-transistors, the extracted core and the logic in Icarus. From presets 46 and 35 the short calibration held
-code_b 45 and code_d 34.
+Calibrated mode at typical: the cal bench in the same run, with every analog part of the loop on
+transistors, the extracted core and the logic in Icarus. It is the short calibration from presets 46 and
+35 with the sense path already running, and it held code_b 45 and code_d 34; the figures hold for that
+calibration alone (see "Calibrated mode").
 
 | Row | Figure | Limit | Result |
 |---|---|---|---|
-| cal_amplitude | Amplitude imbalance after cal_done | at most 1% | 0.12% |
-| cal_phase | Phase imbalance after cal_done | at most 5 deg | 0.51 deg |
-| cal_output | 4.8 GHz amplitude after cal_done | at least 150 mV | 254.0 mV |
-| cal_tank | lo2x tank from 4.8 GHz at the held codes (zero phase) | at most 1% | 0.64% |
+| cal_amplitude | Amplitude imbalance after cal_done | at most 1% | 0.80% |
+| cal_phase | Phase imbalance after cal_done | at most 5 deg | 0.92 deg |
+| cal_output | 4.8 GHz amplitude after cal_done | at least 150 mV | 266.4 mV |
+| cal_tank | lo2x tank from 4.8 GHz at the held codes (zero phase) | at most 1% | 0.65% |
 | cal_short_time | cal_start to cal_done, short calibration | at most 16 us | 2.14 us |
-| cal_steady | Slow nodes' drift over the window | at most 1 mV | 0.42 mV |
-| cal_drive | Drive simulated | at most 2 us | 2.63 us, missed and pending (23 minutes of CPU against 15) |
+| cal_steady | Slow nodes' drift over the window | at most 1 mV | 0.51 mV |
+| cal_drive | Drive simulated | at most 2 us | 2.63 us, missed and pending (1233 s of CPU against the plan's 15 minutes) |
 | cal_time (signoff/aegle_cal.toml) | Full calibration in the logic's testbench | at most 16 us | 25.6 us, missed and pending |
 | cal_bench, cal_reset (signoff/aegle_cal.toml) | Failures of the logic's testbench and reset test | 0 | 0, 0 |
 
-Supply power after calibration is 880.3 uW (860.9 uW in table mode at typical; the two DAC strings draw
-7.5 uA each in the dac bench; the rest of the 19 uW was not traced).
+Supply power after calibration is 914.9 uW against 902.2 uW in table mode at typical; the two DAC strings
+draw 7.5 uA each at typical in the dac bench (13.6 uW from 0.9 V), about the 12.7 uW difference.
 
-The planted faults lo2x_inductor_copied, startup_gate_on_vss, dac_taps_crossed, cal_same_order and
-pair_gate_on_other_bus were each caught; quiet_dead_bias could not be judged, since its row fails at fast
-without it. With the loop's 166 devices in every whole-circuit run, a lo run took 177 to 226 s of CPU (the
-plan's budget is 90 s), a trim search 707 to 1217 s (budget 10 minutes), a quiet run 98 to 126 s, and the
-spec group of signoff/aegle.toml 3774 s of the run. The run took 66.5 minutes, 36.5 minutes over the 30-minute
-aim: the cal bench (about 31 minutes of CPU) started only after the other benches, 36 minutes in.
+The planted faults lo2x_inductor_copied (caught by doubler_tank_top), startup_gate_on_vss (startup),
+dac_taps_crossed (dac_monotonic), cal_same_order (cal_bench) and pair_gate_on_other_bus (LVS) were each
+caught; quiet_dead_bias could not be judged, since its row fails at fast without it. With the loop's 166
+devices in every whole-circuit run, a lo run took 122 to 154 s of CPU (the plan's budget is 90 s), a trim
+search 510 to 620 s (budget 10 minutes), a quiet run 79 to 99 s and the cal bench 1233 s; the spec group of
+signoff/aegle.toml took 2689 s of the run.
 
 ## Ports
 
@@ -223,14 +228,14 @@ the step from the dac bench at slow_hot. The last move has no wait: the final co
 vcd searches) is loaded at the same clock edge at which cal_done rises, so cal_done comes before the vcd DAC
 has settled to it. The detectors and comparator are powered down at that edge too.
 
-A calibration started with the sense path off fails. That is the first one after power-up, and any one
-after the detectors have powered down at the end of a calibration. det_en, sample and sel_p rise at the
-same edge, and the first comparison is latched five cycles later, while det_b is still settling from its
-off level through its output resistance of about 190 kohm (detector_settle_loaded in signoff/pending), so it reads
-lo_p as the larger whatever the balance. The first vcb search then ends in the upper half of the codes, and
-the kept mean lies off the balance. No bench runs such a calibration: the cal bench starts its short
-calibration with the drive already on and each search's window at its last decision, and the calibrated
-figures below come from that short calibration from presets 46 and 35 at typical and hold for it alone.
+A calibration started with the sense path off fails. That is the first one after power-up, and any one after
+the detectors have powered down at the end of a calibration. det_en, sample and sel_p rise at the same edge,
+and the first comparison is latched five cycles later, while det_b is still settling from its off level
+through its output resistance of about 190 kohm (detector_settle_loaded in signoff/pending), so it reads lo_p
+as the larger whatever the balance. The first vcb search then ends in the upper half of the codes, and the
+kept mean lies off the balance. No bench runs such a calibration: the cal bench starts its short calibration
+with the drive already on and each search's window at its last decision, and the calibrated figures in
+"Results" come from that short calibration from presets 46 and 35 at typical and hold for it alone.
 
 | Part | Design |
 |---|---|
@@ -586,9 +591,16 @@ failed stands on the pending list.
 ## Pending
 
 signoff/pending lists every row and part that is not met or not built yet, with its reason. Table mode
-meets every row of the specification. In calibrated mode the loop calibrates the whole circuit at typical
-in CI; what stands open is the loop's corners and band on transistors, its full calibration time (25.6 us
-against 16 us, set by the vcb DAC's settling), the short calibration's drive and CPU against the plan's 2 us
-and 15 minutes, the detector's settling and its shared path's mismatch (4.03% at three sigma against 0.5%),
-the comparator's single decision at fast, the OpenROAD flow and the loop's layout, and `make calibrate`,
-which has not been run. The stretch row on rejection (35 dB) is printed as missed and gates nothing.
+meets every row of the specification at the four CI corners, and in full mode at the nine other corners of
+its ranges, which are run outside CI. Of the project's own rows, quiet_bias misses at fast, and
+lo2x_varactor_drive misses at tt_099_cold, one of the nine (1.66 fF against 1.5 fF). Low-power mode has no
+imbalance row, and its amplitude error at the least phase imbalance reaches -5.13% at slow. In calibrated
+mode the loop calibrates the whole circuit at typical in CI, in a short calibration with the sense path
+already running; what stands open is the loop's corners and band on transistors, its full calibration time
+(25.6 us against 16 us, set by waits sized for the vcb DAC's settling), the short calibration's drive and
+CPU against the plan's 2 us and 15 minutes, the detector's settling and its shared path's mismatch (4.03%
+at three sigma against 0.5%), the comparator's single decision at fast, the OpenROAD flow and the loop's
+layout, and `make calibrate`, which has not been run and as the logic stands would fail, since a
+calibration started with the sense path off reads lo_p as the larger (see "Calibrated mode"). The stretch
+row on rejection (35 dB) is printed as missed and gates nothing. CI takes 50.5 minutes on 8 cores and 233
+minutes of CPU, over its 30-minute aim and 180 CPU-minute budget (see "Results").

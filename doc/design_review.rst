@@ -27,9 +27,8 @@ away from the plan, the row says so.
      - A fixed C_S/C_D offset over-corrects at one corner (two phase minima off centre, 5 to 19%
        amplitude imbalance) and under-corrects at another.
      - high
-     - No fixed offset nulls both errors at every corner, since M1's feedthrough falls with supply and heat
-       and the varactors mix in the second harmonic. A 0.9 pF varactor tap, an offset tracker on lo_n and
-       L_S of 4.8 nH hold the amplitude error at the least phase within 4% (doc/failures.md).
+     - A 0.9 pF varactor tap, an offset tracker on lo_n and L_S of 4.8 nH hold the amplitude error at
+       the least phase imbalance within 4% in full mode at thirteen corners (doc/failures.md).
      - phase_imbalance and amplitude_imbalance at four corners; tune_amplitude; make tune and make
        corners at thirteen corners (doc/records.md).
    * - 3
@@ -140,10 +139,9 @@ the test or run that covers it. The figures in the fix column were rerun on the 
        the amplitude error is -7 to -11%. One search step moves the phase 0.23 deg near the first zero,
        more than the 0.2 deg tie window, so the search can table the second.
      - high
-     - The search first dropped candidates that missed the amplitude row, which hid the amplitude at the
-       least phase (first table, row 2). It now takes the least phase imbalance alone, ties going to the
-       zero nearest mid-range. At 0.99 V and 85 C (ss and tt) the phase error still crosses zero twice,
-       and in the coarse scans both zeros meet the amplitude row.
+     - The search takes the least phase imbalance alone, and zeros within 0.2 deg go to the one nearest
+       mid-range. The phase error now crosses zero twice only at ss and tt at 0.99 V and 85 C, where both
+       zeros meet the amplitude row in the coarse scans.
      - tests/test_trim.py (two zeros in both orders, flat minima, settled levels); vcb_optimum,
        tune_amplitude, phase_imbalance and amplitude_imbalance at four corners.
    * - 2

@@ -81,10 +81,10 @@ holds there too.
 | phase_imbalance_stretch | Stretch: phase imbalance at typical | at most 2 deg | 0.92 deg | typical |
 | rejection_stretch | Stretch: harmonic rejection | at least 35 dB | 32.6 dB, missed | slow |
 
-The phase imbalance at slow is the least that vcb reaches there, since the phase error's dip does not
-reach zero, and the mismatch samples at slow spread about a mean of 1.83 deg with a sigma of 0.91 deg. Low-power mode has no imbalance
-row; there the phase error at the least phase imbalance is 2.75 to 3.82 deg and the amplitude error reaches
--5.13% at slow, beyond the 4% that the specification sets in full mode.
+The phase imbalance at slow is the least that vcb reaches there, since the phase error's dip does not reach
+zero, and the mismatch samples at slow spread about a mean of 1.83 deg with a sigma of 0.91 deg. Low-power
+mode has no imbalance row; there the phase error at the least phase imbalance is 2.75 to 3.82 deg and the
+amplitude error reaches -5.13% at slow, beyond the 4% that the specification sets in full mode.
 
 The project's own rows in the same run, table mode:
 

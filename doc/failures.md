@@ -414,7 +414,6 @@ varactors' C-V knee, and there the lo2x branch gained 2.13 fF under drive agains
 lo2x_varactor_drive. The tap into the varactor bank is now 0.161 pF instead of 0.168 pF, which takes about
 3.5 fF off lo2x at slow's vcd, so the tank and its vcd are back where they were.
 
-
 **The supply ramp stopped on a floating node.** With the offset tracker in, the tune bench at typical in
 low-power mode stopped in the 20 ns supply ramp with "timestep too small" at the detector's bias node,
 which the loop's blocks leave with no DC path while the sense path is off. The [spice] options now put

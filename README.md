@@ -44,12 +44,15 @@ In calibrated mode the pins are disconnected and two DACs drive the tuning netwo
 
 ## Results
 
-`.ci/run` of commit 661805d in a fresh clone with an empty HOME (`make setup test`, `make layout`, then
-`signoff run` on each configuration) ended green in 50.5 minutes on 8 cores, with 233 minutes of CPU
-(20.5 minutes over the 30-minute aim and 53 minutes over the 180 CPU-minute budget; on 2 cores it would
-take at least 117 minutes of the 120 at which CI stops). signoff/aegle.toml and signoff/aegle_cal.toml
-ended SIGNOFF OPEN with only pending items failing, signoff/aegle_core.toml SIGNOFF PASS, exit 0. The
-commits after it change documents, comments and the text of signoff/pending only.
+`.ci/run` of commit a805e99 in a fresh clone with an empty HOME (`make setup test`, `make layout`, then
+`signoff run` on each configuration) ended green in 59.1 minutes on 8 cores, with 254 minutes of CPU (29.1
+minutes over the 30-minute aim and 74 minutes over the 180 CPU-minute budget). On 2 cores it would take at
+least 127 minutes, past the 120 at which CI stops, so CI as it stands does not fit a 2-core machine.
+signoff/aegle.toml and signoff/aegle_cal.toml ended SIGNOFF OPEN with only pending items failing,
+signoff/aegle_core.toml SIGNOFF PASS, exit 0. Every row's figure below equals that of the fresh-clone run of
+commit 661805d (50.5 minutes, 233 minutes of CPU on the same machine), which differs from a805e99 in
+documents, comments and the text of signoff/pending only; the commit after a805e99 changes this README and the
+text of signoff/pending only.
 
 Table mode. Each figure is the worst over the corners that its row names: typical (tt, 0.9 V, 27 C), slow
 (ss, 0.81 V, -20 C), slow_hot (ss, 0.81 V, 85 C) and fast (ff, 0.99 V, 85 C), with passives at wcs for the
@@ -127,7 +130,7 @@ calibration alone (see "Calibrated mode").
 | cal_tank | lo2x tank from 4.8 GHz at the held codes (zero phase) | at most 1% | 0.65% |
 | cal_short_time | cal_start to cal_done, short calibration | at most 16 us | 2.14 us |
 | cal_steady | Slow nodes' drift over the window | at most 1 mV | 0.51 mV |
-| cal_drive | Drive simulated | at most 2 us | 2.63 us, missed and pending (1233 s of CPU against the plan's 15 minutes) |
+| cal_drive | Drive simulated | at most 2 us | 2.63 us, missed and pending (1233 to 1613 s of CPU against the plan's 15 minutes) |
 | cal_time (signoff/aegle_cal.toml) | Full calibration in the logic's testbench | at most 16 us | 25.6 us, missed and pending |
 | cal_bench, cal_reset (signoff/aegle_cal.toml) | Failures of the logic's testbench and reset test | 0 | 0, 0 |
 
@@ -137,9 +140,10 @@ draw 7.5 uA each at typical in the dac bench (13.6 uW from 0.9 V), about the 12.
 The planted faults lo2x_inductor_copied (caught by doubler_tank_top), startup_gate_on_vss (startup),
 dac_taps_crossed (dac_monotonic), cal_same_order (cal_bench) and pair_gate_on_other_bus (LVS) were each
 caught; quiet_dead_bias could not be judged, since its row fails at fast without it. With the loop's 166
-devices in every whole-circuit run, a lo run took 122 to 154 s of CPU (the plan's budget is 90 s), a trim
-search 510 to 620 s (budget 10 minutes), a quiet run 79 to 99 s and the cal bench 1233 s; the spec group of
-signoff/aegle.toml took 2689 s of the run.
+devices in every whole-circuit run, a lo run took 129 to 168 s of CPU in the run of a805e99 (122 to 154 s in
+that of 661805d; the plan's budget is 90 s), a trim search 545 to 631 s (510 to 620 s; budget 10 minutes), a
+quiet run 75 to 85 s (79 to 99 s) and the cal bench 1613 s (1233 s); the spec group of signoff/aegle.toml
+took 3156 s of the run (2689 s).
 
 ## Ports
 
@@ -602,5 +606,6 @@ CPU against the plan's 2 us and 15 minutes, the detector's settling and its shar
 at three sigma against 0.5%), the comparator's single decision at fast, the OpenROAD flow and the loop's
 layout, and `make calibrate`, which has not been run and as the logic stands would fail, since a
 calibration started with the sense path off reads lo_p as the larger (see "Calibrated mode"). The stretch
-row on rejection (35 dB) is printed as missed and gates nothing. CI takes 50.5 minutes on 8 cores and 233
-minutes of CPU, over its 30-minute aim and 180 CPU-minute budget (see "Results").
+row on rejection (35 dB) is printed as missed and gates nothing. CI takes 59.1 minutes on 8 cores and 254
+minutes of CPU, over its 30-minute aim and 180 CPU-minute budget, and would not finish on 2 cores within
+its 120-minute stop (see "Results").
